@@ -1,0 +1,27 @@
+PYTHON ?= python3
+CONFIG = signoff/eskquad.toml
+
+.PHONY: check test signoff lock-typical settle-transistors clean
+
+check: test signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+lock-typical:
+	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) cycles --corner tt
+
+# the whole transistor deck's settling run, about 2.3 hours on one core
+settle-transistors:
+	signoff sim $(CONFIG) settle --corner tt
+
+clean:
+	rm -rf build
+
+include tb/logic.mk

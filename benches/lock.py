@@ -1,0 +1,67 @@
+import numpy as np
+
+import measure
+from measure import MeasurementError
+
+REFERENCE_PERIOD = 6.4e-9
+PFD_PERIOD = REFERENCE_PERIOD / 4
+OSCILLATOR_HZ = 6.25e9
+
+
+def reference_edges(duty, stop, first=1e-9, step_at=None, step=0.0, period=REFERENCE_PERIOD):
+    """Rising and falling edge times of the reference, delayed by step from step_at on."""
+    rises = np.arange(first, stop, period)
+    if step_at is not None:
+        rises = np.where(rises >= step_at, rises + step, rises)
+    falls = rises + duty * period
+    return rises, falls
+
+
+def pwl(rises, falls, high, edge, stop, low=0.0):
+    """PWL text of a clock whose 0 to 100 % edges take edge seconds and start at each time."""
+    events = sorted([(t, high) for t in rises] + [(t, low) for t in falls])
+    points = [(0.0, low)]
+    level = low
+    for time, target in events:
+        if time <= points[-1][0]:
+            raise MeasurementError("clock edges overlap")
+        points.append((time, level))
+        points.append((time + edge, target))
+        level = target
+    points.append((stop, level))
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def pfd_errors(reference, feedback, window):
+    """Feedback minus reference edge time for each reference edge of the window.
+
+    Each reference edge is paired with the nearest feedback edge, so a slip of a whole cycle
+    shows as an error near one period rather than being absorbed."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size < window or feedback.size < 2:
+        raise MeasurementError(f"fewer than {window} reference edges to judge")
+    reference = reference[-window:]
+    index = np.clip(np.searchsorted(feedback, reference), 1, feedback.size - 1)
+    before = feedback[index - 1]
+    after = feedback[index]
+    nearest = np.where(np.abs(after - reference) < np.abs(reference - before), after, before)
+    if np.any(np.abs(nearest - reference) > PFD_PERIOD / 2):
+        raise MeasurementError("a reference edge has no feedback edge within half a period")
+    return nearest - reference
+
+
+def frequency_error_ppm(t, phase, start, stop, cycles_per_unit=10, target=OSCILLATOR_HZ):
+    """Mean oscillator frequency error over [start, stop] from a phase record in feedback cycles."""
+    t, phase = measure.checked(t, phase)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasurementError("frequency window lies outside the record")
+    first, last = np.interp([start, stop], t, phase)
+    frequency = cycles_per_unit * (last - first) / (stop - start)
+    return (frequency / target - 1.0) * 1e6
+
+
+def frequency_error_ppm_from_edges(edges, start, stop, divide=10, target=OSCILLATOR_HZ):
+    """The same from divided edges: whole cycles between the first and last edge in the window."""
+    inside = measure.edges_between(edges, start, stop)
+    return (divide * measure.frequency(inside) / target - 1.0) * 1e6
