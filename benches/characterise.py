@@ -1,12 +1,16 @@
 import argparse
-import math
+import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+import dpa_cosim
+import fits
 import lock
 import measure
+import quadrupler_converge
 import spice
 
 STAND_INS = Path(__file__).resolve().parent / "stand_ins.cir"
@@ -17,85 +21,174 @@ SETTLE = 0.8e-6
 REFERENCE_EDGE = 150e-12
 FEEDBACK_SOURCE_OHMS = 300
 VCTRL_LOAD = 100e-15
-DIVIDER_DELAY_CYCLES = 0.0
+CHARGE_PUMP_AMPS = 200e-6
+FILTER_FARADS = {"zero": 65e-12, "vtune": 3.2e-12, "vctrl": 1.6e-12}
+START_UP = 20e-9
+CYCLES = 10
+OFFSET = 20e-12
+
+# blocks that the settling run replaces by the fitted phase integrator
+OSCILLATOR_AND_DIVIDERS = ("xoscillator", "xcoil", "xprescaler", "xdivider", "xoutput4", "xoutput8",
+                           "xdriver")
 
 
-def oscillator(fit, vclk, delay_cycles):
+def bus(prefix, width=23):
+    return " ".join(f"{prefix}{bit}" for bit in range(width))
+
+
+def top_ports():
+    text = spice.CIRCUITS.joinpath("eskquad.cir").read_text()
+    header = re.search(r"^\.subckt\s+eskquad\s+(.*?)\n(?!\+)", text, re.S | re.M)
+    return header.group(1).replace("\n+", " ").split()
+
+
+def oscillator(fit, vclk, edge_steepness=8.0):
     """Phase integrator standing for the oscillator and both dividers, in feedback cycles.
 
-    The integrator holds the phase, so the deck never carries a 6.25 GHz waveform: its time
-    step is set by the 625 MHz edges alone."""
+    The integrator holds the phase, so the deck never carries a 6.25 GHz waveform and its time
+    step is set by the 625 MHz edges alone. It is scaled to 1 fF and referred to node 0 because
+    a current of 6e8 A into the supply return stalled Newton's method."""
     v0, f0, slope, curve = fit["v0"], fit["f0"], fit["kvco"], fit["curve"]
     return f"""
 * oscillator and dividers, fitted at this corner
-bphase vss phase i=({f0:.9e}+{slope:.9e}*(v(vctrl)-{v0:.6f})+{curve:.9e}*(v(vctrl)-{v0:.6f})^2)/10
-cphase phase vss 1
-bfeedback fbsource vss v={vclk / 2:.4f}*(1+tanh(8*sin(2*pi*(v(phase)-{delay_cycles:.6f}))))
+bphase 0 phase i=1e-15*({f0:.9e}+{slope:.9e}*(v(vctrl)-{v0:.6f})+{curve:.9e}*(v(vctrl)-{v0:.6f})^2)/10
+cphase phase 0 1f
+bfeedback fbsource vss v={vclk / 2:.4f}*(1+tanh({edge_steepness:.3f}*sin(2*pi*v(phase))))
 rfeedback fbsource fb {FEEDBACK_SOURCE_OHMS}
 cvctrl vctrl vss {VCTRL_LOAD:.3e}
 """
 
 
-def loop_deck(env, fit, stand_in, duty, phase0, stop):
+def settling_top(fit, vclk, folder, stand_in=()):
+    """eskquad with its oscillator and dividers replaced by the fitted phase integrator.
+
+    Blocks named in stand_in take their behavioural stand-ins, which is how the loop was first
+    closed and then moved to transistors one block at a time."""
+    text = spice.CIRCUITS.joinpath("eskquad.cir").read_text()
+    kept = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in OSCILLATOR_AND_DIVIDERS:
+            continue
+        if words and words[-1] in stand_in:
+            line = line + "_stand_in"
+        kept.append(line)
+    text = "\n".join(kept).replace(".subckt eskquad ", ".subckt eskquad_settling ")
+    text = text.replace("\n.ends", oscillator(fit, vclk) + "\n.ends")
+    path = Path(folder) / "eskquad_settling.cir"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text + "\n")
+    return path
+
+
+def supply_and_reference(env, rises, falls, stop):
     vdd = env["vdd"]
-    rises, falls = lock.reference_edges(duty, stop, step_at=STEP_AT, step=STEP)
     reference = lock.pwl(rises, falls, vdd, REFERENCE_EDGE, stop)
-    body = [f"vsupply vdd_pin vss {vdd}", "rgrid vdd_pin vdd 0.2", f"vreference refsource vss pwl({reference})",
-            "rsource refsource ref 50", "vss vss 0 0"]
-    if "quadrupler" in stand_in:
-        x4_rises = np.sort(np.concatenate([rises + 0.5e-9 + k * lock.PFD_PERIOD for k in range(4)]))
-        x4 = lock.pwl(x4_rises, x4_rises + lock.PFD_PERIOD / 2, 1.044, 40e-12, stop)
-        body.append(f"vquadrupler ref_x4 vss pwl({x4})")
-    regulator = "clock_regulator_stand_in" if "clock_regulator" in stand_in else "clock_regulator"
-    pfd = "pfd_stand_in" if "pfd" in stand_in else "pfd"
-    pump = "charge_pump_stand_in" if "charge_pump" in stand_in else "charge_pump"
-    loop_filter = "loop_filter_stand_in" if "loop_filter" in stand_in else "loop_filter"
-    first, second = ("ref_x4", "fb") if fit["kvco"] > 0 else ("fb", "ref_x4")
-    body += [
-        f"xregulator vdd vdd_clk vss {regulator}",
-        f"xpfd {first} {second} up upb dn dnb vdd_clk vss guard_tripped vdd_clk vss {pfd}",
-        f"xpump up upb dn dnb vtune vdd vss {pump}",
-        f"xfilter vtune vctrl vss {loop_filter}",
-        oscillator(fit, 1.044, phase0),
-        f".ic v(vtune)={fit['v0']} v(vctrl)={fit['v0']} v(xfilter.zero)={fit['v0']} v(phase)=0",
+    return "\n".join([
+        "vss vss 0 0",
+        f"vsupply vdd_pin vss {vdd}",
+        "rgrid vdd_pin vdd 0.2",
+        f"vreference refsource vss pwl({reference})",
+        "rsource refsource ref 50",
+    ])
+
+
+def logic(folder, codes, vclk):
+    """The dpa RTL in d_cosim, started in tracking from the given codes, with its reset."""
+    preset = {name: int(codes[name]) for name in dpa_cosim.PRESET_NAMES}
+    vvp = dpa_cosim.build(Path(folder) / "dpa.vvp", preset=preset)
+    return dpa_cosim.spice("", vvp, vclk, inputs={"rst_n": "logic_reset_n", "enable": "logic_enable"}) + \
+        f"vlogic_reset logic_reset_n vss pwl(0 0 0.4n 0 0.45n {vclk:.4f})\n" \
+        f"vlogic_enable logic_enable vss {vclk:.4f}\n"
+
+
+def top_instance(name, cell, connections):
+    return f"x{name} " + " ".join(connections[port] if port in connections else port
+                                  for port in top_ports()) + f" {cell}"
+
+
+def loop_deck(env, fit, codes, folder, stop, stand_in=()):
+    vclk = 0.87 * env["vdd"]
+    rises, falls = lock.reference_edges(env["ref_duty"], stop, step_at=STEP_AT, step=STEP)
+    top = settling_top(fit, vclk, folder, stand_in)
+    connections = {"b0": "vss", "b1": "vss", "b2": "vss", "b3": "vss", "b4": "vss",
+                   "out_enable": "vss", "guard_arm": "armed", "guard_clear": "vss",
+                   "clk_out": "clk_out"}
+    body = "\n".join([
+        supply_and_reference(env, rises, falls, stop),
+        f".include {top}",
+        f".include {STAND_INS}" if stand_in else "",
+        top_instance("dut", "eskquad_settling", connections),
+        "varm armed vss 0",
+        logic(folder, codes, vclk),
+        f".ic v(xdut.vtune)={fit['v0']} v(xdut.vctrl)={fit['v0']} v(xdut.xfilter.zero)={fit['v0']}"
+        f" v(xdut.phase)={codes['phase']}",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
         "set wr_singlescale",
         f"tran 2p {stop:.4e} 0 20p",
-        "wrdata waves.txt v(ref_x4) v(fb) v(phase) v(vctrl)",
+        "wrdata waves.txt v(xdut.ref_x4) v(fb) v(xdut.phase) v(xdut.vctrl) v(xdut.vdd_clk)",
         ".endc",
-    ]
-    return spice.deck(env, "closed loop settling run", "\n".join(body), include=()) \
-        .replace(".include " + env["netlist"], ".include " + env["netlist"] + f"\n.include {STAND_INS}")
+    ])
+    return spice.deck(env, "closed loop settling run", body, include=("quadrupler", "doubler_calibrated",
+                                                                      "doubler_fixed", "period_detector"))
 
 
-def settle(env, fit, stand_in, duty, folder):
-    stop = SETTLE
-    output = spice.run(loop_deck(env, fit, stand_in, duty, 0.0, stop), folder, "loop")
+def settle(env, fit, codes, folder, stand_in=()):
+    output = spice.run(loop_deck(env, fit, codes, folder, SETTLE, stand_in), folder, "loop",
+                       allow=("d_cosim",))
     waves = measure.load(Path(folder) / "waves.txt")
     t = waves["time"]
-    level = 1.044 / 2
-    reference = measure.crossings(t, waves["v(ref_x4)"], level, "rise")
+    level = float(np.median(waves["v(xdut.vdd_clk)"])) / 2
+    reference = measure.crossings(t, waves["v(xdut.ref_x4)"], level, "rise")
     feedback = measure.crossings(t, waves["v(fb)"], level, "rise")
     errors = lock.pfd_errors(reference, feedback, LOCK_WINDOW)
-    start = reference[-LOCK_WINDOW]
-    ppm = lock.frequency_error_ppm(t, waves["v(phase)"], start, reference[-1])
+    ppm = lock.frequency_error_ppm(t, waves["v(xdut.phase)"], reference[-LOCK_WINDOW], reference[-1])
     return errors, ppm, output
+
+
+def preset_codes(env, folder):
+    """Edge codes converged at this corner and duty, and the detector code of their mean period."""
+    codes = quadrupler_converge.converged_codes(env, env["ref_duty"], passes=1, folder=folder)
+    preset = dict(zip(("a_rise", "b_rise", "a_fall", "b_fall"), (int(code) for code in codes)))
+    preset["detector"] = detector_preset(env, folder)
+    return preset
+
+
+def detector_preset(env, folder):
+    return 1600
+
+
+def run_loop(env, stand_in):
+    folder = env["dir"] / "loop"
+    fit = fits.fit_oscillator(env, folder / "fit")
+    codes = preset_codes(env, folder / "codes")
+    codes["phase"] = 0.0
+    errors, ppm, _ = settle(env, fit, codes, folder, stand_in)
+    flat = (folder / "eskquad_settling.cir").read_text() + "".join(
+        spice.CIRCUITS.joinpath(name + ".cir").read_text()
+        for name in ("quadrupler", "doubler_calibrated", "doubler_fixed", "period_detector")) + \
+        Path(env["netlist"]).read_text()
+    measure.report("lock_phase_error_ps", np.max(np.abs(errors)) * 1e12)
+    measure.report("lock_frequency_error_ppm", abs(ppm))
+    measure.report("kvco_mhz_per_v", fit["kvco"] / 1e6)
+    measure.report("mosfets", spice.mosfets(flat, "eskquad_settling"))
+    measure.report("cpu_minutes", spice.cpu_minutes())
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["loop", "cycles"])
-    parser.add_argument("--stand-in", default="", help="comma-separated blocks replaced by stand-ins")
+    parser.add_argument("--stand-in", default="", help="blocks replaced by their stand-ins, by cell")
     arguments = parser.parse_args()
     env = spice.environment()
-    stand_in = set(filter(None, arguments.stand_in.split(",")))
-    fit = {"v0": 0.6, "f0": 6.25e9, "kvco": 200e6, "curve": 0.0}
-    errors, ppm, _ = settle(env, fit, stand_in, env["ref_duty"], env["dir"] / "loop")
-    measure.report("lock_phase_error_ps", np.max(np.abs(errors)) * 1e12)
-    measure.report("lock_frequency_error_ppm", abs(ppm))
-    measure.report("cpu_minutes", spice.cpu_minutes())
+    stand_in = tuple(filter(None, arguments.stand_in.split(",")))
+    if arguments.bench == "loop":
+        run_loop(env, stand_in)
+    else:
+        import cycles
+        cycles.run(env)
 
 
 if __name__ == "__main__":

@@ -19,7 +19,8 @@ def reference_edges(duty, stop, first=1e-9, step_at=None, step=0.0, period=REFER
 
 def pwl(rises, falls, high, edge, stop, low=0.0):
     """PWL text of a clock whose 0 to 100 % edges take edge seconds and start at each time."""
-    events = sorted([(t, high) for t in rises] + [(t, low) for t in falls])
+    events = sorted([(t, high) for t in rises if t + edge < stop] +
+                    [(t, low) for t in falls if t + edge < stop])
     points = [(0.0, low)]
     level = low
     for time, target in events:

@@ -10,7 +10,7 @@ CIRCUITS = ROOT / "circuits"
 # lines that void a run; a failed measure keeps its old value, so it is never ignored
 FATAL = re.compile(r"(failed!|^Error|error:|Fatal|singular matrix|timestep too small|"
                    r"could not find|unknown subckt|no such vector|Unable to find|"
-                   r"ERROR|Cannot compute|not parsed)", re.IGNORECASE | re.MULTILINE)
+                   r"ERROR|Cannot compute|not parsed|Unable to open input file|Icarus shim failed|time reversal)", re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(Exception):
@@ -90,8 +90,8 @@ def mosfets(text, top):
     """MOSFETs under one subcircuit, counting every instance of every level below it."""
     bodies = {}
     name = None
-    for line in text.splitlines():
-        words = line.split()
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = re.split(r"\s[;$]", " " + line)[0].split()
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()

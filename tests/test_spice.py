@@ -71,3 +71,13 @@ def test_environment_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SimulationError):
         spice.environment()
+
+
+def test_mosfets_reads_continuation_lines_and_inline_comments():
+    text = """.subckt pair a b
+xm1 a b
++ vss vss sg13_lv_nmos w=1u l=0.13u ; input device
+xm2 b a vss vss sg13_lv_nmos w=1u $ second
+.ends
+"""
+    assert spice.mosfets(text, "pair") == 2

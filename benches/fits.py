@@ -1,0 +1,103 @@
+import numpy as np
+
+import measure
+import spice
+from measure import MeasurementError
+
+TARGET_HZ = 6.25e9
+BANDS = 32
+SETTLE = 3e-9
+RUN = 6e-9
+
+
+def band_lines(band, vdd):
+    return "\n".join(f"vband{bit} b{bit} vss {vdd if band >> bit & 1 else 0}" for bit in range(5))
+
+
+def oscillator_deck(env, band, vctrl, stop, extra="", probes="v(tankp) v(tankn)"):
+    vdd = env["vdd"]
+    body = f"""vsupply vdd_pin vss {vdd}
+rgrid vdd_pin vdd 0.2
+vss vss 0 0
+vcontrol vctrl vss {vctrl}
+{band_lines(band, vdd)}
+xoscillator vctrl b0 b1 b2 b3 b4 tankp tankn vdd vss vco
+xcoil tankp tankn vdd vss coil
+xprescaler tankp tankn div2p div2n div2qp div2qn vdd vss div2_cml
+{extra}
+.ic v(tankp)={vdd + 0.2} v(tankn)={vdd - 0.2}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 3.2p {stop:.3e} 0 3.2p
+wrdata waves.txt {probes}
+.endc"""
+    return spice.deck(env, "oscillator with its prescaler load", body)
+
+
+def tank_crossings(waves, start):
+    t = waves["time"]
+    difference = waves["v(tankp)"] - waves["v(tankn)"]
+    if np.max(np.abs(difference[t > start])) < 0.1:
+        raise MeasurementError("the oscillator did not start")
+    edges = measure.crossings(t, difference, 0.0, "rise")
+    return edges[edges > start]
+
+
+def oscillator_frequency(env, folder, band, vctrl):
+    name = f"osc_b{band}_v{int(round(vctrl * 1000))}"
+    run_folder = folder / name
+    spice.run(oscillator_deck(env, band, vctrl, RUN), run_folder, "oscillator")
+    return measure.frequency(tank_crossings(measure.load(run_folder / "waves.txt"), SETTLE))
+
+
+def fit_oscillator(env, folder, window=(0.35, 0.85)):
+    """Band nearest 6.25 GHz at mid-window, then a quadratic of frequency against vctrl in it."""
+    middle = sum(window) / 2
+    low, high = 0, BANDS - 1
+    f_low = oscillator_frequency(env, folder, low, middle)
+    f_high = oscillator_frequency(env, folder, high, middle)
+    rising = f_high > f_low
+    while high - low > 1:
+        band = (low + high) // 2
+        f = oscillator_frequency(env, folder, band, middle)
+        if (f < TARGET_HZ) == rising:
+            low, f_low = band, f
+        else:
+            high, f_high = band, f
+    band, f_mid = min(((low, f_low), (high, f_high)), key=lambda pair: abs(pair[1] - TARGET_HZ))
+    points = [middle - 0.1, middle, middle + 0.1]
+    frequencies = [oscillator_frequency(env, folder, band, v) if v != middle else f_mid for v in points]
+    curve, slope, offset = np.polyfit(np.array(points) - middle, frequencies, 2)
+    roots = np.roots([curve, slope, offset - TARGET_HZ]).real
+    v0 = middle + roots[np.argmin(np.abs(roots))]
+    if not window[0] <= v0 <= window[1]:
+        raise MeasurementError(f"6.25 GHz needs vctrl {v0:.3f} V in band {band}, outside the window")
+    kvco = slope + 2 * curve * (v0 - middle)
+    return {"band": band, "v0": float(v0), "f0": TARGET_HZ, "kvco": float(kvco), "curve": float(curve)}
+
+
+def divider_delay(env, folder, band, vctrl):
+    """Delay from a rising tank zero crossing to the next rising fb edge, with its edge time."""
+    vclk = 0.87 * env["vdd"]
+    extra = f"""xregulator vdd vdd_clk vss clock_regulator
+xdivider div2p div2n fb vdd vdd_clk vss div5
+cfb fb vss 10f"""
+    run_folder = folder / "divider"
+    stop = SETTLE + 12e-9
+    spice.run(oscillator_deck(env, band, vctrl, stop, extra, "v(tankp) v(tankn) v(fb) v(vdd_clk)"),
+              run_folder, "divider")
+    waves = measure.load(run_folder / "waves.txt")
+    tank = tank_crossings(waves, SETTLE)
+    level = float(np.mean(waves["v(vdd_clk)"])) / 2
+    feedback = measure.crossings(waves["time"], waves["v(fb)"], level, "rise")
+    feedback = feedback[feedback > SETTLE + 2e-9]
+    if feedback.size < 3:
+        raise MeasurementError("the divider gave fewer than three fb edges")
+    period = np.mean(np.diff(tank))
+    ratio = np.mean(np.diff(feedback)) / period
+    if abs(ratio - 10) > 0.05:
+        raise MeasurementError(f"fb runs at 1/{ratio:.2f} of the oscillator")
+    delay = feedback[0] - tank[tank < feedback[0]][-1]
+    return float(delay), float(period)

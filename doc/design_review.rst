@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by readers who had only the requirements and the
+plan. Each finding below has a failing case, the fix now carried by the design, and the test or run
+that covers it. Where no test exists yet, the reason is given and the item stands in
+``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - high
+     - CMOS clock stages on the shared 1.2 V supply move 0.3 to 0.5 ps/mV at slow, so 10 mV of
+       ripple on an unfiltered output path alone gives about 7 ps peak-to-peak, over the 6 ps limit.
+     - Every edge-setting CMOS stage runs from ``vdd_clk`` of ``clock_regulator``. ``div5`` is
+       retimed by a CML flip-flop. Oscillator pushing is held to 5 MHz/V. The budget is taken at
+       Kvco of 0.6 times nominal.
+     - ``regulator`` bench (rejection at the ripple trough, reference-path sensitivity),
+       ``div5`` bench (output-path sensitivity), ``vco`` bench (pushing). The model's supply
+       jitter figure is not built yet.
+   * - DR2
+     - high
+     - A detector that gates a 0.8 ns ``ref_x4`` pulse into a DTC needing about 1.4 ns aborts the
+       ramp and reads the pulse width instead of the period, so DPA learns nothing.
+     - The selected edge sets a latch whose level drives the detector DTC, and only the edge that
+       ends the period clocks the sampler.
+     - ``detector`` bench: code sweep around each period's reading (``flip_width_steps``).
+   * - DR3
+     - high
+     - Defaults set for typical give B minus A of 1.97 ns at slow. At 55 % duty the shortest
+       ``ref_x2`` interval falls below the fixed delay, ``ref_x4`` loses an edge and DPA runs
+       into ``range_exhausted``.
+     - Centred defaults (B minus A of 1.42 ns at typical), a fixed delay of 0.55 ns, ramps that
+       discharge when the input returns, and the rule that fixed delay plus reset is shorter than
+       the shortest ``ref_x2`` interval before DPA.
+     - ``quadrupler`` bench from the defaults at slow, fast and slow-cold, both duties
+       (``edges_per_period``, ``shortest_interval_ps``).
+   * - DR4
+     - high
+     - A whole-transistor settling run takes about 2.3 hours a corner, far over the CI budget.
+     - Two runs at each corner: a settling run with behavioural oscillator and dividers fitted
+       at that corner, and ten reference cycles of the whole transistor deck started in lock.
+     - ``loop`` and ``cycles`` benches print ``cpu_minutes`` and ``mosfets``. The whole-deck
+       settling run is the make target ``settle-transistors``.
+   * - DR5
+     - high
+     - A divide-by-5 of kit flip-flops needs about 500 ps against a 320 ps input period.
+     - Dynamic CMOS divide-by-5, retimed by a CML flip-flop, required to toggle at 1.15 times
+       3.125 GHz at slow and slow-cold.
+     - ``div5`` bench, driven by the real ``div2_cml``, printing the highest dividing frequency
+       at both ends of the temperature range.
+   * - DR6
+     - medium
+     - A PFD of kit flip-flops overlaps up and down for 0.4 to 0.55 ns, so 3 % pump mismatch and
+       a slew difference at the inputs reach the 20 ps static phase error limit.
+     - Custom PFD with a 150 to 250 ps reset pulse, identical input buffers, and a pump whose
+       amplifier holds a replica branch at ``vtune``.
+     - ``pfd_cp`` bench: reset pulse, mismatch at 0.35, 0.60 and 0.85 V, static phase error.
+   * - DR7
+     - medium
+     - No single DTC step of 1.0 to 1.5 ps exists over an R times C spread of 1.54, and a binary
+       bank of minimum MIM units has too much DNL at its top carry.
+     - Step at most 1.0 ps at slow, full scale at least 2.5 ns at fast, unary cells above eight
+       binary bits.
+     - ``dtc`` bench: step, full scale and largest local step at each corner. The five-seed
+       mismatch run is not built yet.
+   * - DR8
+     - medium
+     - Band search could leave too little tuning range for temperature drift, so vtune reaches a
+       rail after locking cold and heating.
+     - Neighbour comparison after the binary search, drift at most 25 MHz, fine range at least
+       three band steps.
+     - ``vco`` bench: drift at fixed band and vtune, and the range left after half a band step
+       (``drift_margin_mhz``). The band search and the model's temperature ramp are not built
+       yet.
+   * - DR9
+     - medium
+     - When ``ref`` stops, ``clk_logic`` stops with it and ``locked`` stays high while vtune runs
+       to a rail.
+     - A watchdog in the ``clk_count`` domain clears ``locked`` and raises ``alarm``, the pump is
+       held, and the sequencer relocks when ``ref`` returns.
+     - Not built yet: the watchdog and sequencer belong to the rest of the logic.
+   * - DR10
+     - low
+     - With worst-case passives and Kvco at 1.6 times nominal the first filter had 42 degrees of
+       phase margin.
+     - Poles at 5 and 15 times crossover (C2 3.2 pF, R3 2.6 kohm, C3 1.6 pF).
+     - The model's phase margin is not built yet. The ``loop`` bench shows the settling of a
+       100 ps step at each corner.
+
+Second review of the revised plan
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR11
+     - high
+     - A detector latch cleared at the ``clk_logic`` edge while the detector DTC still ramps back
+       reads one start edge as long every cycle, so DPA shrinks that period below the fixed delay.
+     - The latch is armed about 1 ns after the ``clk_logic`` edge and clears itself 0.2 ns after
+       sampling. The detector DTC returns with code 0.
+     - ``detector`` bench: start edges placed 0 to 2 ns after the ``clk_logic`` edge
+       (``start_edge_cases``) and the code sweep around each reading.
+   * - DR12
+     - high
+     - Stages on the regulated rail at 0.99 V move 0.6 to 1.0 ps/mV, and at the ripple trough the
+       pass device has less headroom than its saturation voltage at 125 C.
+     - Regulator rejection of 26 dB at the trough is binding, with 0.83 times vdd and 30 dB as the
+       fallback. Reference and divider paths are matched. The pump's up gate and compensation are
+       referred to vdd.
+     - ``regulator`` bench at slow (``rejection_db``, ``headroom_mv``). ``pfd_cp`` with ripple.
+   * - DR13
+     - high
+     - With ``ref`` stopped the PFD holds down on and vtune falls past 0.2 V within 17 ns, long
+       before the watchdog acts.
+     - A missing-edge guard beside the PFD tristates the pump when up or down stays high for
+       2.4 ns.
+     - ``pfd_cp`` bench with ``ref_x4`` stopped (``guard_tristate_ns``, ``guard_vtune_mv``).
+   * - DR14
+     - medium
+     - With one detector default the target code differs by 862 steps between corners, and edge
+       codes drift together by twice the detector's travel until a code reaches an end.
+     - The DPA starts by reading the four periods and setting the detector code to their mean.
+       Each update moves the other three accumulators a third of the step the other way.
+     - ``dpa`` self-checking bench from reset on slow-like and fast-like models, both duties.
+   * - DR15
+     - medium
+     - The detector bench simulated 1.23 us of quadrupler and detector, about 64 minutes a run.
+     - The quadrupler runs four periods at each code set. The detector alone is then driven by
+       its measured edges while the DPA's read runs in ``d_cosim``.
+     - ``detector`` bench prints ``cpu_minutes`` and ``mosfets``.

@@ -1,0 +1,504 @@
+`timescale 1ns / 1fs
+
+module dpa_tb;
+
+    localparam real REF_PERIOD = 6.4;
+
+    int failures = 0;
+
+    // clocks and control
+    logic ref_buf = 1'b0;
+    logic clk_logic = 1'b0;
+    logic rst_n = 1'b0;
+    logic enable = 1'b0;
+    logic start_in_tracking = 1'b0;
+    logic read_request = 1'b0;
+    logic early = 1'b0;
+    logic [11:0] default_code [4];
+    logic [11:0] default_detector;
+    logic [7:0] cycles_per_select = 8'd16;
+    logic [2:0] fine_gear = 3'd5;
+
+    logic [1:0] select;
+    logic [11:0] detector_code, a_rise, b_rise, a_fall, b_fall;
+    logic [11:0] read_code [4];
+    logic read_busy, read_done, converged, range_exhausted;
+    logic [22:0] ar, br, af, bf, d;
+
+    dpa #(
+        .RESET_A_RISE(12'd720), .RESET_B_RISE(12'd2470), .RESET_A_FALL(12'd720),
+        .RESET_B_FALL(12'd2470), .RESET_DETECTOR(12'd1600)
+    ) dut (
+        .clk_logic, .rst_n, .enable, .start_in_tracking,
+        .default_a_rise(default_code[0]), .default_b_rise(default_code[1]),
+        .default_a_fall(default_code[2]), .default_b_fall(default_code[3]),
+        .default_detector, .cycles_per_select, .fine_gear, .early, .read_request,
+        .select, .detector_code, .a_rise, .b_rise, .a_fall, .b_fall,
+        .read_t0(read_code[0]), .read_t1(read_code[1]), .read_t2(read_code[2]),
+        .read_t3(read_code[3]), .read_busy, .read_done, .converged, .range_exhausted
+    );
+
+    edge_codes lines (
+        .ref_buf, .rst_n, .a_rise, .b_rise, .a_fall, .b_fall, .detector_code,
+        .ar, .br, .af, .bf, .d
+    );
+
+    // quadrupler and detector model, delays in ns
+    real duty = 0.5;
+    real offset [4];
+    real step [4];
+    real offset_d, step_d;
+    real noise_ps = 0.0;
+    real fixed_delay = 0.55;
+    real reset_time = 0.3;
+    real inl_unary [4][16];
+    real inl_binary [4][8];
+    real inl_d_unary [16];
+    real dnl_max = 0.0;
+
+    function automatic void check(input bit ok, input string what);
+        if (!ok) begin
+            failures++;
+            $display("FAIL at %0.1f ns: %s", $realtime, what);
+        end
+    endfunction
+
+    // line decode with a thermometer check
+    function automatic int decode(input logic [22:0] value, input string name);
+        int ones = 0;
+        for (int k = 0; k < 15; k++) begin
+            if (value[8 + k])
+                ones++;
+            if (k > 0 && value[8 + k] && !value[7 + k]) begin
+                failures++;
+                $display("FAIL at %0.1f ns: %s lines not thermometer", $realtime, name);
+            end
+        end
+        return ones * 256 + int'(value[7:0]);
+    endfunction
+
+    // code to delay, with a bounded integral nonlinearity
+    function automatic real inl(input int which, input int code);
+        real sum = inl_unary[which][code >> 8];
+        for (int b = 0; b < 8; b++)
+            if (code[b])
+                sum += inl_binary[which][b];
+        return sum;
+    endfunction
+
+    function automatic real edge_delay(input int which, input int code);
+        return offset[which] + (real'(code) + inl(which, code)) * step[which] * 1.0e-3;
+    endfunction
+
+    function automatic real detector_delay(input int code);
+        return offset_d + (real'(code) + inl_d_unary[code >> 8]) * step_d * 1.0e-3;
+    endfunction
+
+    real period [4];
+
+    function automatic void model_periods();
+        real edge_a = edge_delay(0, int'(a_rise));
+        real edge_b = edge_delay(1, int'(b_rise));
+        real edge_c = duty * REF_PERIOD + edge_delay(2, int'(a_fall));
+        real edge_dd = duty * REF_PERIOD + edge_delay(3, int'(b_fall));
+        period[0] = edge_b - edge_a;
+        period[1] = edge_c - edge_b;
+        period[2] = edge_dd - edge_c;
+        period[3] = edge_a + REF_PERIOD - edge_dd;
+    endfunction
+
+    function automatic real spread_ps();
+        real low, high;
+        model_periods();
+        low = period[0];
+        high = period[0];
+        for (int i = 1; i < 4; i++) begin
+            if (period[i] < low) low = period[i];
+            if (period[i] > high) high = period[i];
+        end
+        return (high - low) * 1.0e3;
+    endfunction
+
+    // twice the largest step with its nonlinearity, and a margin for the decision noise
+    function automatic real spread_limit();
+        real largest = step_d;
+        foreach (step[i])
+            if (step[i] > largest)
+                largest = step[i];
+        return 2.0 * (1.0 + dnl_max) * largest + 0.5;
+    endfunction
+
+    // expected read: the largest detector code whose delay is shorter than the period
+    function automatic int expected_read(input real period);
+        int code = 0;
+        for (int bit_index = 11; bit_index >= 0; bit_index--)
+            if (detector_delay(code + (1 << bit_index)) < period)
+                code += 1 << bit_index;
+        return code;
+    endfunction
+
+    // fixed-seed decision noise
+    logic [15:0] lfsr = 16'hace1;
+
+    function automatic real noise();
+        lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+        return (real'(lfsr) / 65535.0 - 0.5) * 2.0 * noise_ps * 1.0e-3;
+    endfunction
+
+    // reference and clk_logic
+    initial forever begin
+        ref_buf = 1'b1;
+        #(duty * REF_PERIOD);
+        ref_buf = 1'b0;
+        #((1.0 - duty) * REF_PERIOD);
+    end
+
+    always @(posedge ref_buf)
+        clk_logic <= #0.2 ~clk_logic;
+
+    // doubler edges; a ramp is busy from its input edge to its output edge
+    logic qa = 1'b0, qb = 1'b0;
+    bit busy_rise_a, busy_rise_b, busy_fall_a, busy_fall_b, busy_detector;
+    real last_edge = -100.0;
+    real shortest_interval = 100.0;
+    bit interval_watch = 1'b0;
+
+    always @(posedge ref_buf) begin : rise_edges
+        real delay_a, delay_b;
+        delay_a = edge_delay(0, decode(ar, "ar"));
+        delay_b = edge_delay(1, decode(br, "br"));
+        busy_rise_a = 1'b1;
+        busy_rise_b = 1'b1;
+        fork
+            begin #(delay_a) busy_rise_a = 1'b0; qa = 1'b1; x2_edge(); end
+            begin #(delay_b) busy_rise_b = 1'b0; qb = 1'b1; x2_edge(); end
+        join_none
+    end
+
+    always @(negedge ref_buf) begin : fall_edges
+        real delay_c, delay_dd;
+        delay_c = edge_delay(2, decode(af, "af"));
+        delay_dd = edge_delay(3, decode(bf, "bf"));
+        busy_fall_a = 1'b1;
+        busy_fall_b = 1'b1;
+        fork
+            begin #(delay_c) busy_fall_a = 1'b0; qa = 1'b0; x2_edge(); end
+            begin #(delay_dd) busy_fall_b = 1'b0; qb = 1'b0; x2_edge(); end
+        join_none
+    end
+
+    always @(ar) check(!rst_n || !busy_rise_a, "ar changed while its ramp ran");
+    always @(br) check(!rst_n || !busy_rise_b, "br changed while its ramp ran");
+    always @(af) check(!rst_n || !busy_fall_a, "af changed while its ramp ran");
+    always @(bf) check(!rst_n || !busy_fall_b, "bf changed while its ramp ran");
+    always @(d) check(!rst_n || !busy_detector, "detector lines changed while its ramp ran");
+
+    // period detector: armed 1 ns after clk_logic, started by the selected edge, ended by the next
+    int detector_stage = 0;
+    real armed_at, started_at, threshold;
+    logic [1:0] armed_select;
+    int missed_decisions = 0;
+
+    always @(posedge clk_logic) begin
+        if (detector_stage != 0 && rst_n)
+            missed_decisions++;
+        detector_stage = 1;
+        armed_at = $realtime + 1.0;
+        #0.1 armed_select = select;
+    end
+
+    function automatic bit state_matches(input logic [1:0] which);
+        case (which)
+            2'd0: return qa && !qb;
+            2'd1: return qa && qb;
+            2'd2: return !qa && qb;
+            default: return !qa && !qb;
+        endcase
+    endfunction
+
+    task automatic x2_edge();
+        real now = $realtime;
+        if (interval_watch && now - last_edge < shortest_interval)
+            shortest_interval = now - last_edge;
+        last_edge = now;
+        if (detector_stage == 1 && now >= armed_at && state_matches(armed_select)) begin
+            started_at = now;
+            threshold = detector_delay(decode(d, "d")) + noise();
+            busy_detector = 1'b1;
+            detector_stage = 2;
+            fork begin #(threshold) busy_detector = 1'b0; end join_none
+        end else if (detector_stage == 2) begin
+            early <= #0.3 (now - started_at) > threshold;
+            detector_stage = 0;
+        end
+    endtask
+
+    function automatic bit at_end(input logic [11:0] code);
+        return code == 12'd0 || code == 12'd4095;
+    endfunction
+
+    // per-cycle watchers
+    logic [21:0] accumulator_sum, tracking_sum;
+    bit sum_watch = 1'b0;
+    bit end_watch = 1'b0;
+    bit code_at_end = 1'b0;
+    bit sum_moved = 1'b0;
+
+    always @(posedge clk_logic) begin
+        #0.1;
+        accumulator_sum = 22'(dut.accumulator[0]) + 22'(dut.accumulator[1]) +
+                          22'(dut.accumulator[2]) + 22'(dut.accumulator[3]);
+        if (sum_watch && accumulator_sum != tracking_sum)
+            sum_moved = 1'b1;
+        if (end_watch && (at_end(a_rise) || at_end(b_rise) || at_end(a_fall) || at_end(b_fall) ||
+                          at_end(dut.track_code)))
+            code_at_end = 1'b1;
+    end
+
+    // corner models
+    task automatic set_model(input string corner, input real duty_cycle, input real noise_amplitude);
+        real scale, base_step;
+        if (corner == "slow") begin
+            scale = 1.23;
+            base_step = 1.0;
+        end else if (corner == "fast") begin
+            scale = 0.8;
+            base_step = 0.65;
+        end else begin
+            scale = 1.0;
+            base_step = 0.8;
+        end
+        duty = duty_cycle;
+        noise_ps = noise_amplitude;
+        offset[0] = 0.200 * scale;
+        offset[1] = 0.210 * scale;
+        offset[2] = 0.190 * scale;
+        offset[3] = 0.205 * scale;
+        step[0] = base_step * 1.000;
+        step[1] = base_step * 1.010;
+        step[2] = base_step * 0.995;
+        step[3] = base_step * 1.005;
+        offset_d = 0.22 * scale;
+        step_d = base_step * 1.01;
+        fixed_delay = 0.55 * scale;
+        reset_time = 0.3 * scale;
+    endtask
+
+    task automatic set_nonlinearity();
+        logic [15:0] pattern = 16'h5a3c;
+        for (int which = 0; which < 4; which++) begin
+            for (int k = 0; k < 16; k++) begin
+                pattern = {pattern[14:0], pattern[15] ^ pattern[13] ^ pattern[12] ^ pattern[10]};
+                inl_unary[which][k] = (real'(pattern[7:0]) / 255.0 - 0.5) * 0.4;
+            end
+            for (int b = 0; b < 8; b++) begin
+                pattern = {pattern[14:0], pattern[15] ^ pattern[13] ^ pattern[12] ^ pattern[10]};
+                inl_binary[which][b] = (real'(pattern[7:0]) / 255.0 - 0.5) * 0.016 * real'(b + 1);
+            end
+        end
+        for (int k = 0; k < 16; k++) begin
+            pattern = {pattern[14:0], pattern[15] ^ pattern[13] ^ pattern[12] ^ pattern[10]};
+            inl_d_unary[k] = (real'(pattern[7:0]) / 255.0 - 0.5) * 0.2;
+        end
+
+        // largest local step error of the four edge banks, in steps
+        for (int which = 0; which < 4; which++)
+            for (int code = 0; code < 4095; code++) begin
+                real error = inl(which, code + 1) - inl(which, code);
+                if (error < 0.0) error = -error;
+                if (error > dnl_max) dnl_max = error;
+            end
+        $display("model dnl = %0.3f steps", dnl_max);
+        check(dnl_max < 0.5, "model dnl is not under 0.5 step");
+    endtask
+
+    task automatic restart(input bit preset);
+        rst_n = 1'b0;
+        enable = 1'b0;
+        start_in_tracking = preset;
+        sum_watch = 1'b0;
+        end_watch = 1'b0;
+        interval_watch = 1'b0;
+        repeat (3) @(posedge clk_logic);
+        #1.0 rst_n = 1'b1;
+        repeat (2) @(posedge clk_logic);
+        #1.0;
+        shortest_interval = 100.0;
+        interval_watch = 1'b1;
+        missed_decisions = 0;
+        code_at_end = 1'b0;
+        sum_moved = 1'b0;
+        enable = 1'b1;
+    endtask
+
+    // one calibration from reset
+    task automatic calibrate(input string corner, input real duty_cycle, input real noise_amplitude);
+        real spread, limit, hold, started, converged_at;
+        real late_spread = 0.0;
+        real period_sum [4];
+        real mean_spread, low, high;
+        int samples = 0;
+        int start_detector, low_detector, high_detector;
+        int drops = 0;
+        string name = $sformatf("%s %0.0f%% duty", corner, duty_cycle * 100.0);
+
+        set_model(corner, duty_cycle, noise_amplitude);
+        restart(1'b0);
+        started = $realtime;
+        converged_at = -1.0;
+        foreach (period_sum[i])
+            period_sum[i] = 0.0;
+
+        @(posedge read_done);
+        #0.5;
+        start_detector = dut.track_code;
+        low_detector = start_detector;
+        high_detector = start_detector;
+        tracking_sum = accumulator_sum;
+        sum_watch = 1'b1;
+        end_watch = 1'b1;
+
+        while ($realtime - started < 6000.0) begin
+            @(posedge clk_logic);
+            #0.5;
+            if (converged && converged_at < 0.0)
+                converged_at = $realtime - started;
+            if (!converged && converged_at >= 0.0)
+                drops++;
+            if ($realtime - started > 5000.0) begin
+                if (spread_ps() > late_spread)
+                    late_spread = spread_ps();
+                foreach (period[i])
+                    period_sum[i] += period[i];
+                samples++;
+            end
+            if (int'(dut.track_code) < low_detector) low_detector = dut.track_code;
+            if (int'(dut.track_code) > high_detector) high_detector = dut.track_code;
+        end
+
+        spread = spread_ps();
+        limit = spread_limit();
+        low = period_sum[0];
+        high = period_sum[0];
+        foreach (period_sum[i]) begin
+            if (period_sum[i] < low) low = period_sum[i];
+            if (period_sum[i] > high) high = period_sum[i];
+        end
+        mean_spread = (high - low) / real'(samples) * 1.0e3;
+        hold = fixed_delay + reset_time;
+        $display("%s: converged at %0.0f ns, spread %0.2f ps at the end, %0.2f ps of the mean periods over the last us, %0.2f ps at worst in it (limit %0.2f), detector %0d to %0d from %0d, shortest interval %0.3f ns, codes %0d %0d %0d %0d",
+                 name, converged_at, spread, mean_spread, late_spread, limit, low_detector, high_detector,
+                 start_detector, shortest_interval, a_rise, b_rise, a_fall, b_fall);
+        check(converged_at >= 0.0 && converged_at <= 3000.0, {name, ": no convergence within 3 us"});
+        check(drops == 0, {name, ": converged dropped"});
+        check(spread <= limit && mean_spread <= limit, {name, ": period spread over the limit"});
+        check(high_detector - start_detector < 5 && start_detector - low_detector < 5,
+              {name, ": detector code moved 5 steps or more"});
+        check(!sum_moved, {name, ": mean edge code changed during tracking"});
+        check(!code_at_end && !range_exhausted, {name, ": a code reached an end"});
+        check(shortest_interval > hold, {name, ": ref_x2 interval shorter than the fixed delay and reset"});
+        check(missed_decisions == 0, {name, ": detector model missed a decision"});
+    endtask
+
+    // period monitor read while tracking
+    task automatic monitor_read();
+        @(posedge clk_logic);
+        #1.0 read_request = 1'b1;
+        @(posedge clk_logic);
+        #1.0 read_request = 1'b0;
+        @(posedge read_done);
+        #0.5;
+        model_periods();
+        for (int i = 0; i < 4; i++) begin
+            int expected = expected_read(period[i]);
+            check(int'(read_code[i]) >= expected - 1 && int'(read_code[i]) <= expected + 1,
+                  $sformatf("monitor read %0d gives %0d, model %0d", i, read_code[i], expected));
+        end
+        check(!sum_moved, "mean edge code changed across a monitor read");
+    endtask
+
+    // start in tracking from converged codes
+    task automatic preset_start();
+        logic [11:0] preset [4];
+        logic [11:0] preset_detector = dut.track_code;
+        int moved = 0;
+        preset[0] = a_rise;
+        preset[1] = b_rise;
+        preset[2] = a_fall;
+        preset[3] = b_fall;
+        foreach (preset[i])
+            default_code[i] = preset[i];
+        default_detector = preset_detector;
+        restart(1'b1);
+        repeat (2) @(posedge clk_logic);
+        #0.5;
+        check(converged && !read_busy, "preset start is not tracking at once");
+        tracking_sum = accumulator_sum;
+        sum_watch = 1'b1;
+        end_watch = 1'b1;
+        repeat (160) @(posedge clk_logic);
+        #0.5;
+        foreach (preset[i]) begin
+            int now = (i == 0) ? a_rise : (i == 1) ? b_rise : (i == 2) ? a_fall : b_fall;
+            if (now - int'(preset[i]) > moved) moved = now - int'(preset[i]);
+            if (int'(preset[i]) - now > moved) moved = int'(preset[i]) - now;
+        end
+        $display("preset start: spread %0.2f ps, largest code move %0d", spread_ps(), moved);
+        check(converged, "preset start lost convergence");
+        check(moved <= 3, "preset codes moved more than 3 steps");
+        check(spread_ps() <= spread_limit(), "preset start spread over the limit");
+        check(!sum_moved, "mean edge code changed after a preset start");
+    endtask
+
+    // hold freezes every code
+    task automatic hold_check();
+        logic [59:0] held;
+        enable = 1'b0;
+        repeat (2) @(posedge clk_logic);
+        #0.5;
+        held = {a_rise, b_rise, a_fall, b_fall, detector_code};
+        repeat (40) @(posedge clk_logic);
+        #0.5;
+        check(held == {a_rise, b_rise, a_fall, b_fall, detector_code}, "codes moved while disabled");
+        enable = 1'b1;
+    endtask
+
+    // a dtc_b whose step is too small for 1.6 ns within its range
+    task automatic impossible();
+        real started;
+        set_model("typical", 0.5, 0.0);
+        step[1] = 0.3;
+        restart(1'b0);
+        started = $realtime;
+        while (!range_exhausted && $realtime - started < 10000.0)
+            @(posedge clk_logic);
+        $display("impossible model: range_exhausted %0b after %0.0f ns (expected)",
+                 range_exhausted, $realtime - started);
+        check(range_exhausted, "range_exhausted not raised for an impossible model");
+    endtask
+
+    initial begin
+        set_nonlinearity();
+        default_code = '{12'd720, 12'd2470, 12'd720, 12'd2470};
+        default_detector = 12'd1600;
+        set_model("typical", 0.5, 0.0);
+
+        calibrate("typical", 0.45, 0.4);
+        monitor_read();
+        hold_check();
+        calibrate("typical", 0.55, 0.4);
+        preset_start();
+
+        default_code = '{12'd720, 12'd2470, 12'd720, 12'd2470};
+        default_detector = 12'd1600;
+        calibrate("slow", 0.45, 0.0);
+        calibrate("slow", 0.55, 0.0);
+        calibrate("fast", 0.45, 0.0);
+        calibrate("fast", 0.55, 0.4);
+        impossible();
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,71 @@
+import numpy as np
+import pytest
+
+import lock
+from measure import MeasurementError
+
+
+def test_reference_edges_follow_duty_and_step():
+    rises, falls = lock.reference_edges(0.45, 30e-9, first=1e-9, step_at=10e-9, step=100e-12)
+    assert rises[:2] == pytest.approx([1e-9, 7.4e-9])
+    assert rises[2] == pytest.approx(13.9e-9)
+    assert (falls - rises) == pytest.approx(np.full(rises.size, 0.45 * 6.4e-9))
+
+
+def test_pwl_holds_levels_between_edges():
+    text = lock.pwl([1e-9], [2e-9], 1.2, 0.1e-9, 3e-9)
+    values = [float(word) for word in text.split()]
+    assert values[::2] == pytest.approx([0, 1e-9, 1.1e-9, 2e-9, 2.1e-9, 3e-9])
+    assert values[1::2] == pytest.approx([0, 0, 1.2, 1.2, 0, 0])
+
+
+def test_pwl_refuses_overlapping_edges():
+    with pytest.raises(MeasurementError):
+        lock.pwl([1e-9], [1.05e-9], 1.2, 0.1e-9, 3e-9)
+
+
+def test_pfd_errors_keep_sign():
+    reference = np.arange(100) * 1.6e-9
+    late = lock.pfd_errors(reference, reference + 20e-12, 64)
+    early = lock.pfd_errors(reference, reference - 30e-12, 64)
+    assert late == pytest.approx(np.full(64, 20e-12))
+    assert early == pytest.approx(np.full(64, -30e-12))
+
+
+def test_pfd_errors_take_the_last_window_only():
+    reference = np.arange(100) * 1.6e-9
+    feedback = reference.copy()
+    feedback[:36] += 300e-12
+    assert np.max(np.abs(lock.pfd_errors(reference, feedback, 64))) == pytest.approx(0, abs=1e-15)
+    feedback[-1] += 25e-12
+    assert lock.pfd_errors(reference, feedback, 64)[-1] == pytest.approx(25e-12)
+
+
+def test_pfd_errors_fail_on_a_missing_feedback_edge():
+    reference = np.arange(100) * 1.6e-9
+    feedback = np.delete(reference, 80)
+    with pytest.raises(MeasurementError):
+        lock.pfd_errors(reference, feedback, 64)
+    with pytest.raises(MeasurementError):
+        lock.pfd_errors(reference[:10], reference, 64)
+
+
+def test_frequency_error_of_a_known_phase_ramp():
+    t = np.linspace(0, 1e-6, 1001)
+    phase = 625e6 * (1 + 50e-6) * t
+    assert lock.frequency_error_ppm(t, phase, 0.2e-6, 0.9e-6) == pytest.approx(50, rel=1e-6)
+    assert lock.frequency_error_ppm(t, 625e6 * (1 - 80e-6) * t, 0.2e-6, 0.9e-6) == pytest.approx(-80)
+    with pytest.raises(MeasurementError):
+        lock.frequency_error_ppm(t, phase, 0.5e-6, 1.5e-6)
+
+
+def test_frequency_error_from_divided_edges():
+    edges = np.arange(200) / (625e6 * (1 + 20e-6))
+    assert lock.frequency_error_ppm_from_edges(edges, 0, 1e-6) == pytest.approx(20, abs=0.01)
+
+
+def test_pwl_ends_at_stop_after_its_last_edge():
+    values = [float(word) for word in lock.pwl([1e-9], [2.95e-9], 1.2, 0.1e-9, 3e-9).split()]
+    times = values[::2]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert times[-1] == pytest.approx(3e-9)
