@@ -86,8 +86,8 @@ def supply_and_reference(env, rises, falls, stop):
     reference = lock.pwl(rises, falls, vdd, REFERENCE_EDGE, stop)
     return "\n".join([
         "vss vss 0 0",
-        f"vsupply vdd_pin vss {vdd}",
-        "rgrid vdd_pin vdd 0.2",
+        f"vsupply supply_pin vss {vdd}",
+        "rgrid supply_pin supply 0.2",
         f"vreference refsource vss pwl({reference})",
         "rsource refsource ref 50",
     ])
@@ -103,8 +103,12 @@ def logic(folder, codes, vclk):
 
 
 def top_instance(name, cell, connections):
-    return f"x{name} " + " ".join(connections[port] if port in connections else port
-                                  for port in top_ports()) + f" {cell}"
+    """An instance of the top with every port on its own net unless connections name another.
+
+    The supply net is called supply, never vdd: on a long instance line ngspice took the net vdd
+    for the parameter vdd and left the whole IP unpowered."""
+    connections = {"vdd": "supply", **connections}
+    return f"x{name} " + " ".join(connections.get(port, port) for port in top_ports()) + f" {cell}"
 
 
 def loop_deck(env, fit, codes, folder, stop, stand_in=()):
@@ -121,8 +125,11 @@ def loop_deck(env, fit, codes, folder, stop, stand_in=()):
         top_instance("dut", "eskquad_settling", connections),
         "varm armed vss 0",
         logic(folder, codes, vclk),
+        # the phase starts a quarter cycle before an fb edge, so fb is low and settled at the
+        # operating point rather than at the pfd's input threshold
         f".ic v(xdut.vtune)={fit['v0']} v(xdut.vctrl)={fit['v0']} v(xdut.xfilter.zero)={fit['v0']}"
         f" v(xdut.phase)={codes['phase']}",
+        ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
@@ -164,7 +171,7 @@ def run_loop(env, stand_in):
     folder = env["dir"] / "loop"
     fit = fits.fit_oscillator(env, folder / "fit")
     codes = preset_codes(env, folder / "codes")
-    codes["phase"] = 0.0
+    codes["phase"] = 0.75
     errors, ppm, _ = settle(env, fit, codes, folder, stand_in)
     flat = (folder / "eskquad_settling.cir").read_text() + "".join(
         spice.CIRCUITS.joinpath(name + ".cir").read_text()

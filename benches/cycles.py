@@ -16,19 +16,19 @@ OFFSET = 20e-12
 FIRST_EDGE = 1e-9
 STANDARD_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PROBES = ("v(xdut.ref_x4) v(fb) v(xdut.tankp) v(xdut.tankn) v(xdut.vtune) v(xdut.xfilter.zero) "
-          "v(xdut.vctrl) v(xdut.vdd_clk) v(vdd_pin) i(vsupply)")
+          "v(xdut.vctrl) v(xdut.vdd_clk) v(supply_pin) i(vsupply)")
 
 
 def fabric_load():
     """Four sg13g2_buf_8 inputs and 200 fF of wire on clk_out."""
-    lines = [f"xload{k} fabric{k} clk_out vdd vss sg13g2_buf_8" for k in range(4)]
+    lines = [f"xload{k} fabric{k} clk_out supply vss sg13g2_buf_8" for k in range(4)]
     return "\n".join(lines + ["cwire_fabric clk_out vss 200f"])
 
 
 def deck(env, fit, codes, vtune, delay, stop):
     vdd = env["vdd"]
     rises, falls = lock.reference_edges(env["ref_duty"], stop, first=FIRST_EDGE + delay)
-    connections = {f"b{bit}": ("vdd" if fit["band"] >> bit & 1 else "vss") for bit in range(5)}
+    connections = {f"b{bit}": ("supply" if fit["band"] >> bit & 1 else "vss") for bit in range(5)}
     connections.update({"out_enable": "vdd_clk_out", "guard_arm": "armed", "guard_clear": "vss",
                         "clk_out": "clk_out"})
     body = "\n".join([
@@ -39,8 +39,9 @@ def deck(env, fit, codes, vtune, delay, stop):
         f"venable vdd_clk_out vss {0.87 * vdd:.4f}",
         fabric_load(),
         characterise.logic(Path(env["dir"]) / "cycles", codes, 0.87 * vdd),
-        f".ic v(xdut.vtune)={vtune} v(xdut.vctrl)={vtune} v(xdut.xfilter.zero)={vtune}"
-        f" v(xdut.tankp)={vdd + 0.2} v(xdut.tankn)={vdd - 0.2}",
+        "ikick xdut.tankp xdut.tankn pulse(0 5m 10p 5p 5p 40p 1)",
+        f".ic v(xdut.vtune)={vtune} v(xdut.vctrl)={vtune} v(xdut.xfilter.zero)={vtune}",
+        ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
@@ -127,7 +128,7 @@ def run(env):
              "vctrl": waves["v(xdut.vctrl)"]}
     ratio, errors = correction_ratio(t, nodes, reference, feedback, start, end, fit["kvco"])
     window = (t >= start) & (t <= end)
-    power = measure.mean_power(t[window], waves["v(vdd_pin)"][window], -waves["i(vsupply)"][window])
+    power = measure.mean_power(t[window], waves["v(supply_pin)"][window], -waves["i(vsupply)"][window])
 
     flat = "".join(spice.CIRCUITS.joinpath(name + ".cir").read_text()
                    for name in ("eskquad", "quadrupler", "doubler_calibrated", "doubler_fixed",

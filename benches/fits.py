@@ -16,16 +16,16 @@ def band_lines(band, vdd):
 
 def oscillator_deck(env, band, vctrl, stop, extra="", probes="v(tankp) v(tankn)"):
     vdd = env["vdd"]
-    body = f"""vsupply vdd_pin vss {vdd}
-rgrid vdd_pin vdd 0.2
+    body = f"""vsupply supply_pin vss {vdd}
+rgrid supply_pin supply 0.2
 vss vss 0 0
 vcontrol vctrl vss {vctrl}
 {band_lines(band, vdd)}
-xoscillator vctrl b0 b1 b2 b3 b4 tankp tankn vdd vss vco
-xcoil tankp tankn vdd vss coil
-xprescaler tankp tankn div2p div2n div2qp div2qn vdd vss div2_cml
+xoscillator vctrl b0 b1 b2 b3 b4 tankp tankn supply vss vco
+xcoil tankp tankn supply vss coil
+xprescaler tankp tankn div2p div2n div2qp div2qn supply vss div2_cml
+ikick tankp tankn pulse(0 5m 10p 5p 5p 40p 1)
 {extra}
-.ic v(tankp)={vdd + 0.2} v(tankn)={vdd - 0.2}
 .control
 set num_threads=1
 set wr_vecnames
@@ -81,8 +81,8 @@ def fit_oscillator(env, folder, window=(0.35, 0.85)):
 def divider_delay(env, folder, band, vctrl):
     """Delay from a rising tank zero crossing to the next rising fb edge, with its edge time."""
     vclk = 0.87 * env["vdd"]
-    extra = f"""xregulator vdd vdd_clk vss clock_regulator
-xdivider div2p div2n fb vdd vdd_clk vss div5
+    extra = f"""xregulator supply vdd_clk vss clock_regulator
+xdivider div2p div2n fb supply vdd_clk vss div5
 cfb fb vss 10f"""
     run_folder = folder / "divider"
     stop = SETTLE + 12e-9

@@ -174,6 +174,17 @@ module quadrupler_converge_tb;
         end
     end
 
+    // last ref_x4 edge that started each period
+    real last_start [4] = '{0.0, 0.0, 0.0, 0.0};
+    real model_period [4] = '{0.0, 0.0, 0.0, 0.0};
+
+    always @(posedge ref_x4) begin : period_watch
+        int which;
+        which = (qa && !qb) ? 0 : (qa && qb) ? 1 : (!qa && qb) ? 2 : 3;
+        model_period[(which + 3) % 4] = $realtime - last_start[(which + 3) % 4];
+        last_start[which] = $realtime;
+    end
+
     // run, then average the dithered codes over the last microsecond
     real code_sum [4];
     real converged_at = -1.0;
@@ -209,6 +220,8 @@ module quadrupler_converge_tb;
         $display("code_a_fall = %0.4f", code_sum[2] / samples);
         $display("code_b_fall = %0.4f", code_sum[3] / samples);
         $display("detector_code = %0d", logic_core.track_code);
+        for (int i = 0; i < 4; i++)
+            $display("model_period_%0d = %0.4f", i, model_period[i] * 1.0e3);
         $finish;
     end
 

@@ -1,0 +1,187 @@
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import detector_measure as dm
+import detector_replay as dr
+import detector_cosim
+import measure
+import spice
+from measure import MeasurementError
+from quadrupler_converge import (DEFAULT_CODES, READING_ERROR, Run, fit, rise_time, rtl_converge,
+                                 sweep_cycles, sweep_schedule)
+
+# logic cycles of a read: reset, the move to the read state, four reads of twelve, the last
+# decision
+READ_CYCLES = 52
+SWEEP_STEPS = (-2, -1, 0, 1, 2)
+PLACEMENTS = np.arange(0.0, 2.01e-9, 0.25e-9)
+PLACEMENT_MARGIN = 2
+FIRST_CLOCK = 0.5e-9
+REPLAY_CELLS = ("clock_regulator", "dtc_bias", "period_detector")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def quadrupler_cycle(run, reference):
+    """Edges of one reference cycle of a transistor quadrupler run, and where its
+    clk_logic would rise."""
+    w = run.wave
+    t = w["time"]
+    level = run.supply
+    records = {name: dm.edges_with_rates(t, w[f"v({name})"], 0.0, level)
+               for name in ("ref_x4", "qa", "qb")}
+    cycle = dm.one_cycle(records["ref_x4"], records["qa"], records["qb"], dr.REF_PERIOD,
+                         rise_time(reference))
+    buffered = measure.crossings(t, w["v(ref_buf)"], level / 2, "rise")
+    before = buffered[(buffered < cycle[0]) & (buffered > cycle[0] - dr.REF_PERIOD)]
+    if before.size != 1:
+        raise MeasurementError("no ref_buf edge in the reference period before the A edge")
+    lead = cycle[0] - before[0] - dr.DIVIDER_DELAY
+    return cycle, level, lead
+
+
+def replay_run(env, folder, name, replay, cycles, lines, phases=None):
+    stop = replay.stop(cycles, phases)
+    body = dr.detector_body(replay.sources(cycles, phases), lines, stop, f"{name}.dat")
+    text = spice.deck(env, "period detector on replayed quadrupler edges", body,
+                      include=("period_detector",))
+    spice.run(text, folder, name)
+    wave = measure.load(Path(folder) / f"{name}.dat")
+    cells = Path(env["netlist"]).read_text() + (spice.CIRCUITS / "period_detector.cir").read_text()
+    count = sum(spice.mosfets(cells, cell) for cell in REPLAY_CELLS)
+    return wave, count
+
+
+def decisions(wave, clocks, level):
+    """Codes and selects applied in each logic cycle, and the early level judged at the
+    next clk_logic edge."""
+    applied = clocks[1:] - 0.3e-9
+    selects, codes = dr.codes_from_wave(wave, applied, level)
+    early = dm.sampled(wave["time"], wave["v(early)"], clocks[1:], level / 2)
+    return selects, codes, early
+
+
+def read_periods(env, folder, name, replay, level):
+    """Four readings by the dpa rtl's successive-approximation search in d_cosim."""
+    vvp = detector_cosim.build(Path(folder) / name)
+    release = replay.clock_rise(1) + 1.0e-9
+    lines = (f"vreset rst_n 0 pwl(0 0 {release:.6g} 0 {release + 50e-12:.6g} {level:.4g})\n"
+             + detector_cosim.spice(vvp, level))
+    wave, count = replay_run(env, folder, name, replay, READ_CYCLES, lines)
+    clocks = np.array([replay.clock_rise(k) for k in range(READ_CYCLES + 1)])
+    selects, codes, early = decisions(wave, clocks, level)
+    counts, latest = dr.activity(wave, clocks, level)
+    return dm.sar_readings(selects, codes, early), counts[2:], latest[2:].max(), count
+
+
+def checks(replay, readings):
+    """Code sweeps around each reading, then start edges placed 0 to 2 ns after clk_logic."""
+    schedule, phases, groups = [(0, int(readings[0]))], [0.0], []
+    for period in range(4):
+        for offset in SWEEP_STEPS:
+            groups.append(("sweep", period, offset, len(schedule)))
+            schedule.append((period, int(readings[period]) + offset))
+            phases.append(0.0)
+    # each placement delays clk_logic so that the chosen period starts that long after it;
+    # the delays only grow, so no logic cycle is cut short before its measurement ends
+    cases = []
+    for index, placement in enumerate(PLACEMENTS):
+        period = index % 4
+        edge = replay.edge_time(period, 0) - replay.clock_rise(0)
+        cases.append(((edge - placement) % dr.REF_PERIOD, period, placement))
+    for phase, period, placement in sorted(cases):
+        for offset in (-PLACEMENT_MARGIN, PLACEMENT_MARGIN):
+            groups.append(("placement", period, offset, len(schedule)))
+            schedule.append((period, int(readings[period]) + offset))
+            phases.append(phase)
+    schedule.append(schedule[-1])
+    phases.append(phases[-1])
+    return schedule, phases, groups
+
+
+def main():
+    env = spice.environment()
+    duty = env["ref_duty"]
+    folder = env["dir"]
+    figures = {}
+    try:
+        # transistor quadrupler at the register defaults, then at the codes the dpa reaches
+        sweep = Run(env, duty, sweep_schedule(DEFAULT_CODES), folder, "quadrupler_defaults")
+        fitted = fit(sweep, sweep_cycles())
+        error = np.array(READING_ERROR.get(env["corner"], (0.0,) * 4))
+        rtl = rtl_converge(fitted, duty, DEFAULT_CODES, Path(folder) / "rtl", error)
+        # a dpa that has not converged still leaves codes near equal periods, which serve
+        figures["dpa_converged"] = int(rtl["converged"])
+        codes = [int(round(c)) for c in rtl["codes"]]
+        converged = Run(env, duty, [tuple(codes)] * 3, folder, "quadrupler_converged")
+        print("# converged codes " + " ".join(map(str, codes)))
+
+        sets = {}
+        for label, run, reference in (("before", sweep, 3), ("after", converged, 1)):
+            cycle, level, lead = quadrupler_cycle(run, reference)
+            replay = dr.Replay(cycle, level, lead + FIRST_CLOCK, lead)
+            readings, counts, latest, count = read_periods(env, folder, f"read_{label}", replay,
+                                                           level)
+            if np.any(counts != 1):
+                raise MeasurementError(f"{label}: a logic cycle without exactly one measurement")
+            sets[label] = (replay, readings, level)
+            figures["mosfets"] = count
+            figures["latest_end_ns"] = max(figures.get("latest_end_ns", 0.0), latest * 1e9)
+            setup, hold = dm.decode_margins(cycle[1], cycle[3], dr.REF_PERIOD)
+            figures["decode_setup_ps"] = min(figures.get("decode_setup_ps", np.inf), setup * 1e12)
+            figures["decode_hold_ps"] = min(figures.get("decode_hold_ps", np.inf), hold * 1e12)
+            print(f"# {label}: periods ps " + " ".join(f"{p * 1e12:.2f}" for p in replay.periods)
+                  + ", readings " + " ".join(str(r) for r in readings))
+
+        step = dm.fitted_step([sets[k][1] for k in sets], [sets[k][0].periods for k in sets])
+        figures["step_ps"] = step * 1e12
+        worst = {}
+        for label in sets:
+            replay, readings, _ = sets[label]
+            errors = dm.reading_errors(readings, replay.periods, step)
+            worst[label] = abs(measure.worst(errors))
+            if label == "after":
+                for period in range(4):
+                    figures[f"reading_error_T{period}_ps"] = errors[period] * 1e12
+        figures["monitor_error_before_ps"] = worst["before"] * 1e12
+        figures["monitor_error_after_ps"] = worst["after"] * 1e12
+        figures["monitor_error_ps"] = max(worst.values()) * 1e12
+
+        # sweeps and start-edge placements at the converged codes
+        replay, readings, level = sets["after"]
+        schedule, phases, groups = checks(replay, readings)
+        lines = dr.scripted_lines(schedule, replay, phases, level)
+        wave, _ = replay_run(env, folder, "checks", replay, len(schedule), lines, phases)
+        clocks = np.array([replay.clock_rise(k, phases[min(k, len(phases) - 1)])
+                           for k in range(len(schedule) + 1)])
+        selects, applied, early = decisions(wave, clocks, level)
+        if list(applied) != [c for _, c in schedule] or list(selects) != [s for s, _ in schedule]:
+            raise MeasurementError("the lines do not carry the scheduled codes")
+        widths = []
+        for period in range(4):
+            cycles = [g[3] for g in groups if g[0] == "sweep" and g[1] == period]
+            widths.append(dm.flip_width(applied[cycles], early[cycles]))
+        figures["flip_width_steps"] = max(widths)
+
+        # a placement reads correctly when the code below the reading is early and the code
+        # above it late
+        placed = [g for g in groups if g[0] == "placement"]
+        figures["start_edge_cases"] = sum(int(early[low[3]] == 1 and early[high[3]] == 0)
+                                          for low, high in zip(placed[0::2], placed[1::2]))
+        figures["start_edge_cases_tried"] = len(PLACEMENTS)
+    finally:
+        for name, value in figures.items():
+            measure.report(name, value)
+        measure.report("cpu_minutes", cpu_seconds() / 60.0)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,61 @@
+.subckt charge_pump up upb dn dnb vtune vdd vss
+* bias, beta multiplier
+xm1 nbias nbias vss vss sg13_lv_nmos w=8.4u l=1u ng=2 ad=1.6p as=2.86p pd=9.16u ps=18.2u ; unit of 25 ua, long for output resistance
+xm2 pbias nbias source vss sg13_lv_nmos w=33.6u l=1u ng=8 ad=6.38p as=7.64p pd=36.6u ps=45.6u ; four units for the delta vgs
+xr1 source vss vss rppd w=1u l=13.9u b=0 ; sets 25 ua at typical
+xm3 pbias pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u ; long for supply rejection
+xm4 nbias pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=2 ad=3.04p as=5.44p pd=16.8u ps=33.4u ; matches xm3
+xm5 pbias vdd nbias vss sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; weak start-up link
+
+* The beta multiplier passes about a tenth of the vdd ripple to nbias, so the down sources
+* take their gate through a low-pass near 80 khz.
+xr4 nbias sink_gate vss rppd w=0.5u l=400u b=0 ; about 200 kohm
+xc3 sink_gate vss cap_cmim w=82u l=82u ; 10 pf
+
+* down sources
+xm6 sink sink_gate vss vss sg13_lv_nmos w=67.2u l=1u ng=16 ad=12.8p as=14p pd=73.3u ps=82.3u ; eight units, 200 ua
+xm7 replica_sink sink_gate vss vss sg13_lv_nmos w=16.8u l=1u ng=4 ad=3.19p as=4.45p pd=18.3u ps=27.3u ; replica at a quarter
+
+* up sources, gate held by the amplifier
+xm8 source_up trim vdd vdd sg13_lv_pmos w=84u l=0.5u ng=12 ad=16p as=18.1p pd=88.6u ps=103u ; gate inside the amplifier range at slow and fast
+xm9 replica_source trim vdd vdd sg13_lv_pmos w=21u l=0.5u ng=3 ad=5.04p as=5.04p pd=29.4u ps=29.4u ; replica at a quarter
+
+* steering switches
+* The idle current is steered into the replica node instead of being switched off, so the source
+* drains never swing toward the rails and a gate high at vdd_clk keeps the up switch off.
+xm10 vtune upb source_up vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u ; 0.1 v drop at vtune 0.85 v
+xm11 replica up source_up vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u ; matches xm10
+xm12 vtune dn sink vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.1u ; 200 ua at vdd_clk gate
+xm13 replica dnb sink vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.1u ; matches xm12
+
+* half-size dummies on vtune, driven in antiphase, take back the switch channel charge
+xm26 vtune up vtune vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; half of xm10
+xm27 vtune dnb vtune vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u ; half of xm12
+
+* replica branch, both switches on
+xm14 replica vss replica_source vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; quarter of xm10
+* Two replica down switches gated by dn and dnb: one of them is always high at the vdd_clk level,
+* so the replica switch sees the same gate drive as the main one without a vdd_clk port.
+xm15 replica dn replica_sink vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; quarter of xm12
+xm28 replica dnb replica_sink vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; quarter of xm12
+
+* replica amplifier, nmos pair
+xm16 tail_n sink_gate vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; about 3 ua, low gm for a slow loop
+xm17 mirror_n replica tail_n vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; narrow and long, its vgs leaves room below trim
+xm18 trim vtune tail_n vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches xm17
+xm19 mirror_n mirror_n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; long load for gain
+xm20 trim mirror_n vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; long load for gain
+
+* replica amplifier, pmos pair for low vtune
+xm21 tail_p pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; about 3 ua, low gm for a slow loop
+xm22 mirror_p replica tail_p vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; narrow, long and body at vdd so its vsg leaves room above trim
+xm23 trim vtune tail_p vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches xm22
+xm24 mirror_p mirror_p vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; long load for gain
+xm25 trim mirror_p vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; long load for gain
+
+* compensation to vdd so the up gates follow ripple
+xc1 zero vdd cap_cmim w=81.6u l=81.6u ; 10 pf dominant pole
+xr5 trim zero vss rppd w=1u l=4.4u b=0 ; 1.2 kohm, zero on the replica pole
+
+cwire_vtune vtune vss 10f ; wire
+.ends

@@ -1,0 +1,90 @@
+.subckt pfd ref fb up upb dn dnb guard_arm guard_clear guard_tripped vdd_clk vss
+* input buffers, identical for both inputs
+xm1 ref_n ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; light input load
+xm2 ref_n ref vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; balanced threshold
+xm3 clock_ref ref_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives two flop gates
+xm4 clock_ref ref_n vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives two flop gates
+xm5 fb_n fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; same as xm1
+xm6 fb_n fb vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same as xm2
+xm7 clock_fb fb_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same as xm3
+xm8 clock_fb fb_n vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as xm4
+
+* up flop, true single phase with reset
+xm9 precharge_up reset vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; off during reset
+xm10 sense_up clock_ref precharge_up vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; precharge while the clock is low
+xm11 sense_up reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; clears the sense node
+xm12 state_up sense_up vdd_clk vdd_clk sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; restores the idle state
+xm13 state_up clock_ref stack_up vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; fast set on the rising edge
+xm14 stack_up sense_up vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; fast set on the rising edge
+
+* down flop, same as the up flop
+xm15 precharge_dn reset vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same as xm9
+xm16 sense_dn clock_fb precharge_dn vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same as xm10
+xm17 sense_dn reset vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same as xm11
+xm18 state_dn sense_dn vdd_clk vdd_clk sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; same as xm12
+xm19 state_dn clock_fb stack_dn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; same as xm13
+xm20 stack_dn sense_dn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; same as xm14
+
+* reset path, both states low
+xm21 both_set state_up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; nor of the two states
+xm22 both_set state_dn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; nor of the two states
+xm23 nor_stack state_up vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; series pair, fast rise
+xm24 both_set state_dn nor_stack vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; series pair, fast rise
+xm25 delay_drive both_set vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; discharges the delay cap
+xm26 delay_drive both_set vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; recharges the delay cap
+
+* reset delay, an rc because it spreads less over the corners than gate delays
+xr1 delay_drive delay vss rppd w=0.5u l=4u b=0 ; about 2.2 kohm
+xc1 delay vss cap_cmim w=3.6u l=3.6u ; about 20 ff
+xm27 reset delay vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; weak, only releases the reset
+xm28 reset delay vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives four reset gates
+
+* missing-edge timer, nand of the states with a resistive pull-up
+xm29 timer_top state_up vdd_clk vdd_clk sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; charges while up is high
+xm30 timer_top state_dn vdd_clk vdd_clk sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; charges while down is high
+xr2 timer_top timer vss rppd w=0.5u l=22u b=0 ; about 12 kohm
+xc2 timer vss cap_cmim w=8u l=8u ; about 100 ff, 2.4 ns to trip
+xm31 timer state_up timer_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; fast discharge when idle
+xm32 timer_stack state_dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; fast discharge when idle
+
+* trip latch, set by timer and arm, held by itself until clear
+xm33 tripped_n timer set_stack vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; set needs timer
+xm34 set_stack guard_arm vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; and arm
+xm35 tripped_n guard_tripped vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds once tripped
+xm36 hold_top timer vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; aoi pull-up
+xm37 hold_top guard_arm vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; aoi pull-up
+xm38 tripped_n guard_tripped hold_top vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; aoi pull-up
+xm39 clear_stack guard_clear vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; nor with clear
+xm40 guard_tripped tripped_n clear_stack vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; nor with clear
+xm41 guard_tripped guard_clear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; clear wins
+xm42 guard_tripped tripped_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; nor with clear
+
+* outputs, forced off while tripped
+* Each main switch gate (upb, dn) switches one stage ahead of its idle-path gate (up, dnb), so
+* a main switch opens before its idle path closes and closes before the idle path opens again.
+* Any gap in the steering then loads the replica node, never vtune.
+xm43 up_set state_up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; nor with tripped
+xm44 up_set guard_tripped vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; nor with tripped
+xm45 up_stack guard_tripped vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series pair
+xm46 up_set state_up up_stack vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series pair
+xm47 upb up_set vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; strong fall, widens the low pulse to match dn
+xm48 upb up_set vdd_clk vdd_clk sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; weak rise, see xm47
+xm49 up upb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; drives the idle up switch
+xm50 up upb vdd_clk vdd_clk sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives the idle up switch
+xm51 dn_set state_dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same as xm43
+xm52 dn_set guard_tripped vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; same as xm44
+xm53 dn_stack guard_tripped vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as xm45
+xm54 dn_set state_dn dn_stack vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as xm46
+xm55 dn_set_n dn_set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; restores polarity
+xm56 dn_set_n dn_set vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; restores polarity
+xm57 dn dn_set_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives the main down switch
+xm58 dn dn_set_n vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives the main down switch
+xm59 dnb dn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; drives the idle down switch
+xm60 dnb dn vdd_clk vdd_clk sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives the idle down switch
+
+cwire_up up vss 5f ; wire
+cwire_upb upb vss 5f ; wire
+cwire_dn dn vss 5f ; wire
+cwire_dnb dnb vss 5f ; wire
+cwire_tripped guard_tripped vss 5f ; wire
+.ends

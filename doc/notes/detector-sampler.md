@@ -1,0 +1,49 @@
+# detector_sampler design failures
+
+## Sampler decided late against a low reference
+
+The first StrongARM compared dtc_out with a 0.55 V reference through 2 um input devices and a
+stack of three 3 um tail devices. With dtc_out low only the reference side conducted, and it did so
+weakly, so a dtc_out edge arriving up to 90 ps after the sampling edge still won the decision and a
+late decision took about 270 ps to resolve. The reference was raised to about 0.72 V and the input
+pair and tail were widened, which moved the flip point to about 35 ps after the ref_x4 crossing and
+brought a clear decision down to about 130 ps. The offset is common to the four periods and cancels.
+
+## Start latch cleared too slowly
+
+The start latch was first cleared only through a 0.3 um keeper, so start fell about 0.5 ns after the
+sampling edge, and with the dtc input on it the clear could outlast the ref_x4 pulse. The sampler was
+then precharged before the latch had flipped, start stayed high and the sampler fired again on the
+next ref_x4 edge, which gave a wrong decision near the flip point. The reset pair was widened to 2 um,
+the forward inverter of the latch was made weak so that the reset pair flips it at once, and the
+keeper that pulls start low was widened to 0.5 um, so start now falls about 0.3 ns after the sampling
+edge.
+
+## Slow arming edge delayed the start edge
+
+The arming pulse first came from two RC-delayed nodes, so armb fell over about 0.3 ns. The go
+flip-flop is a true single-phase flip-flop and does not regenerate, so when ref_x4 fell while armb
+was still falling, gob settled half way and the start edge came up to 60 ps late. Four of nine
+start-edge placements read wrongly in the detector bench at typical. The pulse now starts on the
+clk_logic edge itself through 2 um devices and armb carries 5 fF instead of 10 fF, so armb falls
+in about 30 ps and the window in which a placement can catch it is that short.
+
+## Sampling edge through the 100 ps ref_x4 edge
+
+The transistor quadrupler delivers ref_x4 with 10 to 90 % edges of about 107 ps and a pulse of
+0.47 ns, slower than the 25 ps edges the sampler was first sized for. Clocking the StrongARM tail
+and precharge directly from ref_x4 left them fighting through the slow edge, so decisions came
+after ref_x4 had fallen. Two inverters now buffer ref_x4 inside the block, the StrongARM takes the
+second one and the start latch the first, and ref_x4 sees only the first inverter.
+
+## Arming before the new select reaches the decode
+
+With the arming pulse on the clk_logic edge, a ref_x4 falling edge that comes within about 0.3 ns
+of clk_logic can meet armb already low while the select lines are still changing, so the go
+flip-flop takes the state match of the previous select. The detector then measures the previous
+select's period once after each change of select, and one start-edge placement in the detector
+bench at typical read wrongly for that reason. An attempt to start the pulse 0.4 ns later, by
+discharging armb into the falling edge of the resistor-loaded inverter, left armb at about 0.7 V
+because that edge was too slow, and was withdrawn. The hazard stays open; the clean fix is a second
+go flip-flop stage or an arming edge from a buffered delay, which needs two devices more than the
+budget allows.
