@@ -12,6 +12,7 @@ import lock
 import measure
 import quadrupler_converge
 import spice
+import start
 
 STAND_INS = Path(__file__).resolve().parent / "stand_ins.cir"
 LOCK_WINDOW = 64
@@ -111,7 +112,7 @@ def top_instance(name, cell, connections):
     return f"x{name} " + " ".join(connections.get(port, port) for port in top_ports()) + f" {cell}"
 
 
-def loop_deck(env, fit, codes, folder, stop, stand_in=()):
+def loop_deck(env, fit, codes, folder, stop, stand_in=(), start_nodes=None):
     vclk = 0.87 * env["vdd"]
     rises, falls = lock.reference_edges(env["ref_duty"], stop, step_at=STEP_AT, step=STEP)
     top = settling_top(fit, vclk, folder, stand_in)
@@ -125,16 +126,16 @@ def loop_deck(env, fit, codes, folder, stop, stand_in=()):
         top_instance("dut", "eskquad_settling", connections),
         "varm armed vss 0",
         logic(folder, codes, vclk),
-        # the phase starts a quarter cycle before an fb edge, so fb is low and settled at the
-        # operating point rather than at the pfd's input threshold
-        f".ic v(xdut.vtune)={fit['v0']} v(xdut.vctrl)={fit['v0']} v(xdut.xfilter.zero)={fit['v0']}"
-        f" v(xdut.phase)={codes['phase']}",
+        # the phase starts a quarter cycle before an fb edge, so fb starts low rather than at the
+        # pfd's input threshold
+        start.ic_lines(start_nodes, supply=env["vdd"]),
+        f".ic v(xdut.phase)={codes['phase']}",
         ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
         "set wr_singlescale",
-        f"tran 2p {stop:.4e} 0 20p",
+        f"tran 2p {stop:.4e} 0 20p uic",
         "wrdata waves.txt v(xdut.ref_x4) v(fb) v(xdut.phase) v(xdut.vctrl) v(xdut.vdd_clk)",
         ".endc",
     ])
@@ -143,7 +144,8 @@ def loop_deck(env, fit, codes, folder, stop, stand_in=()):
 
 
 def settle(env, fit, codes, folder, stand_in=()):
-    output = spice.run(loop_deck(env, fit, codes, folder, SETTLE, stand_in), folder, "loop",
+    nodes, _ = start.initial_conditions(env, Path(folder) / "start", fit)
+    output = spice.run(loop_deck(env, fit, codes, folder, SETTLE, stand_in, nodes), folder, "loop",
                        allow=("d_cosim",))
     waves = measure.load(Path(folder) / "waves.txt")
     t = waves["time"]

@@ -8,6 +8,7 @@ import fits
 import lock
 import measure
 import spice
+import start
 from measure import MeasurementError
 
 START_UP = 20e-9
@@ -25,7 +26,7 @@ def fabric_load():
     return "\n".join(lines + ["cwire_fabric clk_out vss 200f"])
 
 
-def deck(env, fit, codes, vtune, delay, stop):
+def deck(env, fit, codes, vtune, delay, stop, nodes):
     vdd = env["vdd"]
     rises, falls = lock.reference_edges(env["ref_duty"], stop, first=FIRST_EDGE + delay)
     connections = {f"b{bit}": ("supply" if fit["band"] >> bit & 1 else "vss") for bit in range(5)}
@@ -40,13 +41,13 @@ def deck(env, fit, codes, vtune, delay, stop):
         fabric_load(),
         characterise.logic(Path(env["dir"]) / "cycles", codes, 0.87 * vdd),
         "ikick xdut.tankp xdut.tankn pulse(0 5m 10p 5p 5p 40p 1)",
-        f".ic v(xdut.vtune)={vtune} v(xdut.vctrl)={vtune} v(xdut.xfilter.zero)={vtune}",
+        start.ic_lines({**nodes, "vtune": vtune, "vctrl": vtune, "xfilter.zero": vtune}, supply=vdd),
         ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
         "set wr_singlescale",
-        f"tran 2p {stop:.4e} 0 3.2p",
+        f"tran 2p {stop:.4e} 0 3.2p uic",
         f"wrdata waves.txt {PROBES}",
         ".endc",
     ])
@@ -104,13 +105,14 @@ def run(env):
     folder = Path(env["dir"]) / "cycles"
     fit = fits.fit_oscillator(env, folder / "fit")
     codes = characterise.preset_codes(env, folder / "codes")
+    nodes, _ = start.initial_conditions(env, folder / "start", fit, oscillator=True)
     vtune = fit["v0"]
     delay = 0.0
     short = START_UP + 4 * lock.PFD_PERIOD
 
     # two short runs place ref_x4 ahead of fb; the second runs with the pump nearly idle
     for attempt in range(2):
-        spice.run(deck(env, fit, codes, vtune, delay, short), folder / f"short{attempt}", "short",
+        spice.run(deck(env, fit, codes, vtune, delay, short, nodes), folder / f"short{attempt}", "short",
                   allow=("d_cosim",))
         shift, frequency = alignment(measure.load(folder / f"short{attempt}" / "waves.txt"))
         delay = (delay + shift) % lock.PFD_PERIOD
@@ -118,22 +120,22 @@ def run(env):
             vtune -= (10 * frequency - lock.OSCILLATOR_HZ) / fit["kvco"]
 
     stop = START_UP + CYCLES * lock.REFERENCE_PERIOD + 0.5e-9
-    spice.run(deck(env, fit, codes, vtune, delay, stop), folder / "full", "full", allow=("d_cosim",))
+    spice.run(deck(env, fit, codes, vtune, delay, stop, nodes), folder / "full", "full", allow=("d_cosim",))
     waves = measure.load(folder / "full" / "waves.txt")
     t = waves["time"]
     reference, feedback, tank = edges(waves, START_UP)
-    start = reference[0] - 0.1e-9
-    end = start + CYCLES * lock.REFERENCE_PERIOD
+    first = reference[0] - 0.1e-9
+    end = first + CYCLES * lock.REFERENCE_PERIOD
     nodes = {"zero": waves["v(xdut.xfilter.zero)"], "vtune": waves["v(xdut.vtune)"],
              "vctrl": waves["v(xdut.vctrl)"]}
-    ratio, errors = correction_ratio(t, nodes, reference, feedback, start, end, fit["kvco"])
-    window = (t >= start) & (t <= end)
+    ratio, errors = correction_ratio(t, nodes, reference, feedback, first, end, fit["kvco"])
+    window = (t >= first) & (t <= end)
     power = measure.mean_power(t[window], waves["v(supply_pin)"][window], -waves["i(vsupply)"][window])
 
     flat = "".join(spice.CIRCUITS.joinpath(name + ".cir").read_text()
                    for name in ("eskquad", "quadrupler", "doubler_calibrated", "doubler_fixed",
                                 "period_detector")) + Path(env["netlist"]).read_text()
-    measure.report("count_error", count_error(reference, feedback, tank, start, end))
+    measure.report("count_error", count_error(reference, feedback, tank, first, end))
     measure.report("correction_ratio", ratio)
     measure.report("mean_pfd_error_ps", np.mean(errors) * 1e12)
     measure.report("power_mw", power * 1e3)

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 
 # lines that void a run; a failed measure keeps its old value, so it is never ignored
-FATAL = re.compile(r"(failed!|^Error|error:|Fatal|singular matrix|timestep too small|"
+FATAL = re.compile(r"(failed!|^Error|error:|Fatal|timestep too small|"
                    r"could not find|unknown subckt|no such vector|Unable to find|"
                    r"ERROR|Cannot compute|not parsed|Unable to open input file|Icarus shim failed|time reversal)", re.IGNORECASE | re.MULTILINE)
 

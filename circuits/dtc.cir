@@ -9,13 +9,13 @@ xm2 inb in vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4
 * ramp resets, high while a ramp is idle
 xm3 gr in gr1 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ two-high stack into the reset gate
 xm4 gr1 qb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as xm3
-xm5 gr in vdd_clk vdd_clk sg13_lv_pmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u $ resets within 0.1 ns of the output edge
+xm5 gr in vdd_clk vdd_clk sg13_lv_pmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u $ raises the reset gate quickly after the output edge
 xm6 gr qb vdd_clk vdd_clk sg13_lv_pmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u $ as xm5
 xm7 gf inb gf1 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as xm3
 xm8 gf1 q vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as xm3
 xm9 gf inb vdd_clk vdd_clk sg13_lv_pmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u $ as xm5
 xm10 gf q vdd_clk vdd_clk sg13_lv_pmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u $ as xm5
-xm11 ramp_r gr vss vss sg13_lv_nmos w=56u l=0.13u ng=8 ad=9.52p as=11.9p pd=30.72u ps=38.4u $ discharges 3.4 pf in about 0.2 ns and sinks the idle current
+xm11 ramp_r gr vss vss sg13_lv_nmos w=56u l=0.13u ng=8 ad=9.52p as=11.9p pd=30.72u ps=38.4u $ discharges 3.4 pf within 0.35 ns and sinks the idle current
 xm12 ramp_f gf vss vss sg13_lv_nmos w=56u l=0.13u ng=8 ad=9.52p as=11.9p pd=30.72u ps=38.4u $ as xm11
 
 * steering, so the current always flows into the ramp of the next edge
@@ -27,7 +27,7 @@ xm16 steer_f q vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p 
 * local bias filter, so that a kick from this ramp neither reaches the other dtcs nor
 * stays behind for the next edge
 xr1 bias bias_local vss rppd w=0.5u l=10u $ isolation
-xm34 vdd_clk bias_local vdd_clk vdd_clk sg13_lv_pmos w=40u l=6u ng=4 ad=6.8p as=10.2p pd=21.36u ps=32.04u $ gate cap to vdd_clk, filter corner near 10 mhz
+xm34 vdd_clk bias_local vdd_clk vdd_clk sg13_lv_pmos w=40u l=6u ng=4 ad=6.8p as=10.2p pd=21.36u ps=32.04u $ gate cap to vdd_clk, filter corner near 8 mhz
 
 * ramp current; each switch is a cascode with its gate at ground, so src stays put
 xm17 src bias_local vdd_clk vdd_clk sg13_lv_pmos w=96u l=1u ng=12 ad=16.32p as=19.04p pd=52.08u ps=60.76u $ 12 fingers of the master in dtc_bias, long and wide to stay saturated
@@ -39,7 +39,7 @@ xm36 ramp_r reset_b src vdd_clk sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.04p as=4.08
 * threshold inverters, copied in dtc_bias
 xm20 set_b ramp_r vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ sets the threshold with xm21
 xm21 set_b ramp_r vdd_clk vdd_clk sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as xm20
-xm22 reset_b ramp_f vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ as xm21
+xm22 reset_b ramp_f vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u $ as xm20
 xm23 reset_b ramp_f vdd_clk vdd_clk sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as xm21
 
 * set-reset latch

@@ -5,7 +5,7 @@ xm1 x vr vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=1
 xm2 x vr vdd_clk vdd_clk sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ as the dtc threshold pmos
 
 * second gain stage
-xm3 bias x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same ratio as xm1 and xm2, a quarter of the size
+xm3 bias x vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same ratio as xm1 and xm2, a sixth of the size
 xm4 bias x vdd_clk vdd_clk sg13_lv_pmos w=0.25u l=0.13u ng=1 ad=0.085p as=0.085p pd=1.18u ps=1.18u $ as xm3
 
 * master of the ramp currents

@@ -146,3 +146,71 @@ Second review of the revised plan
      - The quadrupler runs four periods at each code set. The detector alone is then driven by
        its measured edges while the DPA's read runs in ``d_cosim``.
      - ``detector`` bench prints ``cpu_minutes`` and ``mosfets``.
+
+Later review of the plan
+------------------------
+
+A further reading of the plan and the specification found the cases below. The design had moved
+on since, so each was checked against the blocks as built where a block exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR16
+     - high
+     - A count window of 128 logic cycles resolves only 24 MHz at the oscillator, so with a dead
+       pump the lock detector asserts ``locked`` while the phase slips, and a loop pulled to the
+       end of its fine range never drops it.
+     - After loop release the count error is accumulated across windows without restarting.
+       ``locked`` rises only while the total stays within 1 over four windows and falls when it
+       later moves by more than 2.
+     - Not built yet: the lock detector belongs to the rest of the logic, and the rule stands in
+       ``signoff/pending``.
+   * - DR17
+     - high
+     - With the reference lost, the watchdog clears ``locked`` after 0.41 us. If ``locked`` also
+       disarms the PFD's guard, the pump then runs vtune to a rail in about 0.2 us.
+     - ``locked`` only arms the guard. Once tripped, the guard holds the pump off, whatever its
+       arm input does, until ``guard_clear`` is pulsed.
+     - ``pfd_cp`` bench: the guard trips, stays tripped when ``guard_arm`` falls, and releases on
+       ``guard_clear``. The bench fails otherwise.
+   * - DR18
+     - medium
+     - The quadrupler bench corrects the codes from its own exact period measurement, but the DPA
+       equalises the detector's readings. A reading error of 3 ps per period at slow would leave
+       6 ps of spread that no row sees.
+     - The bench's correction takes a per-period reading error of the detector at that corner,
+       and the spread is reported over the DPA's remaining code dither.
+     - Partly built: the quadrupler bench takes the error vector and reports the dither spread,
+       but the vector is zero until the detector run supplies it at each corner. Listed in
+       ``signoff/pending``.
+   * - DR19
+     - medium
+     - The duty monitor has no circuit that senses ``clk_out``, and sampling it with
+       ``clk_logic`` reads a constant, since 781.25 MHz is ten times 78.125 MHz.
+     - A transistor duty sensor, an RC average of ``clk_out`` compared with two fractions of
+       ``vdd_clk``, feeds ``duty_monitor``.
+     - Not built yet: the monitors are later work. Listed in ``signoff/pending``.
+   * - DR20
+     - medium
+     - A relock after a lost reference repeats the binary band search from mid-code while
+       ``clk_out`` drives the fabric, which then sees up to 820 MHz.
+     - The sequencer relocks first in the stored band. Before any band search it stops
+       ``clk_out`` through its retimed enable, and restores it after lock.
+     - Not built yet: the sequencer belongs to the rest of the logic. Listed in
+       ``signoff/pending``.
+   * - DR21
+     - medium
+     - At 0.6 times nominal Kvco and half a band step of error after band search, heating from
+       -40 to 125 C can move vtune outside the window where the pump is specified, and no bench
+       measures drift on one part.
+     - The oscillator bench sweeps -40 to 125 C at fixed band and vctrl at each process and
+       compares the range left on each side, after half a band step, with the drift.
+     - ``vco`` bench (``drift_mhz``, ``drift_margin_mhz``), bound by the project's rows
+       ``oscillator_drift`` and ``oscillator_drift_margin``.

@@ -47,3 +47,14 @@ discharging armb into the falling edge of the resistor-loaded inverter, left arm
 because that edge was too slow, and was withdrawn. The hazard stays open; the clean fix is a second
 go flip-flop stage or an arming edge from a buffered delay, which needs two devices more than the
 budget allows.
+
+## Sampler regeneration too slow for the metastability target
+
+The window helper drove the sampler with a synthetic dtc output edge at typical and the
+quadrupler's edge rates. The resolution time grew from about 330 ps at 5 ps from the flip point to
+about 470 ps at 0.35 ps, a regeneration time constant of about 50 ps, and within a span of about
+1.1 ps around the flip point the decisions were not monotonic because the sampler had not resolved
+when ref_x4 fell. The window is therefore about 1 ps against a target of 0.5 ps. The cause is the
+small regenerative pair (2 um) against about 10 fF on each output and the three-device tail that
+degenerates it. Wider regenerative devices and lighter output loads are the next step; this was not
+done for lack of time.
