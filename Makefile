@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/eskquad.toml
 
-.PHONY: check test signoff lock-typical settle-transistors clean
+.PHONY: check test signoff lock-typical clean
 
 check: test signoff
 	@echo "open items (signoff/pending):"
@@ -16,10 +16,6 @@ signoff:
 lock-typical:
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) cycles --corner tt
-
-# the whole transistor deck's settling run, about 2.3 hours on one core
-settle-transistors:
-	signoff sim $(CONFIG) settle --corner tt
 
 clean:
 	rm -rf build

@@ -135,7 +135,7 @@ def loop_deck(env, fit, codes, folder, stop, stand_in=(), start_nodes=None):
         "set num_threads=1",
         "set wr_vecnames",
         "set wr_singlescale",
-        f"tran 2p {stop:.4e} 0 20p uic",
+        f"tran 2p {stop:.4e} 0 20p",
         "wrdata waves.txt v(xdut.ref_x4) v(fb) v(xdut.phase) v(xdut.vctrl) v(xdut.vdd_clk)",
         ".endc",
     ])

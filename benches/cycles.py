@@ -47,7 +47,7 @@ def deck(env, fit, codes, vtune, delay, stop, nodes):
         "set num_threads=1",
         "set wr_vecnames",
         "set wr_singlescale",
-        f"tran 2p {stop:.4e} 0 3.2p uic",
+        f"tran 2p {stop:.4e} 0 3.2p",
         f"wrdata waves.txt {PROBES}",
         ".endc",
     ])

@@ -4,21 +4,28 @@ import start
 from measure import MeasurementError
 
 PRINTED = """xblock.tap = 3.726e-01
-xblock.gate = 7.277e-01
-xblock.xrtop.dt = 0.000e+00
+xblock.xcout1.1 = 1.0458e+00
 vsupply#branch = -7.7e-03
 vdd_clk = 1.0458e+00
+supply = 1.2
 """
 
 
-def test_parse_nodes_keeps_inner_nodes_of_the_block():
-    nodes = start.parse_nodes(PRINTED, "xblock")
-    assert nodes == {"tap": pytest.approx(0.3726), "gate": pytest.approx(0.7277), "xrtop.dt": 0.0}
+def test_parse_nodes_leaves_out_branch_currents():
+    nodes = start.parse_nodes(PRINTED)
+    assert nodes["xblock.tap"] == pytest.approx(0.3726)
+    assert "vsupply#branch" not in nodes
 
 
-def test_parse_nodes_fails_without_the_block():
+def test_parse_nodes_fails_on_an_empty_print():
     with pytest.raises(MeasurementError):
-        start.parse_nodes("vdd_clk = 1.0\n", "xblock")
+        start.parse_nodes("no nodes here\n")
+
+
+def test_renamed_maps_instances_and_nets_and_drops_the_rest():
+    nodes = start.renamed(start.parse_nodes(PRINTED), {"xblock": "xregulator", "vdd_clk": "vdd_clk"})
+    assert nodes == {"xregulator.tap": pytest.approx(0.3726),
+                     "xregulator.xcout1.1": pytest.approx(1.0458), "vdd_clk": pytest.approx(1.0458)}
 
 
 def test_ic_lines_name_every_node_under_the_instance():
