@@ -50,7 +50,7 @@ budget allows.
 
 ## Sampler regeneration too slow for the metastability target
 
-The window helper drove the sampler with a synthetic dtc output edge at typical and the
+The window script (benches/detector_window.py) drove the sampler with a synthetic dtc output edge at typical and the
 quadrupler's edge rates. The resolution time grew from about 330 ps at 5 ps from the flip point to
 about 470 ps at 0.35 ps, a regeneration time constant of about 50 ps, and within a span of about
 1.1 ps around the flip point the decisions were not monotonic because the sampler had not resolved
