@@ -56,12 +56,19 @@ rows marked as the project's own, which come from the block budgets and the desi
 | the same, worst of five mismatch samples, 45 % / 55 % duty | 1.15 / 1.75 ps | | | at most 4 ps | quadrupler |
 | ref_x4 rising edges per reference period from the defaults | 4 | 4 (also at -40 C) | 4 | 4 | quadrupler |
 | period monitor reading error, worst before and after DPA, 45 % duty | 0.97 ps | not measured | 7.8 ps (55 %) | at most 3 ps | detector |
-LOCK_ROWS
+| settling run: largest PFD error over the last 64 cycles, 45 % / 55 % duty | 400 / 691 ps | | | at most 30 ps | loop |
+| settling run: mean frequency error over the same cycles, 45 % / 55 % duty | 453 / 6554 ppm | | | at most 100 ppm | loop |
+| whole transistor deck, ten cycles: count error, both duties | 0 | | | 0 | cycles |
+| whole transistor deck, ten cycles: correction ratio, 45 % / 55 % duty | 0.0026 / 0.0042 | | | at least 0.5 | cycles |
+| whole transistor deck: supply power in lock, both duties | 19.7 mW | | | at most 40 mW | cycles |
 | MOSFETs of the whole transistor deck | 664 | | | at most 1,000 | cycles |
 
 The quadrupler, vco and pfd_cp figures and the detector figure at tt come from a whole
-`signoff run` of the same circuits that was stopped before it finished; the rest come from
-single-bench runs at each corner. Slow
+`signoff run` of the same circuits that was stopped before it finished. The loop and cycles
+figures come from `make lock-typical`. The rest come from single-bench runs at each corner. The
+loop does not yet settle in the settling run, and the ten-cycle run shows the right count but
+almost no correction; the causes found so far are in `doc/notes/loop-dpa-divergence.md` and in
+`signoff/pending`. Slow
 corner figures that miss a limit stand in `signoff/pending` with their causes.
 
 ## Sign-off
@@ -84,4 +91,5 @@ the list of open items):
 
     bash .ci/run
 
-CI_TIME
+CI installs what it needs, runs the tests and the whole `signoff run`, and prints
+`signoff/pending`. Its wall time on 8 cores is recorded below once a whole run has finished.
