@@ -92,4 +92,7 @@ the list of open items):
     bash .ci/run
 
 CI installs what it needs, runs the tests and the whole `signoff run`, and prints
-`signoff/pending`. Its wall time on 8 cores is recorded below once a whole run has finished.
+`signoff/pending`. No whole run of this tree has finished yet, so its wall time is not recorded.
+A stopped run spent 52 minutes in the specification's benches on 8 cores. The longest single runs
+are the ten-cycle whole-deck run (about 38 CPU-minutes at typical), the settling run (about 30)
+and the detector bench (about 17), against the plan's 20, 20 and 6.
