@@ -61,7 +61,7 @@ rows marked as the project's own, which come from the block budgets and the desi
 | whole transistor deck, ten cycles: count error, both duties | 0 | | | 0 | cycles |
 | whole transistor deck, ten cycles: correction ratio, 45 % / 55 % duty | 0.0026 / 0.0042 | | | at least 0.5 | cycles |
 | whole transistor deck: supply power in lock, both duties | 19.7 mW | | | at most 40 mW | cycles |
-| MOSFETs of the whole transistor deck | 664 | | | at most 1,000 | cycles |
+| MOSFETs of the whole transistor deck | 681 | | | at most 1,000 | cycles |
 
 The quadrupler, vco and pfd_cp figures and the detector figure at tt come from a whole
 `signoff run` of the same circuits that was stopped before it finished. The loop and cycles
