@@ -50,8 +50,10 @@ First review
      - A whole-transistor settling run takes about 2.3 hours a corner, far over the CI budget.
      - Two runs at each corner: a settling run with behavioural oscillator and dividers fitted
        at that corner, and ten reference cycles of the whole transistor deck started in lock.
-     - ``loop`` and ``cycles`` benches print ``cpu_minutes`` and ``mosfets``. The whole-deck
-       settling run is the make target ``settle-transistors``.
+     - ``loop`` and ``cycles`` benches print ``cpu_minutes`` and ``mosfets``: 537 MOSFETs and
+       30 CPU-minutes for the settling run, 681 MOSFETs and 38 CPU-minutes for the ten cycles at
+       typical. The whole-deck settling run is not written yet and stands in
+       ``signoff/pending``.
    * - DR5
      - high
      - A divide-by-5 of kit flip-flops needs about 500 ps against a 320 ps input period.
@@ -145,7 +147,8 @@ Second review of the revised plan
      - The detector bench simulated 1.23 us of quadrupler and detector, about 64 minutes a run.
      - The quadrupler runs four periods at each code set. The detector alone is then driven by
        its measured edges while the DPA's read runs in ``d_cosim``.
-     - ``detector`` bench prints ``cpu_minutes`` and ``mosfets``.
+     - ``detector`` bench prints ``cpu_minutes`` and ``mosfets``: 158 MOSFETs and about 17
+       CPU-minutes a run, against the 6 budgeted.
 
 Later review of the plan
 ------------------------
