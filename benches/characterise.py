@@ -6,11 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
+import detector
+import detector_replay
 import dpa_cosim
 import fits
 import lock
 import measure
 import quadrupler_converge
+import quadrupler_measure
 import spice
 import start
 
@@ -27,6 +30,16 @@ FILTER_FARADS = {"zero": 65e-12, "vtune": 3.2e-12, "vctrl": 1.6e-12}
 START_UP = 20e-9
 CYCLES = 10
 OFFSET = 20e-12
+
+# the settling run starts with fb on its ref_x4 edge, and the pump is released 0.4 ns after a
+# ref_x4 edge once both run
+START_OFFSET = 0.0
+ALIGNMENT_RUN = 16e-9
+ALIGNMENT_AFTER = 8e-9
+RELEASE_AFTER = 12e-9
+RELEASE_DELAY = 0.4e-9
+CLEAR_WIDTH = 0.4e-9
+LOGIC_EDGE = 30e-12
 
 # blocks that the settling run replaces by the fitted phase integrator
 OSCILLATOR_AND_DIVIDERS = ("xoscillator", "xcoil", "xprescaler", "xdivider", "xoutput4", "xoutput8",
@@ -112,61 +125,128 @@ def top_instance(name, cell, connections):
     return f"x{name} " + " ".join(connections.get(port, port) for port in top_ports()) + f" {cell}"
 
 
-def loop_deck(env, fit, codes, folder, stop, stand_in=(), start_nodes=None):
+def guard_lines(release, vclk, stop):
+    """Guard trip latch set at the start, then cleared and armed at the release, as the
+    sequencer does at loop release; no release leaves the pump off for the whole run."""
+    if release is None:
+        return "vclear clear vss 0\nvarm armed vss 0"
+    rise, fall = release, release + CLEAR_WIDTH
+    return "\n".join([
+        f"vclear clear vss pwl(0 0 {rise:.6e} 0 {rise + LOGIC_EDGE:.6e} {vclk:.4f} "
+        f"{fall:.6e} {vclk:.4f} {fall + LOGIC_EDGE:.6e} 0 {stop:.6e} 0)",
+        f"varm armed vss pwl(0 0 {rise:.6e} 0 {rise + LOGIC_EDGE:.6e} {vclk:.4f} {stop:.6e} {vclk:.4f})",
+    ])
+
+
+def loop_deck(env, fit, codes, folder, stop, stand_in=(), start_nodes=None, delay=0.0, release=None):
     vclk = 0.87 * env["vdd"]
-    rises, falls = lock.reference_edges(env["ref_duty"], stop, step_at=STEP_AT, step=STEP)
+    rises, falls = lock.reference_edges(env["ref_duty"], stop, first=1e-9 + delay, step_at=STEP_AT,
+                                        step=STEP)
     top = settling_top(fit, vclk, folder, stand_in)
     connections = {"b0": "vss", "b1": "vss", "b2": "vss", "b3": "vss", "b4": "vss",
-                   "out_enable": "vss", "guard_arm": "armed", "guard_clear": "vss",
-                   "clk_out": "clk_out"}
+                   "out_enable": "vss", "guard_arm": "armed", "guard_clear": "clear",
+                   "guard_tripped": "guard_tripped", "clk_out": "clk_out"}
     body = "\n".join([
         supply_and_reference(env, rises, falls, stop),
         f".include {top}",
         f".include {STAND_INS}" if stand_in else "",
         top_instance("dut", "eskquad_settling", connections),
-        "varm armed vss 0",
+        guard_lines(release, vclk, stop),
         logic(folder, codes, vclk),
         # the phase starts a quarter cycle before an fb edge, so fb starts low rather than at the
         # pfd's input threshold
         start.ic_lines(start_nodes, supply=env["vdd"]),
         f".ic v(xdut.phase)={codes['phase']}",
+        f".ic v(guard_tripped)={vclk:.4f} v(xdut.xpfd.tripped_n)=0",
         ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
         "set wr_singlescale",
         f"tran 2p {stop:.4e} 0 20p",
-        "wrdata waves.txt v(xdut.ref_x4) v(fb) v(xdut.phase) v(xdut.vctrl) v(xdut.vdd_clk)",
+        "wrdata waves.txt v(xdut.ref_x4) v(fb) v(xdut.phase) v(xdut.vctrl) v(xdut.vdd_clk) "
+        "v(guard_tripped) v(xdut.vtune)",
+        "rusage all",
         ".endc",
     ])
     return spice.deck(env, "closed loop settling run", body, include=("quadrupler", "doubler_calibrated",
                                                                       "doubler_fixed", "period_detector"))
 
 
-def settle(env, fit, codes, folder, stand_in=()):
-    nodes, _ = start.initial_conditions(env, Path(folder) / "start", fit)
-    output = spice.run(loop_deck(env, fit, codes, folder, SETTLE, stand_in, nodes), folder, "loop",
-                       allow=("d_cosim",))
+def loop_edges(folder):
     waves = measure.load(Path(folder) / "waves.txt")
     t = waves["time"]
     level = float(np.median(waves["v(xdut.vdd_clk)"])) / 2
     reference = measure.crossings(t, waves["v(xdut.ref_x4)"], level, "rise")
     feedback = measure.crossings(t, waves["v(fb)"], level, "rise")
+    return waves, reference, feedback, level
+
+
+def settle(env, fit, codes, folder, stand_in=()):
+    """Short run with the pump off to place ref_x4 on fb, then the settling run itself."""
+    folder = Path(folder)
+    nodes, _ = start.initial_conditions(env, folder / "start", fit)
+    spice.run(loop_deck(env, fit, codes, folder / "align", ALIGNMENT_RUN, stand_in, nodes),
+              folder / "align", "align", allow=("d_cosim",))
+    _, reference, feedback, _ = loop_edges(folder / "align")
+    delay = lock.reference_delay(reference[reference > ALIGNMENT_AFTER],
+                                 feedback[feedback > ALIGNMENT_AFTER], START_OFFSET)
+    shifted = reference + delay
+    release = shifted[shifted > RELEASE_AFTER][0] + RELEASE_DELAY
+
+    output = spice.run(loop_deck(env, fit, codes, folder, SETTLE, stand_in, nodes, delay, release),
+                       folder, "loop", allow=("d_cosim",))
+    waves, reference, feedback, level = loop_edges(folder)
+    t = waves["time"]
     errors = lock.pfd_errors(reference, feedback, LOCK_WINDOW)
     ppm = lock.frequency_error_ppm(t, waves["v(xdut.phase)"], reference[-LOCK_WINDOW], reference[-1])
-    return errors, ppm, output
+    state = {"reference_delay_ps": delay * 1e12, "release_ns": release * 1e9,
+             "start_offset_ps": lock.first_offset(reference, feedback, release) * 1e12,
+             "guard_tripped": float(waves["v(guard_tripped)"][-1] > level)}
+    return errors, ppm, state, output
 
 
 def preset_codes(env, folder):
-    """Edge codes converged at this corner and duty, and the detector code of their mean period."""
-    codes = quadrupler_converge.converged_codes(env, env["ref_duty"], passes=1, folder=folder)
-    preset = dict(zip(("a_rise", "b_rise", "a_fall", "b_fall"), (int(code) for code in codes)))
-    preset["detector"] = detector_preset(env, folder)
+    """The DPA's converged state at this corner and duty.
+
+    The edge codes are the dpa RTL's, converged on the quadrupler model fitted from a code
+    sweep of the transistor quadrupler, then moved once to equalise the transistor detector's
+    four readings of the transistor quadrupler at those codes, as the dpa's tracking would.
+    The detector code is the mean of those readings, because the model's detector offset is
+    off by many steps and a detector off the mean drives every decision one way."""
+    folder = Path(folder)
+    duty = env["ref_duty"]
+    error = np.array(quadrupler_converge.READING_ERROR.get(env["corner"], (0.0,) * 4))
+    defaults = quadrupler_converge.DEFAULT_CODES
+    sweep = quadrupler_converge.Run(env, duty, quadrupler_converge.sweep_schedule(defaults), folder,
+                                    "sweep")
+    fitted = quadrupler_converge.fit(sweep, quadrupler_converge.sweep_cycles())
+    rtl = quadrupler_converge.rtl_converge(fitted, duty, defaults, folder / "rtl", error)
+    if rtl["converge_us"] < 0 or rtl["range_exhausted"]:
+        raise measure.MeasurementError("the dpa did not converge on the fitted model")
+    codes = [int(round(code)) for code in rtl["codes"]]
+    preset = dict(zip(("a_rise", "b_rise", "a_fall", "b_fall"), codes))
+
+    converged = quadrupler_converge.Run(env, duty, [tuple(codes)] * 3, folder, "converged")
+    cycle, level, lead = detector.quadrupler_cycle(converged, 1)
+    replay = detector_replay.Replay(cycle, level, lead + detector.FIRST_CLOCK, lead)
+    readings, counts, _, _ = detector.read_periods(env, folder, "read", replay, level)
+    if np.any(counts != 1):
+        raise measure.MeasurementError("a logic cycle of the detector read without one measurement")
+    preset["detector"] = int(round(float(np.mean(readings))))
+
+    # the dpa's own first correction: the readings are equalised, not the model's periods
+    steps = np.array([fitted[name]["step"] for name in quadrupler_converge.EDGES])
+    read = lock.PFD_PERIOD + (np.asarray(readings, dtype=float) - np.mean(readings)) * np.mean(steps)
+    moves = quadrupler_measure.correction(read, steps)
+    for name, move in zip(quadrupler_converge.EDGES, moves):
+        preset[name] = int(round(preset[name] + move))
+    print("# preset codes " + " ".join(f"{name} {preset[name]}" for name in dpa_cosim.PRESET_NAMES)
+          + ", dpa rtl codes " + " ".join(str(code) for code in codes)
+          + ", readings " + " ".join(str(int(r)) for r in readings)
+          + ", model periods ps " + " ".join(f"{p * 1e12:.1f}" for p in rtl["model_periods"]),
+          flush=True)
     return preset
-
-
-def detector_preset(env, folder):
-    return 1600
 
 
 def run_loop(env, stand_in):
@@ -174,7 +254,7 @@ def run_loop(env, stand_in):
     fit = fits.fit_oscillator(env, folder / "fit")
     codes = preset_codes(env, folder / "codes")
     codes["phase"] = 0.75
-    errors, ppm, _ = settle(env, fit, codes, folder, stand_in)
+    errors, ppm, state, _ = settle(env, fit, codes, folder, stand_in)
     flat = (folder / "eskquad_settling.cir").read_text() + "".join(
         spice.CIRCUITS.joinpath(name + ".cir").read_text()
         for name in ("quadrupler", "doubler_calibrated", "doubler_fixed", "period_detector")) + \
@@ -182,6 +262,10 @@ def run_loop(env, stand_in):
     measure.report("lock_phase_error_ps", np.max(np.abs(errors)) * 1e12)
     measure.report("lock_frequency_error_ppm", abs(ppm))
     measure.report("kvco_mhz_per_v", fit["kvco"] / 1e6)
+    measure.report("band", fit["band"])
+    measure.report("vtune_start", fit["v0"])
+    for name, value in state.items():
+        measure.report(name, value)
     measure.report("mosfets", spice.mosfets(flat, "eskquad_settling"))
     measure.report("cpu_minutes", spice.cpu_minutes())
 

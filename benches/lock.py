@@ -66,3 +66,34 @@ def frequency_error_ppm_from_edges(edges, start, stop, divide=10, target=OSCILLA
     """The same from divided edges: whole cycles between the first and last edge in the window."""
     inside = measure.edges_between(edges, start, stop)
     return (divide * measure.frequency(inside) / target - 1.0) * 1e6
+
+
+def reference_delay(reference, feedback, offset, period=PFD_PERIOD):
+    """Delay of the reference that puts its edges offset ahead of the feedback edges.
+
+    Both edge trains must run at the PFD period; the delay is the mean over the edge pairs,
+    folded into one period."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size < 2 or feedback.size < 2:
+        raise MeasurementError("alignment needs two reference and two feedback edges")
+    nearest = feedback[np.argmin(np.abs(feedback[None, :] - reference[:, None]), axis=1)]
+    lags = (nearest - offset - reference) % period
+    # fold about the first lag so that lags on both sides of a period boundary average
+    lags = (lags - lags[0] + period / 2) % period + lags[0] - period / 2
+    if np.ptp(lags) > 0.1 * period:
+        raise MeasurementError("reference and feedback edges do not run at one period")
+    return float(np.mean(lags) % period)
+
+
+def first_offset(reference, feedback, after):
+    """Feedback minus reference time of the first pair of edges after a time."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    later = reference[reference > after]
+    if later.size == 0 or feedback.size == 0:
+        raise MeasurementError("no edge after the release")
+    nearest = feedback[np.argmin(np.abs(feedback - later[0]))]
+    if abs(nearest - later[0]) > PFD_PERIOD / 2:
+        raise MeasurementError("the first reference edge has no feedback edge within half a period")
+    return float(nearest - later[0])

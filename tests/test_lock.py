@@ -69,3 +69,35 @@ def test_pwl_ends_at_stop_after_its_last_edge():
     times = values[::2]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     assert times[-1] == pytest.approx(3e-9)
+
+
+def test_reference_delay_moves_reference_onto_feedback():
+    reference = 3e-9 + np.arange(8) * 1.6e-9
+    feedback = reference + 0.5e-9
+    assert lock.reference_delay(reference, feedback, 0.0) == pytest.approx(0.5e-9)
+    assert lock.reference_delay(reference, feedback, 20e-12) == pytest.approx(0.48e-9)
+    early = reference - 0.5e-9
+    assert lock.reference_delay(reference, early, 0.0) == pytest.approx(1.1e-9)
+
+
+def test_reference_delay_averages_across_a_period_boundary():
+    reference = 3e-9 + np.arange(8) * 1.6e-9
+    feedback = reference + np.where(np.arange(8) % 2, 1e-12, -1e-12)
+    delay = lock.reference_delay(reference, feedback, 0.0)
+    assert min(delay, 1.6e-9 - delay) == pytest.approx(0, abs=1e-15)
+
+
+def test_reference_delay_fails_on_other_periods_and_short_records():
+    reference = 3e-9 + np.arange(8) * 1.6e-9
+    with pytest.raises(MeasurementError):
+        lock.reference_delay(reference, 3e-9 + np.arange(8) * 1.9e-9, 0.0)
+    with pytest.raises(MeasurementError):
+        lock.reference_delay(reference[:1], reference, 0.0)
+
+
+def test_first_offset_keeps_sign():
+    reference = np.arange(10) * 1.6e-9
+    assert lock.first_offset(reference, reference + 15e-12, 2e-9) == pytest.approx(15e-12)
+    assert lock.first_offset(reference, reference - 40e-12, 2e-9) == pytest.approx(-40e-12)
+    with pytest.raises(MeasurementError):
+        lock.first_offset(reference, reference, 20e-9)
