@@ -16,6 +16,10 @@ module dpa #(
     input  logic [11:0] default_detector,
     input  logic [7:0]  cycles_per_select,
     input  logic [2:0]  fine_gear,
+    // r of the start read with 8 fractional bits. With the first-cut dtc it must lie between
+    // 1.18, where the earliest code at slow stays above 0, and 1.27, where the latest at fast
+    // stays below 4095, so the register default is 313 (1.223), the middle of that window
+    input  logic [9:0]  ratio,
     input  logic        early,
     input  logic        read_request,
     output logic [1:0]  select,
@@ -43,6 +47,9 @@ module dpa #(
     // a run of equal decisions shifts up one gear, up to 64 steps a decision
     localparam logic signed [3:0] GEAR_MIN = -4'sd3;
 
+    // the detector's coarsest gear, 16 steps a common decision or 256 a rotation
+    localparam logic signed [3:0] DETECTOR_GEAR_MIN = -4'sd4;
+
     typedef enum logic [1:0] {IDLE, READ, TRACK, HOLD} state_t;
 
     state_t state, resume;
@@ -52,6 +59,11 @@ module dpa #(
     logic [ACC_WIDTH-1:0] track_accumulator;
     logic [11:0] track_code;
     logic signed [3:0] gear [4];
+    logic signed [3:0] detector_gear;
+    logic signed [9:0] slot_net [4];
+    logic last_common_early;
+    logic detector_halving;
+    logic common_seen;
 
     logic [1:0] slot_select;
     logic [7:0] slot_count;
@@ -77,6 +89,50 @@ module dpa #(
         read_mean = 12'((read_sum + 14'd2) >> 2);
     end
 
+    // start codes from the four reads, in 1/256 steps
+    logic signed [15:0] read_error [4];
+    logic signed [17:0] running_error [4];
+    logic signed [ACC_WIDTH+9:0] start_moved [4];
+    logic signed [ACC_WIDTH+9:0] start_moved_sum;
+    logic signed [ACC_WIDTH+9:0] start_shift;
+    logic signed [ACC_WIDTH+9:0] start_code [4];
+    logic [ACC_WIDTH-1:0] start_accumulator [4];
+    logic [3:0] start_clipped;
+
+    // each period error in quarter steps is four times its read less the sum of all four,
+    // so the mean read c_mean = sum / 4 needs no division
+    always_comb begin
+        read_error[0] = $signed({2'd0, read_code[0], 2'd0}) - $signed({2'd0, read_sum});
+        read_error[1] = $signed({2'd0, read_code[1], 2'd0}) - $signed({2'd0, read_sum});
+        read_error[2] = $signed({2'd0, read_code[2], 2'd0}) - $signed({2'd0, read_sum});
+        read_error[3] = $signed({2'd0, sar_final, 2'd0}) - $signed({2'd0, read_sum});
+        running_error[0] = '0;
+        for (int j = 1; j < 4; j++)
+            running_error[j] = running_error[j-1] + 18'(read_error[j-1]);
+    end
+
+    // each edge moves by minus the running error before it, which leaves B - A moved by
+    // the error of T0 alone, and then all four shift so that their sum is ratio times the
+    // read sum, which puts the mean code at M = r * c_mean
+    always_comb begin
+        start_moved_sum = '0;
+        for (int j = 0; j < 4; j++) begin
+            start_moved[j] = $signed({10'd0, accumulator[j]}) - (30'(running_error[j]) <<< 6);
+            start_moved_sum = start_moved_sum + start_moved[j];
+        end
+        start_shift = ($signed({6'd0, 24'(ratio) * 24'(read_sum)}) - start_moved_sum) >>> 2;
+        for (int j = 0; j < 4; j++) begin
+            start_code[j] = start_moved[j] + start_shift;
+            start_clipped[j] = start_code[j] < 0 || start_code[j] > $signed({10'd0, ACC_MAX});
+            if (start_code[j] < 0)
+                start_accumulator[j] = '0;
+            else if (start_code[j] > $signed({10'd0, ACC_MAX}))
+                start_accumulator[j] = ACC_MAX;
+            else
+                start_accumulator[j] = ACC_WIDTH'(start_code[j]);
+        end
+    end
+
     // tracking step
     logic signed [3:0] slot_gear;
     logic [15:0] third;
@@ -85,10 +141,6 @@ module dpa #(
     logic signed [ACC_WIDTH+2:0] moved [4];
     logic [ACC_WIDTH-1:0] accumulator_next [4];
     logic [3:0] clipped;
-    logic [8:0] track_step;
-    logic [ACC_WIDTH:0] track_wide;
-    logic [ACC_WIDTH-1:0] track_next;
-    logic track_clipped;
 
     always_comb begin
         slot_gear = gear[slot_select];
@@ -117,19 +169,70 @@ module dpa #(
         end
     end
 
-    // the detector holds at the coarse gears and then moves a tenth as fast as the
-    // periods, so it settles on their mean without wandering during the start
+    // net decisions of each slot of the last rotation, with the one that ends now
+    logic signed [9:0] net_now;
+    logic signed [9:0] net_final [4];
+    logic all_early, all_late;
+    logic signed [9:0] common;
+    logic common_full;
+    logic signed [9:0] common_half;
+    logic signed [3:0] step_coarser;
+    logic contested, slot_contested;
+
     always_comb begin
-        track_step = (slot_gear > 0) ? 9'd256 >> slot_gear : 9'd0;
-        track_wide = early ? 21'(track_accumulator) + 21'(track_step)
-                           : 21'(track_accumulator) - 21'(track_step);
-        track_clipped = track_wide > 21'(ACC_MAX);
-        if (!track_clipped)
-            track_next = ACC_WIDTH'(track_wide);
-        else if (early)
+        net_now = (slot_first ? 10'sd0 : slot_net[slot_select]) + (early ? 10'sd1 : -10'sd1);
+        for (int j = 0; j < 4; j++)
+            net_final[j] = (2'(j) == slot_select) ? net_now : slot_net[j];
+        all_early = 1'b1;
+        all_late = 1'b1;
+        common = net_final[0];
+        for (int j = 0; j < 4; j++) begin
+            if (net_final[j] <= 0) all_early = 1'b0;
+            if (net_final[j] >= 0) all_late = 1'b0;
+            if (net_final[j] > 0 && net_final[j] < common) common = net_final[j];
+            if (net_final[j] < 0 && net_final[j] > common) common = net_final[j];
+        end
+        if (!all_early && !all_late)
+            common = '0;
+        slot_contested = 1'b0;
+        for (int j = 0; j < 4; j++)
+            if (2'(j) != slot_select && (net_now > 0 ? slot_net[j] < 0 : slot_net[j] > 0))
+                slot_contested = 1'b1;
+        common_half = $signed({2'd0, cycles_per_select}) >>> 1;
+        step_coarser = detector_halving ? 4'sd1 : 4'sd2;
+        common_full = (common == $signed({2'd0, cycles_per_select}))
+                      || (common == -$signed({2'd0, cycles_per_select}));
+    end
+
+    // a run raises the gear only while another slot of the rotation decided the other
+    // way, because decisions that agree across all four may be the detector's own error
+    always_comb begin
+        contested = 1'b0;
+        for (int j = 0; j < 4; j++)
+            if (2'(j) != slot_select && (early ? slot_net[j] < 0 : slot_net[j] > 0))
+                contested = 1'b1;
+    end
+
+    // detector by the common part of the rotation, at its own gear
+    logic [12:0] detector_unit;
+    logic signed [ACC_WIDTH+10:0] track_wide;
+    logic [ACC_WIDTH-1:0] track_next;
+    logic track_clipped;
+
+    always_comb begin
+        if (detector_gear < 0)
+            detector_unit = 13'd256 << (-detector_gear);
+        else
+            detector_unit = 13'd256 >> detector_gear;
+        track_wide = $signed({11'd0, track_accumulator})
+                     + 31'(common) * $signed({18'd0, detector_unit});
+        track_clipped = track_wide < 0 || track_wide > $signed({11'd0, ACC_MAX});
+        if (track_wide < 0)
+            track_next = '0;
+        else if (track_wide > $signed({11'd0, ACC_MAX}))
             track_next = ACC_MAX;
         else
-            track_next = '0;
+            track_next = ACC_WIDTH'(track_wide);
     end
 
     // gear shift
@@ -170,11 +273,11 @@ module dpa #(
             push_gear = 4'(push_wide);
     end
 
-    // converged drops only when a period falls four gears below the finest
+    // converged drops only when a period or the detector falls four gears below the finest
     always_comb begin
         slot_end = 9'(slot_count) + 9'd1 >= 9'(cycles_per_select);
-        fine_reached = 1'b1;
-        fine_lost = 1'b0;
+        fine_reached = detector_gear >= $signed({1'b0, fine_gear});
+        fine_lost = detector_gear < $signed({1'b0, fine_gear}) - 4'sd3;
         for (int j = 0; j < 4; j++) begin
             if (gear[j] < $signed({1'b0, fine_gear}))
                 fine_reached = 1'b0;
@@ -196,7 +299,12 @@ module dpa #(
             for (int j = 0; j < 4; j++) begin
                 gear[j] <= '0;
                 read_code[j] <= '0;
+                slot_net[j] <= '0;
             end
+            detector_gear <= '0;
+            last_common_early <= 1'b0;
+            detector_halving <= 1'b0;
+            common_seen <= 1'b0;
             slot_select <= 2'd3;
             slot_count <= '0;
             slot_first <= 1'b1;
@@ -225,6 +333,11 @@ module dpa #(
                     slot_select <= 2'd3;
                     slot_count <= '0;
                     slot_first <= 1'b1;
+                    for (int j = 0; j < 4; j++)
+                        slot_net[j] <= '0;
+                    detector_gear <= $signed({1'b0, fine_gear});
+                    detector_halving <= 1'b0;
+                    common_seen <= 1'b0;
                     if (read_request || (enable && !start_in_tracking)) begin
                         state <= READ;
                         resume <= IDLE;
@@ -255,12 +368,21 @@ module dpa #(
                             read_done <= 1'b1;
                             slot_count <= '0;
                             slot_first <= 1'b1;
-                            // start: detector on the mean of the four readings
+                            // start: detector on the mean of the four reads, edges from them
                             if (start_read) begin
                                 track_accumulator <= {read_mean, 8'h80};
-                                slot_select <= 2'd3;
                                 for (int j = 0; j < 4; j++)
+                                    accumulator[j] <= start_accumulator[j];
+                                if (|start_clipped)
+                                    range_exhausted <= 1'b1;
+                                slot_select <= 2'd3;
+                                for (int j = 0; j < 4; j++) begin
                                     gear[j] <= '0;
+                                    slot_net[j] <= '0;
+                                end
+                                detector_gear <= $signed({1'b0, fine_gear});
+                                detector_halving <= 1'b0;
+                                common_seen <= 1'b0;
                                 if (enable)
                                     state <= TRACK;
                                 else
@@ -278,8 +400,7 @@ module dpa #(
                 TRACK: begin
                     for (int j = 0; j < 4; j++)
                         accumulator[j] <= accumulator_next[j];
-                    track_accumulator <= track_next;
-                    if ((|clipped) || track_clipped)
+                    if (|clipped)
                         range_exhausted <= 1'b1;
 
                     // gear shift on the decisions of this slot
@@ -288,7 +409,7 @@ module dpa #(
                             gear[slot_select] <= slot_gear + 4'sd1;
                         run_length <= 5'd1;
                     end else if (!slot_first && run_length + 5'd1 >= run_limit) begin
-                        if (slot_gear > GEAR_MIN)
+                        if (slot_gear > GEAR_MIN && contested)
                             gear[slot_select] <= slot_gear - 4'sd1;
                         run_length <= '0;
                     end else begin
@@ -305,13 +426,43 @@ module dpa #(
                     // starts at a gear that can take them back within a few decisions
                     slot_push <= push_next;
                     if (slot_end) begin
-                        gear[slot_select - 2'd1] <= push_gear;
+                        if (slot_contested || push_gear > gear[slot_select - 2'd1])
+                            gear[slot_select - 2'd1] <= push_gear;
                         slot_select <= slot_select - 2'd1;
                         slot_count <= '0;
                         slot_first <= 1'b1;
                     end else begin
                         slot_count <= slot_count + 8'd1;
                         slot_first <= 1'b0;
+                    end
+
+                    // the part common to the whole rotation moves the detector and clears
+                    // the slot counts, which are stale once the detector has moved. A full rotation of one sign takes a coarser detector
+                    // gear, two until the first change of sign, and a change of sign or a
+                    // common part under half the slot takes a finer one
+                    if (slot_end) begin
+                        for (int j = 0; j < 4; j++)
+                            slot_net[j] <= (common != 0) ? '0 : net_final[j];
+                        if (common != 0) begin
+                            track_accumulator <= track_next;
+                            if (track_clipped)
+                                range_exhausted <= 1'b1;
+                            last_common_early <= common > 0;
+                            common_seen <= 1'b1;
+                            if ((common_seen && (common > 0) != last_common_early)
+                                || common < common_half && common > -common_half) begin
+                                detector_halving <= 1'b1;
+                                if (detector_gear < $signed({1'b0, fine_gear}))
+                                    detector_gear <= detector_gear + 4'sd1;
+                            end else if (common_full) begin
+                                if (detector_gear <= DETECTOR_GEAR_MIN + step_coarser)
+                                    detector_gear <= DETECTOR_GEAR_MIN;
+                                else
+                                    detector_gear <= detector_gear - step_coarser;
+                            end
+                        end
+                    end else begin
+                        slot_net[slot_select] <= net_now;
                     end
 
                     if (read_request) begin

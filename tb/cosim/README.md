@@ -28,6 +28,7 @@ Line k of a code is binary weight 2^k for k from 0 to 7 and a unary cell of 256 
 | PRESET_TRACKING | 0 | 1 starts tracking at the preset codes, at the finest gear and converged, without the start read |
 | CYCLES_PER_SELECT | 16 | decisions for each select in tracking |
 | FINE_GEAR | 5 | finest gear, a gain of 63/256 step a decision |
+| RATIO | 313 | ratio r of the mean edge code to the mean read after the start read, 8 fractional bits (1.223) |
 
 Parameters are set when the wrapper is compiled, for example
 
