@@ -18,6 +18,7 @@ module dpa_tb;
     logic [11:0] default_detector;
     logic [7:0] cycles_per_select = 8'd16;
     logic [2:0] fine_gear = 3'd5;
+    logic [9:0] ratio = 10'd313;
 
     logic [1:0] select;
     logic [11:0] detector_code, a_rise, b_rise, a_fall, b_fall;
@@ -32,7 +33,7 @@ module dpa_tb;
         .clk_logic, .rst_n, .enable, .start_in_tracking,
         .default_a_rise(default_code[0]), .default_b_rise(default_code[1]),
         .default_a_fall(default_code[2]), .default_b_fall(default_code[3]),
-        .default_detector, .cycles_per_select, .fine_gear, .early, .read_request,
+        .default_detector, .cycles_per_select, .fine_gear, .ratio, .early, .read_request,
         .select, .detector_code, .a_rise, .b_rise, .a_fall, .b_fall,
         .read_t0(read_code[0]), .read_t1(read_code[1]), .read_t2(read_code[2]),
         .read_t3(read_code[3]), .read_busy, .read_done, .converged, .range_exhausted
@@ -255,30 +256,32 @@ module dpa_tb;
             code_at_end = 1'b1;
     end
 
-    // corner models
-    task automatic set_model(input string corner, input real duty_cycle, input real noise_amplitude);
+    // fits of the first-cut dtc at the corners, with the dtc offset as an argument because
+    // it spans 0.36 ns at fast to 0.76 ns at slow
+    task automatic set_model(input string corner, input real duty_cycle, input real noise_amplitude,
+                             input real dtc_offset);
         real scale, base_step;
         if (corner == "slow") begin
             scale = 1.23;
-            base_step = 1.0;
+            base_step = 1.02;
         end else if (corner == "fast") begin
             scale = 0.8;
-            base_step = 0.65;
+            base_step = 0.63;
         end else begin
             scale = 1.0;
             base_step = 0.8;
         end
         duty = duty_cycle;
         noise_ps = noise_amplitude;
-        offset[0] = 0.200 * scale;
-        offset[1] = 0.210 * scale;
-        offset[2] = 0.190 * scale;
-        offset[3] = 0.205 * scale;
+        offset[0] = dtc_offset;
+        offset[1] = dtc_offset + 0.010;
+        offset[2] = dtc_offset - 0.010;
+        offset[3] = dtc_offset + 0.005;
         step[0] = base_step * 1.000;
         step[1] = base_step * 1.010;
         step[2] = base_step * 0.995;
         step[3] = base_step * 1.005;
-        offset_d = 0.22 * scale;
+        offset_d = dtc_offset;
         step_d = base_step * 1.01;
         fixed_delay = 0.55 * scale;
         reset_time = 0.3 * scale;
@@ -332,7 +335,8 @@ module dpa_tb;
     endtask
 
     // one calibration from reset
-    task automatic calibrate(input string corner, input real duty_cycle, input real noise_amplitude);
+    task automatic calibrate(input string corner, input real duty_cycle, input real noise_amplitude,
+                             input real dtc_offset);
         real spread, limit, hold, started, converged_at;
         real late_spread = 0.0;
         real period_sum [4];
@@ -340,9 +344,10 @@ module dpa_tb;
         int samples = 0;
         int start_detector, low_detector, high_detector;
         int drops = 0;
-        string name = $sformatf("%s %0.0f%% duty", corner, duty_cycle * 100.0);
+        string name = $sformatf("%s, offset %0.2f ns, %0.0f%% duty", corner, dtc_offset,
+                                duty_cycle * 100.0);
 
-        set_model(corner, duty_cycle, noise_amplitude);
+        set_model(corner, duty_cycle, noise_amplitude, dtc_offset);
         restart(1'b0);
         started = $realtime;
         converged_at = -1.0;
@@ -466,7 +471,7 @@ module dpa_tb;
     // a dtc_b whose step is too small for 1.6 ns within its range
     task automatic impossible();
         real started;
-        set_model("typical", 0.5, 0.0);
+        set_model("typical", 0.5, 0.0, 0.56);
         step[1] = 0.3;
         restart(1'b0);
         started = $realtime;
@@ -477,24 +482,84 @@ module dpa_tb;
         check(range_exhausted, "range_exhausted not raised for an impossible model");
     endtask
 
-    initial begin
-        set_nonlinearity();
+    // start in tracking from converged codes with the detector away from the mean of the periods
+    task automatic detector_offset_start(input logic [47:0] codes, input int mean_detector,
+                                         input int detector_offset);
+        real started, converged_at, spread, limit, worst_spread;
+        string name = $sformatf("detector %0d steps off", detector_offset);
+        {default_code[0], default_code[1], default_code[2], default_code[3]} = codes;
+        default_detector = 12'(mean_detector + detector_offset);
+        restart(1'b1);
+        started = $realtime;
+        converged_at = 0.0;
+        worst_spread = 0.0;
+        tracking_sum = accumulator_sum;
+        sum_watch = 1'b1;
+        end_watch = 1'b1;
+        while ($realtime - started < 20000.0) begin
+            @(posedge clk_logic);
+            #0.5;
+            if (!converged)
+                converged_at = -1.0;
+            else if (converged_at < 0.0)
+                converged_at = $realtime - started;
+            if (spread_ps() > worst_spread)
+                worst_spread = spread_ps();
+        end
+        spread = spread_ps();
+        limit = spread_limit();
+        $display("%s: converged from %0.0f ns, spread %0.2f ps at the end (limit %0.2f), %0.1f ps at worst, detector %0d for a mean of %0d, codes %0d %0d %0d %0d",
+                 name, converged_at, spread, limit, worst_spread, dut.track_code, mean_detector,
+                 a_rise, b_rise, a_fall, b_fall);
+        check(converged && converged_at >= 0.0, {name, ": not converged after 20 us"});
+        check(spread <= limit, {name, ": period spread over the limit"});
+        check(int'(dut.track_code) - mean_detector <= 5 && mean_detector - int'(dut.track_code) <= 5,
+              {name, ": detector not back within 5 steps of the mean"});
+        check(!sum_moved, {name, ": mean edge code changed during tracking"});
+        check(!code_at_end && !range_exhausted, {name, ": a code reached an end"});
+        check(missed_decisions == 0, {name, ": detector model missed a decision"});
+    endtask
+
+    task automatic register_defaults();
         default_code = '{12'd720, 12'd2470, 12'd720, 12'd2470};
         default_detector = 12'd1600;
-        set_model("typical", 0.5, 0.0);
+    endtask
 
-        calibrate("typical", 0.45, 0.4);
+    string corners [3] = '{"slow", "typical", "fast"};
+    real offsets [2] = '{0.36, 0.76};
+    real duties [4] = '{0.44, 0.45, 0.55, 0.56};
+
+    initial begin
+        logic [47:0] converged_codes;
+        int converged_detector;
+
+        set_nonlinearity();
+        register_defaults();
+        set_model("typical", 0.5, 0.0, 0.56);
+
+        calibrate("typical", 0.45, 0.4, 0.56);
         monitor_read();
         hold_check();
-        calibrate("typical", 0.55, 0.4);
+        calibrate("typical", 0.55, 0.4, 0.56);
         preset_start();
 
-        default_code = '{12'd720, 12'd2470, 12'd720, 12'd2470};
-        default_detector = 12'd1600;
-        calibrate("slow", 0.45, 0.0);
-        calibrate("slow", 0.55, 0.0);
-        calibrate("fast", 0.45, 0.0);
-        calibrate("fast", 0.55, 0.4);
+        // start read at every fit, offset and duty
+        foreach (corners[c])
+            foreach (offsets[o])
+                foreach (duties[k]) begin
+                    register_defaults();
+                    calibrate(corners[c], duties[k], 0.4, offsets[o]);
+
+                    // detector off the mean in tracking, from the codes just converged
+                    if (corners[c] != "typical" && duties[k] == 0.45 &&
+                        offsets[o] == (corners[c] == "slow" ? 0.76 : 0.36)) begin
+                        converged_codes = {a_rise, b_rise, a_fall, b_fall};
+                        converged_detector = dut.track_code;
+                        detector_offset_start(converged_codes, converged_detector, 300);
+                        detector_offset_start(converged_codes, converged_detector, -300);
+                    end
+                end
+
         impossible();
 
         $display("failures = %0d", failures);
