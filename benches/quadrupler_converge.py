@@ -18,8 +18,8 @@ MEASURE_CYCLES = 4
 SWEEP = (-512, -256, 256, 512)
 EDGES = qm.NAMES
 
-# register defaults (A rise, B rise, A fall, B fall); the dpa keeps their mean code, which
-# sets the converged delays at every corner, and B - A is about 1.40 ns at typical
+# register defaults (A rise, B rise, A fall, B fall), B - A about 1.40 ns at typical; the dpa's
+# start read replaces them, so they only have to give four ref_x4 edges for that read
 DEFAULT_CODES = (700, 2475, 700, 2475)
 
 # per-period reading error of the period detector at each corner, in seconds; zero
@@ -237,7 +237,8 @@ def fit(run, cycles):
 
 
 def rtl_converge(fitted, duty, defaults, folder, reading_error=(0.0, 0.0, 0.0, 0.0)):
-    """DPA RTL around the fitted model: codes after convergence, time and range flag."""
+    """DPA RTL around the fitted model: edge and detector codes after convergence, time and
+    range flag."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "converge.vvp"
@@ -266,7 +267,8 @@ def rtl_converge(fitted, duty, defaults, folder, reading_error=(0.0, 0.0, 0.0, 0
     if result.returncode != 0 or "error" in result.stdout.lower():
         raise RuntimeError("converge bench failed: " + result.stdout[-500:] + result.stderr[-500:])
     found = spice.values(result.stdout)
-    need = ["converge_us", "range_exhausted", "converged"] + [f"code_{name}" for name in EDGES]
+    need = (["converge_us", "range_exhausted", "converged", "code_detector"]
+            + [f"code_{name}" for name in EDGES])
     missing = [name for name in need if name not in found]
     if missing:
         raise MeasurementError("converge bench printed no " + ", ".join(missing))
@@ -276,6 +278,7 @@ def rtl_converge(fitted, duty, defaults, folder, reading_error=(0.0, 0.0, 0.0, 0
     return {"codes": [found[f"code_{name}"] for name in EDGES],
             "converge_us": found["converge_us"], "converged": int(found["converged"]),
             "range_exhausted": int(found["range_exhausted"]),
+            "detector": int(found["code_detector"]),
             "model_periods": [value * 1e-12 for value in model]}
 
 

@@ -166,3 +166,63 @@ def test_secant_steps_use_the_local_slope_and_keep_small_moves():
     # every delay 1 ps shorter: edges 0 and 3 moved against their codes, edge 2 with it
     against = qm.secant_steps(old, delays_old, new, delays_old - 1e-12, fallback)
     assert against == pytest.approx([0.8e-12, 0.8e-12, 1e-14, 0.8e-12], rel=1e-9, abs=0)
+
+
+# rtl_converge reading a converge bench log
+
+CONVERGE_LOG = """converge_us = 1.3050
+converged = 1
+range_exhausted = 0
+code_a_rise = 62.0000
+code_b_rise = 1605.5000
+code_a_fall = 388.0000
+code_b_fall = 1930.0000
+code_detector = 815
+model_period_0 = 1600.1000
+model_period_1 = 1599.9000
+model_period_2 = 1600.0000
+model_period_3 = 1600.0000
+"""
+
+
+def fitted_model():
+    table = [(188.0, 0.95e-9), (1212.0, 1.99e-9)]
+    return {name: {"offset": 0.76e-9, "step": 1.02e-12, "path": 0.4e-9, "table": table}
+            for name in ("a_rise", "b_rise", "a_fall", "b_fall")}
+
+
+def fake_run(log):
+    def run(command, **options):
+        class Result:
+            returncode = 0
+            stderr = ""
+            stdout = log if command[0] == "vvp" else ""
+        return Result()
+    return run
+
+
+def test_rtl_converge_returns_the_detector_code(monkeypatch, tmp_path):
+    import quadrupler_converge
+    monkeypatch.setattr(quadrupler_converge.subprocess, "run", fake_run(CONVERGE_LOG))
+    result = quadrupler_converge.rtl_converge(fitted_model(), 0.45, (700, 2475, 700, 2475), tmp_path)
+    assert result["detector"] == 815
+    assert result["codes"] == [62.0, 1605.5, 388.0, 1930.0]
+    assert result["converged"] == 1 and result["range_exhausted"] == 0
+    assert result["model_periods"][0] == pytest.approx(1600.1e-12)
+
+
+@pytest.mark.parametrize("missing", ["code_detector", "code_b_fall", "range_exhausted"])
+def test_rtl_converge_fails_on_a_missing_line(monkeypatch, tmp_path, missing):
+    import quadrupler_converge
+    log = "\n".join(line for line in CONVERGE_LOG.splitlines() if not line.startswith(missing))
+    monkeypatch.setattr(quadrupler_converge.subprocess, "run", fake_run(log))
+    with pytest.raises(MeasurementError):
+        quadrupler_converge.rtl_converge(fitted_model(), 0.45, (700, 2475, 700, 2475), tmp_path)
+
+
+def test_rtl_converge_fails_on_a_garbled_detector_line(monkeypatch, tmp_path):
+    import quadrupler_converge
+    log = CONVERGE_LOG.replace("code_detector = 815", "code_detector = x815")
+    monkeypatch.setattr(quadrupler_converge.subprocess, "run", fake_run(log))
+    with pytest.raises(MeasurementError):
+        quadrupler_converge.rtl_converge(fitted_model(), 0.45, (700, 2475, 700, 2475), tmp_path)
