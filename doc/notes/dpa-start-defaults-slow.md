@@ -21,3 +21,16 @@ register defaults about 300 codes lower with B minus A near 1400 codes (about 1.
 0.88 ns at fast), a code sweep that stays inside that window, and a start that moves from the
 defaults to the start codes in steps small enough to keep every ref_x2 interval above the fixed
 delay and reset.
+
+A second run at slow and 55 % duty with the bench's defaults lowered to 300 and 1700 (B minus A
+1400 codes), and the sweep held within the codes, was not kept. In that run dtc_b was linear again
+(B rise offset 0.922 ns and step 0.967 ps from the pad), the logic bench passed every hold check
+with the same defaults, and the dpa RTL converged on the fitted model in 2.89 us with the four
+periods within 1.3 ps. It still raised range_exhausted. The A fall code ended at 14 and the first
+transistor correction asked for -18, so the bench stopped. All four edges of that run have offsets
+of 0.90 to 0.92 ns at slow, not the 0.76 ns that set the window of r. The mean code times the step
+is r times (1.6 ns less the detector offset), 0.83 ns here against the 0.99 ns that keeps the
+earliest code above 0, and at an offset of 0.91 ns it needs r of at least 1.45, while the fast
+corner allows at most 1.27. No single r serves both corners with the offsets measured here. A mean
+code of c_mean plus a fixed number of steps, about 430, would keep the earliest code at least
+0.13 ns above 0 at slow and the latest 0.08 ns below full scale at fast.
