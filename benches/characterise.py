@@ -60,13 +60,15 @@ def oscillator(fit, vclk, edge_steepness=8.0):
     """Phase integrator standing for the oscillator and both dividers, in feedback cycles.
 
     The integrator holds the phase, so the deck never carries a 6.25 GHz waveform and its time
-    step is set by the 625 MHz edges alone. It is scaled to 1 fF and referred to node 0 because
-    a current of 6e8 A into the supply return stalled Newton's method."""
+    step is set by the 625 MHz edges alone. It is referred to node 0 because a current of 6e8 A
+    into the supply return stalled Newton's method. Its capacitor is 1 pF, because the deck's
+    1e12 ohm shunt on every node leaks t / RC of the phase, which at 1 fF was 800 ppm of the
+    frequency by the end of the run and held the loop 35 ps off."""
     v0, f0, slope, curve = fit["v0"], fit["f0"], fit["kvco"], fit["curve"]
     return f"""
 * oscillator and dividers, fitted at this corner
-bphase 0 phase i=1e-15*({f0:.9e}+{slope:.9e}*(v(vctrl)-{v0:.6f})+{curve:.9e}*(v(vctrl)-{v0:.6f})^2)/10
-cphase phase 0 1f
+bphase 0 phase i=1e-12*({f0:.9e}+{slope:.9e}*(v(vctrl)-{v0:.6f})+{curve:.9e}*(v(vctrl)-{v0:.6f})^2)/10
+cphase phase 0 1p
 bfeedback fbsource vss v={vclk / 2:.4f}*(1+tanh({edge_steepness:.3f}*sin(2*pi*v(phase))))
 rfeedback fbsource fb {FEEDBACK_SOURCE_OHMS}
 cvctrl vctrl vss {VCTRL_LOAD:.3e}
