@@ -16,7 +16,7 @@ from quadrupler_converge import (DEFAULT_CODES, READING_ERROR, Run, fit, rise_ti
 # logic cycles of a read: reset, the move to the read state, four reads of twelve, the last
 # decision
 READ_CYCLES = 52
-SWEEP_STEPS = (-2, -1, 0, 1, 2)
+SWEEP_STEPS = (-3, -2, -1, 0, 1, 2, 3)
 PLACEMENTS = np.arange(0.0, 2.01e-9, 0.25e-9)
 PLACEMENT_MARGIN = 2
 FIRST_CLOCK = 0.5e-9
@@ -117,14 +117,22 @@ def main():
         fitted = fit(sweep, sweep_cycles())
         error = np.array(READING_ERROR.get(env["corner"], (0.0,) * 4))
         rtl = rtl_converge(fitted, duty, DEFAULT_CODES, Path(folder) / "rtl", error)
-        # a dpa that has not converged still leaves codes near equal periods, which serve
+        # a dpa that has not converged still leaves codes near equal periods, which serve,
+        # but codes that reached an end of the range lose ref_x4 edges
         figures["dpa_converged"] = int(rtl["converged"])
+        figures["dpa_range_exhausted"] = int(rtl["range_exhausted"])
         codes = [int(round(c)) for c in rtl["codes"]]
-        converged = Run(env, duty, [tuple(codes)] * 3, folder, "quadrupler_converged")
         print("# converged codes " + " ".join(map(str, codes)))
 
         sets = {}
-        for label, run, reference in (("before", sweep, 3), ("after", converged, 1)):
+        for label in ("before", "after"):
+            if label == "before":
+                run, reference = sweep, 3
+            elif rtl["range_exhausted"]:
+                break
+            else:
+                run = Run(env, duty, [tuple(codes)] * 3, folder, "quadrupler_converged")
+                reference = 1
             cycle, level, lead = quadrupler_cycle(run, reference)
             replay = dr.Replay(cycle, level, lead + FIRST_CLOCK, lead)
             readings, counts, latest, count = read_periods(env, folder, f"read_{label}", replay,
@@ -140,18 +148,16 @@ def main():
             print(f"# {label}: periods ps " + " ".join(f"{p * 1e12:.2f}" for p in replay.periods)
                   + ", readings " + " ".join(str(r) for r in readings))
 
-        step = dm.fitted_step([sets[k][1] for k in sets], [sets[k][0].periods for k in sets])
+        step, errors, worst = dm.monitor_errors({k: sets[k][1] for k in sets},
+                                                {k: sets[k][0].periods for k in sets})
         figures["step_ps"] = step * 1e12
-        worst = {}
-        for label in sets:
-            replay, readings, _ = sets[label]
-            errors = dm.reading_errors(readings, replay.periods, step)
-            worst[label] = abs(measure.worst(errors))
-            if label == "after":
-                for period in range(4):
-                    figures[f"reading_error_T{period}_ps"] = errors[period] * 1e12
-        figures["monitor_error_before_ps"] = worst["before"] * 1e12
-        figures["monitor_error_after_ps"] = worst["after"] * 1e12
+        for label in worst:
+            figures[f"monitor_error_{label}_ps"] = worst[label] * 1e12
+        if "after" not in worst:
+            raise MeasurementError("the dpa ran out of code range at this corner, so there are "
+                                   "no converged codes to read after dpa")
+        for period in range(4):
+            figures[f"reading_error_T{period}_ps"] = errors["after"][period] * 1e12
         figures["monitor_error_ps"] = max(worst.values()) * 1e12
 
         # sweeps and start-edge placements at the converged codes

@@ -150,12 +150,26 @@ def fitted_step(readings, periods):
     periods = np.concatenate([np.asarray(p, dtype=float) for p in periods])
     if readings.shape != periods.shape or readings.size < 4:
         raise MeasurementError("a step needs four or more readings with their periods")
+    if not (np.all(np.isfinite(readings)) and np.all(np.isfinite(periods))):
+        raise MeasurementError("a reading or a period is not finite")
     if np.ptp(readings) < 8:
         raise MeasurementError("the readings span too few codes for a step")
     step, _ = np.polyfit(readings, periods, 1)
     if not step > 0:
         raise MeasurementError("the period does not grow with the reading")
     return float(step)
+
+
+def monitor_errors(readings, periods):
+    """Step fitted over every set of four readings, then each set's signed reading errors and
+    the magnitude of its worst, all in seconds. Both arguments are keyed by set name."""
+    if not readings or set(readings) != set(periods):
+        raise MeasurementError("every set of readings needs its periods")
+    names = sorted(readings)
+    step = fitted_step([readings[k] for k in names], [periods[k] for k in names])
+    errors = {k: reading_errors(readings[k], periods[k], step) for k in names}
+    worst = {k: abs(measure.worst(errors[k])) for k in names}
+    return step, errors, worst
 
 
 def flip_width(codes, decisions):

@@ -122,7 +122,10 @@ xdetector ref_x4 qa qb sel0 sel1 clk_logic early bias {ports} vdd_clk vdd 0 peri
 
 {sources}
 {lines}
-.option reltol=1e-4
+* ngspice lowers trtol to 1 by itself in a deck with d_cosim, so the scripted decks set it too.
+* At the default of 7 the detector dtc's delay moved by about a step between decks, and the
+* code sweeps no longer met the readings.
+.option reltol=1e-4 trtol=1
 .control
 set num_threads=1
 save v(ref_x4) v(clk_logic) v(early) v(xdetector.start) v(xdetector.dtc_out) v(vdd_clk) v(sel0) v(sel1) {" ".join(f"v(d{k})" for k in range(LINES))}

@@ -192,3 +192,61 @@ def test_decode_margins_missing_edge_fails():
     edges = {"ref_x4": [(t, 0, r) for t in times for r in (True,)], "qa": [], "qb": []}
     with pytest.raises(MeasurementError):
         dm.decode_margins(times, edges, 6.4 * NS)
+
+
+def monitor_sets(step=0.8 * PS, offset=300 * PS):
+    """Readings before and after dpa, with periods that the step maps exactly."""
+    readings = {"before": np.array([1200, 1500, 1800, 1700]),
+                "after": np.array([1601, 1599, 1600, 1602])}
+    periods = {k: r * step + offset for k, r in readings.items()}
+    return readings, periods
+
+
+def test_monitor_errors_known_answer():
+    readings, periods = monitor_sets()
+    # the third period after dpa is 2 ps longer than its reading says
+    periods["after"][2] += 2 * PS
+    step, errors, worst = dm.monitor_errors(readings, periods)
+    assert step == pytest.approx(0.8 * PS, rel=2e-3)
+    assert errors["after"][2] == pytest.approx(-1.5 * PS, abs=0.02 * PS)
+    assert worst["after"] == pytest.approx(1.5 * PS, abs=0.02 * PS)
+    # the fitted step moves a little with the error, which the wide spread before dpa shows
+    assert worst["before"] < 0.2 * PS
+
+
+def test_monitor_errors_worst_in_both_orders():
+    readings, periods = monitor_sets()
+    periods["after"][0] += 3 * PS
+    periods["after"][3] -= 1 * PS
+    _, _, forward = dm.monitor_errors(readings, periods)
+    reversed_readings = {k: v[::-1] for k, v in readings.items()}
+    reversed_periods = {k: v[::-1] for k, v in periods.items()}
+    _, _, backward = dm.monitor_errors(reversed_readings, reversed_periods)
+    assert forward["after"] == pytest.approx(backward["after"], rel=1e-9)
+    assert forward["after"] == pytest.approx(2.5 * PS, abs=0.05 * PS)
+
+
+def test_monitor_errors_one_set_alone():
+    readings, periods = monitor_sets()
+    step, _, worst = dm.monitor_errors({"before": readings["before"]},
+                                       {"before": periods["before"]})
+    assert step == pytest.approx(0.8 * PS, rel=1e-9)
+    assert list(worst) == ["before"]
+
+
+def test_monitor_errors_missing_or_garbled_fails():
+    readings, periods = monitor_sets()
+    with pytest.raises(MeasurementError):
+        dm.monitor_errors(readings, {"before": periods["before"]})
+    with pytest.raises(MeasurementError):
+        dm.monitor_errors({}, {})
+    periods["after"][1] = np.nan
+    with pytest.raises(MeasurementError):
+        dm.monitor_errors(readings, periods)
+
+
+def test_replay_decks_share_the_time_step_control():
+    # ngspice sets trtol to 1 in a deck with d_cosim, so a scripted deck must set it too
+    body = dr.detector_body("", "", 10 * NS, "x.dat")
+    options = [line for line in body.splitlines() if line.startswith(".option")]
+    assert options == [".option reltol=1e-4 trtol=1"]
