@@ -137,6 +137,8 @@ def main():
             replay = dr.Replay(cycle, level, lead + FIRST_CLOCK, lead)
             readings, counts, latest, count = read_periods(env, folder, f"read_{label}", replay,
                                                            level)
+            print(f"# {label}: periods ps " + " ".join(f"{p * 1e12:.2f}" for p in replay.periods)
+                  + ", readings " + " ".join(str(r) for r in readings), flush=True)
             if np.any(counts != 1):
                 raise MeasurementError(f"{label}: a logic cycle without exactly one measurement")
             sets[label] = (replay, readings, level)
@@ -145,8 +147,6 @@ def main():
             setup, hold = dm.decode_margins(cycle[1], cycle[3], dr.REF_PERIOD)
             figures["decode_setup_ps"] = min(figures.get("decode_setup_ps", np.inf), setup * 1e12)
             figures["decode_hold_ps"] = min(figures.get("decode_hold_ps", np.inf), hold * 1e12)
-            print(f"# {label}: periods ps " + " ".join(f"{p * 1e12:.2f}" for p in replay.periods)
-                  + ", readings " + " ".join(str(r) for r in readings))
 
         step, errors, worst = dm.monitor_errors({k: sets[k][1] for k in sets},
                                                 {k: sets[k][0].periods for k in sets})
