@@ -8,6 +8,7 @@ deck the sampler decided early up to about 143.5 ps. The effective flip point at
 therefore lies about 2 ps, or between two and three steps, earlier than at the others. The same
 case read early in the deck run at trtol 7, where its crossing came at 139.6 ps. The placement
 is the first cycle after the select returns from 3 to 0, but the start came from the T0 edge,
-so it is not the select hazard described in the detector_sampler notes. The cause has not been
+so it is not the hazard under "Arming before the new select reaches the decode" in
+detector_sampler design failures. The cause has not been
 found. In the IP each period starts at a fixed time after clk_logic, so a shift of this kind
 would appear as a reading error of the period whose start falls there at some corner and duty.
