@@ -10,6 +10,10 @@ printed before the readings, so the log showed no readings; they are now printed
 register defaults therefore have to keep every period above about 1.35 ns at slow, or the decode
 has to sample earlier, before the first read at slow can be trusted. Neither is done yet.
 
+At 55 % duty the defaults give 1693.2, 1795.5, 1561.3 and 1349.9 ps, with a decode hold of only
+0.4 ps, and the reads were 831, 825, 703 and 502. T1 is read about 110 steps short, so the
+reading error before DPA is 62.6 ps against 3 ps.
+
 The dpa run on the quadrupler model fitted in the same command also ends at slow with
 range_exhausted set and without converging (codes 1058, 2448, 518 and 2445). The transistor
 quadrupler at those codes gives a ref_x4 edge that does not cross 10 and 90 %, so there is no
