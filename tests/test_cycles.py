@@ -63,8 +63,146 @@ def test_alignment_places_reference_ahead_of_feedback():
     reference = 1.2 * (((t - 0.3e-9) % 1.6e-9) < 0.8e-9)
     feedback = 1.2 * (((t - 0.9e-9) % 1.6e-9) < 0.8e-9)
     waves = {"time": t, "v(xdut.ref_x4)": reference, "v(fb)": feedback,
+             "v(xdut.vdd_clk)": np.full_like(t, 1.2), "v(xdut.tankp)": np.sin(2 * np.pi * 6.2e9 * t),
+             "v(xdut.tankn)": -np.sin(2 * np.pi * 6.2e9 * t)}
+    shift, reference_edge, feedback_edge, frequency = cycles.alignment(waves)
+    assert shift == pytest.approx(0.6e-9 - cycles.OFFSET, abs=2e-12)
+    assert reference_edge == pytest.approx(11.5e-9, abs=2e-12)
+    assert feedback_edge == pytest.approx(10.5e-9, abs=2e-12)
+    assert frequency == pytest.approx(620e6, rel=1e-4)
+
+
+def test_alignment_when_feedback_leads():
+    t = np.linspace(0, 40e-9, 40001)
+    reference = 1.2 * (((t - 0.9e-9) % 1.6e-9) < 0.8e-9)
+    feedback = 1.2 * (((t - 0.3e-9) % 1.6e-9) < 0.8e-9)
+    waves = {"time": t, "v(xdut.ref_x4)": reference, "v(fb)": feedback,
              "v(xdut.vdd_clk)": np.full_like(t, 1.2), "v(xdut.tankp)": np.sin(2e10 * t),
              "v(xdut.tankn)": -np.sin(2e10 * t)}
-    shift, frequency = cycles.alignment(waves)
-    assert shift == pytest.approx(0.6e-9 - cycles.OFFSET, abs=2e-12)
-    assert frequency == pytest.approx(625e6, rel=1e-3)
+    shift, reference_edge, feedback_edge, _ = cycles.alignment(waves)
+    assert shift == pytest.approx(1.0e-9 - cycles.OFFSET, abs=2e-12)
+    assert reference_edge == pytest.approx(10.5e-9, abs=2e-12)
+    assert feedback_edge == pytest.approx(11.5e-9, abs=2e-12)
+    stopped = {**waves, "v(xdut.tankp)": np.where(t < 30e-9, waves["v(xdut.tankp)"], 0.6),
+               "v(xdut.tankn)": np.where(t < 30e-9, waves["v(xdut.tankn)"], 0.6)}
+    with pytest.raises(MeasurementError):
+        cycles.alignment(stopped)
+    waves["v(fb)"] = np.zeros_like(t)
+    with pytest.raises(MeasurementError):
+        cycles.alignment(waves)
+
+
+LOG = """Circuit: whole transistor deck started in lock
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vss                                          0
+xdut.vdd_clk                           1.04869
+xdut.xpfd.timer                    3.5e-02
+vsupply#branch                    -2.36078e-12
+
+No. of Data Rows : 2248
+"""
+
+
+def test_operating_point_reads_nodes_and_leaves_branches_out():
+    found = cycles.operating_point(LOG)
+    assert found == {"vss": 0.0, "xdut.vdd_clk": 1.04869, "xdut.xpfd.timer": 0.035}
+
+
+def test_operating_point_fails_on_a_garbled_or_missing_solution():
+    with pytest.raises(MeasurementError):
+        cycles.operating_point(LOG.replace("1.04869", "1.0x4869"))
+    with pytest.raises(MeasurementError):
+        cycles.operating_point(LOG.replace("xdut.xpfd.timer ", "xdut.xpfd.timer 1 "))
+    with pytest.raises(MeasurementError):
+        cycles.operating_point(LOG.replace("Initial Transient Solution", "Transient Solution"))
+
+
+def test_nodeset_leaves_out_held_nodes_and_the_latch():
+    guesses = {"xdut.vtune": 0.7, "xdut.xpfd.tripped_n": 1.0, "guard_tripped": 0.0, "fb": 0.1,
+               "xdut.xpfd.timer": 0.035}
+    text = cycles.nodeset_lines(guesses, {"vtune": 0.69})
+    assert text == ".nodeset v(fb)=0.1 v(xdut.xpfd.timer)=0.035"
+
+
+def test_clear_pulse_ends_before_the_release_edge():
+    begin, end = cycles.clear_times(30e-9)
+    assert end == pytest.approx(30e-9 - cycles.CLEAR_LEAD)
+    assert end - begin == pytest.approx(cycles.CLEAR_WIDTH + 2 * cycles.LOGIC_EDGE)
+    with pytest.raises(MeasurementError):
+        cycles.clear_times(0.5e-9)
+
+
+def test_window_reads_the_same_phase_ten_cycles_apart():
+    reference = 1e-9 + np.arange(60) * 1.6e-9 + np.tile([0, 3e-12, -2e-12, 1e-12], 15)
+    start, stop = cycles.window(reference, reference + 20e-12, reference[7] + 5e-12)
+    assert start == pytest.approx(reference[7] - cycles.READ_AHEAD)
+    assert stop == pytest.approx(reference[47] - cycles.READ_AHEAD)
+    assert stop - start == pytest.approx(64e-9, abs=1e-12)
+
+
+def test_window_fails_without_edges_or_cycles():
+    reference = 1e-9 + np.arange(60) * 1.6e-9
+    feedback = reference + 20e-12
+    with pytest.raises(MeasurementError):
+        cycles.window(reference, feedback, reference[30])
+    with pytest.raises(MeasurementError):
+        cycles.window(reference, feedback, reference[3] + 0.8e-9)
+    with pytest.raises(MeasurementError):
+        cycles.window(reference[::-1], feedback, reference[3])
+    with pytest.raises(MeasurementError):
+        cycles.window(np.array([]), feedback, 5e-9)
+
+
+def test_window_fails_unless_both_inputs_ran_before_release():
+    reference = 1e-9 + np.arange(60) * 1.6e-9
+    feedback = reference + 20e-12
+    assert cycles.window(reference, feedback, reference[2])[0] == pytest.approx(reference[2] - 0.1e-9)
+    with pytest.raises(MeasurementError):
+        cycles.window(reference, feedback, reference[1])
+    with pytest.raises(MeasurementError):
+        cycles.window(reference, feedback[feedback > reference[2] - 1e-9], reference[2])
+    with pytest.raises(MeasurementError):
+        cycles.window(reference[2:], feedback, reference[2])
+
+
+def latch(trips_at=None, starts=1.0):
+    """guard_tripped high from the start, cleared from 10 to 10.4 ns, set again at trips_at."""
+    t = np.linspace(0, 80e-9, 8001)
+    level = np.where(t < 10e-9, starts, 0.0)
+    if trips_at is not None:
+        level = np.where(t >= trips_at, 1.0, level)
+    return t, level
+
+
+def test_guard_state_reads_cleared_and_tripped_again():
+    t, level = latch()
+    assert cycles.guard_state(t, level, 0.5, (10e-9, 10.4e-9), 75e-9) == 0
+    for trips_at in (11e-9, 70e-9):
+        t, level = latch(trips_at)
+        assert cycles.guard_state(t, level, 0.5, (10e-9, 10.4e-9), 75e-9) == 1
+    t, level = latch(78e-9)
+    assert cycles.guard_state(t, level, 0.5, (10e-9, 10.4e-9), 75e-9) == 0
+
+
+def test_guard_state_fails_when_the_pump_ran_before_release():
+    t, level = latch(starts=0.0)
+    with pytest.raises(MeasurementError):
+        cycles.guard_state(t, level, 0.5, (10e-9, 10.4e-9), 75e-9)
+    t, level = latch()
+    level[300] = 0.2
+    with pytest.raises(MeasurementError):
+        cycles.guard_state(t, level, 0.5, (10e-9, 10.4e-9), 75e-9)
+    with pytest.raises(MeasurementError):
+        cycles.guard_state(t[t > 11e-9], level[t > 11e-9], 0.5, (10e-9, 10.4e-9), 75e-9)
+    with pytest.raises(MeasurementError):
+        cycles.guard_state(t, level[:-1], 0.5, (10e-9, 10.4e-9), 75e-9)
+
+
+def test_correction_ratio_fails_outside_the_record():
+    t, nodes, reference, feedback = filter_charge(1.0, 1)
+    with pytest.raises(MeasurementError):
+        cycles.correction_ratio(t, nodes, reference, feedback, 2e-9, 120e-9, -200e6)
