@@ -59,16 +59,17 @@ rows marked as the project's own, which come from the block budgets and the desi
 | settling run: largest PFD error over the last 64 cycles, 45 % / 55 % duty | 400 / 691 ps | | | at most 30 ps | loop |
 | settling run: mean frequency error over the same cycles, 45 % / 55 % duty | 453 / 6554 ppm | | | at most 100 ppm | loop |
 | whole transistor deck, ten cycles: count error, both duties | 0 | | | 0 | cycles |
-| whole transistor deck, ten cycles: correction ratio, 45 % / 55 % duty | 0.0026 / 0.0042 | | | at least 0.5 | cycles |
-| whole transistor deck: supply power in lock, both duties | 19.7 mW | | | at most 40 mW | cycles |
+| whole transistor deck, ten cycles: correction ratio, 45 % / 55 % duty | 1.76 / 1.77 | | | at least 0.5 | cycles |
+| whole transistor deck: supply power in lock, both duties | 19.8 mW | | | at most 40 mW | cycles |
 | MOSFETs of the whole transistor deck | 681 | | | at most 1,000 | cycles |
 
 The quadrupler, vco and pfd_cp figures and the detector figure at tt come from a whole
-`signoff run` of the same circuits that was stopped before it finished. The loop and cycles
-figures come from `make lock-typical`. The rest come from single-bench runs at each corner. The
-loop does not yet settle in the settling run, and the ten-cycle run shows the right count but
-almost no correction; the causes found so far are in `doc/notes/loop-dpa-divergence.md` and in
-`signoff/pending`. Slow
+`signoff run` of the same circuits that was stopped before it finished. The loop figures come
+from `make lock-typical` and the cycles figures from single-bench runs of the cycles bench at
+typical, one a duty. The rest come from single-bench runs at each corner. The loop does not yet
+settle in the settling run, and the causes found so far are in `doc/notes/loop-dpa-divergence.md`
+and in `signoff/pending`. In the ten-cycle run the pump's charge per cycle grows over the
+window to about 2.5 times I_cp times the PFD error, for a cause not yet found. Slow
 corner figures that miss a limit stand in `signoff/pending` with their causes.
 
 ## Sign-off
@@ -94,5 +95,5 @@ the list of open items):
 CI installs what it needs, runs the tests and the whole `signoff run`, and prints
 `signoff/pending`. No whole run of this tree has finished yet, so its wall time is not recorded.
 A stopped run spent 52 minutes in the specification's benches on 8 cores. The longest single runs
-are the ten-cycle whole-deck run (about 38 CPU-minutes at typical), the settling run (about 30)
-and the detector bench (about 17), against the plan's 20, 20 and 6.
+are the ten-cycle whole-deck run (about 28 CPU-minutes at typical, down from 38), the settling
+run (about 30) and the detector bench (about 17), against the plan's 20, 20 and 6.
