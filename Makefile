@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/eskquad.toml
 
-.PHONY: check test signoff lock-typical clean
+.PHONY: check test signoff lock-typical settle-transistors clean
 
 check: test signoff
 	@echo "open items (signoff/pending):"
@@ -16,6 +16,9 @@ signoff:
 lock-typical:
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) cycles --corner tt
+
+settle-transistors:
+	signoff sim $(CONFIG) settle_transistors --corner tt --at ref_duty=0.45 --out build/signoff/settle
 
 clean:
 	rm -rf build

@@ -27,10 +27,6 @@ FEEDBACK_SOURCE_OHMS = 300
 VCTRL_LOAD = 100e-15
 CHARGE_PUMP_AMPS = 200e-6
 FILTER_FARADS = {"zero": 65e-12, "vtune": 3.2e-12, "vctrl": 1.6e-12}
-START_UP = 20e-9
-CYCLES = 10
-OFFSET = 20e-12
-
 # the settling run starts with fb on its ref_x4 edge, and the pump is released 0.4 ns after a
 # ref_x4 edge once both run
 START_OFFSET = 0.0
@@ -165,9 +161,12 @@ def loop_deck(env, fit, codes, folder, stop, stand_in=(), start_nodes=None, dela
         "set num_threads=1",
         "set wr_vecnames",
         "set wr_singlescale",
+        # XSPICE lowers trtol from 7 to 1 for the whole deck because of the logic's bridges; the
+        # default comes back, and the 20 ps ceiling stays
+        "set xtrtol=7",
         f"tran 2p {stop:.4e} 0 20p",
         "wrdata waves.txt v(xdut.ref_x4) v(fb) v(xdut.phase) v(xdut.vctrl) v(xdut.vdd_clk) "
-        "v(guard_tripped) v(xdut.vtune)",
+        "v(guard_tripped) v(xdut.vtune) v(xdut.xfilter.zero) v(xdut.xpump.trim) v(xdut.xpump.replica)",
         "rusage all",
         ".endc",
     ])
@@ -274,16 +273,19 @@ def run_loop(env, stand_in):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["loop", "cycles"])
+    parser.add_argument("bench", choices=["loop", "cycles", "settle_transistors"])
     parser.add_argument("--stand-in", default="", help="blocks replaced by their stand-ins, by cell")
     arguments = parser.parse_args()
     env = spice.environment()
     stand_in = tuple(filter(None, arguments.stand_in.split(",")))
     if arguments.bench == "loop":
         run_loop(env, stand_in)
-    else:
+    elif arguments.bench == "cycles":
         import cycles
         cycles.run(env)
+    else:
+        import cycles
+        cycles.run(env, settle=True)
 
 
 if __name__ == "__main__":

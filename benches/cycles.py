@@ -68,9 +68,10 @@ def guard_lines(nodes, release):
     ])
 
 
-def deck(env, fit, codes, vtune, delay, stop, nodes, release=None, guesses=None):
+def deck(env, fit, codes, vtune, delay, stop, nodes, release=None, guesses=None, step_at=None):
     vdd = env["vdd"]
-    rises, falls = lock.reference_edges(env["ref_duty"], stop, first=FIRST_EDGE + delay)
+    rises, falls = lock.reference_edges(env["ref_duty"], stop, first=FIRST_EDGE + delay,
+                                        step_at=step_at, step=characterise.STEP)
     connections = {f"b{bit}": ("supply" if fit["band"] >> bit & 1 else "vss") for bit in range(5)}
     connections.update({"out_enable": "vdd_clk_out", "clk_out": "clk_out"})
     held = {**nodes, "vtune": vtune, "vctrl": vtune, "xfilter.zero": vtune}
@@ -228,8 +229,10 @@ def correction_ratio(t, nodes, reference, feedback, start, stop, kvco):
     return (charge / total) * np.sign(kvco) / expected, errors
 
 
-def run(env):
-    folder = Path(env["dir"]) / "cycles"
+def run(env, settle=False):
+    """Ten reference cycles from lock, or with settle the whole transistor deck's settling run:
+    the loop bench's 100 ps reference step at 100 ns after release and its 0.8 us."""
+    folder = Path(env["dir"]) / ("settle" if settle else "cycles")
     fit = fits.fit_oscillator(env, folder / "fit")
     codes = characterise.preset_codes(env, folder / "codes")
     nodes, _ = start.initial_conditions(env, folder / "start", fit, oscillator=True)
@@ -249,6 +252,12 @@ def run(env):
     moved = feedback * 10 * frequency / lock.OSCILLATOR_HZ
     delay = (shift + moved - feedback) % lock.PFD_PERIOD
     release = reference + delay
+    if settle:
+        stop = release + characterise.SETTLE
+        spice.run(deck(env, fit, codes, vtune, delay, stop, nodes, release, guesses,
+                       step_at=release + characterise.STEP_AT), folder / "full", "full", allow=("d_cosim",))
+        settled(env, folder / "full" / "waves.txt")
+        return
     stop = release + CYCLES * lock.REFERENCE_PERIOD + 0.5e-9
     spice.run(deck(env, fit, codes, vtune, delay, stop, nodes, release, guesses), folder / "full", "full",
               allow=("d_cosim",))
@@ -274,4 +283,16 @@ def run(env):
     measure.report("mean_pfd_error_ps", np.mean(errors) * 1e12)
     measure.report("power_mw", power * 1e3)
     measure.report("mosfets", spice.mosfets(flat, "eskquad"))
+    measure.report("cpu_minutes", spice.cpu_minutes())
+
+
+def settled(env, path):
+    """Lock figures of the whole transistor deck's settling run, as the loop bench prints them."""
+    waves = measure.load(path)
+    reference, feedback, tank = edges(waves, 0.0)
+    errors = lock.pfd_errors(reference, feedback, characterise.LOCK_WINDOW)
+    start, stop = reference[-characterise.LOCK_WINDOW], reference[-1]
+    ppm = lock.frequency_error_ppm_from_edges(tank, start, stop, divide=1)
+    measure.report("lock_phase_error_ps", np.max(np.abs(errors)) * 1e12)
+    measure.report("lock_frequency_error_ppm", abs(ppm))
     measure.report("cpu_minutes", spice.cpu_minutes())

@@ -217,3 +217,95 @@ on since, so each was checked against the blocks as built where a block exists.
        compares the range left on each side, after half a band step, with the drift.
      - ``vco`` bench (``drift_mhz``, ``drift_margin_mhz``), bound by the project's rows
        ``oscillator_drift`` and ``oscillator_drift_margin``.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop was read from its netlists, benches, notes and results. These findings were measured
+on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR22
+     - high
+     - The DPA kept the mean of the four codes at the register defaults, and no default serves
+       both the slow and the fast DTC, so at slow the DPA ran into ``range_exhausted``.
+     - The start read moves each default code by minus the running sum of the period errors
+       before it, then shifts the four codes to a mean set from the mean reading.
+     - ``dpa`` logic bench start cases on the slow, typical and fast fits. The ``quadrupler``
+       bench at slow still does not converge, and ``period_spread`` stands in
+       ``signoff/pending``.
+   * - DR23
+     - high
+     - With the detector code 450 steps off the mean, every decision agreed, the gears rose, and
+       the periods spread to 1.0 to 2.0 ns within 260 ns of the settling run.
+     - Decisions common to a whole rotation of the four selects move the detector code at every
+       gear and raise no gear.
+     - ``dpa`` logic bench cases started in tracking with the detector 300 steps above and below
+       the mean at slow and fast.
+   * - DR24
+     - high
+     - The settling run started with the detector at a fixed 1600 and the first fb edge 550 ps
+       from its ``ref_x4`` edge, so it measured its own start-up.
+     - The ``loop`` and ``cycles`` benches start from the DPA's converged state at that corner,
+       with the detector at the transistor detector's mean reading, and place fb on its
+       ``ref_x4`` edge by a short alignment run.
+     - ``loop`` bench prints the preset codes, the readings, ``start_offset_ps`` and
+       ``release_ns``.
+   * - DR25
+     - high
+     - In the ten-cycle run the guard's trip latch came up tripped from the operating point and
+       was never cleared, so the pump was off for the whole run.
+     - The benches set the latch at the start and clear it at one chosen ``ref_x4`` edge, as the
+       sequencer does at loop release, and print ``guard_tripped``.
+     - ``cycles`` and ``loop`` benches at typical, both duties.
+   * - DR26
+     - high
+     - The oscillator pushed 26 MHz/V at slow and 23 MHz/V at fast against 5, and drifted 33 MHz
+       at slow.
+     - An amplitude loop whose swing reference follows neither vdd nor temperature, and a
+       varactor bias centred on the window.
+     - Not built yet. ``oscillator_pushing``, ``oscillator_drift`` and ``oscillator_gain_low``
+       stand in ``signoff/pending``.
+   * - DR27
+     - high
+     - The measured run costs raise CI's CPU time past what 120 minutes on 8 cores allow once the
+       model, the faults, the drawn doubler and the flow are added.
+     - Cut each run's cost rather than a row. The ten-cycle run starts its full run from the
+       alignment run's solution and needs one alignment run.
+     - Every transistor run prints ``cpu_minutes``. The README records the measured costs.
+   * - DR28
+     - high
+     - A guard armed from loop release trips on a legitimate long acquisition pulse, most often
+       at fast, and then holds the pump off while a cumulative lock detector can report lock.
+     - The guard is armed when ``locked`` first rises and stays latched until the next loop
+       release, with its timer between 1.26 and 2.4 ns at every corner.
+     - Not met: ``guard_time`` stands in ``signoff/pending``. The lock detector is not built yet.
+   * - DR29
+     - high
+     - With the latch cleared at 0.5 ns, fb ran from 2.8 ns and ``ref_x4`` only from 5.9 ns, so
+       the start-up charge set the correction ratio and a reversed pump could pass.
+     - The pump stays off until both run and is released at one chosen ``ref_x4`` edge. vtune is
+       read at the same phase of two ``ref_x4`` cycles.
+     - ``cycles`` bench at typical, both duties.
+   * - DR30
+     - high
+     - The start read set B minus A from the mean reading and then applied the read differences
+       too, so the B fall code clipped at fast and ``range_exhausted`` rose at every start.
+     - Each default code moves by minus the running sum of the errors before it, then all four
+       shift together to the mean code.
+     - ``dpa`` logic bench start cases at dtc offsets of 0.36 and 0.76 ns and duties of 44 to
+       56 %.
+   * - DR31
+     - medium
+     - A second regulator takes its reference from a filtered fraction of vdd, so it barely
+       lowers pushing and leaves the drift untouched.
+     - An amplitude loop with a reference that follows neither vdd nor temperature.
+     - Not built yet, with DR26.

@@ -206,3 +206,31 @@ def test_correction_ratio_fails_outside_the_record():
     t, nodes, reference, feedback = filter_charge(1.0, 1)
     with pytest.raises(MeasurementError):
         cycles.correction_ratio(t, nodes, reference, feedback, 2e-9, 120e-9, -200e6)
+
+
+def write_settled_waves(path, fb_lag, tank_hz):
+    t = np.arange(0, 120e-9, 2e-12)
+    level = 1.044
+    square = lambda lag, period: level * (((t - lag) % period) < period / 2)
+    columns = {"time": t, "v(xdut.ref_x4)": square(0.1e-9, 1.6e-9), "v(fb)": square(0.1e-9 + fb_lag, 1.6e-9),
+               "v(xdut.tankp)": 0.3 * np.sin(2 * np.pi * tank_hz * t), "v(xdut.tankn)": np.zeros_like(t),
+               "v(xdut.vdd_clk)": np.full_like(t, level)}
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def test_settled_reports_phase_and_frequency_error(tmp_path, capsys):
+    path = tmp_path / "waves.txt"
+    write_settled_waves(path, 12e-12, 6.25e9 * (1 + 40e-6))
+    cycles.settled({}, path)
+    printed = capsys.readouterr().out
+    found = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines()}
+    assert found["lock_phase_error_ps"] == pytest.approx(12, abs=2.5)
+    assert found["lock_frequency_error_ppm"] == pytest.approx(40, abs=3)
+
+
+def test_settled_fails_on_a_missing_record(tmp_path):
+    with pytest.raises(MeasurementError):
+        cycles.settled({}, tmp_path / "none.txt")
