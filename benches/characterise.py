@@ -161,9 +161,6 @@ def loop_deck(env, fit, codes, folder, stop, stand_in=(), start_nodes=None, dela
         "set num_threads=1",
         "set wr_vecnames",
         "set wr_singlescale",
-        # XSPICE lowers trtol from 7 to 1 for the whole deck because of the logic's bridges; the
-        # default comes back, and the 20 ps ceiling stays
-        "set xtrtol=7",
         f"tran 2p {stop:.4e} 0 20p",
         "wrdata waves.txt v(xdut.ref_x4) v(fb) v(xdut.phase) v(xdut.vctrl) v(xdut.vdd_clk) "
         "v(guard_tripped) v(xdut.vtune) v(xdut.xfilter.zero) v(xdut.xpump.trim) v(xdut.xpump.replica)",

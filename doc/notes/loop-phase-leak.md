@@ -9,3 +9,7 @@ loads that node too. The leak is t / RC of the frequency, 800 ppm after 0.8 us w
 the loop saw a steady frequency ramp and held a phase error to track it. The integrator now runs
 on 1 pF with a current scaled to match, which leaves under 1 ppm. The same start then gave 24.9
 and 25.3 ps and 23 ppm.
+
+Restoring trtol 7 in the settling run, as the ten-cycle run does, stopped it at 133 ns with
+"timestep too small" on a branch of the logic's output bridge, so the settling run keeps the
+trtol of 1 that XSPICE sets.
