@@ -204,14 +204,16 @@ def settle(env, fit, codes, folder, stand_in=()):
     return errors, ppm, state, output
 
 
-def preset_codes(env, folder):
+def preset_codes(env, folder, read=True):
     """The DPA's converged state at this corner and duty.
 
     The edge codes are the dpa RTL's, converged on the quadrupler model fitted from a code
-    sweep of the transistor quadrupler, then moved once to equalise the transistor detector's
-    four readings of the transistor quadrupler at those codes, as the dpa's tracking would.
-    The detector code is the mean of those readings, because the model's detector offset is
-    off by many steps and a detector off the mean drives every decision one way."""
+    sweep of the transistor quadrupler, with its detector code. With read, the edge codes are
+    then moved once to equalise the transistor detector's four readings of the transistor
+    quadrupler at those codes, as the dpa's tracking would, and the detector code is the mean
+    of those readings. The settling run needs the read, because the model's detector is off by
+    many steps and a detector off the mean drives every decision one way; the ten-cycle run
+    holds only five decisions and does without it."""
     folder = Path(folder)
     duty = env["ref_duty"]
     error = np.array(quadrupler_converge.READING_ERROR.get(env["corner"], (0.0,) * 4))
@@ -224,6 +226,11 @@ def preset_codes(env, folder):
         raise measure.MeasurementError("the dpa did not converge on the fitted model")
     codes = [int(round(code)) for code in rtl["codes"]]
     preset = dict(zip(("a_rise", "b_rise", "a_fall", "b_fall"), codes))
+    if not read:
+        preset["detector"] = int(round(rtl["detector"]))
+        print("# preset codes " + " ".join(f"{name} {preset[name]}" for name in dpa_cosim.PRESET_NAMES)
+              + " from the dpa rtl on the model", flush=True)
+        return preset
 
     converged = quadrupler_converge.Run(env, duty, [tuple(codes)] * 3, folder, "converged")
     cycle, level, lead = detector.quadrupler_cycle(converged, 1)

@@ -234,7 +234,7 @@ def run(env, settle=False):
     the loop bench's 100 ps reference step at 100 ns after release and its 0.8 us."""
     folder = Path(env["dir"]) / ("settle" if settle else "cycles")
     fit = fits.fit_oscillator(env, folder / "fit")
-    codes = characterise.preset_codes(env, folder / "codes")
+    codes = characterise.preset_codes(env, folder / "codes", read=settle)
     nodes, _ = start.initial_conditions(env, folder / "start", fit, oscillator=True)
     vtune = fit["v0"]
     short = START_UP + 2 * lock.PFD_PERIOD
