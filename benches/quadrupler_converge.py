@@ -15,12 +15,17 @@ PAD_EDGE = 150e-12
 LINE_EDGE = 50e-12
 SETTLE_CYCLES = 2
 MEASURE_CYCLES = 4
-SWEEP = (-512, -256, 256, 512)
 EDGES = qm.NAMES
 
-# register defaults (A rise, B rise, A fall, B fall), B - A about 1.40 ns at typical; the dpa's
-# start read replaces them, so they only have to give four ref_x4 edges for that read
-DEFAULT_CODES = (700, 2475, 700, 2475)
+# register defaults (A rise, B rise, A fall, B fall), B - A 1420 steps, 1.14 ns at typical; the
+# dpa's start read replaces them, so they only have to give four ref_x4 edges for that read. B
+# stays low enough for its ramps to end 0.2 ns before ref_buf's opposite edge at slow and 44 %
+DEFAULT_CODES = (220, 1640, 220, 1640)
+
+# the code sweep moves all four codes down together, in steps that shorten a ref_x2 interval by
+# no more than 72 steps from one cycle to the next. At slow the B ramps have no room above the
+# defaults, and A at 220 leaves 4 steps at the bottom
+SWEEP = (-72, -144, -216)
 
 # per-period reading error of the period detector at each corner, in seconds; zero
 # until the detector bench measures it
@@ -231,6 +236,13 @@ def fit(run, cycles):
         codes, delays, paths = codes[kept], delays[kept], paths[kept]
         offset, step = qm.fit_line(codes, delays)
         table = [(code, float(np.mean(delays[codes == code]))) for code in np.unique(codes)]
+
+        # the sweep spans about 220 steps, so the ends of the table come from the fitted line,
+        # which the model then follows beyond the swept codes instead of the last segment
+        if table[0][0] > 0:
+            table.insert(0, (0.0, offset))
+        if table[-1][0] < 4095:
+            table.append((4095.0, offset + 4095 * step))
         result[name] = {"offset": offset, "step": step, "path": float(np.mean(paths)),
                         "table": table}
     return result
@@ -287,7 +299,10 @@ def sweep_schedule(defaults):
     period ends at the defaults too, then one cycle at each sweep offset."""
     schedule = [tuple(defaults)] * (SETTLE_CYCLES + MEASURE_CYCLES + 1)
     for offset in SWEEP:
-        schedule.append(tuple(code + offset for code in defaults))
+        codes = tuple(code + offset for code in defaults)
+        if min(codes) < 0 or max(codes) > 4095:
+            raise ValueError(f"sweep codes {codes} outside 0 to 4095")
+        schedule.append(codes)
     return schedule
 
 

@@ -1,8 +1,8 @@
 module dpa #(
-    parameter logic [11:0] RESET_A_RISE = 12'd720,
-    parameter logic [11:0] RESET_B_RISE = 12'd2470,
-    parameter logic [11:0] RESET_A_FALL = 12'd720,
-    parameter logic [11:0] RESET_B_FALL = 12'd2470,
+    parameter logic [11:0] RESET_A_RISE = 12'd220,
+    parameter logic [11:0] RESET_B_RISE = 12'd1640,
+    parameter logic [11:0] RESET_A_FALL = 12'd220,
+    parameter logic [11:0] RESET_B_FALL = 12'd1640,
     parameter logic [11:0] RESET_DETECTOR = 12'd1600
 ) (
     input  logic        clk_logic,
@@ -16,10 +16,14 @@ module dpa #(
     input  logic [11:0] default_detector,
     input  logic [7:0]  cycles_per_select,
     input  logic [2:0]  fine_gear,
-    // r of the start read with 8 fractional bits. With the first-cut dtc it must lie between
-    // 1.18, where the earliest code at slow stays above 0, and 1.27, where the latest at fast
-    // stays below 4095, so the register default is 313 (1.223), the middle of that window
+    // r of the start read with 8 fractional bits, default 217 (0.848)
     input  logic [9:0]  ratio,
+    // K of the start read in steps, default 560. The read gives the detector's mean code, which
+    // is 1.6 ns less the detector's own offset over its step, and no ratio alone turns that into
+    // a mean code that fits both slow (edge offset 0.91 ns, step 1.0 ps) and fast (0.36 ns,
+    // 0.63 ps, 2.57 ns of full scale). With K the mean code times the step comes to about 1.14 ns
+    // at slow and 1.39 ns at fast, each about 0.15 ns or more inside its window
+    input  logic [11:0] mean_addend,
     input  logic        early,
     input  logic        read_request,
     output logic [1:0]  select,
@@ -113,14 +117,15 @@ module dpa #(
 
     // each edge moves by minus the running error before it, which leaves B - A moved by
     // the error of T0 alone, and then all four shift so that their sum is ratio times the
-    // read sum, which puts the mean code at M = r * c_mean
+    // read sum plus four times K, which puts the mean code at M = r * c_mean + K
     always_comb begin
         start_moved_sum = '0;
         for (int j = 0; j < 4; j++) begin
             start_moved[j] = $signed({10'd0, accumulator[j]}) - (30'(running_error[j]) <<< 6);
             start_moved_sum = start_moved_sum + start_moved[j];
         end
-        start_shift = ($signed({6'd0, 24'(ratio) * 24'(read_sum)}) - start_moved_sum) >>> 2;
+        start_shift = ($signed({6'd0, 24'(ratio) * 24'(read_sum)})
+                       + $signed({8'd0, mean_addend, 10'd0}) - start_moved_sum) >>> 2;
         for (int j = 0; j < 4; j++) begin
             start_code[j] = start_moved[j] + start_shift;
             start_clipped[j] = start_code[j] < 0 || start_code[j] > $signed({10'd0, ACC_MAX});

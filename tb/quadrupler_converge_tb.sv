@@ -26,7 +26,8 @@ module quadrupler_converge_tb;
         .clk_logic, .rst_n, .enable, .start_in_tracking(1'b0),
         .default_a_rise(default_code[0]), .default_b_rise(default_code[1]),
         .default_a_fall(default_code[2]), .default_b_fall(default_code[3]),
-        .default_detector, .cycles_per_select(8'd16), .fine_gear(3'd5), .ratio(10'd313), .early,
+        .default_detector, .cycles_per_select(8'd16), .fine_gear(3'd5), .ratio(10'd217),
+        .mean_addend(12'd560), .early,
         .read_request(1'b0), .select, .detector_code, .a_rise, .b_rise, .a_fall, .b_fall,
         .read_t0(), .read_t1(), .read_t2(), .read_t3(), .read_busy(), .read_done(),
         .converged, .range_exhausted

@@ -18,10 +18,10 @@ module reset_tb;
 
     dpa dut (
         .clk_logic, .rst_n, .enable, .start_in_tracking,
-        .default_a_rise(12'd720), .default_b_rise(12'd2470),
-        .default_a_fall(12'd720), .default_b_fall(12'd2470),
+        .default_a_rise(12'd220), .default_b_rise(12'd1640),
+        .default_a_fall(12'd220), .default_b_fall(12'd1640),
         .default_detector(12'd1600), .cycles_per_select(8'd16), .fine_gear(3'd5),
-        .ratio(10'd313),
+        .ratio(10'd217), .mean_addend(12'd560),
         .early, .read_request,
         .select, .detector_code, .a_rise, .b_rise, .a_fall, .b_fall,
         .read_t0, .read_t1, .read_t2, .read_t3, .read_busy, .read_done,

@@ -226,3 +226,60 @@ def test_rtl_converge_fails_on_a_garbled_detector_line(monkeypatch, tmp_path):
     monkeypatch.setattr(quadrupler_converge.subprocess, "run", fake_run(log))
     with pytest.raises(MeasurementError):
         quadrupler_converge.rtl_converge(fitted_model(), 0.45, (700, 2475, 700, 2475), tmp_path)
+
+
+# code sweep and the fitted delay table
+
+class SweepRun:
+    """The parts of a quadrupler Run that fit reads, with delays on known lines."""
+
+    def __init__(self, offsets, steps, lost=()):
+        import quadrupler_converge
+        self.schedule = quadrupler_converge.sweep_schedule(quadrupler_converge.DEFAULT_CODES)
+        self.delay, self.path = {}, {}
+        for index, name in enumerate(quadrupler_converge.EDGES):
+            codes = np.array([codes[index] for codes in self.schedule], dtype=float)
+            self.delay[name] = offsets[index] + codes * steps[index]
+            self.path[name] = np.full(codes.size, 0.5e-9)
+        for cycle in lost:
+            self.delay["b_rise"][cycle] = np.nan
+
+
+def test_sweep_stays_inside_the_codes_and_moves_down_in_small_steps():
+    import quadrupler_converge
+    defaults = quadrupler_converge.DEFAULT_CODES
+    schedule = quadrupler_converge.sweep_schedule(defaults)
+    codes = np.array(schedule)
+    assert codes.min() >= 0 and codes.max() <= 4095
+    assert np.all(codes <= np.array(defaults))
+    assert np.all(np.abs(np.diff(codes, axis=0)) <= 72)
+    assert len(schedule) == len(quadrupler_converge.sweep_cycles()) + quadrupler_converge.SETTLE_CYCLES
+
+
+def test_sweep_below_code_zero_fails():
+    import quadrupler_converge
+    with pytest.raises(ValueError):
+        quadrupler_converge.sweep_schedule((100, 1640, 220, 1640))
+
+
+def test_fit_table_ends_follow_the_fitted_line():
+    import quadrupler_converge
+    offsets = [0.91e-9, 0.92e-9, 0.90e-9, 0.915e-9]
+    steps = [1.02e-12, 0.97e-12, 1.0e-12, 0.98e-12]
+    fitted = quadrupler_converge.fit(SweepRun(offsets, steps), quadrupler_converge.sweep_cycles())
+    for index, name in enumerate(quadrupler_converge.EDGES):
+        table = fitted[name]["table"]
+        assert fitted[name]["step"] == pytest.approx(steps[index], rel=1e-6)
+        assert table[0] == (0.0, pytest.approx(offsets[index], abs=1e-15))
+        assert table[-1][0] == 4095.0
+        assert table[-1][1] == pytest.approx(offsets[index] + 4095 * steps[index], abs=1e-15)
+        assert [code for code, _ in table] == sorted({code for code, _ in table})
+        assert 2 <= len(table) <= 8
+
+
+def test_fit_fails_when_the_sweep_loses_an_edge_everywhere():
+    import quadrupler_converge
+    cycles = quadrupler_converge.sweep_cycles()
+    run = SweepRun([0.9e-9] * 4, [1e-12] * 4, lost=cycles)
+    with pytest.raises(MeasurementError):
+        quadrupler_converge.fit(run, cycles)

@@ -1,16 +1,17 @@
 `timescale 1ps / 1ps
 
 module dpa_cosim #(
-    parameter logic [11:0] PRESET_A_RISE = 12'd720,
-    parameter logic [11:0] PRESET_B_RISE = 12'd2470,
-    parameter logic [11:0] PRESET_A_FALL = 12'd720,
-    parameter logic [11:0] PRESET_B_FALL = 12'd2470,
+    parameter logic [11:0] PRESET_A_RISE = 12'd220,
+    parameter logic [11:0] PRESET_B_RISE = 12'd1640,
+    parameter logic [11:0] PRESET_A_FALL = 12'd220,
+    parameter logic [11:0] PRESET_B_FALL = 12'd1640,
     parameter logic [11:0] PRESET_DETECTOR = 12'd1600,
     parameter bit PRESET_TRACKING = 1'b0,
     parameter logic [7:0] CYCLES_PER_SELECT = 8'd16,
     parameter logic [2:0] FINE_GEAR = 3'd5,
-    // register default of r, 1.223, the middle of the 1.18 to 1.27 that the first-cut dtc allows
-    parameter logic [9:0] RATIO = 10'd313
+    // register defaults of r (0.848, 8 fractional bits) and K of the start read
+    parameter logic [9:0] RATIO = 10'd217,
+    parameter logic [11:0] MEAN_ADDEND = 12'd560
 ) (
     input  logic [4:0]  in,
     output logic [1:0]  select,
@@ -41,7 +42,7 @@ module dpa_cosim #(
         .default_a_rise(PRESET_A_RISE), .default_b_rise(PRESET_B_RISE),
         .default_a_fall(PRESET_A_FALL), .default_b_fall(PRESET_B_FALL),
         .default_detector(PRESET_DETECTOR),
-        .cycles_per_select(CYCLES_PER_SELECT), .fine_gear(FINE_GEAR), .ratio(RATIO),
+        .cycles_per_select(CYCLES_PER_SELECT), .fine_gear(FINE_GEAR), .ratio(RATIO), .mean_addend(MEAN_ADDEND),
         .early, .read_request(1'b0),
         .select, .detector_code, .a_rise, .b_rise, .a_fall, .b_fall,
         .read_t0(), .read_t1(), .read_t2(), .read_t3(), .read_busy(), .read_done(),

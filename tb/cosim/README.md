@@ -23,12 +23,13 @@ Line k of a code is binary weight 2^k for k from 0 to 7 and a unary cell of 256 
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| PRESET_A_RISE, PRESET_B_RISE, PRESET_A_FALL, PRESET_B_FALL | 720, 2470, 720, 2470 | edge codes at reset and while enable is low |
+| PRESET_A_RISE, PRESET_B_RISE, PRESET_A_FALL, PRESET_B_FALL | 220, 1640, 220, 1640 | edge codes at reset and while enable is low |
 | PRESET_DETECTOR | 1600 | detector code at reset and while enable is low |
 | PRESET_TRACKING | 0 | 1 starts tracking at the preset codes, at the finest gear and converged, without the start read |
 | CYCLES_PER_SELECT | 16 | decisions for each select in tracking |
 | FINE_GEAR | 5 | finest gear, a gain of 63/256 step a decision |
-| RATIO | 313 | ratio r of the mean edge code to the mean read after the start read, 8 fractional bits (1.223) |
+| RATIO | 217 | ratio r of the start read, 8 fractional bits (0.848) |
+| MEAN_ADDEND | 560 | steps K of the start read, which sets the mean edge code to r times the mean read plus K |
 
 Parameters are set when the wrapper is compiled, for example
 

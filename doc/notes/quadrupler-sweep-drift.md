@@ -1,0 +1,13 @@
+# quadrupler bench: edge delays drift through the code sweep
+
+The code sweep now stays below the register defaults (220 and 1640) and spans 216 steps. In the
+first quadrupler run at slow and 55 % duty with it, every edge delay still grew at fixed codes:
+from cycle 1 to cycle 6 at the defaults the B rise delay from the pad went from 2430 to 2519 ps,
+B fall from 2450 to 2533 ps and A rise from 1114 to 1136 ps, 13 ps a cycle for B at the end and
+decaying by about 0.87 a cycle, while vdd_clk rose by only 3.6 mV. The sweep cycles that follow
+take the codes down while the drift takes the delays up, so the plain line fit read steps of
+0.65 and 0.68 ps for B and 0.89 ps for A against about 0.95 to 1.0 ps. The dpa RTL on that model
+ended with the A fall code at 2 and range_exhausted set. Fitting the same delays with a decaying
+term in the cycle beside the code gives 0.93 to 0.98 ps for all four edges. The fix is a fit
+that takes the drift out, or a bench that starts the dtc bias settled; the drift itself is the
+dtc bias or the regulator settling from the operating point, which that run does not separate.
