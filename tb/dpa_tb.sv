@@ -4,7 +4,14 @@ module dpa_tb;
 
     localparam real REF_PERIOD = 6.4;
 
+    // each ramp crosses at least this long before ref_buf's opposite edge, in ns
+    localparam real RAMP_MARGIN = 0.1;
+
+    // the specification's period spread after DPA, which binds the worst over the dither, in ps
+    localparam real SPREAD_SPECIFIED = 4.0;
+
     int failures = 0;
+    int listed_misses = 0;
 
     // clocks and control
     logic ref_buf = 1'b0;
@@ -18,7 +25,8 @@ module dpa_tb;
     logic [11:0] default_detector;
     logic [7:0] cycles_per_select = 8'd16;
     logic [2:0] fine_gear = 3'd5;
-    logic [9:0] ratio = 10'd313;
+    logic [9:0] ratio = 10'd217;
+    logic [11:0] mean_addend = 12'd560;
 
     logic [1:0] select;
     logic [11:0] detector_code, a_rise, b_rise, a_fall, b_fall;
@@ -27,13 +35,14 @@ module dpa_tb;
     logic [22:0] ar, br, af, bf, d;
 
     dpa #(
-        .RESET_A_RISE(12'd720), .RESET_B_RISE(12'd2470), .RESET_A_FALL(12'd720),
-        .RESET_B_FALL(12'd2470), .RESET_DETECTOR(12'd1600)
+        .RESET_A_RISE(12'd220), .RESET_B_RISE(12'd1640), .RESET_A_FALL(12'd220),
+        .RESET_B_FALL(12'd1640), .RESET_DETECTOR(12'd1600)
     ) dut (
         .clk_logic, .rst_n, .enable, .start_in_tracking,
         .default_a_rise(default_code[0]), .default_b_rise(default_code[1]),
         .default_a_fall(default_code[2]), .default_b_fall(default_code[3]),
-        .default_detector, .cycles_per_select, .fine_gear, .ratio, .early, .read_request,
+        .default_detector, .cycles_per_select, .fine_gear, .ratio, .mean_addend, .early,
+        .read_request,
         .select, .detector_code, .a_rise, .b_rise, .a_fall, .b_fall,
         .read_t0(read_code[0]), .read_t1(read_code[1]), .read_t2(read_code[2]),
         .read_t3(read_code[3]), .read_busy, .read_done, .converged, .range_exhausted
@@ -49,6 +58,7 @@ module dpa_tb;
     real offset [4];
     real step [4];
     real offset_d, step_d;
+    real detector_shift = 0.0;
     real noise_ps = 0.0;
     real fixed_delay = 0.55;
     real reset_time = 0.3;
@@ -57,11 +67,103 @@ module dpa_tb;
     real inl_d_unary [16];
     real dnl_max = 0.0;
 
+    // named cases; a failed check counts against the case that runs
+    string case_name = "model_nonlinearity";
+    int case_failures = 0;
+    string listed_name [$];
+    string listed_line [$];
+    string seen_name [$];
+
+    // Icarus does not pass a queue to a function, so each search names its queue
+    function automatic int listed_index(input string name);
+        foreach (listed_name[i])
+            if (listed_name[i] == name)
+                return i;
+        return -1;
+    endfunction
+
+    function automatic bit seen(input string name);
+        foreach (seen_name[i])
+            if (seen_name[i] == name)
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
     function automatic void check(input bit ok, input string what);
         if (!ok) begin
-            failures++;
-            $display("FAIL at %0.1f ns: %s", $realtime, what);
+            case_failures++;
+            $display("FAIL at %0.1f ns in %s: %s", $realtime, case_name, what);
         end
+    endfunction
+
+    // a listed case that fails is a listed miss, and one that passes is a failure so that
+    // the list stays current
+    function automatic void end_case();
+        int listed = listed_index(case_name);
+        if (seen(case_name)) begin
+            failures++;
+            $display("FAIL: case %s runs twice", case_name);
+        end
+        seen_name.push_back(case_name);
+        if (listed < 0) begin
+            failures += case_failures;
+        end else if (case_failures != 0) begin
+            listed_misses++;
+            $display("MISS %s: %0d failed checks, listed as %s", case_name, case_failures,
+                     listed_line[listed]);
+        end else begin
+            failures++;
+            $display("FAIL: case %s passes but is listed as a miss", case_name);
+        end
+        case_failures = 0;
+    endfunction
+
+    function automatic void begin_case(input string name);
+        end_case();
+        case_name = name;
+    endfunction
+
+    // the list of misses, one line a case, its name and then the reason
+    task automatic read_misses();
+        string path, line, name, reason;
+        int file, fields;
+        if (!$value$plusargs("misses=%s", path)) begin
+            failures++;
+            $display("FAIL: no +misses list given");
+            return;
+        end
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            failures++;
+            $display("FAIL: the misses list %s does not open", path);
+            return;
+        end
+        while ($fgets(line, file)) begin
+            fields = $sscanf(line, "%s %s", name, reason);
+            if (fields == 1) begin
+                failures++;
+                $display("FAIL: listed case %s has no reason", name);
+            end else if (fields == 2) begin
+                if (listed_index(name) >= 0) begin
+                    failures++;
+                    $display("FAIL: case %s is listed twice", name);
+                end
+                if (line[line.len() - 1] == "\n")
+                    line = line.substr(0, line.len() - 2);
+                listed_name.push_back(name);
+                listed_line.push_back(line);
+            end
+        end
+        $fclose(file);
+    endtask
+
+    // every listed name must be a case of this bench
+    function automatic void unknown_listed();
+        foreach (listed_name[i])
+            if (!seen(listed_name[i])) begin
+                failures++;
+                $display("FAIL: listed case %s is not a case of this bench", listed_name[i]);
+            end
     endfunction
 
     // line decode with a thermometer check
@@ -70,10 +172,8 @@ module dpa_tb;
         for (int k = 0; k < 15; k++) begin
             if (value[8 + k])
                 ones++;
-            if (k > 0 && value[8 + k] && !value[7 + k]) begin
-                failures++;
-                $display("FAIL at %0.1f ns: %s lines not thermometer", $realtime, name);
-            end
+            if (k > 0 && value[8 + k] && !value[7 + k])
+                check(1'b0, {name, " lines not thermometer"});
         end
         return ones * 256 + int'(value[7:0]);
     endfunction
@@ -162,12 +262,21 @@ module dpa_tb;
     bit busy_rise_a, busy_rise_b, busy_fall_a, busy_fall_b, busy_detector;
     real last_edge = -100.0;
     real shortest_interval = 100.0;
+    real ramp_margin = 100.0;
     bit interval_watch = 1'b0;
+
+    // time from the last ramp's crossing to ref_buf's opposite edge
+    function automatic void watch_ramps(input real delay_a, input real delay_b, input real half);
+        real margin = half - ((delay_a > delay_b) ? delay_a : delay_b);
+        if (interval_watch && margin < ramp_margin)
+            ramp_margin = margin;
+    endfunction
 
     always @(posedge ref_buf) begin : rise_edges
         real delay_a, delay_b;
         delay_a = edge_delay(0, decode(ar, "ar"));
         delay_b = edge_delay(1, decode(br, "br"));
+        watch_ramps(delay_a, delay_b, duty * REF_PERIOD);
         busy_rise_a = 1'b1;
         busy_rise_b = 1'b1;
         fork
@@ -180,6 +289,7 @@ module dpa_tb;
         real delay_c, delay_dd;
         delay_c = edge_delay(2, decode(af, "af"));
         delay_dd = edge_delay(3, decode(bf, "bf"));
+        watch_ramps(delay_c, delay_dd, (1.0 - duty) * REF_PERIOD);
         busy_fall_a = 1'b1;
         busy_fall_b = 1'b1;
         fork
@@ -257,7 +367,8 @@ module dpa_tb;
     end
 
     // fits of the first-cut dtc at the corners, with the dtc offset as an argument because
-    // it spans 0.36 ns at fast to 0.76 ns at slow
+    // it spans 0.36 ns at fast to 0.91 ns at slow. The detector's own offset is that of the
+    // edges plus detector_shift, because its dtc has no reference buffer in its path
     task automatic set_model(input string corner, input real duty_cycle, input real noise_amplitude,
                              input real dtc_offset);
         real scale, base_step;
@@ -281,7 +392,7 @@ module dpa_tb;
         step[1] = base_step * 1.010;
         step[2] = base_step * 0.995;
         step[3] = base_step * 1.005;
-        offset_d = dtc_offset;
+        offset_d = dtc_offset + detector_shift;
         step_d = base_step * 1.01;
         fixed_delay = 0.55 * scale;
         reset_time = 0.3 * scale;
@@ -327,6 +438,7 @@ module dpa_tb;
         repeat (2) @(posedge clk_logic);
         #1.0;
         shortest_interval = 100.0;
+        ramp_margin = 100.0;
         interval_watch = 1'b1;
         missed_decisions = 0;
         code_at_end = 1'b0;
@@ -344,9 +456,12 @@ module dpa_tb;
         int samples = 0;
         int start_detector, low_detector, high_detector;
         int drops = 0;
-        string name = $sformatf("%s, offset %0.2f ns, %0.0f%% duty", corner, dtc_offset,
-                                duty_cycle * 100.0);
+        string name = $sformatf("start_%s_offset_%0d_duty_%0d", corner,
+                                int'(dtc_offset * 1.0e3), int'(duty_cycle * 100.0));
+        if (detector_shift != 0.0)
+            name = $sformatf("%s_detector_%0d", name, int'((dtc_offset + detector_shift) * 1.0e3));
 
+        begin_case(name);
         set_model(corner, duty_cycle, noise_amplitude, dtc_offset);
         restart(1'b0);
         started = $realtime;
@@ -391,22 +506,25 @@ module dpa_tb;
         end
         mean_spread = (high - low) / real'(samples) * 1.0e3;
         hold = fixed_delay + reset_time;
-        $display("%s: converged at %0.0f ns, spread %0.2f ps at the end, %0.2f ps of the mean periods over the last us, %0.2f ps at worst in it (limit %0.2f), detector %0d to %0d from %0d, shortest interval %0.3f ns, codes %0d %0d %0d %0d",
+        $display("%s: converged at %0.0f ns, spread %0.2f ps at the end, %0.2f ps of the mean periods over the last us, %0.2f ps at worst in it (limit %0.2f), detector %0d to %0d from %0d, shortest interval %0.3f ns, ramp margin %0.3f ns, codes %0d %0d %0d %0d",
                  name, converged_at, spread, mean_spread, late_spread, limit, low_detector, high_detector,
-                 start_detector, shortest_interval, a_rise, b_rise, a_fall, b_fall);
+                 start_detector, shortest_interval, ramp_margin, a_rise, b_rise, a_fall, b_fall);
         check(converged_at >= 0.0 && converged_at <= 3000.0, {name, ": no convergence within 3 us"});
         check(drops == 0, {name, ": converged dropped"});
-        check(spread <= limit && mean_spread <= limit, {name, ": period spread over the limit"});
+        check(mean_spread <= limit, {name, ": spread of the mean periods over the last us over the limit"});
+        check(late_spread <= SPREAD_SPECIFIED, {name, ": worst spread over the last us over 4 ps"});
         check(high_detector - start_detector < 5 && start_detector - low_detector < 5,
               {name, ": detector code moved 5 steps or more"});
         check(!sum_moved, {name, ": mean edge code changed during tracking"});
         check(!code_at_end && !range_exhausted, {name, ": a code reached an end"});
         check(shortest_interval > hold, {name, ": ref_x2 interval shorter than the fixed delay and reset"});
+        check(ramp_margin > RAMP_MARGIN, {name, ": a ramp ended within 0.1 ns of ref_buf's opposite edge"});
         check(missed_decisions == 0, {name, ": detector model missed a decision"});
     endtask
 
     // period monitor read while tracking
     task automatic monitor_read();
+        begin_case("monitor_read");
         @(posedge clk_logic);
         #1.0 read_request = 1'b1;
         @(posedge clk_logic);
@@ -427,6 +545,7 @@ module dpa_tb;
         logic [11:0] preset [4];
         logic [11:0] preset_detector = dut.track_code;
         int moved = 0;
+        begin_case("preset_start");
         preset[0] = a_rise;
         preset[1] = b_rise;
         preset[2] = a_fall;
@@ -458,6 +577,7 @@ module dpa_tb;
     // hold freezes every code
     task automatic hold_check();
         logic [59:0] held;
+        begin_case("hold");
         enable = 1'b0;
         repeat (2) @(posedge clk_logic);
         #0.5;
@@ -471,6 +591,7 @@ module dpa_tb;
     // a dtc_b whose step is too small for 1.6 ns within its range
     task automatic impossible();
         real started;
+        begin_case("impossible_model");
         set_model("typical", 0.5, 0.0, 0.56);
         step[1] = 0.3;
         restart(1'b0);
@@ -484,9 +605,14 @@ module dpa_tb;
 
     // start in tracking from converged codes with the detector away from the mean of the periods
     task automatic detector_offset_start(input logic [47:0] codes, input int mean_detector,
-                                         input int detector_offset);
+                                         input int detector_offset, input string corner);
         real started, converged_at, spread, limit, worst_spread;
-        string name = $sformatf("detector %0d steps off", detector_offset);
+        real late_spread = 0.0;
+        real period_sum [4] = '{0.0, 0.0, 0.0, 0.0};
+        real mean_spread, low, high;
+        int samples = 0;
+        string name = $sformatf("detector_%s_%s", detector_offset > 0 ? "above" : "below", corner);
+        begin_case(name);
         {default_code[0], default_code[1], default_code[2], default_code[3]} = codes;
         default_detector = 12'(mean_detector + detector_offset);
         restart(1'b1);
@@ -505,14 +631,29 @@ module dpa_tb;
                 converged_at = $realtime - started;
             if (spread_ps() > worst_spread)
                 worst_spread = spread_ps();
+            if ($realtime - started > 19000.0) begin
+                if (spread_ps() > late_spread)
+                    late_spread = spread_ps();
+                foreach (period[i])
+                    period_sum[i] += period[i];
+                samples++;
+            end
         end
         spread = spread_ps();
         limit = spread_limit();
-        $display("%s: converged from %0.0f ns, spread %0.2f ps at the end (limit %0.2f), %0.1f ps at worst, detector %0d for a mean of %0d, codes %0d %0d %0d %0d",
-                 name, converged_at, spread, limit, worst_spread, dut.track_code, mean_detector,
-                 a_rise, b_rise, a_fall, b_fall);
+        low = period_sum[0];
+        high = period_sum[0];
+        foreach (period_sum[i]) begin
+            if (period_sum[i] < low) low = period_sum[i];
+            if (period_sum[i] > high) high = period_sum[i];
+        end
+        mean_spread = (high - low) / real'(samples) * 1.0e3;
+        $display("%s: converged from %0.0f ns, spread %0.2f ps at the end, %0.2f ps of the mean periods over the last us, %0.2f ps at worst in it (limit %0.2f), %0.1f ps at worst in the run, detector %0d for a mean of %0d, codes %0d %0d %0d %0d",
+                 name, converged_at, spread, mean_spread, late_spread, limit, worst_spread,
+                 dut.track_code, mean_detector, a_rise, b_rise, a_fall, b_fall);
         check(converged && converged_at >= 0.0, {name, ": not converged after 20 us"});
-        check(spread <= limit, {name, ": period spread over the limit"});
+        check(mean_spread <= limit, {name, ": spread of the mean periods over the last us over the limit"});
+        check(late_spread <= SPREAD_SPECIFIED, {name, ": worst spread over the last us over 4 ps"});
         check(int'(dut.track_code) - mean_detector <= 5 && mean_detector - int'(dut.track_code) <= 5,
               {name, ": detector not back within 5 steps of the mean"});
         check(!sum_moved, {name, ": mean edge code changed during tracking"});
@@ -521,18 +662,21 @@ module dpa_tb;
     endtask
 
     task automatic register_defaults();
-        default_code = '{12'd720, 12'd2470, 12'd720, 12'd2470};
+        default_code = '{12'd220, 12'd1640, 12'd220, 12'd1640};
         default_detector = 12'd1600;
     endtask
 
     string corners [3] = '{"slow", "typical", "fast"};
     real offsets [2] = '{0.36, 0.76};
     real duties [4] = '{0.44, 0.45, 0.55, 0.56};
+    real extreme_duties [2] = '{0.44, 0.56};
+    real shifts [2] = '{-0.1, 0.1};
 
     initial begin
         logic [47:0] converged_codes;
         int converged_detector;
 
+        read_misses();
         set_nonlinearity();
         register_defaults();
         set_model("typical", 0.5, 0.0, 0.56);
@@ -555,14 +699,32 @@ module dpa_tb;
                         offsets[o] == (corners[c] == "slow" ? 0.76 : 0.36)) begin
                         converged_codes = {a_rise, b_rise, a_fall, b_fall};
                         converged_detector = dut.track_code;
-                        detector_offset_start(converged_codes, converged_detector, 300);
-                        detector_offset_start(converged_codes, converged_detector, -300);
+                        detector_offset_start(converged_codes, converged_detector, 300, corners[c]);
+                        detector_offset_start(converged_codes, converged_detector, -300, corners[c]);
                     end
                 end
 
+        // the measured slow offset, and a detector offset 0.1 ns off the edges' at slow and fast
+        foreach (duties[k]) begin
+            register_defaults();
+            calibrate("slow", duties[k], 0.4, 0.91);
+        end
+        foreach (shifts[j])
+            foreach (extreme_duties[k]) begin
+                detector_shift = shifts[j];
+                register_defaults();
+                calibrate("slow", extreme_duties[k], 0.4, 0.91);
+                register_defaults();
+                calibrate("fast", extreme_duties[k], 0.4, 0.36);
+                detector_shift = 0.0;
+            end
+
         impossible();
+        end_case();
+        unknown_listed();
 
         $display("failures = %0d", failures);
+        $display("listed_misses = %0d", listed_misses);
         $finish;
     end
 

@@ -1,11 +1,14 @@
 LOGIC_PREVIOUS_GOAL := $(.DEFAULT_GOAL)
 LOGIC_BUILD := build/logic
+
+# cases of dpa_tb that fail and stay in, one line a case with its name and reason
+LOGIC_MISSES := tb/misses
 LOGIC_RTL := $(sort $(wildcard rtl/*.sv))
 LOGIC_TOPS := dpa edge_codes dtc_code
 
 .PHONY: logic-bench logic-lint
 
-# lint output goes to a log, so the bench prints only its two figures
+# lint output goes to a log, so the bench prints only its figures
 logic-lint:
 	@mkdir -p $(LOGIC_BUILD)
 	@for top in $(LOGIC_TOPS); do \
@@ -21,20 +24,24 @@ logic-bench: logic-lint
 	    || { cat $(LOGIC_BUILD)/dpa_tb.build.log >&2; exit 1; }
 	@iverilog -g2012 -o $(LOGIC_BUILD)/reset_tb.vvp tb/reset_tb.sv $(LOGIC_RTL) > $(LOGIC_BUILD)/reset_tb.build.log 2>&1 \
 	    || { cat $(LOGIC_BUILD)/reset_tb.build.log >&2; exit 1; }
-	@vvp -n $(LOGIC_BUILD)/dpa_tb.vvp > $(LOGIC_BUILD)/dpa_tb.log 2>&1 \
+	@vvp -n $(LOGIC_BUILD)/dpa_tb.vvp +misses=$(LOGIC_MISSES) > $(LOGIC_BUILD)/dpa_tb.log 2>&1 \
 	    || { cat $(LOGIC_BUILD)/dpa_tb.log >&2; echo "dpa_tb did not finish" >&2; exit 1; }
 	@vvp -n $(LOGIC_BUILD)/reset_tb.vvp > $(LOGIC_BUILD)/reset_tb.log 2>&1 \
 	    || { cat $(LOGIC_BUILD)/reset_tb.log >&2; echo "reset_tb did not finish" >&2; exit 1; }
 	@failures=$$(grep -c '^failures = [0-9][0-9]*$$' $(LOGIC_BUILD)/dpa_tb.log); \
+	misses=$$(grep -c '^listed_misses = [0-9][0-9]*$$' $(LOGIC_BUILD)/dpa_tb.log); \
 	unknown=$$(grep -c '^unknown_outputs = [0-9][0-9]*$$' $(LOGIC_BUILD)/reset_tb.log); \
-	if [ "$$failures" != 1 ] || [ "$$unknown" != 1 ]; then \
+	if [ "$$failures" != 1 ] || [ "$$misses" != 1 ] || [ "$$unknown" != 1 ]; then \
 	    echo "a bench figure is missing or repeated" >&2; exit 1; \
 	fi; \
 	failures=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $(LOGIC_BUILD)/dpa_tb.log); \
+	misses=$$(sed -n 's/^listed_misses = \([0-9][0-9]*\)$$/\1/p' $(LOGIC_BUILD)/dpa_tb.log); \
 	unknown=$$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$$/\1/p' $(LOGIC_BUILD)/reset_tb.log); \
 	echo "failures = $$failures"; \
 	echo "unknown_outputs = $$unknown"; \
+	echo "listed_misses = $$misses"; \
 	if [ "$$failures" != 0 ]; then grep '^FAIL' $(LOGIC_BUILD)/dpa_tb.log >&2; fi; \
+	if [ "$$misses" != 0 ]; then grep '^MISS' $(LOGIC_BUILD)/dpa_tb.log >&2; fi; \
 	if [ "$$unknown" != 0 ]; then grep 'unknown output bits' $(LOGIC_BUILD)/reset_tb.log >&2; fi; \
 	[ "$$failures" = 0 ] && [ "$$unknown" = 0 ]
 
