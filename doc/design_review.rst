@@ -238,10 +238,11 @@ on it.
      - The DPA kept the mean of the four codes at the register defaults, and no default serves
        both the slow and the fast DTC, so at slow the DPA ran into ``range_exhausted``.
      - The start read moves each default code by minus the running sum of the period errors
-       before it, then shifts the four codes to a mean set from the mean reading.
-     - ``dpa`` logic bench start cases on the slow, typical and fast fits. The ``quadrupler``
-       bench at slow still does not converge, and ``period_spread`` stands in
-       ``signoff/pending``.
+       before it, then shifts the four codes to a mean code of r times the mean reading plus K,
+       both in registers, because the measured DTC offsets (0.91 ns at slow, 0.36 ns at fast)
+       leave no single ratio. The register defaults are lowered to 220 and 1640.
+     - ``dpa`` logic bench start cases on the slow, typical and fast fits, and the
+       ``quadrupler`` bench at every corner.
    * - DR23
      - high
      - With the detector code 450 steps off the mean, every decision agreed, the gears rose, and
@@ -300,7 +301,8 @@ on it.
      - The start read set B minus A from the mean reading and then applied the read differences
        too, so the B fall code clipped at fast and ``range_exhausted`` rose at every start.
      - Each default code moves by minus the running sum of the errors before it, then all four
-       shift together to the mean code.
+       shift together to the mean code. The window of r measured on transistors was empty, so K
+       was added (DR22).
      - ``dpa`` logic bench start cases at dtc offsets of 0.36 and 0.76 ns and duties of 44 to
        56 %.
    * - DR31
