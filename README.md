@@ -51,26 +51,30 @@ rows marked as the project's own, which come from the block budgets and the desi
 | DTC full scale (own row) | 3.24 ns | 3.99 ns | 2.57 ns | at least 2.5 ns | dtc |
 | DTC largest local step error (own row) | 0.27 LSB | 0.39 LSB | 0.31 LSB | at most 0.5 LSB | dtc |
 | highest div5 input frequency, worst of -40 and 125 C (own row) | 4.28 GHz | 3.66 GHz | above 4.5 GHz | at least 3.59 GHz | div5 |
-| quadrupler period spread before DPA, 45 % duty | 837 ps | 674 ps | 1372 ps | reported | quadrupler |
-| quadrupler period spread after DPA, 45 % / 55 % duty | 0.78 / 0.73 ps | no convergence | 0.37 / 0.21 ps | at most 4 ps | quadrupler |
-| the same, worst of five mismatch samples, 45 % / 55 % duty | 1.15 / 1.75 ps | | | at most 4 ps | quadrupler |
+| quadrupler period spread before DPA, 45 % duty | 1336 ps | 987 ps | 1767 ps | reported | quadrupler |
+| quadrupler period spread after DPA, 45 % / 55 % duty | 0.80 / 0.45 ps | 2.04 / 1.10 ps | 0.51 / 0.40 ps | at most 4 ps | quadrupler |
+| the same, worst of five mismatch samples, 45 % / 55 % duty | 5.95 / 15.2 ps | | | at most 4 ps | quadrupler |
 | ref_x4 rising edges per reference period from the defaults | 4 | 4 (also at -40 C) | 4 | 4 | quadrupler |
-| period monitor reading error, worst before and after DPA, 45 % duty | 0.97 ps | not measured | 7.8 ps (55 %) | at most 3 ps | detector |
-| settling run: largest PFD error over the last 64 cycles, 45 % / 55 % duty | 400 / 691 ps | | | at most 30 ps | loop |
-| settling run: mean frequency error over the same cycles, 45 % / 55 % duty | 453 / 6554 ppm | | | at most 100 ppm | loop |
-| whole transistor deck, ten cycles: count error, both duties | 0 | | | 0 | cycles |
-| whole transistor deck, ten cycles: correction ratio, 45 % / 55 % duty | 1.76 / 1.77 | | | at least 0.5 | cycles |
-| whole transistor deck: supply power in lock, both duties | 19.8 mW | | | at most 40 mW | cycles |
+| period monitor reading error, worst before and after DPA, 45 % / 55 % duty | 9.7 / 20.9 ps | stops at the defaults | 11.6 / 11.0 ps | at most 3 ps | detector |
+| the same after DPA alone, 45 % / 55 % duty | 0.36 / 0.73 ps | | 0.51 / 0.46 ps | | detector |
+| settling run: largest PFD error over the last 64 cycles, 45 % / 55 % duty | 24.9 / 24.9 ps | no preset state | stops in alignment | at most 30 ps | loop |
+| settling run: mean frequency error over the same cycles, 45 % / 55 % duty | 24.2 / 24.2 ppm | | | at most 100 ppm | loop |
+| whole transistor deck, ten cycles: count error, 45 % / 55 % duty | 0 / 0 | no preset state | 0 / 1 | 0 | cycles |
+| whole transistor deck, ten cycles: correction ratio, 45 % / 55 % duty | 1.77 / 1.96 | | -1.66 / 0.88 | at least 0.5 | cycles |
+| whole transistor deck: supply power in lock, both duties | 19.8 mW | | 27.3 mW | at most 40 mW | cycles |
 | MOSFETs of the whole transistor deck | 681 | | | at most 1,000 | cycles |
 
-The quadrupler, vco and pfd_cp figures and the detector figure at tt come from a whole
-`signoff run` of the same circuits that was stopped before it finished. The loop figures come
-from `make lock-typical` and the cycles figures from single-bench runs of the cycles bench at
-typical, one a duty. The rest come from single-bench runs at each corner. The loop does not yet
-settle in the settling run, and the causes found so far are in `doc/notes/loop-dpa-divergence.md`
-and in `signoff/pending`. In the ten-cycle run the pump's charge per cycle grows over the
-window to about 2.5 times I_cp times the PFD error, for a cause not yet found. Slow
-corner figures that miss a limit stand in `signoff/pending` with their causes.
+Every figure in the table comes from one whole `signoff run` of the schematic, made by `.ci/run` in
+a clean clone of the tree with the lock rows met at typical. The settling run starts from the DPA's
+converged state, read by the transistor period detector, with fb placed on its ref_x4 edge and the
+pump released at a chosen ref_x4 edge. Its remaining error at typical is mostly a steady offset of
+about 20 ps, which the pump's extra charge in the loop decks holds (doc/notes/charge_pump-lock-offset.md).
+At slow the dpa RTL does not converge on the fitted quadrupler model, so neither loop deck has a
+preset state, and at fast the loop deck's ref_x4 periods differ from the detector's readings
+(doc/notes/loop-fast-periods.md). The lower register defaults that let the DPA converge at slow
+made the mismatch samples and the detector's readings before DPA worse
+(doc/notes/quadrupler-mismatch-defaults.md). Every unmet row stands in `signoff/pending` with its
+cause.
 
 ## Sign-off
 
@@ -92,8 +96,10 @@ the list of open items):
 
     bash .ci/run
 
+The whole transistor deck's settling run at typical, outside CI, is `make settle-transistors`. It
+has not been run.
+
 CI installs what it needs, runs the tests and the whole `signoff run`, and prints
-`signoff/pending`. No whole run of this tree has finished yet, so its wall time is not recorded.
-A stopped run spent 52 minutes in the specification's benches on 8 cores. The longest single runs
-are the ten-cycle whole-deck run (about 28 CPU-minutes at typical, down from 38), the settling
-run (about 30) and the detector bench (about 17), against the plan's 20, 20 and 6.
+`signoff/pending`. The last whole run took 77.5 minutes on 8 cores. Its longest single runs, in
+CPU-minutes at typical, were the settling run (43 to 44, of which about 12 go to the preset state),
+the detector bench (27 to 28) and the ten-cycle whole-deck run (23, and 31 at fast).
