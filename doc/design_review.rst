@@ -51,8 +51,9 @@ First review
      - Two runs at each corner: a settling run with behavioural oscillator and dividers fitted
        at that corner, and ten reference cycles of the whole transistor deck started in lock.
      - ``loop`` and ``cycles`` benches print ``cpu_minutes`` and ``mosfets``: 537 MOSFETs and
-       30 CPU-minutes for the settling run, 681 MOSFETs and 38 CPU-minutes for the ten cycles at
-       typical. The whole-deck settling run is not written yet and stands in
+       43 to 44 CPU-minutes for the settling run with its preset state, 681 MOSFETs and 23
+       CPU-minutes for the ten cycles at typical, in the last whole run. The whole-deck settling
+       run is the make target ``settle-transistors``, not run yet, and stands in
        ``signoff/pending``.
    * - DR5
      - high
@@ -147,8 +148,8 @@ Second review of the revised plan
      - The detector bench simulated 1.23 us of quadrupler and detector, about 64 minutes a run.
      - The quadrupler runs four periods at each code set. The detector alone is then driven by
        its measured edges while the DPA's read runs in ``d_cosim``.
-     - ``detector`` bench prints ``cpu_minutes`` and ``mosfets``: 158 MOSFETs and about 17
-       CPU-minutes a run, against the 6 budgeted.
+     - ``detector`` bench prints ``cpu_minutes`` and ``mosfets``: 158 MOSFETs and 27 to 30
+       CPU-minutes a run at typical and fast in the last whole run, against the 6 budgeted.
 
 Later review of the plan
 ------------------------
