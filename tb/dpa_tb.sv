@@ -220,6 +220,37 @@ module dpa_tb;
         return (high - low) * 1.0e3;
     endfunction
 
+    // late window of a case: worst spread and the mean periods
+    real late_spread;
+    real period_sum [4];
+    int late_samples;
+
+    function automatic void late_clear();
+        late_spread = 0.0;
+        late_samples = 0;
+        foreach (period_sum[i])
+            period_sum[i] = 0.0;
+    endfunction
+
+    function automatic void late_sample();
+        if (spread_ps() > late_spread)
+            late_spread = spread_ps();
+        foreach (period[i])
+            period_sum[i] += period[i];
+        late_samples++;
+    endfunction
+
+    function automatic real late_mean_spread();
+        real low, high;
+        low = period_sum[0];
+        high = period_sum[0];
+        foreach (period_sum[i]) begin
+            if (period_sum[i] < low) low = period_sum[i];
+            if (period_sum[i] > high) high = period_sum[i];
+        end
+        return (high - low) / real'(late_samples) * 1.0e3;
+    endfunction
+
     // twice the largest step with its nonlinearity, and a margin for the decision noise
     function automatic real spread_limit();
         real largest = step_d;
@@ -450,10 +481,7 @@ module dpa_tb;
     task automatic calibrate(input string corner, input real duty_cycle, input real noise_amplitude,
                              input real dtc_offset);
         real spread, limit, hold, started, converged_at;
-        real late_spread = 0.0;
-        real period_sum [4];
-        real mean_spread, low, high;
-        int samples = 0;
+        real mean_spread;
         int start_detector, low_detector, high_detector;
         int drops = 0;
         string name = $sformatf("start_%s_offset_%0d_duty_%0d", corner,
@@ -466,8 +494,7 @@ module dpa_tb;
         restart(1'b0);
         started = $realtime;
         converged_at = -1.0;
-        foreach (period_sum[i])
-            period_sum[i] = 0.0;
+        late_clear();
 
         @(posedge read_done);
         #0.5;
@@ -486,11 +513,7 @@ module dpa_tb;
             if (!converged && converged_at >= 0.0)
                 drops++;
             if ($realtime - started > 5000.0) begin
-                if (spread_ps() > late_spread)
-                    late_spread = spread_ps();
-                foreach (period[i])
-                    period_sum[i] += period[i];
-                samples++;
+                late_sample();
             end
             if (int'(dut.track_code) < low_detector) low_detector = dut.track_code;
             if (int'(dut.track_code) > high_detector) high_detector = dut.track_code;
@@ -498,13 +521,7 @@ module dpa_tb;
 
         spread = spread_ps();
         limit = spread_limit();
-        low = period_sum[0];
-        high = period_sum[0];
-        foreach (period_sum[i]) begin
-            if (period_sum[i] < low) low = period_sum[i];
-            if (period_sum[i] > high) high = period_sum[i];
-        end
-        mean_spread = (high - low) / real'(samples) * 1.0e3;
+        mean_spread = late_mean_spread();
         hold = fixed_delay + reset_time;
         $display("%s: converged at %0.0f ns, spread %0.2f ps at the end, %0.2f ps of the mean periods over the last us, %0.2f ps at worst in it (limit %0.2f), detector %0d to %0d from %0d, shortest interval %0.3f ns, ramp margin %0.3f ns, codes %0d %0d %0d %0d",
                  name, converged_at, spread, mean_spread, late_spread, limit, low_detector, high_detector,
@@ -607,10 +624,7 @@ module dpa_tb;
     task automatic detector_offset_start(input logic [47:0] codes, input int mean_detector,
                                          input int detector_offset, input string corner);
         real started, converged_at, spread, limit, worst_spread;
-        real late_spread = 0.0;
-        real period_sum [4] = '{0.0, 0.0, 0.0, 0.0};
-        real mean_spread, low, high;
-        int samples = 0;
+        real mean_spread;
         string name = $sformatf("detector_%s_%s", detector_offset > 0 ? "above" : "below", corner);
         begin_case(name);
         {default_code[0], default_code[1], default_code[2], default_code[3]} = codes;
@@ -619,6 +633,7 @@ module dpa_tb;
         started = $realtime;
         converged_at = 0.0;
         worst_spread = 0.0;
+        late_clear();
         tracking_sum = accumulator_sum;
         sum_watch = 1'b1;
         end_watch = 1'b1;
@@ -632,22 +647,12 @@ module dpa_tb;
             if (spread_ps() > worst_spread)
                 worst_spread = spread_ps();
             if ($realtime - started > 19000.0) begin
-                if (spread_ps() > late_spread)
-                    late_spread = spread_ps();
-                foreach (period[i])
-                    period_sum[i] += period[i];
-                samples++;
+                late_sample();
             end
         end
         spread = spread_ps();
         limit = spread_limit();
-        low = period_sum[0];
-        high = period_sum[0];
-        foreach (period_sum[i]) begin
-            if (period_sum[i] < low) low = period_sum[i];
-            if (period_sum[i] > high) high = period_sum[i];
-        end
-        mean_spread = (high - low) / real'(samples) * 1.0e3;
+        mean_spread = late_mean_spread();
         $display("%s: converged from %0.0f ns, spread %0.2f ps at the end, %0.2f ps of the mean periods over the last us, %0.2f ps at worst in it (limit %0.2f), %0.1f ps at worst in the run, detector %0d for a mean of %0d, codes %0d %0d %0d %0d",
                  name, converged_at, spread, mean_spread, late_spread, limit, worst_spread,
                  dut.track_code, mean_detector, a_rise, b_rise, a_fall, b_fall);
