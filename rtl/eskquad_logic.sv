@@ -64,6 +64,8 @@ module eskquad_logic (
     logic signed [11:0] band_error;
     logic signed [15:0] lock_total;
     logic [11:0] read_t0, read_t1, read_t2, read_t3;
+    logic dpa_clear, dpa_enable, dpa_read_busy, dpa_read_done, dpa_converged;
+    logic dpa_range_exhausted;
 
     registers control (
         .clk_logic, .rst_n(rst_logic_n), .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
@@ -75,8 +77,6 @@ module eskquad_logic (
     );
 
     // sequence
-    logic dpa_clear, dpa_enable, dpa_read_busy, dpa_read_done, dpa_converged;
-    logic dpa_range_exhausted;
     logic search_start, search_busy, search_done, search_failed;
     logic release_loop, detector_locked, window_end, sequence_locked, sequence_alarm;
     logic [2:0] state_code;
