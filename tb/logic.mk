@@ -1,10 +1,14 @@
 LOGIC_PREVIOUS_GOAL := $(.DEFAULT_GOAL)
 LOGIC_BUILD := build/logic
 
-# cases of dpa_tb that fail and stay in, one line a case with its name and reason
+# cases that fail and stay in, one line a case with its name and reason; each bench reads the
+# lines of its own cases, logic_ for logic_tb, unit_ for logic_unit_tb and the rest for dpa_tb
 LOGIC_MISSES := tb/misses
 LOGIC_RTL := $(sort $(wildcard rtl/*.sv))
-LOGIC_TOPS := dpa edge_codes dtc_code
+LOGIC_MODEL := $(sort $(wildcard model/*.sv))
+LOGIC_TOPS := dpa edge_codes dtc_code eskquad_logic sequencer band_search lock_detector watchdog \
+    count_sync registers synchroniser reset_sync
+LOGIC_BENCHES := dpa_tb logic_unit_tb logic_tb
 
 .PHONY: logic-bench logic-lint
 
@@ -16,32 +20,49 @@ logic-lint:
 	        || { cat $(LOGIC_BUILD)/lint_$$top.log >&2; echo "verilator lint of $$top failed" >&2; exit 1; }; \
 	done
 
-# a figure is printed only when its bench ran and printed it exactly once
+# a figure is printed only when every bench ran and printed it exactly once
 logic-bench: logic-lint
 	@mkdir -p $(LOGIC_BUILD)
-	@rm -f $(LOGIC_BUILD)/dpa_tb.log $(LOGIC_BUILD)/reset_tb.log
+	@rm -f $(foreach bench,$(LOGIC_BENCHES) reset_tb,$(LOGIC_BUILD)/$(bench).log)
+	@grep -v -e '^logic_' -e '^unit_' $(LOGIC_MISSES) > $(LOGIC_BUILD)/dpa_tb.misses || true
+	@grep -e '^unit_' $(LOGIC_MISSES) > $(LOGIC_BUILD)/logic_unit_tb.misses || true
+	@grep -e '^logic_' $(LOGIC_MISSES) > $(LOGIC_BUILD)/logic_tb.misses || true
 	@iverilog -g2012 -o $(LOGIC_BUILD)/dpa_tb.vvp tb/dpa_tb.sv $(LOGIC_RTL) > $(LOGIC_BUILD)/dpa_tb.build.log 2>&1 \
 	    || { cat $(LOGIC_BUILD)/dpa_tb.build.log >&2; exit 1; }
+	@iverilog -g2012 -I tb -o $(LOGIC_BUILD)/logic_unit_tb.vvp tb/logic_unit_tb.sv $(LOGIC_RTL) \
+	    > $(LOGIC_BUILD)/logic_unit_tb.build.log 2>&1 \
+	    || { cat $(LOGIC_BUILD)/logic_unit_tb.build.log >&2; exit 1; }
+	@iverilog -g2012 -I tb -s logic_tb -o $(LOGIC_BUILD)/logic_tb.vvp tb/logic_tb.sv $(LOGIC_MODEL) $(LOGIC_RTL) \
+	    > $(LOGIC_BUILD)/logic_tb.build.log 2>&1 \
+	    || { cat $(LOGIC_BUILD)/logic_tb.build.log >&2; exit 1; }
 	@iverilog -g2012 -o $(LOGIC_BUILD)/reset_tb.vvp tb/reset_tb.sv $(LOGIC_RTL) > $(LOGIC_BUILD)/reset_tb.build.log 2>&1 \
 	    || { cat $(LOGIC_BUILD)/reset_tb.build.log >&2; exit 1; }
-	@vvp -n $(LOGIC_BUILD)/dpa_tb.vvp +misses=$(LOGIC_MISSES) > $(LOGIC_BUILD)/dpa_tb.log 2>&1 \
-	    || { cat $(LOGIC_BUILD)/dpa_tb.log >&2; echo "dpa_tb did not finish" >&2; exit 1; }
+	@for bench in $(LOGIC_BENCHES); do \
+	    vvp -n $(LOGIC_BUILD)/$$bench.vvp +misses=$(LOGIC_BUILD)/$$bench.misses > $(LOGIC_BUILD)/$$bench.log 2>&1 \
+	        || { cat $(LOGIC_BUILD)/$$bench.log >&2; echo "$$bench did not finish" >&2; exit 1; }; \
+	done
 	@vvp -n $(LOGIC_BUILD)/reset_tb.vvp > $(LOGIC_BUILD)/reset_tb.log 2>&1 \
 	    || { cat $(LOGIC_BUILD)/reset_tb.log >&2; echo "reset_tb did not finish" >&2; exit 1; }
-	@failures=$$(grep -c '^failures = [0-9][0-9]*$$' $(LOGIC_BUILD)/dpa_tb.log); \
-	misses=$$(grep -c '^listed_misses = [0-9][0-9]*$$' $(LOGIC_BUILD)/dpa_tb.log); \
-	unknown=$$(grep -c '^unknown_outputs = [0-9][0-9]*$$' $(LOGIC_BUILD)/reset_tb.log); \
-	if [ "$$failures" != 1 ] || [ "$$misses" != 1 ] || [ "$$unknown" != 1 ]; then \
-	    echo "a bench figure is missing or repeated" >&2; exit 1; \
+	@failures=0; misses=0; \
+	for bench in $(LOGIC_BENCHES); do \
+	    log=$(LOGIC_BUILD)/$$bench.log; \
+	    if [ "$$(grep -c '^failures = [0-9][0-9]*$$' $$log)" != 1 ] \
+	        || [ "$$(grep -c '^listed_misses = [0-9][0-9]*$$' $$log)" != 1 ]; then \
+	        echo "a figure of $$bench is missing or repeated" >&2; exit 1; \
+	    fi; \
+	    failures=$$((failures + $$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $$log))); \
+	    misses=$$((misses + $$(sed -n 's/^listed_misses = \([0-9][0-9]*\)$$/\1/p' $$log))); \
+	done; \
+	if [ "$$(grep -c '^unknown_outputs = [0-9][0-9]*$$' $(LOGIC_BUILD)/reset_tb.log)" != 1 ]; then \
+	    echo "the figure of reset_tb is missing or repeated" >&2; exit 1; \
 	fi; \
-	failures=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $(LOGIC_BUILD)/dpa_tb.log); \
-	misses=$$(sed -n 's/^listed_misses = \([0-9][0-9]*\)$$/\1/p' $(LOGIC_BUILD)/dpa_tb.log); \
 	unknown=$$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$$/\1/p' $(LOGIC_BUILD)/reset_tb.log); \
 	echo "failures = $$failures"; \
 	echo "unknown_outputs = $$unknown"; \
 	echo "listed_misses = $$misses"; \
-	if [ "$$failures" != 0 ]; then grep '^FAIL' $(LOGIC_BUILD)/dpa_tb.log >&2; fi; \
-	if [ "$$misses" != 0 ]; then grep '^MISS' $(LOGIC_BUILD)/dpa_tb.log >&2; fi; \
+	for bench in $(LOGIC_BENCHES); do \
+	    grep -e '^FAIL' -e '^MISS' $(LOGIC_BUILD)/$$bench.log >&2; \
+	done; \
 	if [ "$$unknown" != 0 ]; then grep 'unknown output bits' $(LOGIC_BUILD)/reset_tb.log >&2; fi; \
 	[ "$$failures" = 0 ] && [ "$$unknown" = 0 ]
 
