@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/eskquad.toml
 
-.PHONY: check test signoff lock-typical settle-transistors clean
+.PHONY: check test signoff lock-typical settle-transistors model-lint clean
 
 check: test signoff
 	@echo "open items (signoff/pending):"
@@ -19,6 +19,14 @@ lock-typical:
 
 settle-transistors:
 	signoff sim $(CONFIG) settle_transistors --corner tt --at ref_duty=0.45 --out build/signoff/settle
+
+# the model is behavioural: blocking assignments, initialised variables, real delays and one
+# file holding dtc_model and quadrupler_model are its style, so those rules are waived
+model-lint:
+	@iverilog -g2012 -o /dev/null model/*.sv
+	@verilator --lint-only --timing --top-module pll_model model/*.sv > /dev/null
+	@verilator --lint-only --timing -Wall -Wno-BLKSEQ -Wno-PROCASSINIT -Wno-SYNCASYNCNET \
+	    -Wno-DECLFILENAME -Wno-ZERODLY --top-module pll_model model/*.sv > /dev/null
 
 clean:
 	rm -rf build

@@ -32,7 +32,7 @@ SWEEP = (-72, -144, -216)
 READING_ERROR = {"tt": (0.0, 0.0, 0.0, 0.0), "slow": (0.0, 0.0, 0.0, 0.0),
                  "fast": (0.0, 0.0, 0.0, 0.0)}
 
-RTL = ("rtl/dtc_code.sv", "rtl/edge_codes.sv", "rtl/dpa.sv", "model/quadrupler.sv",
+RTL = ("rtl/dtc_code.sv", "rtl/edge_codes.sv", "rtl/dpa.sv", "model/quadrupler.sv", "model/period_detector.sv",
        "tb/quadrupler_converge_tb.sv")
 
 # ref_x4 drives the pfd input inverter and the detector sampler's clock inputs, about

@@ -86,14 +86,17 @@ module quadrupler_model (
     real path [4] = '{0.4, 0.4, 0.4, 0.4};
     real high_time = 0.55;
 
+    // reference path delay change from the vdd_clk ripple, in ns
+    real supply_shift = 0.0;
+
     dtc_model dtc_a (.in(ref_buf), .rise_lines(ar), .fall_lines(af), .out(qa));
     dtc_model dtc_b (.in(ref_buf), .rise_lines(br), .fall_lines(bf), .out(qb));
 
     initial ref_x4 = 1'b0;
 
-    task x4_pulse(input int edge_index);
-        ref_x4 <= #(path[edge_index]) 1'b1;
-        ref_x4 <= #(path[edge_index] + high_time) 1'b0;
+    task x4_pulse(input logic [1:0] edge_index);
+        ref_x4 <= #(path[edge_index] + supply_shift) 1'b1;
+        ref_x4 <= #(path[edge_index] + supply_shift + high_time) 1'b0;
     endtask
 
     always @(posedge qa) x4_pulse(0);

@@ -20,7 +20,7 @@ module dpa_tb;
     logic enable = 1'b0;
     logic start_in_tracking = 1'b0;
     logic read_request = 1'b0;
-    logic early = 1'b0;
+    logic early;
     logic [11:0] default_code [4];
     logic [11:0] default_detector;
     logic [7:0] cycles_per_select = 8'd16;
@@ -269,14 +269,6 @@ module dpa_tb;
         return code;
     endfunction
 
-    // fixed-seed decision noise
-    logic [15:0] lfsr = 16'hace1;
-
-    function automatic real noise();
-        lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
-        return (real'(lfsr) / 65535.0 - 0.5) * 2.0 * noise_ps * 1.0e-3;
-    endfunction
-
     // reference and clk_logic
     initial forever begin
         ref_buf = 1'b1;
@@ -290,7 +282,7 @@ module dpa_tb;
 
     // doubler edges; a ramp is busy from its input edge to its output edge
     logic qa = 1'b0, qb = 1'b0;
-    bit busy_rise_a, busy_rise_b, busy_fall_a, busy_fall_b, busy_detector;
+    bit busy_rise_a, busy_rise_b, busy_fall_a, busy_fall_b;
     real last_edge = -100.0;
     real shortest_interval = 100.0;
     real ramp_margin = 100.0;
@@ -333,46 +325,22 @@ module dpa_tb;
     always @(br) check(!rst_n || !busy_rise_b, "br changed while its ramp ran");
     always @(af) check(!rst_n || !busy_fall_a, "af changed while its ramp ran");
     always @(bf) check(!rst_n || !busy_fall_b, "bf changed while its ramp ran");
-    always @(d) check(!rst_n || !busy_detector, "detector lines changed while its ramp ran");
+    always @(d) check(!rst_n || !detector.busy, "detector lines changed while its ramp ran");
+    always @(d) if (rst_n) void'(decode(d, "d"));
 
-    // period detector: armed 1 ns after clk_logic, started by the selected edge, ended by the next
-    int detector_stage = 0;
-    real armed_at, started_at, threshold;
-    logic [1:0] armed_select;
-    int missed_decisions = 0;
+    // period detector on every ref_x2 edge
+    logic ref_x2;
+    assign ref_x2 = qa ^ qb;
 
-    always @(posedge clk_logic) begin
-        if (detector_stage != 0 && rst_n)
-            missed_decisions++;
-        detector_stage = 1;
-        armed_at = $realtime + 1.0;
-        #0.1 armed_select = select;
-    end
-
-    function automatic bit state_matches(input logic [1:0] which);
-        case (which)
-            2'd0: return qa && !qb;
-            2'd1: return qa && qb;
-            2'd2: return !qa && qb;
-            default: return !qa && !qb;
-        endcase
-    endfunction
+    period_detector_model #(.BOTH_EDGES(1'b1)) detector (
+        .clk_logic, .rst_n, .period_edge(ref_x2), .qa, .qb, .select, .lines(d), .early
+    );
 
     task automatic x2_edge();
         real now = $realtime;
         if (interval_watch && now - last_edge < shortest_interval)
             shortest_interval = now - last_edge;
         last_edge = now;
-        if (detector_stage == 1 && now >= armed_at && state_matches(armed_select)) begin
-            started_at = now;
-            threshold = detector_delay(decode(d, "d")) + noise();
-            busy_detector = 1'b1;
-            detector_stage = 2;
-            fork begin #(threshold) busy_detector = 1'b0; end join_none
-        end else if (detector_stage == 2) begin
-            early <= #0.3 (now - started_at) > threshold;
-            detector_stage = 0;
-        end
     endtask
 
     function automatic bit at_end(input logic [11:0] code);
@@ -425,6 +393,9 @@ module dpa_tb;
         step[3] = base_step * 1.005;
         offset_d = dtc_offset + detector_shift;
         step_d = base_step * 1.01;
+        detector.offset = offset_d;
+        detector.step_ps = step_d;
+        detector.noise_ps = noise_ps;
         fixed_delay = 0.55 * scale;
         reset_time = 0.3 * scale;
     endtask
@@ -444,6 +415,7 @@ module dpa_tb;
         for (int k = 0; k < 16; k++) begin
             pattern = {pattern[14:0], pattern[15] ^ pattern[13] ^ pattern[12] ^ pattern[10]};
             inl_d_unary[k] = (real'(pattern[7:0]) / 255.0 - 0.5) * 0.2;
+            detector.inl_unary[k] = inl_d_unary[k];
         end
 
         // largest local step error of the four edge banks, in steps
@@ -471,7 +443,7 @@ module dpa_tb;
         shortest_interval = 100.0;
         ramp_margin = 100.0;
         interval_watch = 1'b1;
-        missed_decisions = 0;
+        detector.missed_decisions = 0;
         code_at_end = 1'b0;
         sum_moved = 1'b0;
         enable = 1'b1;
@@ -536,7 +508,7 @@ module dpa_tb;
         check(!code_at_end && !range_exhausted, {name, ": a code reached an end"});
         check(shortest_interval > hold, {name, ": ref_x2 interval shorter than the fixed delay and reset"});
         check(ramp_margin > RAMP_MARGIN, {name, ": a ramp ended within 0.1 ns of ref_buf's opposite edge"});
-        check(missed_decisions == 0, {name, ": detector model missed a decision"});
+        check(detector.missed_decisions == 0, {name, ": detector model missed a decision"});
     endtask
 
     // period monitor read while tracking
@@ -663,7 +635,7 @@ module dpa_tb;
               {name, ": detector not back within 5 steps of the mean"});
         check(!sum_moved, {name, ": mean edge code changed during tracking"});
         check(!code_at_end && !range_exhausted, {name, ": a code reached an end"});
-        check(missed_decisions == 0, {name, ": detector model missed a decision"});
+        check(detector.missed_decisions == 0, {name, ": detector model missed a decision"});
     endtask
 
     task automatic register_defaults();

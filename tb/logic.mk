@@ -20,7 +20,7 @@ logic-lint:
 logic-bench: logic-lint
 	@mkdir -p $(LOGIC_BUILD)
 	@rm -f $(LOGIC_BUILD)/dpa_tb.log $(LOGIC_BUILD)/reset_tb.log
-	@iverilog -g2012 -o $(LOGIC_BUILD)/dpa_tb.vvp tb/dpa_tb.sv $(LOGIC_RTL) > $(LOGIC_BUILD)/dpa_tb.build.log 2>&1 \
+	@iverilog -g2012 -o $(LOGIC_BUILD)/dpa_tb.vvp tb/dpa_tb.sv model/period_detector.sv $(LOGIC_RTL) > $(LOGIC_BUILD)/dpa_tb.build.log 2>&1 \
 	    || { cat $(LOGIC_BUILD)/dpa_tb.build.log >&2; exit 1; }
 	@iverilog -g2012 -o $(LOGIC_BUILD)/reset_tb.vvp tb/reset_tb.sv $(LOGIC_RTL) > $(LOGIC_BUILD)/reset_tb.build.log 2>&1 \
 	    || { cat $(LOGIC_BUILD)/reset_tb.build.log >&2; exit 1; }

@@ -12,7 +12,7 @@ module quadrupler_converge_tb;
     logic clk_logic = 1'b0;
     logic rst_n = 1'b0;
     logic enable = 1'b0;
-    logic early = 1'b0;
+    logic early;
     logic [11:0] default_code [4];
     logic [11:0] default_detector;
 
@@ -114,6 +114,10 @@ module quadrupler_converge_tb;
         quadrupler.high_time = real_arg("high_time", 0.55);
         detector_offset = real_arg("detector_offset", 0.2);
         detector_step = real_arg("detector_step", 0.8);
+        detector.offset = detector_offset;
+        detector.step_ps = detector_step;
+        foreach (reading_error[i])
+            detector.reading_error[i] = reading_error[i];
         default_detector = 12'(int'((REF_PERIOD / 4.0 - detector_offset) / (detector_step * 1.0e-3)));
     end
 
@@ -131,49 +135,10 @@ module quadrupler_converge_tb;
     always @(posedge ref_buf)
         clk_logic <= #0.2 ~clk_logic;
 
-    // period detector: armed 1 ns after clk_logic, started by the selected period's first
-    // edge, decided by the edge that ends it
-    int detector_stage = 0;
-    real armed_at, started_at, threshold;
-    logic [1:0] armed_select;
-
-    always @(posedge clk_logic) begin
-        detector_stage = 1;
-        armed_at = $realtime + 1.0;
-        #0.1 armed_select = select;
-    end
-
-    function automatic bit state_matches(input logic [1:0] which);
-        case (which)
-            2'd0: return qa && !qb;
-            2'd1: return qa && qb;
-            2'd2: return !qa && qb;
-            default: return !qa && !qb;
-        endcase
-    endfunction
-
-    function automatic int code_of(input logic [22:0] value);
-        int ones = 0;
-        for (int k = 0; k < 15; k++)
-            if (value[8 + k])
-                ones++;
-        return ones * 256 + int'(value[7:0]);
-    endfunction
-
     // the detector reads each period long by its reading error
-    always @(posedge ref_x4) begin : detector_edge
-        real now;
-        now = $realtime;
-        if (detector_stage == 1 && now >= armed_at && state_matches(armed_select)) begin
-            started_at = now;
-            threshold = detector_offset + real'(code_of(d)) * detector_step * 1.0e-3
-                        - reading_error[armed_select];
-            detector_stage = 2;
-        end else if (detector_stage == 2) begin
-            early <= #0.3 (now - started_at) > threshold;
-            detector_stage = 0;
-        end
-    end
+    period_detector_model detector (
+        .clk_logic, .rst_n(1'b1), .period_edge(ref_x4), .qa, .qb, .select, .lines(d), .early
+    );
 
     // last ref_x4 edge that started each period
     real last_start [4] = '{0.0, 0.0, 0.0, 0.0};
