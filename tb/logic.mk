@@ -27,7 +27,7 @@ logic-bench: logic-lint
 	@grep -v -e '^logic_' -e '^unit_' $(LOGIC_MISSES) > $(LOGIC_BUILD)/dpa_tb.misses || true
 	@grep -e '^unit_' $(LOGIC_MISSES) > $(LOGIC_BUILD)/logic_unit_tb.misses || true
 	@grep -e '^logic_' $(LOGIC_MISSES) > $(LOGIC_BUILD)/logic_tb.misses || true
-	@iverilog -g2012 -o $(LOGIC_BUILD)/dpa_tb.vvp tb/dpa_tb.sv $(LOGIC_RTL) > $(LOGIC_BUILD)/dpa_tb.build.log 2>&1 \
+	@iverilog -g2012 -o $(LOGIC_BUILD)/dpa_tb.vvp tb/dpa_tb.sv model/period_detector.sv $(LOGIC_RTL) > $(LOGIC_BUILD)/dpa_tb.build.log 2>&1 \
 	    || { cat $(LOGIC_BUILD)/dpa_tb.build.log >&2; exit 1; }
 	@iverilog -g2012 -I tb -o $(LOGIC_BUILD)/logic_unit_tb.vvp tb/logic_unit_tb.sv $(LOGIC_RTL) \
 	    > $(LOGIC_BUILD)/logic_unit_tb.build.log 2>&1 \
