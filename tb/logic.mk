@@ -8,7 +8,9 @@ LOGIC_RTL := $(sort $(wildcard rtl/*.sv))
 LOGIC_MODEL := $(sort $(wildcard model/*.sv))
 LOGIC_TOPS := dpa edge_codes dtc_code eskquad_logic sequencer band_search lock_detector watchdog \
     count_sync registers synchroniser reset_sync
-LOGIC_BENCHES := dpa_tb logic_unit_tb logic_tb
+# the closed-loop bench runs once a fitted part, in the order of its PART numbers
+LOGIC_PARTS := typical slow fast band_miss dtc_short nine_bands
+LOGIC_BENCHES := dpa_tb logic_unit_tb $(foreach part,$(LOGIC_PARTS),logic_tb_$(part))
 
 .PHONY: logic-bench logic-lint
 
@@ -26,15 +28,23 @@ logic-bench: logic-lint
 	@rm -f $(foreach bench,$(LOGIC_BENCHES) reset_tb,$(LOGIC_BUILD)/$(bench).log)
 	@grep -v -e '^logic_' -e '^unit_' $(LOGIC_MISSES) > $(LOGIC_BUILD)/dpa_tb.misses || true
 	@grep -e '^unit_' $(LOGIC_MISSES) > $(LOGIC_BUILD)/logic_unit_tb.misses || true
-	@grep -e '^logic_' $(LOGIC_MISSES) > $(LOGIC_BUILD)/logic_tb.misses || true
+	@for part in $(LOGIC_PARTS); do \
+	    grep -e "^logic_$${part}_" $(LOGIC_MISSES) > $(LOGIC_BUILD)/logic_tb_$$part.misses || true; \
+	done
+	@if [ "$$(grep -c -e '^logic_' $(LOGIC_MISSES))" != "$$(cat $(foreach part,$(LOGIC_PARTS),$(LOGIC_BUILD)/logic_tb_$(part).misses) | wc -l)" ]; then \
+	    echo "a listed logic_ case names no part of logic_tb" >&2; exit 1; \
+	fi
 	@iverilog -g2012 -o $(LOGIC_BUILD)/dpa_tb.vvp tb/dpa_tb.sv model/period_detector.sv $(LOGIC_RTL) > $(LOGIC_BUILD)/dpa_tb.build.log 2>&1 \
 	    || { cat $(LOGIC_BUILD)/dpa_tb.build.log >&2; exit 1; }
 	@iverilog -g2012 -I tb -o $(LOGIC_BUILD)/logic_unit_tb.vvp tb/logic_unit_tb.sv $(LOGIC_RTL) \
 	    > $(LOGIC_BUILD)/logic_unit_tb.build.log 2>&1 \
 	    || { cat $(LOGIC_BUILD)/logic_unit_tb.build.log >&2; exit 1; }
-	@iverilog -g2012 -I tb -s logic_tb -o $(LOGIC_BUILD)/logic_tb.vvp tb/logic_tb.sv $(LOGIC_MODEL) $(LOGIC_RTL) \
-	    > $(LOGIC_BUILD)/logic_tb.build.log 2>&1 \
-	    || { cat $(LOGIC_BUILD)/logic_tb.build.log >&2; exit 1; }
+	@number=0; for part in $(LOGIC_PARTS); do \
+	    iverilog -g2012 -I tb -s logic_tb -Plogic_tb.PART=$$number -o $(LOGIC_BUILD)/logic_tb_$$part.vvp \
+	        tb/logic_tb.sv $(LOGIC_MODEL) $(LOGIC_RTL) > $(LOGIC_BUILD)/logic_tb_$$part.build.log 2>&1 \
+	        || { cat $(LOGIC_BUILD)/logic_tb_$$part.build.log >&2; exit 1; }; \
+	    number=$$((number + 1)); \
+	done
 	@iverilog -g2012 -o $(LOGIC_BUILD)/reset_tb.vvp tb/reset_tb.sv $(LOGIC_RTL) > $(LOGIC_BUILD)/reset_tb.build.log 2>&1 \
 	    || { cat $(LOGIC_BUILD)/reset_tb.build.log >&2; exit 1; }
 	@for bench in $(LOGIC_BENCHES); do \
