@@ -372,7 +372,7 @@ module logic_tb #(
         logic [15:0] value;
         logic [11:0] codes [4];
         int mean_detector;
-        real started, spread;
+        real started, spread, converged_at;
         begin_case(name);
         for (int i = 0; i < 4; i++) begin
             read_register(5'(5'h10 + i), value);
@@ -385,18 +385,25 @@ module logic_tb #(
         write_register(5'h06, 16'(mean_detector + offset));
         write_register(5'h00, 16'h0103);
         started = $realtime;
-        while (state_of() == LOCKED)
+        converged_at = -1.0;
+        while ($realtime - started < 20000.0) begin
             @(posedge clk_logic);
-        wait_state(LOCKED, 60000.0);
-        while ($realtime - started < 20000.0)
-            @(posedge clk_logic);
+            if (!dut.dpa_converged)
+                converged_at = -1.0;
+            else if (converged_at < 0.0 && $realtime - started > 100.0)
+                converged_at = $realtime - started;
+        end
         spread = period_spread_ps();
-        $display("%s: detector %0d for a mean of %0d, converged %0b, spread %0.2f ps, locked %0b",
-                 name, dut.detector_code, mean_detector, dut.dpa_converged, spread, locked);
-        check(dut.dpa_converged, "the dpa did not converge in 20 us");
+        $display("%s: 20 us after the start detector %0d for a mean of %0d, converged %0b (from %0.1f us), spread %0.2f ps",
+                 name, dut.detector_code, mean_detector, dut.dpa_converged, converged_at * 1.0e-3, spread);
+        check(dut.dpa_converged && converged_at >= 0.0, "the dpa did not converge in 20 us");
         check(int'(dut.detector_code) - mean_detector <= 5 && mean_detector - int'(dut.detector_code) <= 5,
-              "detector code not back within 5 steps of the mean");
+              "detector code not back within 5 steps of the mean in 20 us");
         check(spread < 4.0, "period spread 4 ps or more");
+        wait_state(LOCKED, 60000.0);
+        repeat (4) @(posedge clk_logic);
+        $display("%s: locked %0b at %0.1f us after the start, converged %0b", name, locked,
+                 ($realtime - started) * 1.0e-3, dut.dpa_converged);
         check(locked && !alarm, "not locked");
         write_register(5'h00, 16'h0001);
     endtask
