@@ -540,7 +540,11 @@ def edge_times(waves, node, level, after):
 
 def estimate(env, folder, loop, plot=False):
     """Random jitter at clk_out from 10 kHz to 100 MHz by source, in fs, estimated from
-    block noise at the bias points of each edge and the oscillator's impulse sensitivity."""
+    block noise at the bias points of each edge and the oscillator's impulse sensitivity.
+
+    loop holds kvco_hz_per_v and may hold icp_a, r1_ohm, c1_f, c2_f, r3_ohm, c3_f and
+    pfd_delay_s; band and v0 place the oscillator, and without them and kvco_hz_per_v the
+    oscillator is fitted here."""
     folder = Path(folder)
     vdd = env["vdd"]
     vclk = 0.87 * vdd
@@ -658,12 +662,26 @@ def estimate(env, folder, loop, plot=False):
     for name in SOURCES:
         print(f"# estimated jitter {name}: {result[name + '_fs']:.0f} fs", flush=True)
     print(f"# estimated jitter total: {result['jitter_fs']:.0f} fs", flush=True)
+
+    table = folder / "phase_noise.csv"
+    columns = [offsets] + [noise[name] for name in SOURCES]
+    np.savetxt(table, np.column_stack(columns), delimiter=",", fmt="%.6e",
+               header="offset_hz," + ",".join(SOURCES), comments="")
     if plot:
-        write_plot(offsets, noise)
+        write_plot(table)
     return result
 
 
-def write_plot(offsets, noise, path=PLOT):
+def write_plot(table, path=PLOT):
+    """PNG of the one-sided phase noise of each source at clk_out, from a run's table."""
+    lines = Path(table).read_text().splitlines()
+    names = lines[0].split(",")[1:]
+    if names != list(SOURCES):
+        raise MeasurementError(f"{table} does not hold the budget's sources")
+    data = np.loadtxt(table, delimiter=",", skiprows=1)
+    offsets = data[:, 0]
+    noise = {name: data[:, column + 1] for column, name in enumerate(names)}
+
     import matplotlib
 
     matplotlib.use("Agg")
@@ -676,7 +694,8 @@ def write_plot(offsets, noise, path=PLOT):
     axes.semilogx(offsets, 10 * np.log10(total / 2), color="k", linewidth=1.4, label="total")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) at clk_out (dBc/Hz)")
-    axes.set_title("phase noise at clk_out by source, tt, estimated", fontsize=9)
+    axes.set_title("phase noise at clk_out by source, tt schematic,\nestimated from device noise and sensitivities",
+                   fontsize=9)
     axes.set_ylim(-180, -80)
     axes.grid(linewidth=0.3)
     axes.legend(fontsize=7)
@@ -690,7 +709,11 @@ def main():
 
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", action="store_true", help="write doc/plots/phase_noise.png")
+    parser.add_argument("--replot", help="write the plot from a run's phase_noise.csv, without simulating")
     arguments = parser.parse_args()
+    if arguments.replot:
+        write_plot(arguments.replot)
+        return
     env = spice.environment()
     estimate(env, env["dir"] / "budget", {}, plot=arguments.plot)
     measure.report("cpu_minutes", spice.cpu_minutes())

@@ -163,3 +163,11 @@ def test_crossing_slew_of_a_known_ramp():
 def test_misnamed_loop_parameter_fails():
     with pytest.raises(MeasurementError):
         budget.open_loop([1e6], {"kvco_hz_per_v": 200e6, "r1": 3.9e3})
+
+
+def test_plot_table_with_other_sources_fails(tmp_path):
+    table = tmp_path / "phase_noise.csv"
+    table.write_text("offset_hz,vco,reference_path\n1e4,1e-12,1e-12\n1e8,1e-15,1e-15\n")
+    with pytest.raises(MeasurementError):
+        budget.write_plot(table, tmp_path / "plot.png")
+    assert not (tmp_path / "plot.png").exists()

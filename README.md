@@ -27,7 +27,7 @@ for each device size beside it. The DPA is synthesisable SystemVerilog in `rtl/`
 
 Every figure below is from the schematic (no block is drawn yet) and was printed by the named
 bench under `signoff sim signoff/eskquad.toml BENCH --corner CORNER` or by a whole `signoff run`.
-Random jitter and phase noise are not estimated yet. Limits are the specification's, except the
+Random jitter is an estimate, given under Jitter estimate below. Limits are the specification's, except the
 rows marked as the project's own, which come from the block budgets and the design review.
 
 | Figure | tt | slow | fast | Limit | Bench |
@@ -75,6 +75,33 @@ preset state, and at fast the loop deck's ref_x4 periods differ from the detecto
 made the mismatch samples and the detector's readings before DPA worse
 (doc/notes/quadrupler-mismatch-defaults.md). Every unmet row stands in `signoff/pending` with its
 cause.
+
+### Jitter estimate
+
+`model/budget.py` estimates random jitter at clk_out from 10 kHz to 100 MHz. ngspice's devices
+are silent in transient, so no figure here is the jitter of a transient. Each block's noise comes
+from `.noise` at the bias point of its edge, divided by the slew of that edge in a short transient
+of the block; the oscillator's comes from `.noise` of the tank held at 16 points of its cycle,
+weighted by the impulse sensitivity that 24 small charge kicks in one transient measure. The
+regulator's output noise reaches the edges through the supply sensitivities of the reference,
+feedback and output paths, measured with vdd_clk raised by 10 mV. The loop's transfer functions
+use the fitted Kvco and the filter values. The model bench calls it at typical; run alone it fits
+the oscillator itself, and `--plot` writes doc/plots/phase_noise.png (matplotlib, not needed by CI).
+The run below took 5.6 CPU-minutes at tt on the schematic.
+
+| Source | Estimated jitter |
+|---|---|
+| vco, from tank noise and impulse sensitivity | 82 fs |
+| reference path (ref_buffer, dtc threshold and ramp current, two xor_gate) | 78 fs |
+| pfd input buffers, charge_pump, loop_filter resistors | 107 fs |
+| feedback divider (div2_cml, div5) | 116 fs |
+| output dividers and output_buffer | 119 fs |
+| clock_regulator noise through the supply sensitivities | 154 fs |
+| Total (limit 1.5 ps, stretch 1.2 ps) | 275 fs |
+
+DPA code dither is not in the estimate. The reference path moved by -2.3 ps/mV with a DC step of
+vdd_clk at the register defaults, against 0.05 ps/mV in the supply budget, and that carries most of
+the regulator's line.
 
 ## Sign-off
 
