@@ -254,14 +254,27 @@ wrdata waves.txt v(tankp) v(tankn)
     waves = measure.load(Path(folder) / "waves.txt")
     t = waves["time"]
     difference = waves["v(tankp)"] - waves["v(tankn)"]
+    kicks = kick_times() + KICK_WIDTH / 2
+    phases, sensitivity = kick_response(t, difference, kicks, KICK_CHARGE)
+
+    # one cycle before the first kick, for the noise bias points
     rises = measure.crossings(t, difference, 0.0, "rise")
-    if rises.size < KICKS * KICK_SPACING:
+    last = rises[rises < kicks[0] - KICK_WIDTH][-2:]
+    cycle = np.linspace(last[0], last[1], BIAS_POINTS, endpoint=False)
+    bias = [(float(np.interp(x, t, waves["v(tankp)"])), float(np.interp(x, t, waves["v(tankn)"]))) for x in cycle]
+    return phases, sensitivity, bias
+
+
+def kick_response(t, difference, kicks, charge):
+    """Phase of each kick in the cycle (from a rising zero crossing) and the phase shift per
+    unit charge that it leaves, in rad/C, sorted by phase; a later crossing is a negative shift."""
+    rises = measure.crossings(t, difference, 0.0, "rise")
+    if rises.size < 3 * (len(kicks) + 1):
         raise MeasurementError("the oscillator did not run through the kicks")
-    period = float(np.median(np.diff(rises[rises > ISF_START - 1e-9])))
+    period = float(np.median(np.diff(rises)))
 
     # one straight line through the settled crossings between each pair of kicks
-    kicks = kick_times() + KICK_WIDTH / 2
-    edges = np.concatenate([[ISF_START - 6 * period], kicks, [t[-1]]])
+    edges = np.concatenate([[kicks[0] - (KICK_SPACING - KICK_SKIP) * period], kicks, [t[-1]]])
     lines = []
     for k in range(edges.size - 1):
         start = edges[k] + (KICK_SKIP * period if k > 0 else 0.0)
@@ -269,11 +282,10 @@ wrdata waves.txt v(tankp) v(tankn)
         if window.size < 3:
             raise MeasurementError("too few settled crossings between two kicks")
         index = np.round((window - window[0]) / period)
-        slope, intercept = np.polyfit(index, window, 1)
-        lines.append((window[0], slope, intercept))
+        lines.append(np.polyfit(index, window, 1))
 
     def predicted(line, time):
-        first, slope, intercept = line
+        slope, intercept = line
         return intercept + slope * round((time - intercept) / slope)
 
     phases, sensitivity = [], []
@@ -281,16 +293,11 @@ wrdata waves.txt v(tankp) v(tankn)
         before, after = lines[k], lines[k + 1]
         crossing = predicted(before, kick + period / 2)
         shift = predicted(after, crossing) - crossing
-        previous = crossing - before[1] * math.ceil((crossing - kick) / before[1])
-        phases.append(2 * math.pi * ((kick - previous) / before[1] % 1.0))
-        sensitivity.append(-2 * math.pi * shift / before[1] / KICK_CHARGE)
+        previous = crossing - before[0] * math.ceil((crossing - kick) / before[0])
+        phases.append(2 * math.pi * ((kick - previous) / before[0] % 1.0))
+        sensitivity.append(-2 * math.pi * shift / before[0] / charge)
     order = np.argsort(phases)
-
-    # one cycle before the first kick, for the noise bias points
-    last = rises[rises < kicks[0] - KICK_WIDTH][-2:]
-    cycle = np.linspace(last[0], last[1], BIAS_POINTS, endpoint=False)
-    bias = [(float(np.interp(x, t, waves["v(tankp)"])), float(np.interp(x, t, waves["v(tankn)"]))) for x in cycle]
-    return np.array(phases)[order], np.array(sensitivity)[order], bias, period
+    return np.array(phases)[order], np.array(sensitivity)[order]
 
 
 def oscillator_noise(env, folder, band, vctrl, bias):
@@ -564,7 +571,7 @@ def estimate(env, folder, loop, plot=False):
     parts = {}
 
     # oscillator
-    phases, sensitivity, bias, period = impulse_sensitivity(env, folder / "isf", band, vctrl)
+    phases, sensitivity, bias = impulse_sensitivity(env, folder / "isf", band, vctrl)
     tanks, coil = oscillator_noise(env, folder / "oscillator_noise", band, vctrl, bias)
     free = oscillator_phase_noise(phases, sensitivity, tanks, coil, offsets)
     noise["vco"] = free * error * output_scale

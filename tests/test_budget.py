@@ -171,3 +171,56 @@ def test_plot_table_with_other_sources_fails(tmp_path):
     with pytest.raises(MeasurementError):
         budget.write_plot(table, tmp_path / "plot.png")
     assert not (tmp_path / "plot.png").exists()
+
+
+def kicked_sine(steps, frequency=6.25e9, step=0.5e-12):
+    """A sine whose phase jumps by each step at the matching kick time, with its kick phases."""
+    kicks = budget.kick_times() + budget.KICK_WIDTH / 2
+    t = np.arange(0.0, kicks[-1] + 8 / frequency, step)
+    phase = 2 * np.pi * frequency * t
+    for kick, jump in zip(kicks, steps):
+        phase = phase + np.where(t > kick, jump, 0.0)
+    at_kick = [(2 * np.pi * frequency * kick + sum(steps[:k])) % (2 * np.pi) for k, kick in enumerate(kicks)]
+    return t, np.sin(phase), kicks, np.array(at_kick)
+
+
+def test_kick_response_recovers_known_phase_steps_and_their_sign():
+    rng = np.random.default_rng(3)
+    steps = 0.01 * rng.uniform(-1, 1, budget.KICKS)
+    t, wave, kicks, at_kick = kicked_sine(steps)
+    phases, sensitivity = budget.kick_response(t, wave, kicks, 10e-15)
+    order = np.argsort(at_kick)
+    assert phases == pytest.approx(at_kick[order], abs=0.01)
+    assert sensitivity == pytest.approx(steps[order] / 10e-15, abs=2e-4 / 10e-15)
+
+
+def test_kick_response_without_enough_cycles_fails():
+    t, wave, kicks, _ = kicked_sine(np.zeros(budget.KICKS))
+    with pytest.raises(MeasurementError):
+        budget.kick_response(t[: t.size // 4], wave[: t.size // 4], kicks, 10e-15)
+
+
+def test_white_tank_noise_through_a_sine_sensitivity():
+    phases = np.linspace(0, 2 * np.pi, 24, endpoint=False)
+    sensitivity = 2e12 * np.sin(phases)
+    frequency = np.geomspace(1e3, 1e11, 81)
+    tank = [(frequency, np.full(81, 4e-22))] * 16
+    coil = (frequency, np.zeros(81))
+    offsets = np.array([1e5, 1e6, 1e7])
+    found = budget.oscillator_phase_noise(phases, sensitivity, tank, coil, offsets)
+    expected = (2e12) ** 2 / 2 * 1e-22 / (2 * np.pi * offsets) ** 2
+    assert found == pytest.approx(expected, rel=0.02)
+
+
+def test_flicker_reaches_the_phase_through_the_mean_sensitivity():
+    phases = np.linspace(0, 2 * np.pi, 24, endpoint=False)
+    frequency = np.geomspace(1e3, 1e11, 81)
+    flicker = np.where(frequency < 1e9, 4e-18 * 1e3 / frequency, 0.0)
+    tank = [(frequency, flicker)] * 16
+    coil = (frequency, np.zeros(81))
+    offsets = np.array([1e4, 1e5])
+    odd = budget.oscillator_phase_noise(phases, 2e12 * np.sin(phases), tank, coil, offsets)
+    shifted = budget.oscillator_phase_noise(phases, 2e12 * np.sin(phases) + 1e11, tank, coil, offsets)
+    assert np.all(odd < 1e-6 * shifted)
+    expected = (1e11) ** 2 * 1e-18 * 1e3 / offsets / (2 * np.pi * offsets) ** 2
+    assert shifted == pytest.approx(expected, rel=0.05)

@@ -88,7 +88,7 @@ feedback and output paths, measured with vdd_clk raised by 10 mV. The loop's tra
 use the fitted Kvco and the filter values. The model bench calls it at typical; run alone it fits
 the oscillator itself, and `--plot` writes doc/plots/phase_noise.png (matplotlib, not needed by CI).
 The figures below are from one run of `python3 model/budget.py --plot` on the tt schematic, with
-the environment of a `signoff sim signoff/eskquad.toml vco --corner tt` run, and took 5.6 CPU-minutes.
+the environment of a `signoff sim signoff/eskquad.toml vco --corner tt` run, and took 5.4 CPU-minutes.
 
 | Source | Estimated jitter |
 |---|---|
