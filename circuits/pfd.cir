@@ -25,27 +25,33 @@ xm18 state_dn sense_dn vdd_clk vdd_clk sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p a
 xm19 state_dn clock_fb stack_dn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; same as xm13
 xm20 stack_dn sense_dn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; same as xm14
 
-* reset path, both states low
-xm21 both_set state_up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; nor of the two states
-xm22 both_set state_dn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; nor of the two states
-xm23 nor_stack state_up vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; series pair, fast rise
-xm24 both_set state_dn nor_stack vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; series pair, fast rise
-xm25 delay_drive both_set vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; discharges the delay cap
-xm26 delay_drive both_set vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; recharges the delay cap
+* reset, a ramp from the bias current while both states are set
+* The ramp drives the flops' reset gates with no gate between, so most of the reset pulse is the
+* ramp time. Gate delays spread 1.8 times between fast and slow, the ramp only about 1.1 times.
+xm21 reset state_up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; small, holds the ramp until both flops are clear
+xm22 reset state_dn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; same as xm21
+xm23 ramp_stack state_up ramp_source vdd_clk sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; series pair, wide so that xm25 sets the slope
+xm24 reset state_dn ramp_stack vdd_clk sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; series pair, wide so that xm25 sets the slope
+xm25 ramp_source bias_p vdd_clk vdd_clk sg13_lv_pmos w=15u l=0.5u ng=3 ad=2.55p as=3.4p pd=16.7u ps=21.7u ; about 36 ua, sets a 200 ps pulse
 
-* reset delay, an rc because it spreads less over the corners than gate delays
-xr1 delay_drive delay vss rppd w=0.5u l=4u b=0 ; about 2.2 kohm
-xc1 delay vss cap_cmim w=3.6u l=3.6u ; about 20 ff
-xm27 reset delay vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; weak, only releases the reset
-xm28 reset delay vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives four reset gates
-
-* missing-edge timer, nand of the states with a resistive pull-up
-xm29 timer_top state_up vdd_clk vdd_clk sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; charges while up is high
-xm30 timer_top state_dn vdd_clk vdd_clk sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; charges while down is high
-xr2 timer_top timer vss rppd w=0.5u l=22u b=0 ; about 12 kohm
-xc2 timer vss cap_cmim w=8u l=8u ; about 100 ff, 2.4 ns to trip
+* missing-edge timer, a ramp from the bias current while either state is set
+xm29 timer state_up timer_source vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; charges while up is high
+xm30 timer state_dn timer_source vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; charges while down is high
+xm62 timer_source bias_p vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; about 10 ua
+xc2 timer vss cap_cmim w=2.6u l=2.6u ; about 10 ff, 1.9 ns to trip
 xm31 timer state_up timer_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; fast discharge when idle
 xm32 timer_stack state_dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; fast discharge when idle
+
+* bias, beta multiplier
+* The current is the pair's weak-inversion gate voltage difference over xr3. It grows with
+* temperature about as fast as xr3 and the ramp capacitance, so both ramps hold over the corners.
+xm63 bias_p bias_p vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; strong inversion, so the ramp sources mirror well
+xm64 bias_n bias_p vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches xm63
+xm65 bias_n bias_n vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=6.8p as=8.5p pd=44u ps=52u ; wide for weak inversion
+xm66 bias_p bias_n degenerate vss sg13_lv_nmos w=320u l=0.5u ng=64 ad=54.4p as=56.1p pd=346u ps=352u ; eight units of xm65
+xr3 degenerate vss vss rppd w=1u l=30u b=0 ; about 7.9 kohm, 10 ua
+xm67 bias_p vdd_clk bias_n vss sg13_lv_nmos w=0.15u l=10u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u ; weak start-up link
+xc3 bias_p vdd_clk cap_cmim w=8u l=8u ; about 100 ff, holds the bias against the ramp switches
 
 * trip latch, set by timer and arm, held by itself until clear
 xm33 tripped_n timer set_stack vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; set needs timer
