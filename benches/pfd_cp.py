@@ -23,6 +23,17 @@ RIPPLE_HZ = (1e6, 5e6, 20e6)
 RIPPLE_SETTLE = 400e-9
 LOOP_RIPPLE_HZ = 5e6
 RIPPLE_WINDOW = 400e-9
+RELEASE = 3e-9
+LONG_PULSE = 1.5e-9
+LONG_PULSE_CYCLES = 4
+
+
+def idle_pfd(level):
+    """The pfd's flops start clear and its ramps empty.
+
+    The flops' state nodes float while their clocks are low, so without these the operating point
+    of the loop decks fails in gmin and source stepping."""
+    return f".ic v(xpfd.state_up)={level:.4f} v(xpfd.state_dn)={level:.4f} v(xpfd.reset)=0 v(xpfd.timer)=0"
 
 
 def supplies(env, ripple=""):
@@ -133,12 +144,13 @@ wrdata {name}.dat i(vtune)
     return max(found["down"]), max(found["both"])
 
 
-def edge_source(name, node, phase, level, stop=None):
+def edge_source(name, node, phase, level, stop=None, start=None):
     """A 625 MHz square wave of duty DUTY whose edges have the slope of a 40 ps ramp at their middle;
-    phase is in cycles, and the wave stays low from stop on."""
+    phase is in cycles, and the wave stays low before start and from stop on."""
     threshold = math.cos(DUTY * math.pi)
     sharpness = 1.0 / (EDGE * math.pi * 625e6 * math.sqrt(1 - threshold ** 2))
     gate = f"*(time<{stop:.6e})" if stop is not None else ""
+    gate += f"*(time>{start:.6e})" if start is not None else ""
     return (f"b{name} {node} 0 v={level:.4f}*0.5*(1+tanh({sharpness:.4f}*"
             f"(sin(6.283185307*(625e6*time+{phase}))-{threshold:.6f}))){gate}")
 
@@ -179,6 +191,7 @@ xpump up upb dn dnb vtune pump_supply 0 charge_pump
 xfilter vtune vctrl 0 loop_filter
 .option rshunt=1e12
 .ic v(vtune)={vlock:.6f} v(vctrl)={vlock:.6f} v(xfilter.zero)={vlock:.6f} v(phase)={start_phase:.9f}
+{idle_pfd(level)}
 .control
 set num_threads=1
 set wr_vecnames
@@ -188,6 +201,42 @@ wrdata {name}.dat v(ref_x4) v(fb) v(xpfd.clock_ref) v(xpfd.clock_fb) v(up) v(dn)
 .endc
 """
     return spice.deck(env, "pfd and pump loop", body), last_edge
+
+
+def long_pulse_deck(env, vlock, order, level):
+    """A loop release in acquisition: the guard cleared and not armed, both inputs quiet until
+    RELEASE, and fb's first edge LONG_PULSE after ref_x4's."""
+    rising = math.asin(math.cos(DUTY * math.pi)) / (2 * math.pi)
+    # each wave is let through while it is low, half its low time before its first edge
+    quiet = 0.5 * (1 - DUTY) * CYCLE
+    reference = edge_source("ref", "ref_source", f"{rising - 625e6 * RELEASE:.9f}", level,
+                            start=RELEASE - quiet)
+    feedback = edge_source("fb", "fb_source", f"{rising - 625e6 * (RELEASE + LONG_PULSE):.9f}", level,
+                           start=RELEASE + LONG_PULSE - quiet)
+    ref_pin, fb_pin = ("ref_x4", "fb") if order == "ref_first" else ("fb", "ref_x4")
+    length = RELEASE + LONG_PULSE_CYCLES * CYCLE
+    body = f"""{supplies(env)}
+{reference}
+rref ref_source ref_x4 {SOURCE_OHMS}
+{feedback}
+rfb fb_source fb {SOURCE_OHMS}
+varm guard_arm 0 0
+vclear guard_clear 0 pwl(0 0 0.5n 0 0.55n {level:.4f} 1.5n {level:.4f} 1.55n 0)
+xpfd {ref_pin} {fb_pin} up upb dn dnb guard_arm guard_clear guard_tripped vdd_clk 0 pfd
+xpump up upb dn dnb vtune vdd 0 charge_pump
+xfilter vtune vctrl 0 loop_filter
+.option rshunt=1e12
+.ic v(vtune)={vlock:.6f} v(vctrl)={vlock:.6f} v(xfilter.zero)={vlock:.6f}
+{idle_pfd(level)}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 2p {length:.6e} 0 10p
+wrdata long_pulse.dat v(ref_x4) v(fb) v(up) v(dn) v(guard_tripped) v(vdd_clk)
+.endc
+"""
+    return spice.deck(env, "pfd long first pulse", body)
 
 
 def kvco_and_lock(env):
@@ -271,6 +320,21 @@ def report_lock_and_guard(env, gain, vlock, order, level):
         raise measure.MeasurementError("guard_clear did not release guard_tripped")
 
 
+def report_long_pulse(env, vlock, order, level):
+    """The guard is armed only once locked rises, so the long first pulse of an acquisition must pass
+    to the pump whole and leave the guard untripped."""
+    spice.run(long_pulse_deck(env, vlock, order, level), env["dir"], "long_pulse")
+    data = measure.load(env["dir"] / "long_pulse.dat")
+    t = data["time"]
+    half = 0.5 * float(np.mean(data["v(vdd_clk)"]))
+    # ref_x4 reaches the up flop only when ref leads
+    first = data["v(up)"] if order == "ref_first" else data["v(dn)"]
+    measure.report("long_pulse_ns", pm.first_pulse(t, first, half, RELEASE - 0.5 * CYCLE) * 1e9)
+    cleared = t >= 2e-9
+    if np.max(data["v(guard_tripped)"][cleared]) > half:
+        raise measure.MeasurementError("the guard tripped on the long first pulse while not armed")
+
+
 def report_ripple_loop(env, gain, vlock, order, level):
     ripple = f"sin({{vdd}} {RIPPLE} {LOOP_RIPPLE_HZ})"
     text, last_edge = loop_deck(env, gain, vlock, order, level, ripple, "loop_ripple")
@@ -300,6 +364,7 @@ def main():
 
     report_pump(env)
     report_lock_and_guard(env, gain, vlock, order, level)
+    report_long_pulse(env, vlock, order, level)
     report_ripple_loop(env, gain, vlock, order, level)
 
     cells = open(env["netlist"]).read()

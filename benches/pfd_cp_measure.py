@@ -82,6 +82,26 @@ def guard_delay(t, up, dn, level, missing):
     return float(crossings(t[last:], np.asarray(falling)[last:], level, "fall")[0] - missing)
 
 
+def first_pulse(t, v, level, start):
+    """Width of the first interval after start in which v is above level; v must be low at start."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    after = t >= start
+    if not np.any(after):
+        raise MeasurementError("no record after the start")
+    if v[after][0] > level:
+        raise MeasurementError("the pulse is already high at the start")
+    rises = crossings(t, v, level, "rise")
+    rises = rises[rises >= start]
+    if rises.size == 0:
+        raise MeasurementError("no pulse after the start")
+    falls = crossings(t, v, level, "fall")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise MeasurementError("the first pulse does not end")
+    return float(falls[0] - rises[0])
+
+
 def kvco(f_low, f_high, v_low, v_high):
     """Oscillator gain in Hz/V from two operating points."""
     if v_high == v_low or not (np.isfinite(f_low) and np.isfinite(f_high)) or f_low <= 0 or f_high <= 0:

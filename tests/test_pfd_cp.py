@@ -96,6 +96,30 @@ def test_guard_delay_fails_when_the_pump_stays_on():
         pm.guard_delay(t, np.zeros_like(t), dn, 0.5, 10e-9)
 
 
+def test_first_pulse_is_the_width_of_the_first_pulse_after_the_start():
+    t, v = pulses([3e-9, 3e-9 + PERIOD], 1.5e-9, 8e-9)
+    assert pm.first_pulse(t, v, 0.5, 2.2e-9) == pytest.approx(1.5e-9, abs=1e-12)
+    t, v = pulses([3e-9, 3e-9 + PERIOD], 0.2e-9, 8e-9)
+    assert pm.first_pulse(t, v, 0.5, 2.2e-9) == pytest.approx(0.2e-9, abs=1e-12)
+
+
+def test_first_pulse_fails_when_high_at_the_start_or_absent():
+    t, v = pulses([2e-9], 1.5e-9, 8e-9)
+    with pytest.raises(MeasurementError):
+        pm.first_pulse(t, v, 0.5, 2.5e-9)
+    with pytest.raises(MeasurementError):
+        pm.first_pulse(t, np.zeros_like(t), 0.5, 1e-9)
+    t, v = pulses([6e-9], 5e-9, 8e-9)
+    with pytest.raises(MeasurementError):
+        pm.first_pulse(t, v, 0.5, 1e-9)
+    with pytest.raises(MeasurementError):
+        pm.first_pulse(t, v, 0.5, 9e-9)
+    garbled = v.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasurementError):
+        pm.first_pulse(t, garbled, 0.5, 1e-9)
+
+
 def test_kvco_keeps_its_sign():
     assert pm.kvco(6.26e9, 6.24e9, 0.55, 0.65) == pytest.approx(-200e6)
     assert pm.kvco(6.24e9, 6.26e9, 0.55, 0.65) == pytest.approx(200e6)
