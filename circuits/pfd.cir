@@ -45,7 +45,7 @@ xm32 timer_stack state_dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.3
 * bias, beta multiplier
 * The current is the pair's weak-inversion gate voltage difference over xr3. It grows with
 * temperature about as fast as xr3 and the ramp capacitance, so both ramps hold over the corners.
-xm63 bias_p bias_p vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; strong inversion, so the ramp sources mirror well
+xm63 bias_p bias_p vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; narrow, above threshold, so the ramp sources mirror well
 xm64 bias_n bias_p vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; matches xm63
 xm65 bias_n bias_n vss vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=6.8p as=8.5p pd=44u ps=52u ; wide for weak inversion
 xm66 bias_p bias_n degenerate vss sg13_lv_nmos w=320u l=0.5u ng=64 ad=54.4p as=56.1p pd=346u ps=352u ; eight units of xm65
