@@ -156,6 +156,9 @@ def loop_deck(env, fit, codes, folder, stop, stand_in=(), start_nodes=None, dela
         start.ic_lines(start_nodes, supply=env["vdd"]),
         f".ic v(xdut.phase)={codes['phase']}",
         f".ic v(guard_tripped)={vclk:.4f} v(xdut.xpfd.tripped_n)=0",
+        # the pfd's state nodes float while its clocks are low, so its flops start clear
+        f".ic v(xdut.xpfd.state_up)={vclk:.4f} v(xdut.xpfd.state_dn)={vclk:.4f} "
+        "v(xdut.xpfd.reset)=0 v(xdut.xpfd.timer)=0",
         ".option rshunt=1e12",
         ".control",
         "set num_threads=1",
