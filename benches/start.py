@@ -1,5 +1,6 @@
 import re
 
+import measure
 import spice
 from measure import MeasurementError
 
@@ -35,6 +36,28 @@ def block_nodes(env, folder, name, lines):
     return parse_nodes(output)
 
 
+def settled_nodes(env, folder, name, lines, held, stop=2e-9):
+    """Node voltages of blocks alone at the end of a short transient from held latch states.
+
+    The transient's own operating point holds the given nodes, so a latch that an operating point
+    would leave midway starts in the state named."""
+    pairs = [f"v({node})={value:.6g}" for node, value in sorted(held.items())]
+    body = "\n".join(["vss vss 0 0", *lines, ".ic " + " ".join(pairs), ".option rshunt=1e12",
+                      ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+                      f"tran 10p {stop:.3e}", "wrdata nodes.txt all", ".endc"])
+    spice.run(spice.deck(env, f"settled state of {name}", body), folder / name, "settle")
+    return last_values(measure.load(folder / name / "nodes.txt"))
+
+
+def last_values(waves):
+    """Last value of every node of a wrdata record, branch currents and time left out."""
+    found = {name: float(values[-1]) for name, values in waves.items()
+             if "#" not in name and name != "time"}
+    if not found:
+        raise MeasurementError("the transient recorded no node")
+    return found
+
+
 def initial_conditions(env, folder, fit, oscillator=False):
     """Node voltages that hold the slow blocks while the whole deck finds its operating point.
 
@@ -51,10 +74,13 @@ def initial_conditions(env, folder, fit, oscillator=False):
         "xblock supply vdd_clk vss clock_regulator"]), {"xblock": "xregulator", "vdd_clk": "vdd_clk"})
     vclk = nodes["vdd_clk"]
 
-    # one dtc with its input low stands for all four, whose codes differ only in idle cells
-    dtc = block_nodes(env, folder, "dtc", [
+    # one dtc with its input low stands for all four, whose codes differ only in idle cells. Its
+    # latch starts low by .ic, because an operating point of the dtc alone left it midway at
+    # fast with the ramp current off, and the four dtcs of the deck then took tens of
+    # nanoseconds to recover their current after the first edges
+    dtc = settled_nodes(env, folder, "dtc", [
         f"vclock vdd_clk vss {vclk}", "xblock bias vdd_clk vss dtc_bias",
-        f"xdtc vss out bias {ZERO_CODE} vdd_clk vss dtc"])
+        f"xdtc vss out bias {ZERO_CODE} vdd_clk vss dtc"], {"xdtc.q": 0.0, "xdtc.qb": vclk})
     nodes.update(renamed(dtc, {"xblock": "xbias", "bias": "bias"}))
     for path in DTCS:
         nodes.update(renamed(dtc, {"xdtc": path}))

@@ -33,3 +33,14 @@ def test_ic_lines_name_every_node_under_the_instance():
     assert text == ".ic v(xdut.vtune)=0.6 v(xdut.xregulator.tap)=0.37 v(supply)=1.2"
     lines = start.ic_lines({f"n{k}": 0.1 for k in range(9)}).splitlines()
     assert len(lines) == 2 and all(line.startswith(".ic ") for line in lines)
+
+
+def test_last_values_take_the_final_point_of_each_node():
+    waves = {"time": [0.0, 1e-9, 2e-9], "xdtc.q": [0.52, 0.1, 0.0], "xdtc.qb": [0.52, 0.9, 1.1],
+             "vclock#branch": [1e-3, 2e-3, 3e-3]}
+    assert start.last_values(waves) == {"xdtc.q": 0.0, "xdtc.qb": 1.1}
+
+
+def test_last_values_fail_without_a_node():
+    with pytest.raises(MeasurementError):
+        start.last_values({"time": [0.0, 1e-9], "vclock#branch": [1e-3, 2e-3]})
