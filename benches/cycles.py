@@ -184,20 +184,22 @@ def guard_state(t, tripped, level, clear, stop):
 
 
 def alignment(waves):
-    """Reference delay that puts the first ref_x4 edge after start-up OFFSET ahead of an fb edge,
-    that ref_x4 edge, the first fb edge after start-up, and the fb frequency from the tank over
-    the last 4 ns of the run.
+    """Reference delay that puts the four ref_x4 edges of the first reference period after
+    start-up OFFSET ahead of their fb edges on average, the first of those ref_x4 edges, the
+    first fb edge after start-up, and the fb frequency from the tank over the last 4 ns of the run.
 
-    The release edge is that ref_x4 edge moved by the delay, because the four ref_x4 periods
-    differ by up to tens of picoseconds while the fb periods are equal."""
+    The four ref_x4 periods differ by up to tens of picoseconds while the fb periods are equal,
+    so the offset is placed on their mean, which is what the correction ratio divides by. Placed
+    on the first edge alone, it left a mean error of 3 ps at fast and 55 % duty, and the pump's
+    own charge then set the ratio. The release edge is the first edge moved by the delay."""
     reference, feedback, _ = edges(waves, START_UP)
-    if reference.size < 1 or feedback.size < 1:
-        raise MeasurementError("the short run gave no ref_x4 or fb edge after start-up")
+    if reference.size < 4 or feedback.size < 4:
+        raise MeasurementError("the short run gave fewer than four ref_x4 or fb edges after start-up")
     _, _, tank = edges(waves, waves["time"][-1] - 4e-9)
     if tank.size < 10:
         raise MeasurementError("the tank does not oscillate at the end of the short run")
-    error = (feedback[0] - OFFSET) - reference[0]
-    return error % lock.PFD_PERIOD, reference[0], feedback[0], measure.frequency(tank) / 10
+    delay = lock.reference_delay(reference[:4], feedback, OFFSET)
+    return delay, reference[0], feedback[0], measure.frequency(tank) / 10
 
 
 def count_error(reference, feedback, tank, start, stop):
@@ -237,7 +239,7 @@ def run(env, settle=False):
     codes = characterise.preset_codes(env, folder / "codes", read=settle)
     nodes, _ = start.initial_conditions(env, folder / "start", fit, oscillator=True)
     vtune = fit["v0"]
-    short = START_UP + 2 * lock.PFD_PERIOD
+    short = START_UP + 5 * lock.PFD_PERIOD
 
     # one short run with the pump held off finds the fb edges and frequency, and its operating
     # point is the full run's starting guess

@@ -234,3 +234,19 @@ def test_settled_reports_phase_and_frequency_error(tmp_path, capsys):
 def test_settled_fails_on_a_missing_record(tmp_path):
     with pytest.raises(MeasurementError):
         cycles.settled({}, tmp_path / "none.txt")
+
+
+def test_alignment_places_the_offset_on_the_mean_of_four_unequal_periods():
+    t = np.linspace(0, 40e-9, 80001)
+    # ref_x4 edges 30 ps late, on time, 10 ps early and 20 ps late in each reference period
+    lags = np.array([30e-12, 0.0, -10e-12, 20e-12])
+    starts = np.array([0.3e-9 + k * 1.6e-9 + lags[k % 4] for k in range(25)])
+    reference = 1.2 * np.array([np.any((x >= starts) & (x < starts + 0.8e-9)) for x in t])
+    feedback = 1.2 * (((t - 0.9e-9) % 1.6e-9) < 0.8e-9)
+    waves = {"time": t, "v(xdut.ref_x4)": reference, "v(fb)": feedback,
+             "v(xdut.vdd_clk)": np.full_like(t, 1.2), "v(xdut.tankp)": np.sin(2 * np.pi * 6.2e9 * t),
+             "v(xdut.tankn)": -np.sin(2 * np.pi * 6.2e9 * t)}
+    shift, reference_edge, _, _ = cycles.alignment(waves)
+    # the first edge after 10 ns is the 8th, 20 ps late; the mean lag is 10 ps
+    assert reference_edge == pytest.approx(11.5e-9 + 20e-12, abs=2e-12)
+    assert shift == pytest.approx(0.6e-9 - 10e-12 - cycles.OFFSET, abs=2e-12)
