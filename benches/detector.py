@@ -144,9 +144,11 @@ def main():
             sets[label] = (replay, readings, level)
             figures["mosfets"] = count
             figures["latest_end_ns"] = max(figures.get("latest_end_ns", 0.0), latest * 1e9)
-            setup, hold = dm.decode_margins(cycle[1], cycle[3], dr.REF_PERIOD)
+            setup, hold = dm.decode_margins(cycle[1], cycle[3], dr.REF_PERIOD, allow_negative=True)
             figures["decode_setup_ps"] = min(figures.get("decode_setup_ps", np.inf), setup * 1e12)
             figures["decode_hold_ps"] = min(figures.get("decode_hold_ps", np.inf), hold * 1e12)
+            if setup <= 0 or hold <= 0:
+                raise MeasurementError(f"{label}: a ref_x4 falling edge lies outside its state")
 
         step, errors, worst = dm.monitor_errors({k: sets[k][1] for k in sets},
                                                 {k: sets[k][0].periods for k in sets})

@@ -190,12 +190,13 @@ def flip_width(codes, decisions):
     return int(early.max() - late.min() + 2)
 
 
-def decode_margins(times, edges, period):
+def decode_margins(times, edges, period, allow_negative=False):
     """Setup and hold of the state decode, which samples (qa, qb) on ref_x4 falling.
 
     For each edge, setup runs from the qa or qb edge that launched it to the ref_x4 falling
     edge that follows, and hold from that falling edge to the next launching edge. Returns
-    the smallest of each over the four edges."""
+    the smallest of each over the four edges. A margin under zero raises unless allowed, so
+    that a bench can print it before it stops."""
     times = np.asarray(times, dtype=float)
     falls = [t for t, _, rising in edges["ref_x4"] if not rising]
     launches = [t for name in ("qa", "qb") for t, _, _ in edges[name]]
@@ -214,6 +215,6 @@ def decode_margins(times, edges, period):
     fall = np.array(fall)
     setup = fall - launch
     hold = np.roll(launch, -1) + np.where(np.arange(4) == 3, period, 0.0) - fall
-    if np.any(setup <= 0) or np.any(hold <= 0):
+    if not allow_negative and (np.any(setup <= 0) or np.any(hold <= 0)):
         raise MeasurementError("a ref_x4 falling edge lies outside its state")
     return float(setup.min()), float(hold.min())

@@ -250,3 +250,16 @@ def test_replay_decks_share_the_time_step_control():
     body = dr.detector_body("", "", 10 * NS, "x.dat")
     options = [line for line in body.splitlines() if line.startswith(".option")]
     assert options == [".option reltol=1e-4 trtol=1"]
+
+
+def test_decode_margins_negative_hold_printed_or_raised():
+    times = np.array([0.0, 0.8, 3.2, 4.8]) * NS
+    edges = {"ref_x4": [], "qa": [(-0.4 * NS + 6.4 * NS, 0, True), (2.8 * NS, 0, False)],
+             "qb": [(0.4 * NS, 0, True), (4.4 * NS, 0, False)]}
+    for time in times:
+        edges["ref_x4"] += [(time, 0, True), (time + 0.5 * NS, 0, False)]
+    # a short first period: the qb launch comes 0.1 ns before the first pulse falls
+    setup, hold = dm.decode_margins(times, edges, 6.4 * NS, allow_negative=True)
+    assert hold == pytest.approx(-0.1 * NS)
+    with pytest.raises(MeasurementError):
+        dm.decode_margins(times, edges, 6.4 * NS)

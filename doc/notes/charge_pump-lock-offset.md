@@ -13,3 +13,20 @@ carries the pulses' IR steps, and its trim settles over hundreds of nanoseconds,
 microsecond after a release may not show the pump's steady state. The loop decks now probe the
 pump's trim and replica nodes to find it. The lock rows at typical are met with this offset, with
 about 5 ps to spare.
+
+The probes of the settling run at typical and 45 % duty (the last whole run, schematic) show
+what the pump does around each pulse. Over the last 64 cycles the replica node sits 19 mV above
+vtune between pulses and swings from 0.60 to 0.86 V during each pulse, so its mean over a cycle
+is 3.2 mV above vtune, which is what the replica amplifier can see through its 10 pF pole. The
+up sources' gate (trim) moves by 28 mV peak to peak within every cycle, most of it in the 200 ps
+after the reset pulse ends, against about 2.4 mV of slow drift from 300 to 750 ns. At about
+2.5 mS for the 84 um up source, 28 mV is of the order of 30 uA, so the up current differs from the
+down current by more than 10 % during part of every cycle. The gate's only path to its 10 pF
+pole is 1.2 kohm, so the gate-drain capacitance of the up sources couples the source_up swing at
+each steering edge straight into trim, and the kick depends on where the replica node sits when
+the switches steer, which follows the PFD error. That matches a charge that grows with the error
+and a fixed part each cycle. The run probes neither source_up nor the pulse edges, so the
+coupling path is inferred, not measured. The pfd_cp bench drives the pump from the same PFD and
+would show the same kick, unless its replica node sits nearer vtune between pulses. A follow-up
+probe of source_up, sink, up and dn in one settling run, and a bypass capacitor from trim to vdd
+of a few hundred femtofarads beside the 1.2 kohm, are the next steps. They were not run.
