@@ -57,21 +57,25 @@ rows marked as the project's own, which come from the block budgets and the desi
 | ref_x4 rising edges per reference period from the defaults | 4 | 4 (also at -40 C) | 4 | 4 | quadrupler |
 | period monitor reading error, worst before and after DPA, 45 % / 55 % duty | 9.7 / 20.9 ps | stops at the defaults | 11.6 / 11.0 ps | at most 3 ps | detector |
 | the same after DPA alone, 45 % / 55 % duty | 0.36 / 0.73 ps | | 0.51 / 0.46 ps | | detector |
-| settling run: largest PFD error over the last 64 cycles, 45 % / 55 % duty | 24.9 / 24.9 ps | no preset state | stops in alignment | at most 30 ps | loop |
-| settling run: mean frequency error over the same cycles, 45 % / 55 % duty | 24.2 / 24.2 ppm | | | at most 100 ppm | loop |
-| whole transistor deck, ten cycles: count error, 45 % / 55 % duty | 0 / 0 | no preset state | 0 / 1 | 0 | cycles |
-| whole transistor deck, ten cycles: correction ratio, 45 % / 55 % duty | 1.77 / 1.96 | | -1.66 / 0.88 | at least 0.5 | cycles |
-| whole transistor deck: supply power in lock, both duties | 19.8 mW | | 27.3 mW | at most 40 mW | cycles |
+| settling run: largest PFD error over the last 64 cycles, 45 % / 55 % duty | 24.9 / 24.9 ps | no preset state | 9.2 / 9.4 ps | at most 30 ps | loop |
+| settling run: mean frequency error over the same cycles, 45 % / 55 % duty | 24.2 / 24.2 ppm | | 49.4 / 49.8 ppm | at most 100 ppm | loop |
+| whole transistor deck, ten cycles: count error, 45 % / 55 % duty | 0 / 0 | no preset state | 0 / 0 | 0 | cycles |
+| whole transistor deck, ten cycles: correction ratio, 45 % / 55 % duty | 1.77 / 1.96 | | 2.24 / 2.40 | at least 0.5 | cycles |
+| whole transistor deck: supply power in lock, both duties | 19.8 mW | | 27.2 mW | at most 40 mW | cycles |
 | MOSFETs of the whole transistor deck | 681 | | | at most 1,000 | cycles |
 
 Every figure in the table comes from one whole `signoff run` of the schematic, made by `.ci/run` in
-a clean clone of the tree with the lock rows met at typical. The settling run starts from the DPA's
+a clean clone of the tree with the lock rows met at typical, except the fast column of the loop
+and cycles rows, which comes from single `signoff sim` runs of those benches at fast after the
+dtcs of the loop decks were given a proper starting state and the ten-cycle run's offset was
+placed on the mean of the four ref_x4 edges (doc/notes/loop-fast-periods.md). The settling run starts from the DPA's
 converged state, read by the transistor period detector, with fb placed on its ref_x4 edge and the
 pump released at a chosen ref_x4 edge. Its remaining error at typical is mostly a steady offset of
 about 20 ps, which the pump's extra charge in the loop decks holds (doc/notes/charge_pump-lock-offset.md).
 At slow the dpa RTL does not converge on the fitted quadrupler model, so neither loop deck has a
-preset state, and at fast the loop deck's ref_x4 periods differ from the detector's readings
-(doc/notes/loop-fast-periods.md). The lower register defaults that let the DPA converge at slow
+preset state, and at fast the loop decks' dtcs had started from an operating point with their latches
+midway, which left the ref_x4 periods far from the detector's readings until the decks started
+them from a short transient (doc/notes/loop-fast-periods.md). The lower register defaults that let the DPA converge at slow
 made the mismatch samples and the detector's readings before DPA worse
 (doc/notes/quadrupler-mismatch-defaults.md). Every unmet row stands in `signoff/pending` with its
 cause.

@@ -27,3 +27,19 @@ alignment run at fast and 45 % duty (scratch script, the preset above, the same 
 kit files) bias_local then stays at 0.420 V and the periods are 1608, 1594, 1606, 1593, 1606 and
 1595 ps, and the alignment finds its delay. The old start rerun in the same script gave the 1438
 to 1779 ps above, about 1.1 CPU-minutes each.
+
+The quadrupler bench's own decks find their operating point without these holds, and the last
+whole run's logs show the same midway latch (q at 0.49 to 0.53 V) in its sweeps at slow and in
+its mismatch samples at typical, the runs whose delays drifted through the code sweep. Those
+decks are not changed here.
+
+With the new start, the loop bench at fast (`signoff sim`, schematic, one run a duty) met the
+lock rows with 9.2 and 9.4 ps and 49.4 and 49.8 ppm at 45 and 55 % duty (46.3 and 52.4
+CPU-minutes). The first ten-cycle run at fast with the new start, at 55 % duty, gave a count
+error of 0 but a correction ratio of -4.70 with a mean PFD error of -1.9 ps (30.3 CPU-minutes). There the four ref_x4 periods at the RTL's codes were
+1618, 1568, 1631 and 1583 ps, and the bench had placed only the first edge after start-up 20 ps
+ahead of fb, so the errors of the other edges summed to almost nothing and the pump's own charge
+each cycle set the ratio. The bench now places the 20 ps on the mean of the four edges of one
+reference period, from a short run three PFD periods longer. With that, the ten-cycle runs at fast gave a
+count error of 0, correction ratios of 2.24 and 2.40 and mean PFD errors of 12.6 and 12.5 ps at
+45 and 55 % duty (33.8 and 33.1 CPU-minutes).
