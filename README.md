@@ -68,14 +68,15 @@ Every figure in the table comes from one whole `signoff run` of the schematic, m
 a clean clone of the tree with the lock rows met at typical, except the fast column of the loop
 and cycles rows, which comes from single `signoff sim` runs of those benches at fast after the
 dtcs of the loop decks were given a proper starting state and the ten-cycle run's offset was
-placed on the mean of the four ref_x4 edges (doc/notes/loop-fast-periods.md). The settling run starts from the DPA's
+placed on the mean of the four ref_x4 edges (see the note Loop decks at fast: ref_x4 periods far
+from the detector's readings). The settling run starts from the DPA's
 converged state, read by the transistor period detector, with fb placed on its ref_x4 edge and the
 pump released at a chosen ref_x4 edge. Its remaining error at typical is mostly a steady offset of
 about 20 ps, which the pump's extra charge in the loop decks holds (doc/notes/charge_pump-lock-offset.md).
 At slow the dpa RTL does not converge on the fitted quadrupler model, so neither loop deck has a
 preset state, and at fast the loop decks' dtcs had started from an operating point with their latches
 midway, which left the ref_x4 periods far from the detector's readings until the decks started
-them from a short transient (doc/notes/loop-fast-periods.md). The lower register defaults that let the DPA converge at slow
+them from a short transient (the same note). The lower register defaults that let the DPA converge at slow
 made the mismatch samples and the detector's readings before DPA worse
 (doc/notes/quadrupler-mismatch-defaults.md). Every unmet row stands in `signoff/pending` with its
 cause.
