@@ -16,11 +16,13 @@ CURVE = (0.35, 0.475, 0.6, 0.725, 0.85)
 TARGET = 6.25e9
 REQUIRED = (6.10e9, 6.40e9)
 SUPPLY_STEP = 0.05
+RIPPLE = 0.01
+RIPPLE_FREQUENCIES = (1e6, 5e6, 20e6)
 COLD, HOT = -40, 125
 
 # the divider input stands in as gate load plus wire until div2_cml is built
 BODY = """
-vsupply supply 0 {supply}
+vsupply supply 0 {supply}{ripple}
 rgrid supply vdd 0.2
 vctl ctrlsource 0 0.6
 rctl ctrlsource vctrl 2.6k
@@ -58,7 +60,7 @@ def control(cases, prefix):
 
 def sweep(env, prefix, cases, temp=None):
     """Run every (code, vctrl, supply) case in one ngspice session; frequency, peak, common mode, power."""
-    body = BODY.format(supply=env["vdd"]) + control(cases, prefix)
+    body = BODY.format(supply=env["vdd"], ripple="") + control(cases, prefix)
     text = spice.deck(env, f"vco {prefix}", body, temp=temp)
     spice.run(text, env["dir"], prefix)
     results = []
@@ -70,6 +72,29 @@ def sweep(env, prefix, cases, temp=None):
         power = measure.mean_power(t[late], data["v(vdd)"][late], -data["i(vsupply)"][late])
         results.append((frequency, peak, common, power))
     return results
+
+
+def ripple_sweep(env, code, vctrl):
+    """Pushing with RIPPLE on the supply at each ripple frequency, one run each, in Hz/V.
+
+    The ripple starts at its trough once the oscillator has settled, so the operating point and
+    the start-up see a steady supply, and each run lasts half a ripple period after that."""
+    supply = env["vdd"]
+    found = {}
+    for ripple in RIPPLE_FREQUENCIES:
+        prefix = f"ripple_{ripple / 1e6:g}mhz"
+        source = f" sin({supply:.6g} {RIPPLE:.6g} {ripple:.6g} {SETTLE:.4g} 0 -90)"
+        stop = SETTLE + 0.5 / ripple
+        lines = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+                 f"alter vctl dc = {vctrl:.6g}"]
+        lines += [f"alter vb{bit} dc = {supply if (code >> bit) & 1 else 0.0:.6g}" for bit in range(5)]
+        lines += [f"tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}", f"wrdata {prefix}.dat v(tankp) v(tankn)", ".endc"]
+        body = BODY.format(supply=supply, ripple=source) + "\n".join(lines)
+        spice.run(spice.deck(env, f"vco {prefix}", body), env["dir"], prefix)
+        data = measure.load(env["dir"] / f"{prefix}.dat")
+        found[ripple] = vco_measure.ripple_pushing(data["time"], data["v(tankp)"], data["v(tankn)"],
+                                                   SETTLE, ripple, RIPPLE)
+    return found
 
 
 def main():
@@ -108,6 +133,8 @@ def main():
     curve = curves[centre]
     margin = vco_measure.drift_margin((curve[0], curve[-1]), f_middle, step, drift)
 
+    rippled = ripple_sweep(env, centre, MIDDLE)
+
     order = np.argsort(curve)
     lock_vctrl = float(np.interp(TARGET, curve[order], np.array(CURVE)[order]))
     with open(env["dir"] / "tuning.csv", "w") as handle:
@@ -125,7 +152,12 @@ def main():
     measure.report("kvco_ratio_max", ratio_max)
     measure.report("band_step_mhz", step / 1e6)
     measure.report("fine_range_mhz", abs(curve[0] - curve[-1]) / 1e6)
-    measure.report("pushing_mhz_per_v", abs(pushing) / 1e6)
+    figures = {"pushing_dc_mhz_per_v": abs(pushing) / 1e6}
+    for ripple, value in rippled.items():
+        figures[f"pushing_{ripple / 1e6:g}mhz_mhz_per_v"] = value / 1e6
+    for name, value in figures.items():
+        measure.report(name, value)
+    measure.report("pushing_mhz_per_v", vco_measure.worst(figures)[0])
     measure.report("drift_mhz", abs(drift) / 1e6)
     measure.report("drift_margin_mhz", margin / 1e6)
     measure.report("power_mw", power * 1e3)

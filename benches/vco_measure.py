@@ -96,3 +96,37 @@ def drift_margin(window_ends, middle, step, drift):
     if not min(first, second) < middle < max(first, second):
         raise MeasurementError("mid-window frequency lies outside the band's range")
     return side - 0.5 * abs(step) - abs(drift)
+
+
+def ripple_pushing(t, tankp, tankn, start, ripple, amplitude):
+    """Peak frequency deviation at the ripple frequency over the ripple's peak, in Hz/V.
+
+    The period of each tank cycle after start gives one frequency at the cycle's mid-time, and a
+    least-squares fit of an offset and the two phases of the ripple frequency gives the
+    deviation. Half a ripple period is enough for the fit, because the frequency is known."""
+    t, tankp = measure.checked(t, tankp)
+    t, tankn = measure.checked(t, tankn)
+    if not (np.isfinite(ripple) and ripple > 0 and np.isfinite(amplitude) and amplitude > 0):
+        raise MeasurementError("ripple frequency and amplitude must be positive")
+    if t[-1] - start < 0.5 / ripple * 0.99:
+        raise MeasurementError("the record holds less than half a ripple period after start")
+    rises = measure.edges_between(measure.crossings(t, tankp - tankn, 0.0, "rise"), start, t[-1])
+    if rises.size < 20:
+        raise MeasurementError(f"{rises.size} tank cycles after start, 20 needed")
+    middle = 0.5 * (rises[:-1] + rises[1:])
+    instant = 1.0 / np.diff(rises)
+    phase = 2 * np.pi * ripple * middle
+    basis = np.column_stack([np.ones_like(middle), np.cos(phase), np.sin(phase)])
+    (_, cosine, sine), *_ = np.linalg.lstsq(basis, instant, rcond=None)
+    return float(np.hypot(cosine, sine) / amplitude)
+
+
+def worst(figures):
+    """Largest magnitude of named figures, and its name."""
+    if not figures:
+        raise MeasurementError("no figure to choose from")
+    values = {name: abs(float(value)) for name, value in figures.items()}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise MeasurementError("a figure is not finite")
+    name = max(values, key=values.get)
+    return values[name], name

@@ -111,3 +111,48 @@ def test_drift_margin_takes_the_nearer_side():
     assert vco_measure.drift_margin((6.19e9, 6.31e9), 6.24e9, 34e6, -10e6) == pytest.approx(23e6)
     with pytest.raises(MeasurementError):
         vco_measure.drift_margin((6.31e9, 6.19e9), 6.35e9, 34e6, 10e6)
+
+
+def modulated(deviation, ripple, phase=0.0, stop=30e-9, frequency=6.25e9, points_per_cycle=50):
+    t = np.arange(0.0, stop, 1.0 / (frequency * points_per_cycle))
+    angle = 2 * np.pi * frequency * t - deviation / ripple * np.cos(2 * np.pi * ripple * t + phase)
+    half = 0.4 * np.sin(angle)
+    return t, 1.2 + half, 1.2 - half
+
+
+def test_ripple_pushing_reads_the_deviation_over_the_ripple():
+    t, tankp, tankn = modulated(50e3, 20e6)
+    assert vco_measure.ripple_pushing(t, tankp, tankn, 2e-9, 20e6, 0.01) == pytest.approx(5e6, rel=0.03)
+    t, tankp, tankn = modulated(100e3, 20e6, phase=1.0)
+    assert vco_measure.ripple_pushing(t, tankp, tankn, 2e-9, 20e6, 0.01) == pytest.approx(10e6, rel=0.03)
+    t, tankp, tankn = modulated(100e3, 20e6)
+    assert vco_measure.ripple_pushing(t, tankp, tankn, 2e-9, 20e6, 0.02) == pytest.approx(5e6, rel=0.03)
+
+
+def test_ripple_pushing_ignores_a_steady_offset_and_another_tone():
+    t, tankp, tankn = modulated(0.0, 20e6)
+    assert vco_measure.ripple_pushing(t, tankp, tankn, 2e-9, 20e6, 0.01) < 0.2e6
+
+
+def test_ripple_pushing_refuses_a_short_record_and_bad_input():
+    t, tankp, tankn = modulated(50e3, 5e6, stop=30e-9)
+    with pytest.raises(MeasurementError):
+        vco_measure.ripple_pushing(t, tankp, tankn, 2e-9, 5e6, 0.01)
+    t, tankp, tankn = modulated(50e3, 20e6)
+    with pytest.raises(MeasurementError):
+        vco_measure.ripple_pushing(t, tankp, tankn, 2e-9, 20e6, 0.0)
+    tankp[100] = np.nan
+    with pytest.raises(MeasurementError):
+        vco_measure.ripple_pushing(t, tankp, tankn, 2e-9, 20e6, 0.01)
+    with pytest.raises(MeasurementError):
+        vco_measure.ripple_pushing(t[:10], tankp[:10], tankn[:10], 0.0, 20e6, 0.01)
+
+
+def test_worst_takes_the_largest_magnitude_in_either_order():
+    assert vco_measure.worst({"dc": 2.0, "ripple": -7.0}) == (7.0, "ripple")
+    assert vco_measure.worst({"ripple": -7.0, "dc": 2.0}) == (7.0, "ripple")
+    assert vco_measure.worst({"dc": 9.0, "ripple": 3.0}) == (9.0, "dc")
+    with pytest.raises(MeasurementError):
+        vco_measure.worst({})
+    with pytest.raises(MeasurementError):
+        vco_measure.worst({"dc": float("nan")})
