@@ -22,10 +22,10 @@ EDGES = qm.NAMES
 # stays low enough for its ramps to end 0.2 ns before ref_buf's opposite edge at slow and 44 %
 DEFAULT_CODES = (220, 1640, 220, 1640)
 
-# the code sweep moves all four codes down together, in steps that shorten a ref_x2 interval by
-# no more than 72 steps from one cycle to the next. At slow the B ramps have no room above the
-# defaults, and A at 220 leaves 4 steps at the bottom
-SWEEP = (-72, -144, -216)
+# the code sweep moves all four codes down together, because at slow the B ramps have no room
+# above the defaults, and A at 220 leaves 4 steps at the bottom. Each sweep cycle sits between two
+# cycles at the defaults, from which fit takes the drift of the delays out
+SWEEP = (-72, 0, -144, 0, -216, 0)
 
 # per-period reading error of the period detector at each corner, in seconds; zero
 # until the detector bench measures it
@@ -224,7 +224,8 @@ def fit(run, cycles):
     """Delay table, offset and step of every edge from the cycles of a code sweep, in seconds.
 
     A sweep cycle that drops an edge (its ramp outlasting the reference half period) leaves
-    that point out; two codes or more must remain."""
+    that point out; two codes or more must remain. The delays are first taken back to the
+    measured cycles' state by the drift of the cycles at the first code."""
     result = {}
     for index, name in enumerate(EDGES):
         codes = np.array([run.schedule[c][index] for c in cycles], dtype=float)
@@ -233,6 +234,7 @@ def fit(run, cycles):
         kept = ~(np.isnan(delays) | np.isnan(paths))
         if np.unique(codes[kept]).size < 2:
             raise MeasurementError(f"{name}: fewer than two codes of the sweep gave an edge")
+        delays = delays - drift(np.array(cycles), codes, delays, kept)
         codes, delays, paths = codes[kept], delays[kept], paths[kept]
         offset, step = qm.fit_line(codes, delays)
         table = [(code, float(np.mean(delays[codes == code]))) for code in np.unique(codes)]
@@ -246,6 +248,21 @@ def fit(run, cycles):
         result[name] = {"offset": offset, "step": step, "path": float(np.mean(paths)),
                         "table": table}
     return result
+
+
+def drift(cycles, codes, delays, kept):
+    """Drift of the delays in each cycle from their mean over the measured cycles.
+
+    The delays at fixed codes settle over tens of nanoseconds after the start, so the cycles at
+    the first code give the drift, taken between the two cycles around each other cycle."""
+    reference = kept & (codes == codes[0])
+    if np.count_nonzero(reference) < 2:
+        raise MeasurementError("fewer than two cycles at the defaults to take the drift from")
+    at = np.interp(cycles, cycles[reference], delays[reference])
+    measured = (cycles >= SETTLE_CYCLES) & (cycles < SETTLE_CYCLES + MEASURE_CYCLES) & reference
+    if not np.any(measured):
+        raise MeasurementError("no measured cycle at the defaults")
+    return at - np.mean(at[measured])
 
 
 def rtl_converge(fitted, duty, defaults, folder, reading_error=(0.0, 0.0, 0.0, 0.0)):

@@ -233,13 +233,13 @@ def test_rtl_converge_fails_on_a_garbled_detector_line(monkeypatch, tmp_path):
 class SweepRun:
     """The parts of a quadrupler Run that fit reads, with delays on known lines."""
 
-    def __init__(self, offsets, steps, lost=()):
+    def __init__(self, offsets, steps, lost=(), drift=0.0):
         import quadrupler_converge
         self.schedule = quadrupler_converge.sweep_schedule(quadrupler_converge.DEFAULT_CODES)
         self.delay, self.path = {}, {}
         for index, name in enumerate(quadrupler_converge.EDGES):
             codes = np.array([codes[index] for codes in self.schedule], dtype=float)
-            self.delay[name] = offsets[index] + codes * steps[index]
+            self.delay[name] = offsets[index] + codes * steps[index] + drift * np.arange(codes.size)
             self.path[name] = np.full(codes.size, 0.5e-9)
         for cycle in lost:
             self.delay["b_rise"][cycle] = np.nan
@@ -252,7 +252,11 @@ def test_sweep_stays_inside_the_codes_and_moves_down_in_small_steps():
     codes = np.array(schedule)
     assert codes.min() >= 0 and codes.max() <= 4095
     assert np.all(codes <= np.array(defaults))
-    assert np.all(np.abs(np.diff(codes, axis=0)) <= 72)
+    assert np.all(np.abs(np.diff(codes, axis=0)) <= 216)
+    # every sweep cycle sits between two cycles at the defaults
+    for cycle in range(1, len(schedule) - 1):
+        if schedule[cycle] != tuple(defaults):
+            assert schedule[cycle - 1] == tuple(defaults) == schedule[cycle + 1]
     assert len(schedule) == len(quadrupler_converge.sweep_cycles()) + quadrupler_converge.SETTLE_CYCLES
 
 
@@ -281,5 +285,29 @@ def test_fit_fails_when_the_sweep_loses_an_edge_everywhere():
     import quadrupler_converge
     cycles = quadrupler_converge.sweep_cycles()
     run = SweepRun([0.9e-9] * 4, [1e-12] * 4, lost=cycles)
+    with pytest.raises(MeasurementError):
+        quadrupler_converge.fit(run, cycles)
+
+
+@pytest.mark.parametrize("drift", [10e-12, -10e-12])
+def test_fit_takes_a_drift_out_in_both_directions(drift):
+    import quadrupler_converge
+    offsets = [0.91e-9] * 4
+    steps = [1.0e-12, 0.97e-12, 1.0e-12, 0.98e-12]
+    fitted = quadrupler_converge.fit(SweepRun(offsets, steps, drift=drift),
+                                     quadrupler_converge.sweep_cycles())
+    # the measured cycles 2 to 5 sit 1.5 cycles of drift above cycle 2
+    for index, name in enumerate(quadrupler_converge.EDGES):
+        assert fitted[name]["step"] == pytest.approx(steps[index], rel=1e-6)
+        assert fitted[name]["offset"] == pytest.approx(offsets[index] + 3.5 * drift, abs=1e-15)
+
+
+def test_fit_without_two_cycles_at_the_defaults_fails():
+    import quadrupler_converge
+    cycles = quadrupler_converge.sweep_cycles()
+    run = SweepRun([0.9e-9] * 4, [1e-12] * 4)
+    at_defaults = [c for c in cycles if run.schedule[c] == quadrupler_converge.DEFAULT_CODES]
+    for name in quadrupler_converge.EDGES:
+        run.delay[name][at_defaults[1:]] = np.nan
     with pytest.raises(MeasurementError):
         quadrupler_converge.fit(run, cycles)

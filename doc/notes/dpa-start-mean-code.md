@@ -18,3 +18,12 @@ wide, and a detector offset 0.1 ns off the edges moves M by 0.085 ns. With the d
 faster than edges whose 0.91 ns offset is taken after ref_buf, the B ramps end 0.054 ns before
 ref_buf's opposite edge against the bench's 0.1 ns, and those two cases are listed misses. The
 measured 0.91 ns is from the pad, so the buffer's delay adds to that margin on silicon.
+
+On transistors (quadrupler bench, schematic, slow) the nominal runs met the period spread at both
+duties, 1.10 ps at 55 % and 2.04 ps at 45 %, after the bench's two correction passes. The first
+mismatch sample at 45 % did not. Its edges had offsets of 0.94 to 0.98 ns from the pad, the dpa
+RTL put B rise at code 1759 and the passes at 1812, which crosses about 0.1 ns before the pad
+falls, and the three runs moved the periods from 120 ps off to 7.37 ps of spread without
+settling. With offsets near 0.95 ns the window at slow and 45 % duty is about 0.34 ns wide before
+any margin, so the mean code alone cannot buy margin at both ends there. A smaller dtc offset at
+slow is what opens it.

@@ -8,6 +8,10 @@ decaying by about 0.87 a cycle, while vdd_clk rose by only 3.6 mV. The sweep cyc
 take the codes down while the drift takes the delays up, so the plain line fit read steps of
 0.65 and 0.68 ps for B and 0.89 ps for A against about 0.95 to 1.0 ps. The dpa RTL on that model
 ended with the A fall code at 2 and range_exhausted set. Fitting the same delays with a decaying
-term in the cycle beside the code gives 0.93 to 0.98 ps for all four edges. The fix is a fit
-that takes the drift out, or a bench that starts the dtc bias settled; the drift itself is the
-dtc bias or the regulator settling from the operating point, which that run does not separate.
+term in the cycle beside the code gives 0.93 to 0.98 ps for all four edges. The mismatch samples
+at typical drifted the same way, with fitted B steps near 0.5 ps against 0.79 ps in the nominal
+run, range_exhausted set in the dpa RTL on every sample and spreads after the two transistor passes
+of 2.5 to 15.2 ps. The sweep now puts a cycle at the defaults after each sweep cycle, and fit
+takes out the drift that the cycles at the defaults show, interpolated between the two around each
+sweep cycle and referred to the measured cycles. The drift itself is the dtc bias or the regulator
+settling from the operating point, which those runs do not separate.
