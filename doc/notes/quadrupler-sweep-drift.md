@@ -15,3 +15,9 @@ of 2.5 to 15.2 ps. The sweep now puts a cycle at the defaults after each sweep c
 takes out the drift that the cycles at the defaults show, interpolated between the two around each
 sweep cycle and referred to the measured cycles. The drift itself is the dtc bias or the regulator
 settling from the operating point, which those runs do not separate.
+
+With the bracketed sweep and the drift taken out, the quadrupler bench at typical and 45 % duty
+fitted steps of 0.80 to 0.81 ps on the nominal run and all five mismatch samples, with no
+range_exhausted, and met the period spread at 0.76 ps nominal and 0.39 to 1.05 ps on the samples.
+The fast corner, run with the same code, met it at 0.45 and 0.82 ps nominal and 0.19 to 0.91 ps on
+the samples. The slow runs were made before this change and have not been repeated with it.
