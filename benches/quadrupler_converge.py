@@ -60,6 +60,11 @@ csampler_b qb 0 3f
 
 {sources}
 
+* the dtc latch is bistable, and the operating point can leave it midway with its current source
+* nearly off; the first edge then kicks the shared bias, which takes about 100 ns to recover.
+* ref_buf and ref_x2 start low, so every dtc output starts low
+{latches}
+
 .control
 set num_threads=1
 save v(pad) v(ref_buf) v(qa) v(qb) v(ref_x4) v(xquadrupler.ref_x2) v(vdd_clk)
@@ -73,6 +78,8 @@ wrdata {data} v(pad) v(ref_buf) v(qa) v(qb) v(ref_x4) v(xquadrupler.ref_x2) v(vd
 PARENTS = ("doubler_calibrated", "doubler_fixed", "quadrupler")
 TOP_CELLS = ("clock_regulator", "ref_buffer", "dtc_bias", "quadrupler")
 PREFIX = {"a_rise": "ar", "b_rise": "br", "a_fall": "af", "b_fall": "bf"}
+LATCHES = ("xquadrupler.xcalibrated.xdtc_a", "xquadrupler.xcalibrated.xdtc_b",
+           "xquadrupler.xfixed.xdtc")
 
 
 def line_bits(code):
@@ -119,6 +126,12 @@ def code_sources(schedule, duty):
     return "\n".join(sources)
 
 
+def latch_lines(supply):
+    """Initial state of the dtc latches for inputs that start low."""
+    pairs = [f"v({path}.q)=0 v({path}.qb)={supply:.4g}" for path in LATCHES]
+    return ".ic " + " ".join(pairs)
+
+
 def code_ports():
     return " ".join(f"{PREFIX[name]}{k}" for name in ("a_rise", "a_fall", "b_rise", "b_fall")
                     for k in range(23))
@@ -137,6 +150,7 @@ class Run:
             vdd="{vdd}", first=f"{FIRST_EDGE:.6g}", pad_edge=f"{PAD_EDGE:.6g}",
             width=f"{duty * REF_PERIOD - PAD_EDGE:.6g}", period=f"{REF_PERIOD:.6g}",
             lines=code_ports(), sources=code_sources(self.schedule, duty),
+            latches=latch_lines(0.87 * env["vdd"]),
             step=f"{step:.6g}", stop=f"{stop:.6g}", data=data)
         text = spice.deck(env, "quadrupler transient", body,
                           include=PARENTS,

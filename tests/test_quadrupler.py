@@ -311,3 +311,14 @@ def test_fit_without_two_cycles_at_the_defaults_fails():
         run.delay[name][at_defaults[1:]] = np.nan
     with pytest.raises(MeasurementError):
         quadrupler_converge.fit(run, cycles)
+
+
+def test_latch_lines_start_every_dtc_output_low():
+    import quadrupler_converge
+    line = quadrupler_converge.latch_lines(0.99)
+    assert line.startswith(".ic ")
+    for path in ("xquadrupler.xcalibrated.xdtc_a", "xquadrupler.xcalibrated.xdtc_b",
+                 "xquadrupler.xfixed.xdtc"):
+        assert f"v({path}.q)=0 " in line + " "
+        assert f"v({path}.qb)=0.99" in line
+    assert "qb)=0 " not in line + " "
