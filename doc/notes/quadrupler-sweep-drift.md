@@ -21,3 +21,11 @@ fitted steps of 0.80 to 0.81 ps on the nominal run and all five mismatch samples
 range_exhausted, and met the period spread at 0.76 ps nominal and 0.39 to 1.05 ps on the samples.
 The fast corner, run with the same code, met it at 0.45 and 0.82 ps nominal and 0.19 to 0.91 ps on
 the samples. The slow runs were made before this change and have not been repeated with it.
+
+The whole quadrupler bench at typical with its mismatch samples (signoff sim, schematic) then gave
+0.76 and 0.88 ps of spread nominal at 45 and 55 % duty, 0.39 to 1.05 ps on the five samples at 45 %
+and 0.70 to 3.76 ps at 55 %, the worst in sample 5, whose second pass still moved the periods by
+up to 3 ps. No sample set range_exhausted. At slow the same code converged the dpa RTL at both
+duties with no range_exhausted but left 5.40 and 6.30 ps after the passes, because every run still
+drifted. The drift came from dtc latches that start midway, and the bench now starts them low (see
+the note on the quadrupler bench's latch start).
