@@ -16,3 +16,10 @@ With the bracketed sweep and its drift fit, the quadrupler bench at slow converg
 5.40 and 6.30 ps of spread, because the converged runs were measured while the bias drifted. With
 the dtc latches started low as well, the same bench at slow gave a converge time of 1.37 and 1.41 us,
 no range_exhausted, and 0.60 and 1.18 ps of spread after the passes. The rtl/dpa.sv was not changed.
+
+The fast corner, run with the latch start, converged in 1.95 and 2.16 us with no range_exhausted
+and gave 0.52 and 0.80 ps after the passes. The settled offsets at slow are 0.92 to 0.99 ns from
+the pad, above the 0.91 ns that the logic bench's slow cases assume. The converged codes at slow
+were 109, 1758, 444 and 2123 at 45 % and 419, 2118, 162 and 1804 at 55 %, so the earliest code
+sits about 110 steps above 0 and the B rise ramp at 45 % ends about 0.16 ns before the pad falls,
+which leaves little room for mismatch at slow. The slow mismatch samples were not run.
