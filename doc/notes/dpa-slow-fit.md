@@ -21,5 +21,6 @@ The fast corner, run with the latch start, converged in 1.95 and 2.16 us with no
 and gave 0.52 and 0.80 ps after the passes. The settled offsets at slow are 0.92 to 0.99 ns from
 the pad, above the 0.91 ns that the logic bench's slow cases assume. The converged codes at slow
 were 109, 1758, 444 and 2123 at 45 % and 419, 2118, 162 and 1804 at 55 %, so the earliest code
-sits about 110 steps above 0 and the B rise ramp at 45 % ends about 0.16 ns before the pad falls,
+sits about 110 steps above 0, and the B rise ramp at 45 % and the B fall ramp at 55 % end about
+0.16 and 0.11 ns before the pad's opposite edge (from the fitted lines),
 which leaves little room for mismatch at slow. The slow mismatch samples were not run.
