@@ -19,3 +19,8 @@ then starts at 2824 ps and moves less than 1 ps a cycle (2816.5, 2816.0, 2815.1,
 the settled delays are 20 to 90 ps longer than the drifting runs measured, so the offsets fitted
 at slow rise from 0.90 to 0.92 ns to 0.92 to 0.99 ns. The bracketed sweep and its drift fit stay,
 for the small drift that is left.
+
+With the latch start, the quadrupler bench at typical and 55 % duty (signoff sim with its five
+mismatch samples, schematic) gave 1.16 ps of spread nominal and 0.53 to 1.31 ps on the samples,
+against 0.88 ps and 0.70 to 3.76 ps before, and the dpa RTL's codes on the model came within 48 to
+61 ps of equal transistor periods instead of 105 to 159 ps. Typical at 45 % duty was not rerun.
