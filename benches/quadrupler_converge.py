@@ -22,10 +22,10 @@ EDGES = qm.NAMES
 # stays low enough for its ramps to end 0.2 ns before ref_buf's opposite edge at slow and 44 %
 DEFAULT_CODES = (220, 1640, 220, 1640)
 
-# the code sweep moves all four codes down together, in steps that shorten a ref_x2 interval by
-# no more than 72 steps from one cycle to the next. At slow the B ramps have no room above the
-# defaults, and A at 220 leaves 4 steps at the bottom
-SWEEP = (-72, -144, -216)
+# the code sweep moves all four codes down together, because at slow the B ramps have no room
+# above the defaults, and A at 220 leaves 4 steps at the bottom. Each sweep cycle sits between two
+# cycles at the defaults, from which fit takes the drift of the delays out
+SWEEP = (-72, 0, -144, 0, -216, 0)
 
 # per-period reading error of the period detector at each corner, in seconds; zero
 # until the detector bench measures it
@@ -60,6 +60,11 @@ csampler_b qb 0 3f
 
 {sources}
 
+* the dtc latch is bistable, and the operating point can leave it midway with its current source
+* nearly off; the first edge then kicks the shared bias, which takes about 100 ns to recover.
+* ref_buf and ref_x2 start low, so every dtc output starts low
+{latches}
+
 .control
 set num_threads=1
 save v(pad) v(ref_buf) v(qa) v(qb) v(ref_x4) v(xquadrupler.ref_x2) v(vdd_clk)
@@ -73,6 +78,8 @@ wrdata {data} v(pad) v(ref_buf) v(qa) v(qb) v(ref_x4) v(xquadrupler.ref_x2) v(vd
 PARENTS = ("doubler_calibrated", "doubler_fixed", "quadrupler")
 TOP_CELLS = ("clock_regulator", "ref_buffer", "dtc_bias", "quadrupler")
 PREFIX = {"a_rise": "ar", "b_rise": "br", "a_fall": "af", "b_fall": "bf"}
+LATCHES = ("xquadrupler.xcalibrated.xdtc_a", "xquadrupler.xcalibrated.xdtc_b",
+           "xquadrupler.xfixed.xdtc")
 
 
 def line_bits(code):
@@ -119,6 +126,12 @@ def code_sources(schedule, duty):
     return "\n".join(sources)
 
 
+def latch_lines(supply):
+    """Initial state of the dtc latches for inputs that start low."""
+    pairs = [f"v({path}.q)=0 v({path}.qb)={supply:.4g}" for path in LATCHES]
+    return ".ic " + " ".join(pairs)
+
+
 def code_ports():
     return " ".join(f"{PREFIX[name]}{k}" for name in ("a_rise", "a_fall", "b_rise", "b_fall")
                     for k in range(23))
@@ -137,6 +150,7 @@ class Run:
             vdd="{vdd}", first=f"{FIRST_EDGE:.6g}", pad_edge=f"{PAD_EDGE:.6g}",
             width=f"{duty * REF_PERIOD - PAD_EDGE:.6g}", period=f"{REF_PERIOD:.6g}",
             lines=code_ports(), sources=code_sources(self.schedule, duty),
+            latches=latch_lines(0.87 * env["vdd"]),
             step=f"{step:.6g}", stop=f"{stop:.6g}", data=data)
         text = spice.deck(env, "quadrupler transient", body,
                           include=PARENTS,
@@ -224,7 +238,8 @@ def fit(run, cycles):
     """Delay table, offset and step of every edge from the cycles of a code sweep, in seconds.
 
     A sweep cycle that drops an edge (its ramp outlasting the reference half period) leaves
-    that point out; two codes or more must remain."""
+    that point out; two codes or more must remain. The delays are first taken back to the
+    measured cycles' state by the drift of the cycles at the first code."""
     result = {}
     for index, name in enumerate(EDGES):
         codes = np.array([run.schedule[c][index] for c in cycles], dtype=float)
@@ -233,6 +248,7 @@ def fit(run, cycles):
         kept = ~(np.isnan(delays) | np.isnan(paths))
         if np.unique(codes[kept]).size < 2:
             raise MeasurementError(f"{name}: fewer than two codes of the sweep gave an edge")
+        delays = delays - drift(np.array(cycles), codes, delays, kept)
         codes, delays, paths = codes[kept], delays[kept], paths[kept]
         offset, step = qm.fit_line(codes, delays)
         table = [(code, float(np.mean(delays[codes == code]))) for code in np.unique(codes)]
@@ -246,6 +262,21 @@ def fit(run, cycles):
         result[name] = {"offset": offset, "step": step, "path": float(np.mean(paths)),
                         "table": table}
     return result
+
+
+def drift(cycles, codes, delays, kept):
+    """Drift of the delays in each cycle from their mean over the measured cycles.
+
+    The delays at fixed codes settle over tens of nanoseconds after the start, so the cycles at
+    the first code give the drift, taken between the two cycles around each other cycle."""
+    reference = kept & (codes == codes[0])
+    if np.count_nonzero(reference) < 2:
+        raise MeasurementError("fewer than two cycles at the defaults to take the drift from")
+    at = np.interp(cycles, cycles[reference], delays[reference])
+    measured = (cycles >= SETTLE_CYCLES) & (cycles < SETTLE_CYCLES + MEASURE_CYCLES) & reference
+    if not np.any(measured):
+        raise MeasurementError("no measured cycle at the defaults")
+    return at - np.mean(at[measured])
 
 
 def rtl_converge(fitted, duty, defaults, folder, reading_error=(0.0, 0.0, 0.0, 0.0)):
