@@ -277,13 +277,16 @@ def run_loop(env, stand_in):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["loop", "cycles", "settle_transistors"])
+    parser.add_argument("bench", choices=["loop", "cycles", "settle_transistors", "model"])
     parser.add_argument("--stand-in", default="", help="blocks replaced by their stand-ins, by cell")
     arguments = parser.parse_args()
     env = spice.environment()
     stand_in = tuple(filter(None, arguments.stand_in.split(",")))
     if arguments.bench == "loop":
         run_loop(env, stand_in)
+    elif arguments.bench == "model":
+        import model_bench
+        model_bench.run(env)
     elif arguments.bench == "cycles":
         import cycles
         cycles.run(env)

@@ -58,6 +58,7 @@ def fit_oscillator(env, folder, window=(0.35, 0.85)):
     low, high = 0, BANDS - 1
     f_low = oscillator_frequency(env, folder, low, middle)
     f_high = oscillator_frequency(env, folder, high, middle)
+    band_step = (f_high - f_low) / (high - low)
     rising = f_high > f_low
     while high - low > 1:
         band = (low + high) // 2
@@ -75,7 +76,8 @@ def fit_oscillator(env, folder, window=(0.35, 0.85)):
     if not window[0] <= v0 <= window[1]:
         raise MeasurementError(f"6.25 GHz needs vctrl {v0:.3f} V in band {band}, outside the window")
     kvco = slope + 2 * curve * (v0 - middle)
-    return {"band": band, "v0": float(v0), "f0": TARGET_HZ, "kvco": float(kvco), "curve": float(curve)}
+    return {"band": band, "v0": float(v0), "f0": TARGET_HZ, "kvco": float(kvco), "curve": float(curve),
+            "middle": middle, "f_middle": float(f_mid), "band_step": float(band_step)}
 
 
 def divider_delay(env, folder, band, vctrl):

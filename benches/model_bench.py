@@ -1,0 +1,340 @@
+import copy
+import importlib.util
+import math
+import resource
+from pathlib import Path
+
+import numpy as np
+
+import fits
+import measure
+import model_measure as mm
+import model_run
+import pfd_cp
+import pfd_cp_measure as pm
+import quadrupler_converge as qc
+import quadrupler_measure as qm
+import regulator
+import spice
+from measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+SPUR_OFFSETS = (156.25e6, 312.5e6, 625e6)
+RIPPLE = 0.01
+RIPPLE_HZ = (1e6, 2e6, 5e6, 10e6, 20e6)
+REGULATOR_HZ = (1e6, 5e6, 20e6)
+SUPPLY_STEP = 0.05
+RAIL_STEP = 0.01
+SETTLE_US = 3.0
+SPUR_RECORD_US = 0.64
+PFD_LEAD = 20e-12
+PFD_CYCLES = 16
+PFD_MEASURED = 8
+CYCLE = 1.6e-9
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return spice.cpu_minutes() + (own.ru_utime + own.ru_stime) / 60.0
+
+
+def moved(env, folder, **changes):
+    """A copy of the environment that writes into its own folder."""
+    other = copy.deepcopy(env)
+    other["dir"] = Path(folder)
+    other["dir"].mkdir(parents=True, exist_ok=True)
+    other.update(changes)
+    return other
+
+
+def oscillator(env, folder):
+    """Band, gain and curve around mid-window, band step and pushing of the transistor oscillator."""
+    fit = fits.fit_oscillator(env, folder / "fit")
+    frequencies = []
+    for sign in (-1, 1):
+        supplied = moved(env, folder / f"supply_{sign:+d}", vdd=env["vdd"] + sign * SUPPLY_STEP)
+        frequencies.append(fits.oscillator_frequency(supplied, supplied["dir"], fit["band"], fit["v0"]))
+    fit["pushing"] = (frequencies[1] - frequencies[0]) / (2 * SUPPLY_STEP)
+    fit["slope_middle"] = fit["kvco"] - 2 * fit["curve"] * (fit["v0"] - fit["middle"])
+    return fit
+
+
+def quadrupler(env, folder):
+    """Edge tables of the transistor quadrupler, the dpa RTL's codes on them, and the edges
+    after one transistor correction, as the dpa's tracking would make them."""
+    duty = env["ref_duty"]
+    error = np.array(qc.READING_ERROR.get(env["corner"], (0.0,) * 4))
+    sweep = qc.Run(env, duty, qc.sweep_schedule(qc.DEFAULT_CODES), folder, "sweep")
+    fitted = qc.fit(sweep, qc.sweep_cycles())
+    rtl = qc.rtl_converge(fitted, duty, qc.DEFAULT_CODES, folder / "rtl", error)
+    if rtl["converge_us"] < 0 or rtl["range_exhausted"]:
+        raise MeasurementError("the dpa did not converge on the fitted quadrupler model")
+    steps = np.array([fitted[name]["step"] for name in qc.EDGES])
+    offsets = np.array([fitted[name]["offset"] for name in qc.EDGES])
+    codes = [int(round(code)) for code in rtl["codes"]]
+    run = qc.Run(env, duty, qc.steady_schedule(codes), folder, "converged")
+    periods = qc.mean_periods(run, "converged codes")
+    codes = qc.corrected(codes, periods, steps, error)
+    run = qc.Run(env, duty, qc.steady_schedule(codes), folder, "corrected")
+    periods = qc.mean_periods(run, "corrected codes")
+    delays = run.edge_delays(qc.SETTLE_CYCLES, qc.MEASURE_CYCLES)
+    paths = mm.path_delays(delays, codes, offsets, steps)
+    qc.show("after one correction", codes, periods)
+    return {"codes": codes, "steps": steps, "offsets": offsets, "paths": paths, "periods": periods,
+            "detector": int(rtl["detector"]), "error": error}
+
+
+def pump_leakage(env, vtune):
+    """Current into vtune with up and down both off."""
+    body = f"""{pfd_cp.supplies(env)}
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vtune vtune 0 {vtune:.6f}
+xpump up upb dn dnb vtune vdd 0 charge_pump
+.option rshunt=1e12
+.control
+set num_threads=1
+op
+let current = i(vtune)
+print current
+.endc
+"""
+    log = spice.run(spice.deck(env, "pump leakage", body), env["dir"], "leakage")
+    values = spice.values(log)
+    if "current" not in values:
+        raise MeasurementError("the leakage run printed no current")
+    return values["current"]
+
+
+def pfd_charge(env, vtune, lead, name):
+    """Net charge a cycle into a held vtune and the up and down overlap, with the pfd input
+    whose pulse charges vtune leading by lead seconds."""
+    level = 0.87 * env["vdd"]
+    stop = PFD_CYCLES * CYCLE
+    base = math.asin(math.cos(pfd_cp.DUTY * math.pi)) / (2 * math.pi) - 625e6 * 1e-9
+    first = pfd_cp.edge_source("first", "first_source", f"{base + lead * 625e6:.9f}", level)
+    second = pfd_cp.edge_source("second", "second_source", f"{base:.9f}", level)
+    body = f"""{pfd_cp.supplies(env)}
+{first}
+{second}
+rfirst first_source first {pfd_cp.SOURCE_OHMS}
+rsecond second_source second {pfd_cp.SOURCE_OHMS}
+varm guard_arm 0 0
+vclear guard_clear 0 pwl(0 0 0.2n 0 0.25n {level:.4f} 0.6n {level:.4f} 0.65n 0)
+xpfd first second up upb dn dnb guard_arm guard_clear guard_tripped vdd_clk 0 pfd
+xpump up upb dn dnb vtune vdd 0 charge_pump
+vtune vtune 0 {vtune:.6f}
+.option rshunt=1e12
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 2p {stop:.6e} 0 4p
+wrdata {name}.dat v(first) v(up) v(dn) i(vtune) v(vdd_clk)
+.endc
+"""
+    spice.run(spice.deck(env, "pfd and pump charge", body), env["dir"], name)
+    data = measure.load(env["dir"] / f"{name}.dat")
+    t = data["time"]
+    half = 0.5 * float(np.mean(data["v(vdd_clk)"]))
+    edges = measure.crossings(t, data["v(first)"], half, "rise")
+    edges = edges[edges > (PFD_CYCLES - PFD_MEASURED - 1) * CYCLE]
+    if edges.size < PFD_MEASURED:
+        raise MeasurementError(f"{name}: fewer than {PFD_MEASURED} input edges to measure")
+    start = edges[0] - CYCLE / 2
+    stop_at = start + (PFD_MEASURED - 1) * CYCLE
+    inside = (t >= start) & (t <= stop_at)
+    charge = float(np.trapezoid(data["i(vtune)"][inside], t[inside])) / (PFD_MEASURED - 1)
+    widths = pm.overlaps(t[inside], data["v(up)"][inside], data["v(dn)"][inside], half)
+    return charge, float(np.mean(widths))
+
+
+def pump(env, folder, vtune):
+    """Pump current, signed up less down mismatch, leakage, reset pulse, the pfd's own offset
+    and the current's supply sensitivity."""
+    local = moved(env, folder)
+    currents = pfd_cp.pump_currents(local)
+    points = np.array(pfd_cp.TUNE_POINTS)
+    mismatch, current = [], []
+    for point in points:
+        key = int(point * 100)
+        # net is up less down, so up is down plus net
+        down = abs(currents[f"down_{key}"])
+        net = currents[f"both_{key}"]
+        if not down > 0 or not np.isfinite(net):
+            raise MeasurementError(f"pump currents at {point} V missing or zero")
+        mismatch.append(net / (down + 0.5 * net))
+        current.append(down + 0.5 * net)
+    result = {"current": float(np.interp(vtune, points, current)),
+              "mismatch": float(np.interp(vtune, points, mismatch)),
+              "leakage": pump_leakage(local, vtune)}
+    charge_zero, reset = pfd_charge(local, vtune, 0.0, "pfd_zero")
+    charge_lead, _ = pfd_charge(local, vtune, PFD_LEAD, "pfd_lead")
+    gain, offset = mm.static_offset(charge_zero, charge_lead, PFD_LEAD)
+    down_ripple, _ = pfd_cp.pump_ripple(local)
+    result.update({"reset": reset, "gain": gain, "static_offset": offset,
+                   "supply_per_v": down_ripple / result["current"] / RIPPLE})
+    return result
+
+
+def supply(env, folder):
+    """Smallest regulator rejection at the trough of 10 mV ripple over 1, 5 and 20 MHz, and the
+    reference buffer's delay change per mV of its rail."""
+    local = moved(env, folder)
+    rejections = []
+    for frequency in REGULATOR_HZ:
+        ripple_in, ripple_out, _ = regulator.ripple(local, frequency)
+        rejections.append(20 * np.log10(ripple_in / ripple_out))
+    rail = 0.87 * env["vdd"]
+    delays = {}
+    for sign in (-1, 1):
+        level = rail + sign * RAIL_STEP
+        wave = regulator.buffer_edges(local, f"vsup vdd_clk 0 dc {level}\n", f"rail_{sign:+d}")
+        delays[sign] = regulator.edge_delays(local, wave, level)
+    per_mv = [abs(delays[1][edge] - delays[-1][edge]) / (2 * RAIL_STEP * 1e3) * 1e12
+              for edge in ("rise", "fall")]
+    return {"rejection_db": float(min(rejections)), "stage_ps_per_mv": float(max(per_mv))}
+
+
+def parameters(env, oscillator_fit, quad, pump_fit, supply_fit):
+    """pll_model parameters at this corner, from the block fits."""
+    mismatch = pump_fit["mismatch"]
+    # the model's own zero-charge lead from mismatch alone; the pfd's skew makes up the rest
+    model_offset = -mismatch * pump_fit["reset"] / (1 + 0.5 * mismatch)
+    names = ("A_RISE", "B_RISE", "A_FALL", "B_FALL")
+    result = {
+        "VDD": env["vdd"],
+        "REJECTION_DB": supply_fit["rejection_db"],
+        "PUMP_CURRENT": pump_fit["current"],
+        "PUMP_MISMATCH": mismatch,
+        "PUMP_LEAKAGE": pump_fit["leakage"],
+        "PUMP_SUPPLY_PER_V": pump_fit["supply_per_v"],
+        "PFD_RESET": pump_fit["reset"] * 1e9,
+        "PFD_SKEW": (pump_fit["static_offset"] - model_offset) * 1e9,
+        "VTUNE_MID": oscillator_fit["middle"],
+        "F_BAND0": oscillator_fit["f_middle"] - oscillator_fit["band"] * oscillator_fit["band_step"],
+        "BAND_STEP": oscillator_fit["band_step"],
+        "KVCO": oscillator_fit["slope_middle"],
+        "KVCO_CURVE": oscillator_fit["curve"],
+        "PUSHING": oscillator_fit["pushing"],
+        "REFERENCE_PS_PER_MV": supply_fit["stage_ps_per_mv"],
+        "FEEDBACK_PS_PER_MV": supply_fit["stage_ps_per_mv"],
+        "OUTPUT_PS_PER_MV": supply_fit["stage_ps_per_mv"],
+        "DETECTOR_OFFSET": float(np.mean(quad["offsets"][:2])) * 1e9,
+        "DETECTOR_STEP": float(np.mean(quad["steps"])) * 1e12,
+    }
+    for index, name in enumerate(names):
+        result[f"OFFSET_{name}"] = quad["offsets"][index] * 1e9
+        result[f"STEP_{name}"] = quad["steps"][index] * 1e12
+        result[f"PATH_{name}"] = quad["paths"][index] * 1e9
+        result[f"READING_ERROR_{index}"] = quad["error"][index] * 1e9
+    return result
+
+
+def model_codes(quad):
+    return dict(zip(model_run.CODE_NAMES, list(quad["codes"]) + [quad["detector"]]))
+
+
+def spurs(env, folder, values, codes, band, vtune):
+    """Oscillator spurs at the reference harmonics, read on its phase after settling."""
+    stop = SETTLE_US + SPUR_RECORD_US + 0.01
+    _, _, phase = model_run.simulate(folder, values, codes, band, vtune, stop, SETTLE_US,
+                                     env["ref_duty"])
+    if phase is None:
+        raise MeasurementError("the spur run recorded no phase")
+    return mm.spurs_dbc(phase["time"], phase["phase"], SPUR_OFFSETS)
+
+
+def supply_jitter(env, folder, values, codes, band, vtune):
+    """Worst peak-to-peak time interval error at clk_out for 10 mV of ripple in 1 to 20 MHz."""
+    worst = []
+    for frequency in RIPPLE_HZ:
+        record = max(2.0 / frequency * 1e6, 1.0)
+        rippled = dict(values, RIPPLE=RIPPLE, RIPPLE_HZ=frequency)
+        _, edges, _ = model_run.simulate(folder / f"ripple_{frequency / 1e6:.0f}", rippled, codes,
+                                         band, vtune, SETTLE_US + record, SETTLE_US, env["ref_duty"])
+        worst.append(mm.tie_pp(edges["o"]))
+        print(f"# ripple {frequency / 1e6:.0f} MHz: {worst[-1] * 1e12:.3f} ps p-p at clk_out", flush=True)
+    return max(worst)
+
+
+def noise_budget(env, folder, values):
+    """Integrated jitter from the noise budget, where the tree has it."""
+    path = ROOT / "model" / "budget.py"
+    if not path.exists():
+        print("# jitter_fs not computed: model/budget.py, the noise budget, is not in this tree",
+              flush=True)
+        return None
+    spec = importlib.util.spec_from_file_location("budget", path)
+    budget = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(budget)
+    estimate = budget.estimate(env, folder, values)
+    if "jitter_fs" not in estimate:
+        raise MeasurementError("the noise budget gave no jitter_fs")
+    return float(estimate["jitter_fs"])
+
+
+def fit_all(env, folder):
+    """Every block fit at this corner, and the model parameters, codes and start state."""
+    oscillator_fit = oscillator(env, folder / "oscillator")
+    quad = quadrupler(env, folder / "quadrupler")
+    pump_fit = pump(env, folder / "pump", oscillator_fit["v0"])
+    supply_fit = supply(env, folder / "supply")
+    values = parameters(env, oscillator_fit, quad, pump_fit, supply_fit)
+    return {"oscillator": oscillator_fit, "quadrupler": quad, "pump": pump_fit, "supply": supply_fit,
+            "values": values, "codes": model_codes(quad)}
+
+
+def report_fit(fitted):
+    oscillator_fit, quad, pump_fit, supply_fit = (fitted[name] for name in
+                                                  ("oscillator", "quadrupler", "pump", "supply"))
+    measure.report("band", oscillator_fit["band"])
+    measure.report("vtune_lock_v", oscillator_fit["v0"])
+    measure.report("kvco_mhz_per_v", oscillator_fit["kvco"] / 1e6)
+    measure.report("kvco_curve_mhz_per_v2", oscillator_fit["curve"] / 1e6)
+    measure.report("band_step_mhz", oscillator_fit["band_step"] / 1e6)
+    measure.report("pushing_mhz_per_v", oscillator_fit["pushing"] / 1e6)
+    measure.report("pump_current_ua", pump_fit["current"] * 1e6)
+    measure.report("pump_gain_ua", pump_fit["gain"] * 1e6)
+    measure.report("pump_mismatch_pct", pump_fit["mismatch"] * 100)
+    measure.report("pump_leakage_na", pump_fit["leakage"] * 1e9)
+    measure.report("pump_supply_pct_per_10mv", pump_fit["supply_per_v"] * RIPPLE * 100)
+    measure.report("pfd_reset_ps", pump_fit["reset"] * 1e12)
+    measure.report("pfd_static_offset_ps", pump_fit["static_offset"] * 1e12)
+    measure.report("regulator_rejection_db", supply_fit["rejection_db"])
+    measure.report("stage_ps_per_mv_rail", supply_fit["stage_ps_per_mv"])
+    for index, name in enumerate(qc.EDGES):
+        measure.report(f"dtc_offset_{name}_ps", quad["offsets"][index] * 1e12)
+        measure.report(f"dtc_step_{name}_ps", quad["steps"][index] * 1e12)
+        measure.report(f"path_{name}_ps", quad["paths"][index] * 1e12)
+        measure.report(f"code_{name}", quad["codes"][index])
+    measure.report("residual_spread_ps", qm.spread_of(quad["periods"]) * 1e12)
+    print("# reference, divider and output stages on vdd_clk take the reference buffer's measured "
+          "ps/mV on its rail; the dtc, div5 and output_buffer sensitivities are not measured in "
+          "this command", flush=True)
+
+
+def run(env):
+    folder = env["dir"] / "model"
+    fitted = fit_all(env, folder)
+    report_fit(fitted)
+    values, codes = fitted["values"], fitted["codes"]
+    band, vtune = fitted["oscillator"]["band"], fitted["oscillator"]["v0"]
+
+    low, middle, high = spurs(env, folder / "spurs", values, codes, band, vtune)
+    measure.report("spur_156_dbc", low)
+    measure.report("spur_312_dbc", middle)
+    measure.report("spur_625_dbc", high)
+    measure.report("supply_jitter_pp_ps", supply_jitter(env, folder, values, codes, band, vtune) * 1e12)
+
+    if env["corner"] == "tt":
+        jitter = noise_budget(env, folder / "budget", values)
+        if jitter is not None:
+            measure.report("jitter_fs", jitter)
+    else:
+        print("# jitter_fs is judged at tt alone and is not computed at this corner", flush=True)
+    print("# lock_time_us not computed: cold start needs the logic's top, which is not in this tree",
+          flush=True)
+    measure.report("cpu_minutes", cpu_minutes())

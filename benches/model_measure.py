@@ -1,0 +1,130 @@
+import numpy as np
+
+import measure
+from measure import MeasurementError
+
+REFERENCE_PERIOD = 6.4e-9
+PFD_PERIOD = REFERENCE_PERIOD / 4
+
+
+def uniform(t, values, what):
+    """Checked samples on a uniform time grid."""
+    t, values = measure.checked(t, values)
+    steps = np.diff(t)
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-3 * np.mean(steps):
+        raise MeasurementError(f"{what} is not sampled on a uniform grid")
+    return t, values
+
+
+def spurs_dbc(t, phase, offsets, period=REFERENCE_PERIOD):
+    """Sideband level of each offset frequency from the oscillator phase in cycles.
+
+    The window is the longest whole number of reference periods in the record, and the mean
+    frequency and its drift are removed by a quadratic fit, so that only the periodic phase
+    error is left. A phase tone of peak A radians gives sidebands of A / 2 each."""
+    t, phase = uniform(t, phase, "the phase record")
+    whole = int(np.floor((t[-1] - t[0]) / period + 1e-9))
+    if whole < 4:
+        raise MeasurementError("the phase record holds fewer than four reference periods")
+    step = float(np.mean(np.diff(t)))
+    count = int(round(whole * period / step))
+    if count > t.size:
+        count = t.size
+    t, phase = t[:count], phase[:count]
+    trend = np.polyval(np.polyfit(t - t[0], phase, 2), t - t[0])
+    excess = 2 * np.pi * (phase - trend)
+    levels = []
+    for offset in offsets:
+        if offset * step >= 0.5:
+            raise MeasurementError(f"{offset / 1e6:.2f} MHz lies above half the sample rate")
+        tone = 2.0 / count * np.sum(excess * np.exp(-2j * np.pi * offset * (t - t[0])))
+        amplitude = abs(tone)
+        levels.append(20 * np.log10(max(amplitude / 2, 1e-15)))
+    return levels
+
+
+def tie_pp(edges):
+    """Peak-to-peak time interval error of an edge train against its own straight-line fit."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 8 or not np.all(np.isfinite(edges)):
+        raise MeasurementError("a time interval error needs eight or more finite edges")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edge times do not rise")
+    index = np.arange(edges.size)
+    slope, intercept = np.polyfit(index, edges, 1)
+    return measure.spread(edges - (slope * index + intercept))
+
+
+def pfd_error_sequence(reference, feedback):
+    """Reference edge times and the feedback less reference time of each, from the nearest
+    feedback edge, which must lie within half a pfd period."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if reference.size < 2 or feedback.size < 2:
+        raise MeasurementError("an error sequence needs two reference and two feedback edges")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(feedback))):
+        raise MeasurementError("an edge time is not finite")
+    index = np.clip(np.searchsorted(feedback, reference), 1, feedback.size - 1)
+    before = feedback[index - 1]
+    after = feedback[index]
+    nearest = np.where(np.abs(after - reference) < np.abs(reference - before), after, before)
+    keep = np.abs(nearest - reference) <= PFD_PERIOD / 2
+    return reference[keep], (nearest - reference)[keep]
+
+
+def step_response(reference, errors, step_at, before=16):
+    """Edge times and pfd errors after the step, less the mean error of the cycles before it."""
+    reference = np.asarray(reference, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    earlier = errors[reference < step_at]
+    if earlier.size < before:
+        raise MeasurementError(f"fewer than {before} pfd errors before the step")
+    later = reference >= step_at
+    if np.count_nonzero(later) < 4:
+        raise MeasurementError("fewer than four pfd errors after the step")
+    return reference[later], errors[later] - float(np.mean(earlier[-before:]))
+
+
+def step_mismatch_pct(first, second, step_at, step):
+    """Largest difference of two runs' pfd error responses to one reference step, in percent
+    of the step.
+
+    Each run is (reference edge times, pfd errors). Edges are paired by time within a quarter
+    period, over the span that both runs cover after the step."""
+    if step == 0:
+        raise MeasurementError("the step is zero")
+    times_a, response_a = step_response(*first, step_at)
+    times_b, response_b = step_response(*second, step_at)
+    end = min(times_a[-1], times_b[-1])
+    index = np.clip(np.searchsorted(times_b, times_a), 1, times_b.size - 1)
+    nearest = np.where(np.abs(times_b[index] - times_a) < np.abs(times_a - times_b[index - 1]),
+                       index, index - 1)
+    paired = (np.abs(times_b[nearest] - times_a) < PFD_PERIOD / 4) & (times_a <= end)
+    if np.count_nonzero(paired) < 4:
+        raise MeasurementError("the two runs share fewer than four pfd edges after the step")
+    difference = response_a[paired] - response_b[nearest[paired]]
+    return float(np.max(np.abs(difference)) / abs(step) * 100)
+
+
+def path_delays(measured, codes, offsets, steps):
+    """Delay from each doubler edge to its ref_x4 edge that makes the model's straight-line dtc
+    give the measured pad-to-ref_x4 delays at the given codes, all in seconds."""
+    measured = np.asarray(measured, dtype=float)
+    model = np.asarray(offsets, dtype=float) + np.asarray(codes, dtype=float) * np.asarray(steps, dtype=float)
+    if measured.shape != (4,) or model.shape != (4,):
+        raise MeasurementError("path delays need four edges")
+    paths = measured - model
+    if not np.all(np.isfinite(paths)) or np.any(paths <= 0):
+        raise MeasurementError("a path delay is not positive")
+    return paths
+
+
+def static_offset(charge_zero, charge_lead, lead):
+    """Pump gain and the lead at which the net charge a cycle is zero, from the charge at zero
+    lead and at a given lead of the input whose pulse charges vtune."""
+    if lead == 0 or not np.isfinite(charge_zero) or not np.isfinite(charge_lead):
+        raise MeasurementError("pump charges missing")
+    gain = (charge_lead - charge_zero) / lead
+    if gain <= 0:
+        raise MeasurementError("the charge does not grow with the lead")
+    return gain, -charge_zero / gain

@@ -1,0 +1,84 @@
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import spice
+from measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "model_tb.sv"
+CODE_NAMES = ("a_rise", "b_rise", "a_fall", "b_fall", "detector")
+
+
+def sources():
+    found = sorted((ROOT / "model").glob("*.sv"))
+    if not any(path.name == "pll_model.sv" for path in found):
+        raise MeasurementError("model/pll_model.sv is missing")
+    return found + [BENCH]
+
+
+def parameter_text(parameters):
+    """The macro that the bench expands into pll_model's parameter overrides."""
+    items = []
+    for name, value in sorted(parameters.items()):
+        value = float(value)
+        if not np.isfinite(value):
+            raise MeasurementError(f"model parameter {name} is not finite")
+        items.append(f".{name}({value:.12g})")
+    return "`define MODEL_PARAMETERS " + ", ".join(items) + "\n"
+
+
+def read_edges(path):
+    """Reference, feedback and output edge times in seconds from the bench's edge file."""
+    found = {"r": [], "f": [], "o": []}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    for line in lines:
+        words = line.split()
+        if len(words) != 2 or words[0] not in found:
+            raise MeasurementError(f"{path}: unreadable line {line!r}")
+        found[words[0]].append(float(words[1]) * 1e-9)
+    return {name: np.array(times) for name, times in found.items()}
+
+
+def simulate(folder, parameters, codes, band, vtune, stop_us, record_us, duty,
+             step_at_us=None, step_ps=0.0, phase=0.0):
+    """One run of the closed-loop model with fitted parameters; returns the printed values,
+    the edge times and the oscillator phase record (s, cycles)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "parameters.svh"
+    header.write_text(parameter_text(parameters))
+    binary = folder / "model.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(header)]
+                           + [str(path) for path in sources()], capture_output=True, text=True)
+    (folder / "build.log").write_text(built.stdout + built.stderr)
+    if built.returncode != 0 or built.stderr.strip():
+        raise spice.SimulationError("iverilog failed on the model: " + built.stderr.strip()[-500:])
+    arguments = [f"+band={int(band)}", f"+vtune={vtune:.6f}", f"+stop_us={stop_us:.6f}",
+                 f"+record_us={record_us:.6f}", f"+duty={duty:.6f}", f"+phase={phase:.6f}"]
+    for name in CODE_NAMES:
+        arguments.append(f"+code_{name}={int(codes[name])}")
+    if step_at_us is not None:
+        arguments += [f"+step_at_us={step_at_us:.6f}", f"+step_ps={step_ps:.6f}"]
+    result = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True,
+                            cwd=folder)
+    (folder / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^(error|warning)", result.stdout + result.stderr,
+                                           re.IGNORECASE | re.MULTILINE):
+        raise spice.SimulationError("model run failed: " + (result.stdout + result.stderr)[-500:])
+    values = spice.values(result.stdout)
+    for name in ("vtune_end", "frequency_end_hz", "pfd_error_end_ps"):
+        if name not in values:
+            raise MeasurementError(f"the model printed no {name}")
+    edges = read_edges(folder / "edges.txt")
+    phase_record = None
+    if len((folder / "phase.txt").read_text().splitlines()) > 1:
+        phase_record = measure.load(folder / "phase.txt")
+        phase_record["time"] = phase_record["time"] * 1e-9
+    return values, edges, phase_record

@@ -1,0 +1,149 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import model_measure as mm
+from measure import MeasurementError
+
+PERIOD = 6.4e-9
+STEP = 0.1e-9
+
+
+def phase_record(tones, cycles=40, frequency=6.25e9):
+    t = np.arange(0, cycles * PERIOD, STEP) + 0.05e-9
+    phase = frequency * t
+    for offset, peak_radians in tones:
+        phase = phase + peak_radians / (2 * np.pi) * np.sin(2 * np.pi * offset * t + 0.3)
+    return t, phase
+
+
+def test_spur_of_a_known_phase_tone():
+    t, phase = phase_record([(156.25e6, 0.01)])
+    level, = mm.spurs_dbc(t, phase, [156.25e6])
+    assert level == pytest.approx(20 * np.log10(0.005), abs=0.05)
+
+
+def test_spurs_are_read_at_their_own_offsets():
+    t, phase = phase_record([(312.5e6, 1e-3), (625e6, 1e-4)])
+    low, middle, high = mm.spurs_dbc(t, phase, [156.25e6, 312.5e6, 625e6])
+    assert middle == pytest.approx(-66.02, abs=0.05)
+    assert high == pytest.approx(-86.02, abs=0.05)
+    assert low < -120
+
+
+def test_spur_ignores_the_mean_frequency_error():
+    t, phase = phase_record([(156.25e6, 0.01)], frequency=6.2501e9)
+    level, = mm.spurs_dbc(t, phase, [156.25e6])
+    assert level == pytest.approx(-46.02, abs=0.05)
+
+
+def test_spur_needs_a_uniform_and_long_record():
+    t, phase = phase_record([(156.25e6, 0.01)])
+    with pytest.raises(MeasurementError):
+        mm.spurs_dbc(t[:100], phase[:100], [156.25e6])
+    uneven = t.copy()
+    uneven[10] += 0.03e-9
+    with pytest.raises(MeasurementError):
+        mm.spurs_dbc(uneven, phase, [156.25e6])
+    garbled = phase.copy()
+    garbled[5] = np.nan
+    with pytest.raises(MeasurementError):
+        mm.spurs_dbc(t, garbled, [156.25e6])
+
+
+def test_time_interval_error_of_a_modulated_clock():
+    index = np.arange(4000)
+    edges = index * 1.28e-9 + 3e-12 * np.sin(2 * np.pi * index * 1.28e-9 * 5e6)
+    assert mm.tie_pp(edges) == pytest.approx(6e-12, rel=0.01)
+
+
+def test_time_interval_error_rejects_garbled_edges():
+    with pytest.raises(MeasurementError):
+        mm.tie_pp([1e-9, 2e-9])
+    edges = np.arange(20) * 1e-9
+    edges[4] = edges[3]
+    with pytest.raises(MeasurementError):
+        mm.tie_pp(edges)
+
+
+def step_run(gain=1.0, offset=0.0, delay=0.0, settle=150e-9, sign=1.0):
+    """Reference edges and pfd errors of a loop answering a 100 ps step at 100 ns."""
+    reference = np.arange(0, 400e-9, PERIOD / 4) + 0.2e-9 + delay
+    after = np.clip(reference - 100e-9, 0, None)
+    response = np.where(reference >= 100e-9, -100e-12 * np.exp(-after / (settle / 4)), 0.0)
+    return reference, offset + sign * gain * response
+
+
+def test_step_mismatch_of_equal_runs_is_zero():
+    assert mm.step_mismatch_pct(step_run(), step_run(), 100e-9, 100e-12) == pytest.approx(0, abs=1e-9)
+
+
+def test_step_mismatch_ignores_a_steady_offset():
+    assert mm.step_mismatch_pct(step_run(offset=20e-12), step_run(), 100e-9, 100e-12) == \
+        pytest.approx(0, abs=1e-9)
+
+
+# the first edge after the step comes 1.0 ns after it, so the largest response is this share of it
+PEAK = np.exp(-1.0e-9 / 37.5e-9)
+
+
+def test_step_mismatch_of_a_scaled_response_in_both_orders():
+    assert mm.step_mismatch_pct(step_run(gain=1.1), step_run(), 100e-9, 100e-12) == pytest.approx(10 * PEAK)
+    assert mm.step_mismatch_pct(step_run(), step_run(gain=1.1), 100e-9, 100e-12) == pytest.approx(10 * PEAK)
+    assert mm.step_mismatch_pct(step_run(gain=2.0), step_run(), 100e-9, 100e-12) == pytest.approx(100 * PEAK)
+
+
+def test_step_mismatch_of_a_wrong_sign_is_twice_the_response():
+    assert mm.step_mismatch_pct(step_run(sign=-1.0), step_run(), 100e-9, 100e-12) == pytest.approx(200 * PEAK)
+
+
+def test_step_mismatch_pairs_edges_a_little_apart():
+    assert mm.step_mismatch_pct(step_run(delay=30e-12), step_run(), 100e-9, 100e-12) < 2
+
+
+def test_step_mismatch_needs_cycles_on_both_sides():
+    reference, errors = step_run()
+    late = reference > 99e-9
+    with pytest.raises(MeasurementError):
+        mm.step_mismatch_pct((reference[late], errors[late]), step_run(), 100e-9, 100e-12)
+    with pytest.raises(MeasurementError):
+        mm.step_mismatch_pct(step_run(), step_run(delay=0.8e-9), 100e-9, 100e-12)
+    with pytest.raises(MeasurementError):
+        mm.step_mismatch_pct(step_run(), step_run(), 100e-9, 0.0)
+
+
+def test_error_sequence_signs_and_pairing():
+    reference = np.arange(10) * 1.6e-9
+    feedback = reference + 20e-12
+    times, errors = mm.pfd_error_sequence(reference, feedback)
+    assert errors == pytest.approx(np.full(10, 20e-12))
+    times, errors = mm.pfd_error_sequence(reference, reference - 30e-12)
+    assert errors == pytest.approx(np.full(10, -30e-12))
+    with pytest.raises(MeasurementError):
+        mm.pfd_error_sequence(reference, [np.nan, 1e-9])
+
+
+def test_path_delays_reproduce_the_measured_edges():
+    paths = mm.path_delays([1.0e-9, 2.6e-9, 1.1e-9, 2.7e-9], [220, 2270, 350, 2400],
+                           [0.5e-9] * 4, [0.8e-12] * 4)
+    assert paths == pytest.approx([0.324e-9, 0.284e-9, 0.32e-9, 0.28e-9])
+    with pytest.raises(MeasurementError):
+        mm.path_delays([0.1e-9] * 4, [2000] * 4, [0.5e-9] * 4, [0.8e-12] * 4)
+    with pytest.raises(MeasurementError):
+        mm.path_delays([1e-9] * 3, [220] * 3, [0.5e-9] * 3, [0.8e-12] * 3)
+
+
+def test_static_offset_from_two_charges():
+    gain, offset = mm.static_offset(-0.6e-15, 3.4e-15, 20e-12)
+    assert gain == pytest.approx(200e-6)
+    assert offset == pytest.approx(3e-12)
+    gain, offset = mm.static_offset(0.6e-15, 4.6e-15, 20e-12)
+    assert offset == pytest.approx(-3e-12)
+    with pytest.raises(MeasurementError):
+        mm.static_offset(1e-15, 0.5e-15, 20e-12)
+    with pytest.raises(MeasurementError):
+        mm.static_offset(np.nan, 1e-15, 20e-12)
