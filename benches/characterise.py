@@ -204,7 +204,7 @@ def settle(env, fit, codes, folder, stand_in=()):
     return errors, ppm, state, output
 
 
-def preset_codes(env, folder, read=True):
+def preset_codes(env, folder, read=True, fitted_out=None):
     """The DPA's converged state at this corner and duty.
 
     The edge codes are the dpa RTL's, converged on the quadrupler model fitted from a code
@@ -221,6 +221,8 @@ def preset_codes(env, folder, read=True):
     sweep = quadrupler_converge.Run(env, duty, quadrupler_converge.sweep_schedule(defaults), folder,
                                     "sweep")
     fitted = quadrupler_converge.fit(sweep, quadrupler_converge.sweep_cycles())
+    if fitted_out is not None:
+        fitted_out.update(fitted)
     rtl = quadrupler_converge.rtl_converge(fitted, duty, defaults, folder / "rtl", error)
     if rtl["converge_us"] < 0 or rtl["range_exhausted"]:
         raise measure.MeasurementError("the dpa did not converge on the fitted model")
@@ -254,10 +256,61 @@ def preset_codes(env, folder, read=True):
     return preset
 
 
+def model_step(env, fit, codes, fitted, folder, state):
+    """The fitted model on the settling run's reference step from the same state, and the
+    largest difference of its pfd error response from the transistor run's, in % of the step.
+
+    The model's ref_x4 edges take the delays that the settling run's own ref_x4 shows before
+    the step, and its oscillator phase is set so that its first fb edge after the release lies
+    where the transistor run's does."""
+    import model_bench
+    import model_measure
+    import model_run
+
+    _, reference, feedback, _ = loop_edges(folder)
+    delay, release = state["reference_delay_ps"] * 1e-12, state["release_ns"] * 1e-9
+    first = 1e-9 + delay
+    rises, falls = lock.reference_edges(env["ref_duty"], SETTLE, first=first, step_at=STEP_AT, step=STEP)
+    measured = model_measure.quadrupler_delays(rises + REFERENCE_EDGE / 2, falls + REFERENCE_EDGE / 2,
+                                               reference, release, STEP_AT)
+    names = quadrupler_converge.EDGES
+    steps = np.array([fitted[name]["step"] for name in names])
+    offsets = np.array([fitted[name]["offset"] for name in names])
+    four = [codes[name] for name in names]
+    quad = {"offsets": offsets, "steps": steps, "codes": four, "detector": codes["detector"],
+            "paths": model_measure.path_delays(measured, four, offsets, steps),
+            "error": np.array(quadrupler_converge.READING_ERROR.get(env["corner"], (0.0,) * 4))}
+    pump = model_bench.pump(env, folder / "model_pump", fit["v0"], ripple=False)
+    oscillator_fit = dict(fit, slope_middle=fit["kvco"] - 2 * fit["curve"] * (fit["v0"] - fit["middle"]))
+    values = model_bench.parameters(env, oscillator_fit, quad, pump)
+    model_codes = model_bench.model_codes(quad)
+    start = first + REFERENCE_EDGE / 2
+
+    # alignment with the pump held off, then the phase that places fb as in the transistor run
+    _, edges, _ = model_run.simulate(folder / "model_align", values, model_codes, fit["band"], fit["v0"],
+                                     (release + 20e-9) * 1e6, 1.0, env["ref_duty"], first_ns=start * 1e9,
+                                     release_ns=1e3)
+    offset = model_measure.folded_offset(edges["r"], edges["f"], release)
+    phase = -(state["start_offset_ps"] * 1e-12 - offset) * fit["f0"]
+    _, edges, _ = model_run.simulate(folder / "model_step", values, model_codes, fit["band"], fit["v0"],
+                                     SETTLE * 1e6, SETTLE * 1e6, env["ref_duty"], step_at_us=STEP_AT * 1e6,
+                                     step_ps=STEP * 1e12, phase=phase, first_ns=start * 1e9,
+                                     release_ns=release * 1e9)
+    check = lock.first_offset(edges["r"], edges["f"], release)
+    print(f"# model first fb offset {check * 1e12:.1f} ps after the release, transistor run "
+          f"{state['start_offset_ps']:.1f} ps", flush=True)
+    if abs(check * 1e12 - state["start_offset_ps"]) > 5:
+        raise measure.MeasurementError("the model does not start from the transistor run's fb offset")
+    transistor = model_measure.pfd_error_sequence(reference, feedback)
+    model = model_measure.pfd_error_sequence(edges["r"], edges["f"])
+    return model_measure.step_mismatch_pct(model, transistor, STEP_AT, STEP)
+
+
 def run_loop(env, stand_in):
     folder = env["dir"] / "loop"
     fit = fits.fit_oscillator(env, folder / "fit")
-    codes = preset_codes(env, folder / "codes")
+    fitted = {}
+    codes = preset_codes(env, folder / "codes", fitted_out=fitted)
     codes["phase"] = 0.75
     errors, ppm, state, _ = settle(env, fit, codes, folder, stand_in)
     flat = (folder / "eskquad_settling.cir").read_text() + "".join(
@@ -272,6 +325,7 @@ def run_loop(env, stand_in):
     for name, value in state.items():
         measure.report(name, value)
     measure.report("mosfets", spice.mosfets(flat, "eskquad_settling"))
+    measure.report("step_mismatch_pct", model_step(env, fit, codes, fitted, folder, state))
     measure.report("cpu_minutes", spice.cpu_minutes())
 
 

@@ -151,9 +151,9 @@ wrdata {name}.dat v(first) v(up) v(dn) i(vtune) v(vdd_clk)
     return charge, float(np.mean(widths))
 
 
-def pump(env, folder, vtune):
+def pump(env, folder, vtune, ripple=True):
     """Pump current, signed up less down mismatch, leakage, reset pulse, the pfd's own offset
-    and the current's supply sensitivity."""
+    and, with ripple, the current's supply sensitivity."""
     local = moved(env, folder)
     currents = pfd_cp.pump_currents(local)
     points = np.array(pfd_cp.TUNE_POINTS)
@@ -173,9 +173,10 @@ def pump(env, folder, vtune):
     charge_zero, reset = pfd_charge(local, vtune, 0.0, "pfd_zero")
     charge_lead, _ = pfd_charge(local, vtune, PFD_LEAD, "pfd_lead")
     gain, offset = mm.static_offset(charge_zero, charge_lead, PFD_LEAD)
-    down_ripple, _ = pfd_cp.pump_ripple(local)
-    result.update({"reset": reset, "gain": gain, "static_offset": offset,
-                   "supply_per_v": down_ripple / result["current"] / RIPPLE})
+    result.update({"reset": reset, "gain": gain, "static_offset": offset})
+    if ripple:
+        down_ripple, _ = pfd_cp.pump_ripple(local)
+        result["supply_per_v"] = down_ripple / result["current"] / RIPPLE
     return result
 
 
@@ -198,19 +199,22 @@ def supply(env, folder):
     return {"rejection_db": float(min(rejections)), "stage_ps_per_mv": float(max(per_mv))}
 
 
-def parameters(env, oscillator_fit, quad, pump_fit, supply_fit):
-    """pll_model parameters at this corner, from the block fits."""
+def parameters(env, oscillator_fit, quad, pump_fit, supply_fit=None):
+    """pll_model parameters at this corner, from the block fits. Without the supply fits the
+    supply terms keep the model's defaults, which act only under ripple.
+
+    The pump current is the charge a cycle per second of pfd error from the pfd and pump
+    transient, not the static current, because the switches add charge with the pulse width
+    (about a fifth more at tt) and the loop answers to that gain."""
     mismatch = pump_fit["mismatch"]
     # the model's own zero-charge lead from mismatch alone; the pfd's skew makes up the rest
     model_offset = -mismatch * pump_fit["reset"] / (1 + 0.5 * mismatch)
     names = ("A_RISE", "B_RISE", "A_FALL", "B_FALL")
     result = {
         "VDD": env["vdd"],
-        "REJECTION_DB": supply_fit["rejection_db"],
-        "PUMP_CURRENT": pump_fit["current"],
+        "PUMP_CURRENT": pump_fit["gain"],
         "PUMP_MISMATCH": mismatch,
         "PUMP_LEAKAGE": pump_fit["leakage"],
-        "PUMP_SUPPLY_PER_V": pump_fit["supply_per_v"],
         "PFD_RESET": pump_fit["reset"] * 1e9,
         "PFD_SKEW": (pump_fit["static_offset"] - model_offset) * 1e9,
         "VTUNE_MID": oscillator_fit["middle"],
@@ -218,13 +222,18 @@ def parameters(env, oscillator_fit, quad, pump_fit, supply_fit):
         "BAND_STEP": oscillator_fit["band_step"],
         "KVCO": oscillator_fit["slope_middle"],
         "KVCO_CURVE": oscillator_fit["curve"],
-        "PUSHING": oscillator_fit["pushing"],
-        "REFERENCE_PS_PER_MV": supply_fit["stage_ps_per_mv"],
-        "FEEDBACK_PS_PER_MV": supply_fit["stage_ps_per_mv"],
-        "OUTPUT_PS_PER_MV": supply_fit["stage_ps_per_mv"],
         "DETECTOR_OFFSET": float(np.mean(quad["offsets"][:2])) * 1e9,
         "DETECTOR_STEP": float(np.mean(quad["steps"])) * 1e12,
     }
+    if supply_fit is not None:
+        result.update({
+            "REJECTION_DB": supply_fit["rejection_db"],
+            "PUMP_SUPPLY_PER_V": pump_fit["supply_per_v"],
+            "PUSHING": oscillator_fit["pushing"],
+            "REFERENCE_PS_PER_MV": supply_fit["stage_ps_per_mv"],
+            "FEEDBACK_PS_PER_MV": supply_fit["stage_ps_per_mv"],
+            "OUTPUT_PS_PER_MV": supply_fit["stage_ps_per_mv"],
+        })
     for index, name in enumerate(names):
         result[f"OFFSET_{name}"] = quad["offsets"][index] * 1e9
         result[f"STEP_{name}"] = quad["steps"][index] * 1e12
@@ -248,14 +257,18 @@ def spurs(env, folder, values, codes, band, vtune):
 
 
 def supply_jitter(env, folder, values, codes, band, vtune):
-    """Worst peak-to-peak time interval error at clk_out for 10 mV of ripple in 1 to 20 MHz."""
+    """Worst peak-to-peak change of the clk_out edges that 10 mV of ripple in 1 to 20 MHz makes,
+    against the same run without ripple, so that what is left of the start is not counted."""
+    record = 2.0
+    stop = SETTLE_US + record
+    _, quiet, _ = model_run.simulate(folder / "quiet", values, codes, band, vtune, stop, SETTLE_US,
+                                     env["ref_duty"])
     worst = []
     for frequency in RIPPLE_HZ:
-        record = max(2.0 / frequency * 1e6, 1.0)
         rippled = dict(values, RIPPLE=RIPPLE, RIPPLE_HZ=frequency)
         _, edges, _ = model_run.simulate(folder / f"ripple_{frequency / 1e6:.0f}", rippled, codes,
-                                         band, vtune, SETTLE_US + record, SETTLE_US, env["ref_duty"])
-        worst.append(mm.tie_pp(edges["o"]))
+                                         band, vtune, stop, SETTLE_US, env["ref_duty"])
+        worst.append(mm.difference_pp(edges["o"], quiet["o"]))
         print(f"# ripple {frequency / 1e6:.0f} MHz: {worst[-1] * 1e12:.3f} ps p-p at clk_out", flush=True)
     return max(worst)
 

@@ -55,6 +55,23 @@ def tie_pp(edges):
     return measure.spread(edges - (slope * index + intercept))
 
 
+def difference_pp(edges, baseline):
+    """Peak-to-peak of the time difference between two runs' edge trains, edge for edge, less
+    its straight-line fit, which is the part that the one run's disturbance adds."""
+    edges = np.asarray(edges, dtype=float)
+    baseline = np.asarray(baseline, dtype=float)
+    if edges.size != baseline.size:
+        raise MeasurementError(f"{edges.size} edges against {baseline.size} in the baseline")
+    if edges.size < 8 or not (np.all(np.isfinite(edges)) and np.all(np.isfinite(baseline))):
+        raise MeasurementError("a difference needs eight or more finite edges")
+    difference = edges - baseline
+    if np.max(np.abs(difference)) > 0.1 * np.min(np.diff(baseline)):
+        raise MeasurementError("the edge trains are not edge for edge")
+    index = np.arange(edges.size)
+    slope, intercept = np.polyfit(index, difference, 1)
+    return measure.spread(difference - (slope * index + intercept))
+
+
 def pfd_error_sequence(reference, feedback):
     """Reference edge times and the feedback less reference time of each, from the nearest
     feedback edge, which must lie within half a pfd period."""
@@ -128,3 +145,39 @@ def static_offset(charge_zero, charge_lead, lead):
     if gain <= 0:
         raise MeasurementError("the charge does not grow with the lead")
     return gain, -charge_zero / gain
+
+
+def quadrupler_delays(rises, falls, x4, start, stop, period=REFERENCE_PERIOD):
+    """Mean delay of each of the four ref_x4 rising edges of a reference period from the
+    reference edge that makes it: A and B from the rise, C and D from the fall.
+
+    Every reference period that starts in [start, stop) and ends before the last ref_x4 edge
+    must hold exactly four edges, the third one after the fall."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    x4 = np.asarray(x4, dtype=float)
+    if not (np.all(np.isfinite(rises)) and np.all(np.isfinite(falls)) and np.all(np.isfinite(x4))):
+        raise MeasurementError("an edge time is not finite")
+    rows = []
+    for rise in rises[(rises >= start) & (rises + period < min(stop, x4[-1] if x4.size else -1))]:
+        fall = falls[(falls > rise) & (falls < rise + period)]
+        inside = x4[(x4 >= rise) & (x4 < rise + period)]
+        if fall.size != 1 or inside.size != 4 or inside[2] <= fall[0] or inside[1] >= fall[0] + period / 4:
+            raise MeasurementError(f"the reference period at {rise * 1e9:.2f} ns does not hold four "
+                                   "ref_x4 edges in order")
+        rows.append([inside[0] - rise, inside[1] - rise, inside[2] - fall[0], inside[3] - fall[0]])
+    if len(rows) < 2:
+        raise MeasurementError("fewer than two reference periods to measure the ref_x4 edges")
+    return np.mean(np.array(rows), axis=0)
+
+
+def folded_offset(reference, feedback, after, period=PFD_PERIOD):
+    """Feedback less reference time at the first reference edge after a time, folded into
+    half a period either side, for two edge trains at the same period."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    later = reference[reference > after]
+    if later.size == 0 or feedback.size == 0:
+        raise MeasurementError("no reference edge after the given time")
+    nearest = feedback[np.argmin(np.abs(feedback - later[0]))]
+    return float((nearest - later[0] + period / 2) % period - period / 2)

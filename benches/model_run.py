@@ -47,7 +47,7 @@ def read_edges(path):
 
 
 def simulate(folder, parameters, codes, band, vtune, stop_us, record_us, duty,
-             step_at_us=None, step_ps=0.0, phase=0.0):
+             step_at_us=None, step_ps=0.0, phase=0.0, first_ns=1.0, release_ns=1.0):
     """One run of the closed-loop model with fitted parameters; returns the printed values,
     the edge times and the oscillator phase record (s, cycles)."""
     folder = Path(folder)
@@ -61,7 +61,8 @@ def simulate(folder, parameters, codes, band, vtune, stop_us, record_us, duty,
     if built.returncode != 0 or built.stderr.strip():
         raise spice.SimulationError("iverilog failed on the model: " + built.stderr.strip()[-500:])
     arguments = [f"+band={int(band)}", f"+vtune={vtune:.6f}", f"+stop_us={stop_us:.6f}",
-                 f"+record_us={record_us:.6f}", f"+duty={duty:.6f}", f"+phase={phase:.6f}"]
+                 f"+record_us={record_us:.6f}", f"+duty={duty:.6f}", f"+phase={phase:.9f}",
+                 f"+first_ns={first_ns:.6f}", f"+release_ns={release_ns:.6f}"]
     for name in CODE_NAMES:
         arguments.append(f"+code_{name}={int(codes[name])}")
     if step_at_us is not None:

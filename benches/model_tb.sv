@@ -17,6 +17,7 @@ module model_tb;
     real vtune_start = 0.6;
     real phase_start = 0.0;
     real first_edge = 1.0;
+    real release_ns = 1.0;
     int band_code = 16;
     int codes [5];
 
@@ -63,6 +64,8 @@ module model_tb;
         step_ps = real_arg("step_ps", 0.0);
         vtune_start = real_arg("vtune", 0.6);
         phase_start = real_arg("phase", 0.0);
+        first_edge = real_arg("first_ns", 1.0);
+        release_ns = real_arg("release_ns", 1.0);
         band_code = int_arg("band");
         band = 5'(band_code);
         foreach (name[i])
@@ -75,25 +78,25 @@ module model_tb;
         edges_file = $fopen("edges.txt", "w");
         phase_file = $fopen("phase.txt", "w");
         $fdisplay(phase_file, "time phase");
-        #0.5 guard_clear = 1'b1;
+        #(release_ns - 0.5) guard_clear = 1'b1;
         #0.5 guard_clear = 1'b0;
         pump_enable = 1'b1;
     end
 
-    // reference through its steps, delayed by step_ps from step_at_us on
+    // reference, whose rises from step_at_us on come step_ps later
     initial begin
-        real shift;
-        shift = 0.0;
+        bit stepped;
+        stepped = 1'b0;
         #(first_edge);
         forever begin
+            if (step_at_us >= 0.0 && !stepped && $realtime >= step_at_us * 1.0e3) begin
+                stepped = 1'b1;
+                #(step_ps * 1.0e-3);
+            end
             reference = 1'b1;
             #(duty * REF_PERIOD);
             reference = 1'b0;
             #((1.0 - duty) * REF_PERIOD);
-            if (step_at_us >= 0.0 && shift == 0.0 && $realtime + REF_PERIOD >= step_at_us * 1.0e3) begin
-                shift = step_ps * 1.0e-3;
-                #(shift);
-            end
         end
     end
 

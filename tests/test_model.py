@@ -147,3 +147,60 @@ def test_static_offset_from_two_charges():
         mm.static_offset(1e-15, 0.5e-15, 20e-12)
     with pytest.raises(MeasurementError):
         mm.static_offset(np.nan, 1e-15, 20e-12)
+
+
+def quadrupler_train(delays, duty=0.45, cycles=12):
+    rises = np.arange(cycles) * PERIOD + 1e-9
+    falls = rises + duty * PERIOD
+    x4 = np.sort(np.concatenate([rises + delays[0], rises + delays[1], falls + delays[2], falls + delays[3]]))
+    return rises, falls, x4
+
+
+def test_quadrupler_delays_of_known_edges():
+    delays = [0.9e-9, 2.45e-9, 0.6e-9, 2.2e-9]
+    rises, falls, x4 = quadrupler_train(delays)
+    assert mm.quadrupler_delays(rises, falls, x4, 0, 60e-9) == pytest.approx(delays, abs=1e-15)
+    swapped = [0.6e-9, 2.2e-9, 0.9e-9, 2.45e-9]
+    rises, falls, x4 = quadrupler_train(swapped, duty=0.55)
+    assert mm.quadrupler_delays(rises, falls, x4, 0, 60e-9) == pytest.approx(swapped, abs=1e-15)
+
+
+def test_quadrupler_delays_need_four_edges_a_period():
+    rises, falls, x4 = quadrupler_train([0.9e-9, 2.45e-9, 0.6e-9, 2.2e-9])
+    with pytest.raises(MeasurementError):
+        mm.quadrupler_delays(rises, falls, np.delete(x4, 9), 0, 60e-9)
+    with pytest.raises(MeasurementError):
+        mm.quadrupler_delays(rises, falls, x4, 70e-9, 90e-9)
+    garbled = x4.copy()
+    garbled[3] = np.nan
+    with pytest.raises(MeasurementError):
+        mm.quadrupler_delays(rises, falls, garbled, 0, 60e-9)
+
+
+def test_folded_offset_in_both_directions():
+    reference = np.arange(20) * 1.6e-9
+    assert mm.folded_offset(reference, reference + 0.3e-9, 5e-9) == pytest.approx(0.3e-9)
+    assert mm.folded_offset(reference, reference + 1.3e-9, 5e-9) == pytest.approx(-0.3e-9)
+    assert mm.folded_offset(reference, reference - 0.5e-9, 5e-9) == pytest.approx(-0.5e-9)
+    with pytest.raises(MeasurementError):
+        mm.folded_offset(reference, reference, 40e-9)
+
+
+def test_difference_of_two_edge_trains():
+    index = np.arange(2000)
+    baseline = index * 1.28e-9 + 2e-12 * np.sin(2 * np.pi * index / 97)
+    edges = baseline + 1.5e-12 * np.sin(2 * np.pi * index * 1.28e-9 * 5e6) + 3e-15 * index
+    assert mm.difference_pp(edges, baseline) == pytest.approx(3e-12, rel=0.01)
+    assert mm.difference_pp(baseline, edges) == pytest.approx(3e-12, rel=0.01)
+
+
+def test_difference_needs_matching_trains():
+    baseline = np.arange(100) * 1.28e-9
+    with pytest.raises(MeasurementError):
+        mm.difference_pp(baseline[1:], baseline[:-1] + 1e-12)
+    with pytest.raises(MeasurementError):
+        mm.difference_pp(baseline[1:] , baseline[:-1])
+    garbled = baseline.copy()
+    garbled[7] = np.inf
+    with pytest.raises(MeasurementError):
+        mm.difference_pp(garbled, baseline)
