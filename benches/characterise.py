@@ -281,8 +281,9 @@ def model_step(env, fit, codes, fitted, folder, state):
             "paths": model_measure.path_delays(measured, four, offsets, steps),
             "error": np.array(quadrupler_converge.READING_ERROR.get(env["corner"], (0.0,) * 4))}
     pump = model_bench.pump(env, folder / "model_pump", fit["v0"], ripple=False)
+    filter_fit = model_bench.loop_filter(env, folder / "model_filter", VCTRL_LOAD + 8e-15)
     oscillator_fit = dict(fit, slope_middle=fit["kvco"] - 2 * fit["curve"] * (fit["v0"] - fit["middle"]))
-    values = model_bench.parameters(env, oscillator_fit, quad, pump)
+    values = model_bench.parameters(env, oscillator_fit, quad, pump, filter_fit=filter_fit)
     model_codes = model_bench.model_codes(quad)
     start = first + REFERENCE_EDGE / 2
 

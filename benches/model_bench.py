@@ -1,6 +1,7 @@
 import copy
 import importlib.util
 import math
+import re
 import resource
 from pathlib import Path
 
@@ -31,6 +32,10 @@ PFD_LEAD = 20e-12
 PFD_CYCLES = 16
 PFD_MEASURED = 8
 CYCLE = 1.6e-9
+FILTER_HZ = (38e6, 1e9)
+
+# the oscillator's vctrl input and its wire, as the loop decks' stand-in has them
+VCTRL_LOAD = 108e-15
 
 
 def cpu_minutes():
@@ -67,10 +72,22 @@ def quadrupler(env, folder):
     sweep = qc.Run(env, duty, qc.sweep_schedule(qc.DEFAULT_CODES), folder, "sweep")
     fitted = qc.fit(sweep, qc.sweep_cycles())
     rtl = qc.rtl_converge(fitted, duty, qc.DEFAULT_CODES, folder / "rtl", error)
-    if rtl["converge_us"] < 0 or rtl["range_exhausted"]:
-        raise MeasurementError("the dpa did not converge on the fitted quadrupler model")
     steps = np.array([fitted[name]["step"] for name in qc.EDGES])
     offsets = np.array([fitted[name]["offset"] for name in qc.EDGES])
+
+    # without a converged dpa the loop still runs, for the supply rows, on the register
+    # defaults' edges as the sweep measured them
+    if rtl["converge_us"] < 0 or rtl["range_exhausted"]:
+        print(f"# the dpa rtl on the fitted quadrupler model gives converge_us {rtl['converge_us']:.3f} "
+              f"and range_exhausted {rtl['range_exhausted']}; the loop runs on the register defaults",
+              flush=True)
+        codes = list(qc.DEFAULT_CODES)
+        delays = sweep.edge_delays(qc.SETTLE_CYCLES, qc.MEASURE_CYCLES)
+        return {"codes": codes, "steps": steps, "offsets": offsets, "error": error,
+                "paths": mm.path_delays(delays, codes, offsets, steps),
+                "periods": qc.mean_periods(sweep, "register defaults"),
+                "detector": int(rtl["detector"]), "after_dpa": False}
+
     codes = [int(round(code)) for code in rtl["codes"]]
     run = qc.Run(env, duty, qc.steady_schedule(codes), folder, "converged")
     periods = qc.mean_periods(run, "converged codes")
@@ -81,7 +98,7 @@ def quadrupler(env, folder):
     paths = mm.path_delays(delays, codes, offsets, steps)
     qc.show("after one correction", codes, periods)
     return {"codes": codes, "steps": steps, "offsets": offsets, "paths": paths, "periods": periods,
-            "detector": int(rtl["detector"]), "error": error}
+            "detector": int(rtl["detector"]), "error": error, "after_dpa": True}
 
 
 def pump_leakage(env, vtune):
@@ -199,7 +216,35 @@ def supply(env, folder):
     return {"rejection_db": float(min(rejections)), "stage_ps_per_mv": float(max(per_mv))}
 
 
-def parameters(env, oscillator_fit, quad, pump_fit, supply_fit=None):
+def loop_filter(env, folder, vctrl_load=0.0):
+    """Filter values at this corner from one small-signal run of the drawn filter, with the
+    extra capacitance on vctrl that the oscillator's input adds."""
+    body = f"""vdrive vtune 0 dc 0.6 ac 1
+xfilter vtune vctrl 0 loop_filter
+.control
+set num_threads=1
+ac lin 2 {FILTER_HZ[0]:.6e} {FILTER_HZ[1]:.6e}
+let current_real = real(i(vdrive))
+let transfer_real = real(v(vctrl))
+let transfer_imag = imag(v(vctrl))
+print current_real[1] transfer_real[0] transfer_imag[0]
+.endc
+"""
+    log = spice.run(spice.deck(env, "loop filter small signal", body), folder, "filter")
+    found = {}
+    for name in ("current_real[1]", "transfer_real[0]", "transfer_imag[0]"):
+        match = re.search(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+        if not match:
+            raise MeasurementError(f"the filter run printed no {name}")
+        found[name] = float(match.group(1))
+    values = mm.filter_values(-found["current_real[1]"],
+                              complex(found["transfer_real[0]"], found["transfer_imag[0]"]),
+                              2 * np.pi * FILTER_HZ[0])
+    values["C3"] += vctrl_load
+    return values
+
+
+def parameters(env, oscillator_fit, quad, pump_fit, supply_fit=None, filter_fit=None):
     """pll_model parameters at this corner, from the block fits. Without the supply fits the
     supply terms keep the model's defaults, which act only under ripple.
 
@@ -225,6 +270,8 @@ def parameters(env, oscillator_fit, quad, pump_fit, supply_fit=None):
         "DETECTOR_OFFSET": float(np.mean(quad["offsets"][:2])) * 1e9,
         "DETECTOR_STEP": float(np.mean(quad["steps"])) * 1e12,
     }
+    if filter_fit is not None:
+        result.update(filter_fit)
     if supply_fit is not None:
         result.update({
             "REJECTION_DB": supply_fit["rejection_db"],
@@ -295,9 +342,10 @@ def fit_all(env, folder):
     quad = quadrupler(env, folder / "quadrupler")
     pump_fit = pump(env, folder / "pump", oscillator_fit["v0"])
     supply_fit = supply(env, folder / "supply")
-    values = parameters(env, oscillator_fit, quad, pump_fit, supply_fit)
+    filter_fit = loop_filter(env, folder / "filter", VCTRL_LOAD)
+    values = parameters(env, oscillator_fit, quad, pump_fit, supply_fit, filter_fit)
     return {"oscillator": oscillator_fit, "quadrupler": quad, "pump": pump_fit, "supply": supply_fit,
-            "values": values, "codes": model_codes(quad)}
+            "filter": filter_fit, "values": values, "codes": model_codes(quad)}
 
 
 def report_fit(fitted):
@@ -324,6 +372,9 @@ def report_fit(fitted):
         measure.report(f"path_{name}_ps", quad["paths"][index] * 1e12)
         measure.report(f"code_{name}", quad["codes"][index])
     measure.report("residual_spread_ps", qm.spread_of(quad["periods"]) * 1e12)
+    for name, value in fitted["filter"].items():
+        unit, scale = ("pf", 1e12) if name.startswith("C") else ("kohm", 1e-3)
+        measure.report(f"filter_{name.lower()}_{unit}", value * scale)
     print("# reference, divider and output stages on vdd_clk take the reference buffer's measured "
           "ps/mV on its rail; the dtc, div5 and output_buffer sensitivities are not measured in "
           "this command", flush=True)
@@ -336,10 +387,15 @@ def run(env):
     values, codes = fitted["values"], fitted["codes"]
     band, vtune = fitted["oscillator"]["band"], fitted["oscillator"]["v0"]
 
-    low, middle, high = spurs(env, folder / "spurs", values, codes, band, vtune)
-    measure.report("spur_156_dbc", low)
-    measure.report("spur_312_dbc", middle)
-    measure.report("spur_625_dbc", high)
+    # a spur after DPA needs the DPA's codes; without them the rows stay unmeasured
+    if fitted["quadrupler"]["after_dpa"]:
+        low, middle, high = spurs(env, folder / "spurs", values, codes, band, vtune)
+        measure.report("spur_156_dbc", low)
+        measure.report("spur_312_dbc", middle)
+        measure.report("spur_625_dbc", high)
+    else:
+        print("# spur_156_dbc, spur_312_dbc and spur_625_dbc not computed: no DPA codes at this corner",
+              flush=True)
     measure.report("supply_jitter_pp_ps", supply_jitter(env, folder, values, codes, band, vtune) * 1e12)
 
     if env["corner"] == "tt":

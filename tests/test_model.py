@@ -204,3 +204,24 @@ def test_difference_needs_matching_trains():
     garbled[7] = np.inf
     with pytest.raises(MeasurementError):
         mm.difference_pp(garbled, baseline)
+
+
+def test_filter_values_at_a_corner():
+    r1, r3, c3 = 3.9e3 * 1.1, 2.6e3 * 1.1, 1.6e-12 * 0.9
+    omega = 2 * np.pi * 38e6
+    found = mm.filter_values(1 / r1 + 1 / r3, 1 / (1 + 1j * omega * r3 * c3), omega)
+    assert found["R1"] == pytest.approx(r1)
+    assert found["R3"] == pytest.approx(r3)
+    assert found["C3"] == pytest.approx(c3)
+    assert found["C1"] == pytest.approx(65e-12 * 0.9)
+    assert found["C2"] == pytest.approx(3.2e-12 * 0.9)
+
+
+def test_filter_values_reject_a_wrong_transfer():
+    omega = 2 * np.pi * 38e6
+    with pytest.raises(MeasurementError):
+        mm.filter_values(1e-3, 1 / (1 - 1j * omega * 4e-9), omega)
+    with pytest.raises(MeasurementError):
+        mm.filter_values(1e-3, 0.5 / (1 + 1j * omega * 4e-9), omega)
+    with pytest.raises(MeasurementError):
+        mm.filter_values(0.0, 1 / (1 + 1j * omega * 4e-9), omega)
