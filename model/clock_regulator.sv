@@ -34,7 +34,7 @@ module clock_regulator_model #(
         time_s = $realtime * 1.0e-9;
         vdd_error = RIPPLE * $sin(TWO_PI * RIPPLE_HZ * time_s);
         vdd = VDD + vdd_error;
-        vdd_clk_error = vdd_error * RATIO * 10.0 ** (-REJECTION_DB / 20.0);
+        vdd_clk_error = vdd_error * 10.0 ** (-REJECTION_DB / 20.0);
         vdd_clk = RATIO * VDD + vdd_clk_error;
     end
 
