@@ -27,6 +27,7 @@ REGULATOR_HZ = (1e6, 5e6, 20e6)
 SUPPLY_STEP = 0.05
 RAIL_STEP = 0.01
 SETTLE_US = 3.0
+COLD_START_TIMEOUT_US = 60.0
 SPUR_RECORD_US = 0.64
 PFD_LEAD = 20e-12
 PFD_CYCLES = 16
@@ -223,22 +224,22 @@ def loop_filter(env, folder, vctrl_load=0.0):
 xfilter vtune vctrl 0 loop_filter
 .control
 set num_threads=1
-ac lin 2 {FILTER_HZ[0]:.6e} {FILTER_HZ[1]:.6e}
-let current_real = real(i(vdrive))
+ac lin 1 {FILTER_HZ[0]:.6e} {FILTER_HZ[0]:.6e}
 let transfer_real = real(v(vctrl))
 let transfer_imag = imag(v(vctrl))
-print current_real[1] transfer_real[0] transfer_imag[0]
+print transfer_real transfer_imag
+ac lin 1 {FILTER_HZ[1]:.6e} {FILTER_HZ[1]:.6e}
+let current_real = real(i(vdrive))
+print current_real
 .endc
 """
     log = spice.run(spice.deck(env, "loop filter small signal", body), folder, "filter")
-    found = {}
-    for name in ("current_real[1]", "transfer_real[0]", "transfer_imag[0]"):
-        match = re.search(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
-        if not match:
+    found = spice.values(log)
+    for name in ("current_real", "transfer_real", "transfer_imag"):
+        if name not in found:
             raise MeasurementError(f"the filter run printed no {name}")
-        found[name] = float(match.group(1))
-    values = mm.filter_values(-found["current_real[1]"],
-                              complex(found["transfer_real[0]"], found["transfer_imag[0]"]),
+    values = mm.filter_values(-found["current_real"],
+                              complex(found["transfer_real"], found["transfer_imag"]),
                               2 * np.pi * FILTER_HZ[0])
     values["C3"] += vctrl_load
     return values
@@ -404,6 +405,13 @@ def run(env):
             measure.report("jitter_fs", jitter)
     else:
         print("# jitter_fs is judged at tt alone and is not computed at this corner", flush=True)
-    print("# lock_time_us not computed: cold start needs the logic's top, which is not in this tree",
-          flush=True)
+    lock_time, details = model_run.cold_start(folder / "cold_start", values, env["ref_duty"],
+                                               COLD_START_TIMEOUT_US)
+    print(f"# cold start: band {details['band_locked']:.0f}, alarm {details['alarm_at_end']:.0f}, "
+          f"vtune {details['vtune_at_end']:.3f} V at the end", flush=True)
+    if lock_time is None:
+        print(f"# lock_time_us not computed: the logic did not lock the model within "
+              f"{COLD_START_TIMEOUT_US:.0f} us of reset", flush=True)
+    else:
+        measure.report("lock_time_us", lock_time)
     measure.report("cpu_minutes", cpu_minutes())

@@ -13,11 +13,20 @@ BENCH = ROOT / "benches" / "model_tb.sv"
 CODE_NAMES = ("a_rise", "b_rise", "a_fall", "b_fall", "detector")
 
 
-def sources():
+def model_sources():
     found = sorted((ROOT / "model").glob("*.sv"))
     if not any(path.name == "pll_model.sv" for path in found):
         raise MeasurementError("model/pll_model.sv is missing")
     return found + [BENCH]
+
+
+# Icarus makes such a process sensitive to the whole vector, which changes no result
+BENIGN = "sorry: constant selects in always_* processes are not fully supported"
+
+
+def unexpected(messages):
+    """Compiler messages other than the one that Icarus gives for a bit select in always_comb."""
+    return [line for line in messages.splitlines() if line.strip() and BENIGN not in line]
 
 
 def parameter_text(parameters):
@@ -56,7 +65,7 @@ def simulate(folder, parameters, codes, band, vtune, stop_us, record_us, duty,
     header.write_text(parameter_text(parameters))
     binary = folder / "model.vvp"
     built = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(header)]
-                           + [str(path) for path in sources()], capture_output=True, text=True)
+                           + [str(path) for path in model_sources()], capture_output=True, text=True)
     (folder / "build.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0 or built.stderr.strip():
         raise spice.SimulationError("iverilog failed on the model: " + built.stderr.strip()[-500:])
@@ -83,3 +92,34 @@ def simulate(folder, parameters, codes, band, vtune, stop_us, record_us, duty,
         phase_record = measure.load(folder / "phase.txt")
         phase_record["time"] = phase_record["time"] * 1e-9
     return values, edges, phase_record
+
+
+def cold_start(folder, parameters, duty, timeout_us):
+    """Reset to locked of the logic's top around the fitted model, in microseconds, or None
+    when the logic does not lock within the time-out."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    logic = sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(path.name == "eskquad_logic.sv" for path in logic):
+        raise MeasurementError("rtl/eskquad_logic.sv, the logic's top, is missing")
+    header = folder / "parameters.svh"
+    header.write_text(parameter_text(parameters))
+    binary = folder / "cold_start.vvp"
+    bench = ROOT / "benches" / "cold_start_tb.sv"
+    sources = [path for path in model_sources() if path != BENCH] + logic + [bench]
+    built = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(header)]
+                           + [str(path) for path in sources], capture_output=True, text=True)
+    (folder / "build.log").write_text(built.stdout + built.stderr)
+    if built.returncode != 0 or unexpected(built.stderr):
+        raise spice.SimulationError("iverilog failed on the cold start: " + built.stderr.strip()[-500:])
+    result = subprocess.run(["vvp", "-n", str(binary), f"+duty={duty:.6f}", f"+timeout_us={timeout_us:.3f}"],
+                            capture_output=True, text=True, cwd=folder)
+    (folder / "cold_start.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^(error|warning)", result.stdout + result.stderr,
+                                           re.IGNORECASE | re.MULTILINE):
+        raise spice.SimulationError("cold start run failed: " + (result.stdout + result.stderr)[-500:])
+    values = spice.values(result.stdout)
+    for name in ("band_locked", "alarm_at_end", "vtune_at_end"):
+        if name not in values:
+            raise MeasurementError(f"the cold start printed no {name}")
+    return values.get("lock_time_us"), values
