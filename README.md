@@ -76,6 +76,31 @@ made the mismatch samples and the detector's readings before DPA worse
 (doc/notes/quadrupler-mismatch-defaults.md). Every unmet row stands in `signoff/pending` with its
 cause.
 
+## Model
+
+`model/` holds a real-number model of every block in SystemVerilog, one module a block, closed
+into the loop by `model/pll_model.sv`. The oscillator integrates its phase in cycles and puts an
+edge at every half cycle, and the filter takes the pump's current by fourth-order Runge-Kutta
+steps of at most 0.1 ns that begin at every change of the current, so each cycle's charge is
+exact. Every fitted figure is a parameter of `pll_model`, with a typical default.
+
+| Block | Fitted at each corner from | Parameters |
+|---|---|---|
+| quadrupler | code sweep of the transistor quadrupler, the dpa RTL on the fitted tables, one transistor correction | dtc offset, step and path delay of each edge |
+| period_detector | the same sweep | offset, step, reading errors |
+| pfd, charge_pump | operating points of the pump at 0.35, 0.6 and 0.85 V, pfd and pump transients at 0 and 20 ps of lead, ripple runs | gain, mismatch, leakage, reset pulse, skew, supply sensitivity |
+| loop_filter | two small-signal runs of the drawn filter | R1, C1, C2, R3, C3 |
+| vco | oscillator runs in the bands of a binary search, at three tuning voltages and at two supplies | band table, Kvco and its curvature, pushing |
+| clock_regulator | ripple runs at 1, 5 and 20 MHz at the trough | rejection |
+| reference, divider and output stages | the reference buffer on its rail at two voltages | ps/mV on vdd_clk |
+
+`python3 benches/characterise.py model` (bench model) makes these fits and then runs the model for
+the spurs at 156.25, 312.5 and 625 MHz on the oscillator's phase, the supply-induced jitter at
+clk_out for 10 mV at 1, 2, 5, 10 and 20 MHz against the same run without ripple, and the cold
+start of the logic's top around the model. The loop bench runs the model fitted in the same
+command on the settling run's reference step and prints step_mismatch_pct. `make model-lint`
+lints the model in Icarus and Verilator.
+
 ## Sign-off
 
 The project needs the command `signoff`, which runs every bench of `signoff/eskquad.toml` at the
