@@ -135,6 +135,22 @@ def highest(env, temp, label):
     return passed
 
 
+def output_path_sensitivity(env, settle):
+    """Change of the output buffer's delay per mV of vdd_clk, from two runs 10 mV either side."""
+    vdd_clk = 0.87 * env["vdd"]
+    offsets = [-0.01, 0.01]
+    delays = []
+    for offset in offsets:
+        data, _ = simulate(env, VCO, settle + 12 * OUTPUT_PERIOD, ["i3p", "i3n", "clk_out"],
+                           f"supply_{offset * 1e3:+.0f}mv", enable=f"venable en_s 0 {vdd_clk}",
+                           clk_offset=offset, start=settle)
+        t = data["time"]
+        edges = dm.rising(t, data["v(clk_out)"], vdd_clk / 2)
+        delays.append(dm.chain_delay(edges, dm.rising(t, data["v(i3p)"] - data["v(i3n)"], 0.0),
+                                     start=settle))
+    return abs(dm.slope(np.array(offsets) * 1e3, np.array(delays) * 1e12))
+
+
 def main():
     env = spice.environment()
     vdd = env["vdd"]
@@ -180,17 +196,7 @@ def main():
     measure.report("div5_power_mw", -(values["i_vdd_div5"] * vdd + values["i_vdd_clk_div5"] * vdd_clk) * 1e3)
     measure.report("output_power_mw", -values["i_vdd_clk_out"] * vdd_clk * 1e3)
 
-    offsets = [-0.01, 0.01]
-    delays = []
-    for offset in offsets:
-        data, _ = simulate(env, VCO, settle + 12 * OUTPUT_PERIOD, ["i3p", "i3n", "clk_out"],
-                           f"supply_{offset * 1e3:+.0f}mv", enable=f"venable en_s 0 {vdd_clk}",
-                           clk_offset=offset, start=settle)
-        t = data["time"]
-        edges = dm.rising(t, data["v(clk_out)"], vdd_clk / 2)
-        delays.append(dm.chain_delay(edges, dm.rising(t, data["v(i3p)"] - data["v(i3n)"], 0.0),
-                                     start=settle))
-    measure.report("out_path_ps_per_mv", abs(dm.slope(np.array(offsets) * 1e3, np.array(delays) * 1e12)))
+    measure.report("out_path_ps_per_mv", output_path_sensitivity(env, settle))
     netlist = Path(env["netlist"]).read_text()
     for cell in ("div2_cml", "div5", "output_buffer"):
         measure.report(f"{cell}_mosfets", spice.mosfets(netlist, cell))

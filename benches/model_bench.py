@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+import div5
 import fits
 import measure
 import model_measure as mm
@@ -34,6 +35,7 @@ PFD_CYCLES = 16
 PFD_MEASURED = 8
 CYCLE = 1.6e-9
 FILTER_HZ = (38e6, 1e9)
+DIVIDER_SETTLE = 6e-9
 
 # the oscillator's vctrl input and its wire, as the loop decks' stand-in has them
 VCTRL_LOAD = 108e-15
@@ -199,8 +201,8 @@ def pump(env, folder, vtune, ripple=True):
 
 
 def supply(env, folder):
-    """Smallest regulator rejection at the trough of 10 mV ripple over 1, 5 and 20 MHz, and the
-    reference buffer's delay change per mV of its rail."""
+    """Smallest regulator rejection at the trough of 10 mV ripple over 1, 5 and 20 MHz, the
+    reference buffer's delay change per mV of its rail, and the output path's per mV of vdd_clk."""
     local = moved(env, folder)
     rejections = []
     for frequency in REGULATOR_HZ:
@@ -214,7 +216,9 @@ def supply(env, folder):
         delays[sign] = regulator.edge_delays(local, wave, level)
     per_mv = [abs(delays[1][edge] - delays[-1][edge]) / (2 * RAIL_STEP * 1e3) * 1e12
               for edge in ("rise", "fall")]
-    return {"rejection_db": float(min(rejections)), "stage_ps_per_mv": float(max(per_mv))}
+    output = div5.output_path_sensitivity(local, DIVIDER_SETTLE)
+    return {"rejection_db": float(min(rejections)), "stage_ps_per_mv": float(max(per_mv)),
+            "output_ps_per_mv": float(output)}
 
 
 def loop_filter(env, folder, vctrl_load=0.0):
@@ -280,7 +284,7 @@ def parameters(env, oscillator_fit, quad, pump_fit, supply_fit=None, filter_fit=
             "PUSHING": oscillator_fit["pushing"],
             "REFERENCE_PS_PER_MV": supply_fit["stage_ps_per_mv"],
             "FEEDBACK_PS_PER_MV": supply_fit["stage_ps_per_mv"],
-            "OUTPUT_PS_PER_MV": supply_fit["stage_ps_per_mv"],
+            "OUTPUT_PS_PER_MV": supply_fit["output_ps_per_mv"],
         })
     for index, name in enumerate(names):
         result[f"OFFSET_{name}"] = quad["offsets"][index] * 1e9
@@ -367,6 +371,7 @@ def report_fit(fitted):
     measure.report("pfd_static_offset_ps", pump_fit["static_offset"] * 1e12)
     measure.report("regulator_rejection_db", supply_fit["rejection_db"])
     measure.report("stage_ps_per_mv_rail", supply_fit["stage_ps_per_mv"])
+    measure.report("output_path_ps_per_mv", supply_fit["output_ps_per_mv"])
     for index, name in enumerate(qc.EDGES):
         measure.report(f"dtc_offset_{name}_ps", quad["offsets"][index] * 1e12)
         measure.report(f"dtc_step_{name}_ps", quad["steps"][index] * 1e12)
@@ -376,8 +381,8 @@ def report_fit(fitted):
     for name, value in fitted["filter"].items():
         unit, scale = ("pf", 1e12) if name.startswith("C") else ("kohm", 1e-3)
         measure.report(f"filter_{name.lower()}_{unit}", value * scale)
-    print("# reference, divider and output stages on vdd_clk take the reference buffer's measured "
-          "ps/mV on its rail; the dtc, div5 and output_buffer sensitivities are not measured in "
+    print("# the reference and divider paths on vdd_clk take the reference buffer's measured ps/mV "
+          "on its rail, so they cancel; the dtc's and div5's own sensitivities are not measured in "
           "this command", flush=True)
 
 

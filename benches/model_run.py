@@ -36,7 +36,8 @@ def parameter_text(parameters):
         value = float(value)
         if not np.isfinite(value):
             raise MeasurementError(f"model parameter {name} is not finite")
-        items.append(f".{name}({value:.12g})")
+        # an exponent keeps every value a real literal, never a 32-bit integer
+        items.append(f".{name}({value:.12e})")
     return "`define MODEL_PARAMETERS " + ", ".join(items) + "\n"
 
 
@@ -51,7 +52,10 @@ def read_edges(path):
         words = line.split()
         if len(words) != 2 or words[0] not in found:
             raise MeasurementError(f"{path}: unreadable line {line!r}")
-        found[words[0]].append(float(words[1]) * 1e-9)
+        try:
+            found[words[0]].append(float(words[1]) * 1e-9)
+        except ValueError as error:
+            raise MeasurementError(f"{path}: unreadable line {line!r}") from error
     return {name: np.array(times) for name, times in found.items()}
 
 

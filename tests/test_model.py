@@ -225,3 +225,35 @@ def test_filter_values_reject_a_wrong_transfer():
         mm.filter_values(1e-3, 0.5 / (1 + 1j * omega * 4e-9), omega)
     with pytest.raises(MeasurementError):
         mm.filter_values(0.0, 1 / (1 + 1j * omega * 4e-9), omega)
+
+
+def test_edge_file_is_read_in_seconds_and_rejects_garbled_lines(tmp_path):
+    import model_run
+
+    path = tmp_path / "edges.txt"
+    path.write_text("r 1.500000\nf 1.520000\no 2.000000\nr 3.100000\n")
+    edges = model_run.read_edges(path)
+    assert edges["r"] == pytest.approx([1.5e-9, 3.1e-9])
+    assert edges["f"] == pytest.approx([1.52e-9])
+    assert edges["o"] == pytest.approx([2.0e-9])
+    path.write_text("r 1.500000\nx 1.520000\n")
+    with pytest.raises(MeasurementError):
+        model_run.read_edges(path)
+    path.write_text("r 1.5 2.0\n")
+    with pytest.raises(MeasurementError):
+        model_run.read_edges(path)
+    path.write_text("r 1.5x\n")
+    with pytest.raises(MeasurementError):
+        model_run.read_edges(path)
+    with pytest.raises(MeasurementError):
+        model_run.read_edges(tmp_path / "missing.txt")
+
+
+def test_parameters_reach_the_model_as_one_macro():
+    import model_run
+
+    text = model_run.parameter_text({"KVCO": -1.75e8, "PUMP_MISMATCH": 0.004})
+    assert text == ("`define MODEL_PARAMETERS .KVCO(-1.750000000000e+08), "
+                    ".PUMP_MISMATCH(4.000000000000e-03)\n")
+    with pytest.raises(MeasurementError):
+        model_run.parameter_text({"KVCO": float("inf")})
