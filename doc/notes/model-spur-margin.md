@@ -1,0 +1,13 @@
+# Model: no pump fault reaches the spur limit
+
+The circuit fault that moves a row of the model was first meant to be a mis-sized pump switch,
+caught by the 625 MHz spur. The model with the typical defaults and 67 % up and down mismatch,
+which a replica source drawn at half instead of a quarter of the main one would give, puts the
+625 MHz spur at -93.5 dBc, against -170 dBc at the measured 0.02 % and a limit of -42 dBc. On the
+oscillator's phase a -42 dBc sideband at 625 MHz needs about 57 mV of vctrl ripple at that
+frequency, which the pump's 200 uA cannot make through C2 and the R3 C3 pole. The 156.25 and
+312.5 MHz spurs behave alike, about -60 dBc for the 640 ps spread of 45 % duty without DPA.
+
+The fault aimed at the model therefore returns the regulator's second reference filter capacitor
+to vdd instead of vss. The reference then follows the ripple, the regulator's rejection at slow
+falls from 29 dB to -0.4 dB, and the model's supply-induced jitter at slow rises past 6 ps.
