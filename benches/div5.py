@@ -136,7 +136,8 @@ def highest(env, temp, label):
 
 
 def output_path_sensitivity(env, settle):
-    """Change of the output buffer's delay per mV of vdd_clk, from two runs 10 mV either side."""
+    """Signed change of the output buffer's delay per mV of vdd_clk, from two runs 10 mV
+    either side."""
     vdd_clk = 0.87 * env["vdd"]
     offsets = [-0.01, 0.01]
     delays = []
@@ -148,7 +149,7 @@ def output_path_sensitivity(env, settle):
         edges = dm.rising(t, data["v(clk_out)"], vdd_clk / 2)
         delays.append(dm.chain_delay(edges, dm.rising(t, data["v(i3p)"] - data["v(i3n)"], 0.0),
                                      start=settle))
-    return abs(dm.slope(np.array(offsets) * 1e3, np.array(delays) * 1e12))
+    return dm.slope(np.array(offsets) * 1e3, np.array(delays) * 1e12)
 
 
 def main():
@@ -196,7 +197,7 @@ def main():
     measure.report("div5_power_mw", -(values["i_vdd_div5"] * vdd + values["i_vdd_clk_div5"] * vdd_clk) * 1e3)
     measure.report("output_power_mw", -values["i_vdd_clk_out"] * vdd_clk * 1e3)
 
-    measure.report("out_path_ps_per_mv", output_path_sensitivity(env, settle))
+    measure.report("out_path_ps_per_mv", abs(output_path_sensitivity(env, settle)))
     netlist = Path(env["netlist"]).read_text()
     for cell in ("div2_cml", "div5", "output_buffer"):
         measure.report(f"{cell}_mosfets", spice.mosfets(netlist, cell))

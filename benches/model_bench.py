@@ -34,7 +34,7 @@ PFD_LEAD = 20e-12
 PFD_CYCLES = 16
 PFD_MEASURED = 8
 CYCLE = 1.6e-9
-FILTER_HZ = (38e6, 1e9)
+FILTER_HZ = (38e6, 100e6)
 DIVIDER_SETTLE = 6e-9
 
 # the oscillator's vctrl input and its wire, as the loop decks' stand-in has them
@@ -214,10 +214,12 @@ def supply(env, folder):
         level = rail + sign * RAIL_STEP
         wave = regulator.buffer_edges(local, f"vsup vdd_clk 0 dc {level}\n", f"rail_{sign:+d}")
         delays[sign] = regulator.edge_delays(local, wave, level)
-    per_mv = [abs(delays[1][edge] - delays[-1][edge]) / (2 * RAIL_STEP * 1e3) * 1e12
+    # signed, so that the model adds the paths with their directions; a stage's delay falls
+    # as its rail rises
+    per_mv = [(delays[1][edge] - delays[-1][edge]) / (2 * RAIL_STEP * 1e3) * 1e12
               for edge in ("rise", "fall")]
     output = div5.output_path_sensitivity(local, DIVIDER_SETTLE)
-    return {"rejection_db": float(min(rejections)), "stage_ps_per_mv": float(max(per_mv)),
+    return {"rejection_db": float(min(rejections)), "stage_ps_per_mv": float(measure.worst(per_mv)),
             "output_ps_per_mv": float(output)}
 
 
@@ -244,7 +246,7 @@ print current_real
             raise MeasurementError(f"the filter run printed no {name}")
     values = mm.filter_values(-found["current_real"],
                               complex(found["transfer_real"], found["transfer_imag"]),
-                              2 * np.pi * FILTER_HZ[0])
+                              2 * np.pi * FILTER_HZ[0], 2 * np.pi * FILTER_HZ[1])
     values["C3"] += vctrl_load
     return values
 
@@ -383,7 +385,8 @@ def report_fit(fitted):
         measure.report(f"filter_{name.lower()}_{unit}", value * scale)
     print("# the reference and divider paths on vdd_clk take the reference buffer's measured ps/mV "
           "on its rail, so they cancel; the dtc's and div5's own sensitivities are not measured in "
-          "this command", flush=True)
+          "this command, and the pump's current is taken to rise with vdd, its ripple run giving "
+          "only the amplitude", flush=True)
 
 
 def run(env):

@@ -187,20 +187,23 @@ def folded_offset(reference, feedback, after, period=PFD_PERIOD):
 FILTER_NOMINAL = {"R1": 3.9e3, "C1": 65e-12, "C2": 3.2e-12, "R3": 2.6e3, "C3": 1.6e-12}
 
 
-def filter_values(conductance, transfer, omega):
-    """Filter values at a corner from two small-signal figures of the drawn filter: the real
-    part of its input admittance far above every pole, which is 1 / R1 + 1 / R3, and the
-    transfer from vtune to vctrl at omega, whose inverse is 1 + j omega R3 C3. Resistors and
-    capacitors each scale by one factor, because each kind is one kit device."""
+def filter_values(conductance, transfer, omega, omega_conductance):
+    """Filter values at a corner from two small-signal figures of the drawn filter: the transfer
+    from vtune to vctrl at omega, whose inverse is 1 + j omega R3 C3, and the real part of the
+    input admittance at omega_conductance, which is 1 / R1 plus the R3 C3 branch's share of
+    1 / R3. That frequency lies far above the R1 C1 zero and far below where the capacitors'
+    series resistance shows. Resistors and capacitors each scale by one factor, because each
+    kind is one kit device."""
     transfer = complex(transfer)
-    if not conductance > 0 or transfer == 0 or not omega > 0:
+    if not conductance > 0 or transfer == 0 or not omega > 0 or not omega_conductance > 0:
         raise MeasurementError("filter figures missing or not positive")
     nominal = FILTER_NOMINAL
-    resistance = (1 / nominal["R1"] + 1 / nominal["R3"]) / conductance
     tau = (1 / transfer).imag / omega
     if not tau > 0 or abs((1 / transfer).real - 1) > 0.05:
         raise MeasurementError("vctrl does not follow vtune through one pole")
-    r3 = nominal["R3"] * resistance
+    share = (omega_conductance * tau) ** 2 / (1 + (omega_conductance * tau) ** 2)
+    r3 = (nominal["R3"] / nominal["R1"] + share) / conductance
+    resistance = r3 / nominal["R3"]
     capacitance = tau / r3 / nominal["C3"]
     return {"R1": nominal["R1"] * resistance, "C1": nominal["C1"] * capacitance,
             "C2": nominal["C2"] * capacitance, "R3": r3, "C3": tau / r3}

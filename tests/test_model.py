@@ -209,7 +209,9 @@ def test_difference_needs_matching_trains():
 def test_filter_values_at_a_corner():
     r1, r3, c3 = 3.9e3 * 1.1, 2.6e3 * 1.1, 1.6e-12 * 0.9
     omega = 2 * np.pi * 38e6
-    found = mm.filter_values(1 / r1 + 1 / r3, 1 / (1 + 1j * omega * r3 * c3), omega)
+    high = 2 * np.pi * 100e6
+    conductance = 1 / r1 + (1 / (r3 + 1 / (1j * high * c3))).real
+    found = mm.filter_values(conductance, 1 / (1 + 1j * omega * r3 * c3), omega, high)
     assert found["R1"] == pytest.approx(r1)
     assert found["R3"] == pytest.approx(r3)
     assert found["C3"] == pytest.approx(c3)
@@ -219,12 +221,13 @@ def test_filter_values_at_a_corner():
 
 def test_filter_values_reject_a_wrong_transfer():
     omega = 2 * np.pi * 38e6
+    high = 2 * np.pi * 100e6
     with pytest.raises(MeasurementError):
-        mm.filter_values(1e-3, 1 / (1 - 1j * omega * 4e-9), omega)
+        mm.filter_values(1e-3, 1 / (1 - 1j * omega * 4e-9), omega, high)
     with pytest.raises(MeasurementError):
-        mm.filter_values(1e-3, 0.5 / (1 + 1j * omega * 4e-9), omega)
+        mm.filter_values(1e-3, 0.5 / (1 + 1j * omega * 4e-9), omega, high)
     with pytest.raises(MeasurementError):
-        mm.filter_values(0.0, 1 / (1 + 1j * omega * 4e-9), omega)
+        mm.filter_values(0.0, 1 / (1 + 1j * omega * 4e-9), omega, high)
 
 
 def test_edge_file_is_read_in_seconds_and_rejects_garbled_lines(tmp_path):
