@@ -287,14 +287,16 @@ def model_step(env, fit, codes, fitted, folder, state):
     model_codes = model_bench.model_codes(quad)
     start = first + REFERENCE_EDGE / 2
 
-    # alignment with the pump held off, then the phase that places fb as in the transistor run
+    # alignment with the pump held off, then the phase that places fb as in the transistor run;
+    # the model's reference edges fall at the middle of the deck's, so its step comes as late
     _, edges, _ = model_run.simulate(folder / "model_align", values, model_codes, fit["band"], fit["v0"],
                                      (release + 20e-9) * 1e6, 1.0, env["ref_duty"], first_ns=start * 1e9,
                                      release_ns=1e3)
     offset = model_measure.folded_offset(edges["r"], edges["f"], release)
     phase = -(state["start_offset_ps"] * 1e-12 - offset) * fit["f0"]
     _, edges, _ = model_run.simulate(folder / "model_step", values, model_codes, fit["band"], fit["v0"],
-                                     SETTLE * 1e6, SETTLE * 1e6, env["ref_duty"], step_at_us=STEP_AT * 1e6,
+                                     SETTLE * 1e6, SETTLE * 1e6, env["ref_duty"],
+                                     step_at_us=(STEP_AT + REFERENCE_EDGE / 2) * 1e6,
                                      step_ps=STEP * 1e12, phase=phase, first_ns=start * 1e9,
                                      release_ns=release * 1e9)
     check = lock.first_offset(edges["r"], edges["f"], release)
