@@ -7,7 +7,6 @@ from pathlib import Path
 
 import numpy as np
 
-import div5
 import fits
 import measure
 import model_measure as mm
@@ -27,6 +26,8 @@ RIPPLE_HZ = (1e6, 2e6, 5e6, 10e6, 20e6)
 REGULATOR_HZ = (1e6, 5e6, 20e6)
 SUPPLY_STEP = 0.05
 RAIL_STEP = 0.01
+REFERENCE_AFTER = 1e-9 + 6.4e-9 * 0.9
+DIVIDER_AFTER = 4e-9
 SETTLE_US = 3.0
 COLD_START_TIMEOUT_US = 60.0
 SPUR_RECORD_US = 0.64
@@ -35,7 +36,6 @@ PFD_CYCLES = 16
 PFD_MEASURED = 8
 CYCLE = 1.6e-9
 FILTER_HZ = (38e6, 100e6)
-DIVIDER_SETTLE = 6e-9
 
 # the oscillator's vctrl input and its wire, as the loop decks' stand-in has them
 VCTRL_LOAD = 108e-15
@@ -200,27 +200,42 @@ def pump(env, folder, vtune, ripple=True):
     return result
 
 
-def supply(env, folder):
-    """Smallest regulator rejection at the trough of 10 mV ripple over 1, 5 and 20 MHz, the
-    reference buffer's delay change per mV of its rail, and the output path's per mV of vdd_clk."""
+def load_budget():
+    """The noise budget module, which also holds the transients of the paths' edges."""
+    path = ROOT / "model" / "budget.py"
+    if not path.exists():
+        raise MeasurementError("model/budget.py, which holds the path transients, is missing")
+    spec = importlib.util.spec_from_file_location("budget", path)
+    budget = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(budget)
+    return budget
+
+
+def supply(env, folder, band, vtune):
+    """Smallest regulator rejection at the trough of 10 mV ripple over 1, 5 and 20 MHz, and the
+    signed delay change per mV of vdd_clk of the reference path (buffer, quadrupler at the
+    register defaults, pfd input), the feedback divider and the output path, from the noise
+    budget's edge transients with vdd_clk at its level and 10 mV higher."""
     local = moved(env, folder)
     rejections = []
     for frequency in REGULATOR_HZ:
         ripple_in, ripple_out, _ = regulator.ripple(local, frequency)
         rejections.append(20 * np.log10(ripple_in / ripple_out))
+    budget = load_budget()
     rail = 0.87 * env["vdd"]
-    delays = {}
-    for sign in (-1, 1):
-        level = rail + sign * RAIL_STEP
-        wave = regulator.buffer_edges(local, f"vsup vdd_clk 0 dc {level}\n", f"rail_{sign:+d}")
-        delays[sign] = regulator.edge_delays(local, wave, level)
-    # signed, so that the model adds the paths with their directions; a stage's delay falls
-    # as its rail rises
-    per_mv = [(delays[1][edge] - delays[-1][edge]) / (2 * RAIL_STEP * 1e3) * 1e12
-              for edge in ("rise", "fall")]
-    output = div5.output_path_sensitivity(local, DIVIDER_SETTLE)
-    return {"rejection_db": float(min(rejections)), "stage_ps_per_mv": float(measure.worst(per_mv)),
-            "output_ps_per_mv": float(output)}
+    levels = {"nominal": rail, "raised": rail + RAIL_STEP}
+    reference = {name: budget.reference_transient(local, folder / f"reference_{name}", level)
+                 for name, level in levels.items()}
+    dividers = {name: budget.divider_transient(local, folder / f"dividers_{name}", band, vtune, level)
+                for name, level in levels.items()}
+    sensitivity = {}
+    for path, runs, node, after in (("reference", reference, "v(ref_x4)", REFERENCE_AFTER),
+                                    ("feedback", dividers, "v(fb)", DIVIDER_AFTER),
+                                    ("output", dividers, "v(clk_out)", DIVIDER_AFTER)):
+        edges = {name: budget.edge_times(runs[name], node, levels[name] / 2, after) for name in levels}
+        sensitivity[path] = mm.edge_shift(edges["nominal"], edges["raised"]) / (RAIL_STEP * 1e3) * 1e12
+    return {"rejection_db": float(min(rejections)), **{f"{path}_ps_per_mv": float(value)
+                                                       for path, value in sensitivity.items()}}
 
 
 def loop_filter(env, folder, vctrl_load=0.0):
@@ -284,8 +299,8 @@ def parameters(env, oscillator_fit, quad, pump_fit, supply_fit=None, filter_fit=
             "REJECTION_DB": supply_fit["rejection_db"],
             "PUMP_SUPPLY_PER_V": pump_fit["supply_per_v"],
             "PUSHING": oscillator_fit["pushing"],
-            "REFERENCE_PS_PER_MV": supply_fit["stage_ps_per_mv"],
-            "FEEDBACK_PS_PER_MV": supply_fit["stage_ps_per_mv"],
+            "REFERENCE_PS_PER_MV": supply_fit["reference_ps_per_mv"],
+            "FEEDBACK_PS_PER_MV": supply_fit["feedback_ps_per_mv"],
             "OUTPUT_PS_PER_MV": supply_fit["output_ps_per_mv"],
         })
     for index, name in enumerate(names):
@@ -327,17 +342,14 @@ def supply_jitter(env, folder, values, codes, band, vtune):
     return max(worst)
 
 
-def noise_budget(env, folder, values):
-    """Integrated jitter from the noise budget, where the tree has it."""
-    path = ROOT / "model" / "budget.py"
-    if not path.exists():
-        print("# jitter_fs not computed: model/budget.py, the noise budget, is not in this tree",
-              flush=True)
-        return None
-    spec = importlib.util.spec_from_file_location("budget", path)
-    budget = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(budget)
-    estimate = budget.estimate(env, folder, values)
+def noise_budget(env, folder, fitted):
+    """Integrated jitter from the noise budget, with the loop fitted here."""
+    oscillator_fit, pump_fit, filter_fit = fitted["oscillator"], fitted["pump"], fitted["filter"]
+    loop = {"kvco_hz_per_v": oscillator_fit["kvco"], "band": oscillator_fit["band"],
+            "v0": oscillator_fit["v0"], "icp_a": pump_fit["gain"], "r1_ohm": filter_fit["R1"],
+            "c1_f": filter_fit["C1"], "c2_f": filter_fit["C2"], "r3_ohm": filter_fit["R3"],
+            "c3_f": filter_fit["C3"]}
+    estimate = load_budget().estimate(env, folder, loop)
     if "jitter_fs" not in estimate:
         raise MeasurementError("the noise budget gave no jitter_fs")
     return float(estimate["jitter_fs"])
@@ -348,7 +360,7 @@ def fit_all(env, folder):
     oscillator_fit = oscillator(env, folder / "oscillator")
     quad = quadrupler(env, folder / "quadrupler")
     pump_fit = pump(env, folder / "pump", oscillator_fit["v0"])
-    supply_fit = supply(env, folder / "supply")
+    supply_fit = supply(env, folder / "supply", oscillator_fit["band"], oscillator_fit["v0"])
     filter_fit = loop_filter(env, folder / "filter", VCTRL_LOAD)
     values = parameters(env, oscillator_fit, quad, pump_fit, supply_fit, filter_fit)
     return {"oscillator": oscillator_fit, "quadrupler": quad, "pump": pump_fit, "supply": supply_fit,
@@ -372,8 +384,8 @@ def report_fit(fitted):
     measure.report("pfd_reset_ps", pump_fit["reset"] * 1e12)
     measure.report("pfd_static_offset_ps", pump_fit["static_offset"] * 1e12)
     measure.report("regulator_rejection_db", supply_fit["rejection_db"])
-    measure.report("stage_ps_per_mv_rail", supply_fit["stage_ps_per_mv"])
-    measure.report("output_path_ps_per_mv", supply_fit["output_ps_per_mv"])
+    for path in ("reference", "feedback", "output"):
+        measure.report(f"{path}_path_ps_per_mv", supply_fit[f"{path}_ps_per_mv"])
     for index, name in enumerate(qc.EDGES):
         measure.report(f"dtc_offset_{name}_ps", quad["offsets"][index] * 1e12)
         measure.report(f"dtc_step_{name}_ps", quad["steps"][index] * 1e12)
@@ -383,10 +395,8 @@ def report_fit(fitted):
     for name, value in fitted["filter"].items():
         unit, scale = ("pf", 1e12) if name.startswith("C") else ("kohm", 1e-3)
         measure.report(f"filter_{name.lower()}_{unit}", value * scale)
-    print("# the reference and divider paths on vdd_clk take the reference buffer's measured ps/mV "
-          "on its rail, so they cancel; the dtc's and div5's own sensitivities are not measured in "
-          "this command, and the pump's current is taken to rise with vdd, its ripple run giving "
-          "only the amplitude", flush=True)
+    print("# the pump's current is taken to rise with vdd, its ripple run giving only the amplitude",
+          flush=True)
 
 
 def run(env):
@@ -408,9 +418,7 @@ def run(env):
     measure.report("supply_jitter_pp_ps", supply_jitter(env, folder, values, codes, band, vtune) * 1e12)
 
     if env["corner"] == "tt":
-        jitter = noise_budget(env, folder / "budget", values)
-        if jitter is not None:
-            measure.report("jitter_fs", jitter)
+        measure.report("jitter_fs", noise_budget(env, folder / "budget", fitted))
     else:
         print("# jitter_fs is judged at tt alone and is not computed at this corner", flush=True)
     lock_time, details = model_run.cold_start(folder / "cold_start", values, env["ref_duty"],

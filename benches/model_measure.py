@@ -55,6 +55,19 @@ def tie_pp(edges):
     return measure.spread(edges - (slope * index + intercept))
 
 
+def edge_shift(nominal, moved):
+    """Mean time shift of the edges of one run against another's, edge for edge."""
+    nominal = np.asarray(nominal, dtype=float)
+    moved = np.asarray(moved, dtype=float)
+    count = min(nominal.size, moved.size)
+    if count < 2 or not (np.all(np.isfinite(nominal)) and np.all(np.isfinite(moved))):
+        raise MeasurementError("an edge shift needs two or more finite edges in each run")
+    shift = moved[:count] - nominal[:count]
+    if np.max(np.abs(shift)) > 0.25 * np.min(np.diff(nominal[:count])):
+        raise MeasurementError("the two runs' edges are not edge for edge")
+    return float(np.mean(shift))
+
+
 def difference_pp(edges, baseline):
     """Peak-to-peak of the time difference between two runs' edge trains, edge for edge, less
     its straight-line fit, which is the part that the one run's disturbance adds."""

@@ -260,3 +260,13 @@ def test_parameters_reach_the_model_as_one_macro():
                     ".PUMP_MISMATCH(4.000000000000e-03)\n")
     with pytest.raises(MeasurementError):
         model_run.parameter_text({"KVCO": float("inf")})
+
+
+def test_edge_shift_keeps_its_sign():
+    nominal = np.arange(10) * 1.6e-9 + 0.3e-9
+    assert mm.edge_shift(nominal, nominal + 2.3e-12) == pytest.approx(2.3e-12)
+    assert mm.edge_shift(nominal, nominal[:8] - 1.1e-12) == pytest.approx(-1.1e-12)
+    with pytest.raises(MeasurementError):
+        mm.edge_shift(nominal, nominal[1:])
+    with pytest.raises(MeasurementError):
+        mm.edge_shift(nominal[:1], nominal[:1])
