@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+import div5
 import fits
 import measure
 import model_measure as mm
@@ -28,6 +29,7 @@ SUPPLY_STEP = 0.05
 RAIL_STEP = 0.01
 REFERENCE_AFTER = 1e-9 + 6.4e-9 * 0.9
 DIVIDER_AFTER = 4e-9
+DIVIDER_SETTLE = 6e-9
 SETTLE_US = 3.0
 COLD_START_TIMEOUT_US = 60.0
 SPUR_RECORD_US = 0.64
@@ -214,8 +216,9 @@ def load_budget():
 def supply(env, folder, band, vtune):
     """Smallest regulator rejection at the trough of 10 mV ripple over 1, 5 and 20 MHz, and the
     signed delay change per mV of vdd_clk of the reference path (buffer, quadrupler at the
-    register defaults, pfd input), the feedback divider and the output path, from the noise
-    budget's edge transients with vdd_clk at its level and 10 mV higher."""
+    register defaults, pfd input) and the feedback divider, from the noise budget's edge
+    transients with vdd_clk at its level and 10 mV higher, and of the output path from the div5
+    bench's runs 10 mV either side."""
     local = moved(env, folder)
     rejections = []
     for frequency in REGULATOR_HZ:
@@ -230,10 +233,13 @@ def supply(env, folder, band, vtune):
                 for name, level in levels.items()}
     sensitivity = {}
     for path, runs, node, after in (("reference", reference, "v(ref_x4)", REFERENCE_AFTER),
-                                    ("feedback", dividers, "v(fb)", DIVIDER_AFTER),
-                                    ("output", dividers, "v(clk_out)", DIVIDER_AFTER)):
+                                    ("feedback", dividers, "v(fb)", DIVIDER_AFTER)):
         edges = {name: budget.edge_times(runs[name], node, levels[name] / 2, after) for name in levels}
         sensitivity[path] = mm.edge_shift(edges["nominal"], edges["raised"]) / (RAIL_STEP * 1e3) * 1e12
+
+    # the output dividers need longer to start at slow than the budget's transient gives them,
+    # so the output path comes from the div5 bench's own runs
+    sensitivity["output"] = div5.output_path_sensitivity(local, DIVIDER_SETTLE)
     return {"rejection_db": float(min(rejections)), **{f"{path}_ps_per_mv": float(value)
                                                        for path, value in sensitivity.items()}}
 

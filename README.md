@@ -120,14 +120,18 @@ exact. Every fitted figure is a parameter of `pll_model`, with a typical default
 | loop_filter | two small-signal runs of the drawn filter | R1, C1, C2, R3, C3 |
 | vco | oscillator runs in the bands of a binary search, at three tuning voltages and at two supplies | band table, Kvco and its curvature, pushing |
 | clock_regulator | ripple runs at 1, 5 and 20 MHz at the trough | rejection |
-| reference, divider and output stages | the reference buffer on its rail at two voltages | ps/mV on vdd_clk |
+| reference, feedback and output paths | the noise budget's edge transients with vdd_clk at its level and 10 mV higher, the div5 bench's output runs 10 mV either side | signed ps/mV on vdd_clk |
 
 `python3 benches/characterise.py model` (bench model) makes these fits and then runs the model for
 the spurs at 156.25, 312.5 and 625 MHz on the oscillator's phase, the supply-induced jitter at
 clk_out for 10 mV at 1, 2, 5, 10 and 20 MHz against the same run without ripple, and the cold
-start of the logic's top around the model. The loop bench runs the model fitted in the same
-command on the settling run's reference step and prints step_mismatch_pct. `make model-lint`
-lints the model in Icarus and Verilator.
+start of the logic's top around the model. At typical it also calls the noise budget with the
+fitted loop for jitter_fs. Where the dpa RTL does not converge on the fitted quadrupler (slow,
+with range_exhausted), the spur rows are not computed and the supply rows run on the register
+defaults' edges. The loop bench runs the model fitted in the same command on the settling run's
+reference step, from the same fb offset at release, and prints step_mismatch_pct, the largest
+difference of the two runs' PFD error responses (each less its mean over the 16 cycles before the
+step). `make model-lint` lints the model in Icarus and Verilator.
 
 ## Sign-off
 
