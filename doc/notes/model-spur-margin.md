@@ -8,6 +8,8 @@ oscillator's phase a -42 dBc sideband at 625 MHz needs about 57 mV of vctrl ripp
 frequency, which the pump's 200 uA cannot make through C2 and the R3 C3 pole. The 156.25 and
 312.5 MHz spurs behave alike, about -60 dBc for the 640 ps spread of 45 % duty without DPA.
 
-The fault aimed at the model therefore returns the regulator's second reference filter capacitor
-to vdd instead of vss. The reference then follows the ripple, the regulator's rejection at slow
-falls from 29 dB to -0.4 dB, and the model's supply-induced jitter at slow rises past 6 ps.
+The supply-induced jitter row, the other candidate, already fails at slow without a fault (see
+the note on the supply jitter at slow). The fault aimed at the model therefore draws both
+capacitors of the regulator's reference filter at 9.4 um instead of 94 um, so that the noise of
+its two 200 kohm resistors reaches vdd_clk up to some megahertz, and through the paths' supply
+sensitivities moves the jitter row at typical.
