@@ -11,5 +11,6 @@ allows 0.05 ps/mV of vdd for the reference path less the divider, and this is ab
 
 The dtc ramps set most of that sensitivity. The figure was measured at the register defaults, and
 the converged codes at slow could not be used because the dpa RTL ends its start read there with
-range_exhausted. No fix is made here. The dtc's replica bias or the regulator's rejection at slow
-has to improve by a factor of about two for the row to be met.
+range_exhausted. No fix is made here. The dtc's supply sensitivity or the regulator's rejection at
+slow has to improve for the row to be met; the model was not run with smaller figures to find by
+how much.
