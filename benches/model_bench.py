@@ -31,6 +31,9 @@ REFERENCE_AFTER = 1e-9 + 6.4e-9 * 0.9
 DIVIDER_AFTER = 4e-9
 DIVIDER_SETTLE = 6e-9
 SETTLE_US = 3.0
+
+# the specification binds supply-induced jitter at the slow corner
+SUPPLY_CORNERS = ("slow",)
 COLD_START_TIMEOUT_US = 60.0
 SPUR_RECORD_US = 0.64
 PFD_LEAD = 20e-12
@@ -57,14 +60,16 @@ def moved(env, folder, **changes):
     return other
 
 
-def oscillator(env, folder):
-    """Band, gain and curve around mid-window, band step and pushing of the transistor oscillator."""
+def oscillator(env, folder, pushing=True):
+    """Band, gain and curve around mid-window, band step and, with pushing, the pushing of the
+    transistor oscillator."""
     fit = fits.fit_oscillator(env, folder / "fit")
-    frequencies = []
-    for sign in (-1, 1):
-        supplied = moved(env, folder / f"supply_{sign:+d}", vdd=env["vdd"] + sign * SUPPLY_STEP)
-        frequencies.append(fits.oscillator_frequency(supplied, supplied["dir"], fit["band"], fit["v0"]))
-    fit["pushing"] = (frequencies[1] - frequencies[0]) / (2 * SUPPLY_STEP)
+    if pushing:
+        frequencies = []
+        for sign in (-1, 1):
+            supplied = moved(env, folder / f"supply_{sign:+d}", vdd=env["vdd"] + sign * SUPPLY_STEP)
+            frequencies.append(fits.oscillator_frequency(supplied, supplied["dir"], fit["band"], fit["v0"]))
+        fit["pushing"] = (frequencies[1] - frequencies[0]) / (2 * SUPPLY_STEP)
     fit["slope_middle"] = fit["kvco"] - 2 * fit["curve"] * (fit["v0"] - fit["middle"])
     return fit
 
@@ -362,11 +367,14 @@ def noise_budget(env, folder, fitted):
 
 
 def fit_all(env, folder):
-    """Every block fit at this corner, and the model parameters, codes and start state."""
-    oscillator_fit = oscillator(env, folder / "oscillator")
+    """Every block fit at this corner, and the model parameters, codes and start state. The
+    supply fits are made only where the supply-induced jitter is judged."""
+    judged = env["corner"] in SUPPLY_CORNERS
+    oscillator_fit = oscillator(env, folder / "oscillator", pushing=judged)
     quad = quadrupler(env, folder / "quadrupler")
-    pump_fit = pump(env, folder / "pump", oscillator_fit["v0"])
-    supply_fit = supply(env, folder / "supply", oscillator_fit["band"], oscillator_fit["v0"])
+    pump_fit = pump(env, folder / "pump", oscillator_fit["v0"], ripple=judged)
+    supply_fit = supply(env, folder / "supply", oscillator_fit["band"], oscillator_fit["v0"]) \
+        if judged else None
     filter_fit = loop_filter(env, folder / "filter", VCTRL_LOAD)
     values = parameters(env, oscillator_fit, quad, pump_fit, supply_fit, filter_fit)
     return {"oscillator": oscillator_fit, "quadrupler": quad, "pump": pump_fit, "supply": supply_fit,
@@ -381,17 +389,18 @@ def report_fit(fitted):
     measure.report("kvco_mhz_per_v", oscillator_fit["kvco"] / 1e6)
     measure.report("kvco_curve_mhz_per_v2", oscillator_fit["curve"] / 1e6)
     measure.report("band_step_mhz", oscillator_fit["band_step"] / 1e6)
-    measure.report("pushing_mhz_per_v", oscillator_fit["pushing"] / 1e6)
     measure.report("pump_current_ua", pump_fit["current"] * 1e6)
     measure.report("pump_gain_ua", pump_fit["gain"] * 1e6)
     measure.report("pump_mismatch_pct", pump_fit["mismatch"] * 100)
     measure.report("pump_leakage_na", pump_fit["leakage"] * 1e9)
-    measure.report("pump_supply_pct_per_10mv", pump_fit["supply_per_v"] * RIPPLE * 100)
     measure.report("pfd_reset_ps", pump_fit["reset"] * 1e12)
     measure.report("pfd_static_offset_ps", pump_fit["static_offset"] * 1e12)
-    measure.report("regulator_rejection_db", supply_fit["rejection_db"])
-    for path in ("reference", "feedback", "output"):
-        measure.report(f"{path}_path_ps_per_mv", supply_fit[f"{path}_ps_per_mv"])
+    if supply_fit is not None:
+        measure.report("pushing_mhz_per_v", oscillator_fit["pushing"] / 1e6)
+        measure.report("pump_supply_pct_per_10mv", pump_fit["supply_per_v"] * RIPPLE * 100)
+        measure.report("regulator_rejection_db", supply_fit["rejection_db"])
+        for path in ("reference", "feedback", "output"):
+            measure.report(f"{path}_path_ps_per_mv", supply_fit[f"{path}_ps_per_mv"])
     for index, name in enumerate(qc.EDGES):
         measure.report(f"dtc_offset_{name}_ps", quad["offsets"][index] * 1e12)
         measure.report(f"dtc_step_{name}_ps", quad["steps"][index] * 1e12)
@@ -401,8 +410,9 @@ def report_fit(fitted):
     for name, value in fitted["filter"].items():
         unit, scale = ("pf", 1e12) if name.startswith("C") else ("kohm", 1e-3)
         measure.report(f"filter_{name.lower()}_{unit}", value * scale)
-    print("# the pump's current is taken to rise with vdd, its ripple run giving only the amplitude",
-          flush=True)
+    if supply_fit is not None:
+        print("# the pump's current is taken to rise with vdd, its ripple run giving only the amplitude",
+              flush=True)
 
 
 def run(env):
@@ -421,7 +431,11 @@ def run(env):
     else:
         print("# spur_156_dbc, spur_312_dbc and spur_625_dbc not computed: no DPA codes at this corner",
               flush=True)
-    measure.report("supply_jitter_pp_ps", supply_jitter(env, folder, values, codes, band, vtune) * 1e12)
+    if fitted["supply"] is not None:
+        measure.report("supply_jitter_pp_ps", supply_jitter(env, folder, values, codes, band, vtune) * 1e12)
+    else:
+        print("# supply_jitter_pp_ps is judged at slow alone and is not computed at this corner",
+              flush=True)
 
     if env["corner"] == "tt":
         measure.report("jitter_fs", noise_budget(env, folder / "budget", fitted))

@@ -125,8 +125,9 @@ exact. Every fitted figure is a parameter of `pll_model`, with a typical default
 `python3 benches/characterise.py model` (bench model) makes these fits and then runs the model for
 the spurs at 156.25, 312.5 and 625 MHz on the oscillator's phase, the supply-induced jitter at
 clk_out for 10 mV at 1, 2, 5, 10 and 20 MHz against the same run without ripple, and the cold
-start of the logic's top around the model. At typical it also calls the noise budget with the
-fitted loop for jitter_fs. Where the dpa RTL does not converge on the fitted quadrupler (slow,
+start of the logic's top around the model. The supply fits and the supply-induced jitter are made
+at slow alone, where the row is judged, and jitter_fs, from the noise budget with the fitted loop,
+at typical alone. Where the dpa RTL does not converge on the fitted quadrupler (slow,
 with range_exhausted), the spur rows are not computed and the supply rows run on the register
 defaults' edges. The loop bench runs the model fitted in the same command on the settling run's
 reference step, from the same fb offset at release, and prints step_mismatch_pct, the largest
