@@ -134,6 +134,20 @@ reference step, from the same fb offset at release, and prints step_mismatch_pct
 difference of the two runs' PFD error responses (each less its mean over the 16 cycles before the
 step). `make model-lint` lints the model in Icarus and Verilator.
 
+The figures below are the model's, fitted to the schematic, each from one run of
+`signoff sim signoff/eskquad.toml model --corner CORNER --at ref_duty=0.45`. The typical run was
+made before the supply fits were limited to slow, so it also gives a supply figure; the 55 % duty
+was not run. The loop bench's step_mismatch_pct has not been run at any corner.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| spur at 156.25 / 312.5 / 625 MHz after DPA, on the oscillator's phase | -109.0 / -141.4 / -168.9 dBc | not computed: the dpa RTL ends its start read with range_exhausted | -111.5 / -137.7 / -151.2 dBc | at most -42 dBc |
+| supply-induced jitter, 10 mV at the worst of 1, 2, 5, 10 and 20 MHz | 3.87 ps | 8.57 ps at 2 MHz | not computed | at most 6 ps at slow |
+| integrated jitter, 10 kHz to 100 MHz, estimated | 273 fs | | | at most 1.5 ps (stretch 1.2) |
+| cold start, reset to locked | 29.3 us | no lock within 60 us, alarm raised | 29.3 us | stretch, at most 20 us |
+| residual period spread of the quadrupler the model runs on | 1.4 ps | 987 ps (register defaults) | 1.5 ps | |
+| CPU-minutes of the bench | 15.6 | 8.7 | 4.1 | about 10 |
+
 ## Sign-off
 
 The project needs the command `signoff`, which runs every bench of `signoff/eskquad.toml` at the
