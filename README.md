@@ -109,6 +109,50 @@ DPA code dither is not in the estimate. The reference path moved by -2.3 ps/mV w
 vdd_clk at the register defaults, against 0.05 ps/mV in the supply budget, and that carries most of
 the regulator's line.
 
+## Model
+
+`model/` holds a real-number model of every block in SystemVerilog, one module a block, closed
+into the loop by `model/pll_model.sv`. The oscillator integrates its phase in cycles and puts an
+edge at every half cycle, and the filter takes the pump's current by fourth-order Runge-Kutta
+steps of at most 0.1 ns that begin at every change of the current, so each cycle's charge is
+exact. Every fitted figure is a parameter of `pll_model`, with a typical default.
+
+| Block | Fitted at each corner from | Parameters |
+|---|---|---|
+| quadrupler | code sweep of the transistor quadrupler, the dpa RTL on the fitted tables, one transistor correction | dtc offset, step and path delay of each edge |
+| period_detector | the same sweep | offset, step, reading errors |
+| pfd, charge_pump | operating points of the pump at 0.35, 0.6 and 0.85 V, pfd and pump transients at 0 and 20 ps of lead, ripple runs | gain, mismatch, leakage, reset pulse, skew, supply sensitivity |
+| loop_filter | two small-signal runs of the drawn filter | R1, C1, C2, R3, C3 |
+| vco | oscillator runs in the bands of a binary search, at three tuning voltages and at two supplies | band table, Kvco and its curvature, pushing |
+| clock_regulator | ripple runs at 1, 5 and 20 MHz at the trough | rejection |
+| reference, feedback and output paths | the noise budget's edge transients with vdd_clk at its level and 10 mV higher, the div5 bench's output runs 10 mV either side | signed ps/mV on vdd_clk |
+
+`python3 benches/characterise.py model` (bench model) makes these fits and then runs the model for
+the spurs at 156.25, 312.5 and 625 MHz on the oscillator's phase, the supply-induced jitter at
+clk_out for 10 mV at 1, 2, 5, 10 and 20 MHz against the same run without ripple, and the cold
+start of the logic's top around the model. The supply fits and the supply-induced jitter are made
+at slow alone, where the row is judged, and jitter_fs, from the noise budget with the fitted loop,
+at typical alone. Where the dpa RTL does not converge on the fitted quadrupler (slow,
+with range_exhausted), the spur rows are not computed and the supply rows run on the register
+defaults' edges. The loop bench runs the model fitted in the same command on the settling run's
+reference step, from the same fb offset at release, and prints step_mismatch_pct, the largest
+difference of the two runs' PFD error responses (each less its mean over the 16 cycles before the
+step). `make model-lint` lints the model in Icarus and Verilator.
+
+The figures below are the model's, fitted to the schematic, each from one run of
+`signoff sim signoff/eskquad.toml model --corner CORNER --at ref_duty=0.45`. The typical run was
+made before the supply fits were limited to slow, so it also gives a supply figure; the 55 % duty
+was not run. The loop bench's step_mismatch_pct has not been run at any corner.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| spur at 156.25 / 312.5 / 625 MHz after DPA, on the oscillator's phase | -109.0 / -141.4 / -168.9 dBc | not computed: the dpa RTL ends its start read with range_exhausted | -111.5 / -137.7 / -151.2 dBc | at most -42 dBc |
+| supply-induced jitter, 10 mV at the worst of 1, 2, 5, 10 and 20 MHz | 3.87 ps | 8.57 ps at 2 MHz | not computed | at most 6 ps at slow |
+| integrated jitter, 10 kHz to 100 MHz, estimated | 273 fs | | | at most 1.5 ps (stretch 1.2) |
+| cold start, reset to locked | 29.3 us | no lock within 60 us, alarm raised | 29.3 us | stretch, at most 20 us |
+| residual period spread of the quadrupler the model runs on | 1.4 ps | 987 ps (register defaults) | 1.5 ps | |
+| CPU-minutes of the bench | 15.6 | 8.7 | 4.1 | about 10 |
+
 ## Sign-off
 
 The project needs the command `signoff`, which runs every bench of `signoff/eskquad.toml` at the
