@@ -296,7 +296,9 @@ def model_step(env, fit, codes, fitted, folder, state):
                                      (release + 20e-9) * 1e6, 1.0, env["ref_duty"], first_ns=start * 1e9,
                                      release_ns=1e3)
     offset = model_measure.folded_offset(edges["r"], edges["f"], release)
-    phase = -(state["start_offset_ps"] * 1e-12 - offset) * fit["f0"]
+    # fb is moved later by the needed shift modulo its period, as a negative start phase, because
+    # the model's dividers count from the oscillator's first edge and cannot start earlier
+    phase = -(((state["start_offset_ps"] * 1e-12 - offset) * fit["f0"]) % 10.0)
     _, edges, _ = model_run.simulate(folder / "model_step", values, model_codes, fit["band"], fit["v0"],
                                      SETTLE * 1e6, SETTLE * 1e6, env["ref_duty"],
                                      step_at_us=(STEP_AT + REFERENCE_EDGE / 2) * 1e6,
@@ -331,7 +333,12 @@ def run_loop(env, stand_in):
     for name, value in state.items():
         measure.report(name, value)
     measure.report("mosfets", spice.mosfets(flat, "eskquad_settling"))
-    measure.report("step_mismatch_pct", model_step(env, fit, codes, fitted, folder, state))
+    # the model's step is a second measurement on the same run; when it cannot be made, its row
+    # gets no value and fails, while the settling run's figures above still stand
+    try:
+        measure.report("step_mismatch_pct", model_step(env, fit, codes, fitted, folder, state))
+    except (measure.MeasurementError, spice.SimulationError) as error:
+        print(f"# step_mismatch_pct not computed: {error}", flush=True)
     measure.report("cpu_minutes", spice.cpu_minutes())
 
 

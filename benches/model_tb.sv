@@ -73,8 +73,10 @@ module model_tb;
         dut.filter.vtune = vtune_start;
         dut.filter.vzero = vtune_start;
         dut.filter.vctrl = vtune_start;
+        // half cycle k falls at phase k / 2 with k from 1, so a negative start phase holds the
+        // first edge back by whole cycles as well, which the dividers then carry to fb
         dut.oscillator.phase = phase_start;
-        dut.oscillator.next_half = longint'($ceil(2.0 * phase_start + 1.0e-9));
+        dut.oscillator.next_half = (phase_start < 0.0) ? 64'sd1 : longint'($ceil(2.0 * phase_start + 1.0e-9));
         edges_file = $fopen("edges.txt", "w");
         phase_file = $fopen("phase.txt", "w");
         $fdisplay(phase_file, "time phase");
