@@ -174,8 +174,11 @@ on since, so each was checked against the blocks as built where a block exists.
      - After loop release the count error is accumulated across windows without restarting.
        ``locked`` rises only while the total stays within 1 over four windows and falls when it
        later moves by more than 2.
-     - Not built yet: the lock detector belongs to the rest of the logic, and the rule stands in
-       ``signoff/pending``.
+     - ``logic`` bench (``tb/logic_tb.sv`` around the real-number model): pump-dead cases at
+       slow and typical and in the unit bench, where ``locked`` must never rise. The typical case
+       is a listed miss, because its band lies exactly on 6.25 GHz at mid-window and the count
+       error stays 0. The planted fault ``lock_detector_window`` must fail this bench. No case
+       holds vtune at a rail yet.
    * - DR17
      - high
      - With the reference lost, the watchdog clears ``locked`` after 0.41 us. If ``locked`` also
@@ -183,7 +186,8 @@ on since, so each was checked against the blocks as built where a block exists.
      - ``locked`` only arms the guard. Once tripped, the guard holds the pump off, whatever its
        arm input does, until ``guard_clear`` is pulsed.
      - ``pfd_cp`` bench: the guard trips, stays tripped when ``guard_arm`` falls, and releases on
-       ``guard_clear``. The bench fails otherwise.
+       ``guard_clear``. The bench fails otherwise. ``logic`` bench: the reference stopped for
+       5 us in lock, where alarm must rise, vtune hold and the loop relock when it returns.
    * - DR18
      - medium
      - The quadrupler bench corrects the codes from its own exact period measurement, but the DPA
@@ -207,8 +211,9 @@ on since, so each was checked against the blocks as built where a block exists.
        ``clk_out`` drives the fabric, which then sees up to 820 MHz.
      - The sequencer relocks first in the stored band. Before any band search it stops
        ``clk_out`` through its retimed enable, and restores it after lock.
-     - Not built yet: the sequencer belongs to the rest of the logic. Listed in
-       ``signoff/pending``.
+     - ``logic`` bench on a part whose band lies nine steps from mid-code: a relock in the
+       stored band with no period of ``clk_out`` under 1.2 ns, and a stored band made to fail,
+       which must search with ``clk_out`` stopped.
    * - DR21
      - medium
      - At 0.6 times nominal Kvco and half a band step of error after band search, heating from
@@ -260,22 +265,26 @@ on it.
        with the detector at the transistor detector's mean reading, and place fb on its
        ``ref_x4`` edge by a short alignment run.
      - ``loop`` bench prints the preset codes, the readings, ``start_offset_ps`` and
-       ``release_ns``.
+       ``release_ns``, at every corner.
    * - DR25
      - high
      - In the ten-cycle run the guard's trip latch came up tripped from the operating point and
        was never cleared, so the pump was off for the whole run.
      - The benches set the latch at the start and clear it at one chosen ``ref_x4`` edge, as the
        sequencer does at loop release, and print ``guard_tripped``.
-     - ``cycles`` and ``loop`` benches at typical, both duties.
+     - ``cycles`` and ``loop`` benches at every corner, both duties. The sequencer clears the
+       guard at each loop release, which the ``logic`` bench's guard-trip case checks.
    * - DR26
      - high
      - The oscillator pushed 26 MHz/V at slow and 23 MHz/V at fast against 5, and drifted 33 MHz
        at slow.
      - An amplitude loop whose swing reference follows neither vdd nor temperature, and a
        varactor bias centred on the window.
-     - Not built yet. ``oscillator_pushing``, ``oscillator_drift`` and ``oscillator_gain_low``
-       stand in ``signoff/pending``.
+     - ``vco`` bench at every corner, with pushing at DC and with 10 mV of ripple at 1, 5 and
+       20 MHz. An amplitude loop was tried and not taken in, because it did not start at fast and
+       the ripple reaches the varactor through the tank's common mode (note Oscillator amplitude
+       loop). ``oscillator_pushing``, ``oscillator_drift`` and ``oscillator_gain_low`` stand in
+       ``signoff/pending``.
    * - DR27
      - high
      - The measured run costs raise CI's CPU time past what 120 minutes on 8 cores allow once the
@@ -289,14 +298,19 @@ on it.
        at fast, and then holds the pump off while a cumulative lock detector can report lock.
      - The guard is armed when ``locked`` first rises and stays latched until the next loop
        release, with its timer between 1.26 and 2.4 ns at every corner.
-     - Not met: ``guard_time`` stands in ``signoff/pending``. The lock detector is not built yet.
+     - ``pfd_cp`` bench at every corner: time to tristate, bound on both sides by the rows
+       ``guard_time`` and ``guard_time_short``, and a release whose first pulse lasts 1.5 ns,
+       which must pass whole with the guard unarmed. ``logic`` bench: a trip during lock wait
+       keeps ``locked`` low.
    * - DR29
      - high
      - With the latch cleared at 0.5 ns, fb ran from 2.8 ns and ``ref_x4`` only from 5.9 ns, so
        the start-up charge set the correction ratio and a reversed pump could pass.
      - The pump stays off until both run and is released at one chosen ``ref_x4`` edge. vtune is
        read at the same phase of two ``ref_x4`` cycles.
-     - ``cycles`` bench at typical, both duties.
+     - ``cycles`` bench at every corner, both duties. The planted reversed-pump slip is not
+       written yet; the planted pump fault ``pump_down_source_wide`` is aimed at the ``pfd_cp``
+       bench's mismatch row.
    * - DR30
      - high
      - The start read set B minus A from the mean reading and then applied the read differences
@@ -311,4 +325,4 @@ on it.
      - A second regulator takes its reference from a filtered fraction of vdd, so it barely
        lowers pushing and leaves the drift untouched.
      - An amplitude loop with a reference that follows neither vdd nor temperature.
-     - Not built yet, with DR26.
+     - ``vco`` bench, as for DR26.
