@@ -160,21 +160,27 @@ def static_offset(charge_zero, charge_lead, lead):
     return gain, -charge_zero / gain
 
 
+ANCHOR = 0.75e-9
+
+
 def quadrupler_delays(rises, falls, x4, start, stop, period=REFERENCE_PERIOD):
     """Mean delay of each of the four ref_x4 rising edges of a reference period from the
     reference edge that makes it: A and B from the rise, C and D from the fall.
 
     Every reference period that starts in [start, stop) and ends before the last ref_x4 edge
-    must hold exactly four edges, the third one after the fall."""
+    must hold exactly four edges, the third one after the fall. The period is counted from
+    ANCHOR after its rise, because the D edge made by the fall can come after the next rise (at
+    slow and 55 % duty about 0.6 ns after it), while no A edge comes sooner than the dtc's offset
+    plus its path (about 0.9 ns at fast)."""
     rises = np.asarray(rises, dtype=float)
     falls = np.asarray(falls, dtype=float)
     x4 = np.asarray(x4, dtype=float)
     if not (np.all(np.isfinite(rises)) and np.all(np.isfinite(falls)) and np.all(np.isfinite(x4))):
         raise MeasurementError("an edge time is not finite")
     rows = []
-    for rise in rises[(rises >= start) & (rises + period < min(stop, x4[-1] if x4.size else -1))]:
+    for rise in rises[(rises >= start) & (rises + period + ANCHOR < min(stop, x4[-1] if x4.size else -1))]:
         fall = falls[(falls > rise) & (falls < rise + period)]
-        inside = x4[(x4 >= rise) & (x4 < rise + period)]
+        inside = x4[(x4 >= rise + ANCHOR) & (x4 < rise + period + ANCHOR)]
         if fall.size != 1 or inside.size != 4 or inside[2] <= fall[0] or inside[1] >= fall[0] + period / 4:
             raise MeasurementError(f"the reference period at {rise * 1e9:.2f} ns does not hold four "
                                    "ref_x4 edges in order")

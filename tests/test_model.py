@@ -160,9 +160,15 @@ def test_quadrupler_delays_of_known_edges():
     delays = [0.9e-9, 2.45e-9, 0.6e-9, 2.2e-9]
     rises, falls, x4 = quadrupler_train(delays)
     assert mm.quadrupler_delays(rises, falls, x4, 0, 60e-9) == pytest.approx(delays, abs=1e-15)
-    swapped = [0.6e-9, 2.2e-9, 0.9e-9, 2.45e-9]
+    swapped = [0.95e-9, 2.2e-9, 0.9e-9, 2.45e-9]
     rises, falls, x4 = quadrupler_train(swapped, duty=0.55)
     assert mm.quadrupler_delays(rises, falls, x4, 0, 60e-9) == pytest.approx(swapped, abs=1e-15)
+
+
+def test_quadrupler_delays_with_d_after_the_next_rise():
+    delays = [1.66e-9, 3.29e-9, 1.37e-9, 2.96e-9]
+    rises, falls, x4 = quadrupler_train(delays, duty=0.55)
+    assert mm.quadrupler_delays(rises, falls, x4, 0, 60e-9) == pytest.approx(delays, abs=1e-15)
 
 
 def test_quadrupler_delays_need_four_edges_a_period():
