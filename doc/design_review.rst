@@ -50,9 +50,10 @@ First review
      - A whole-transistor settling run takes about 2.3 hours a corner, far over the CI budget.
      - Two runs at each corner: a settling run with behavioural oscillator and dividers fitted
        at that corner, and ten reference cycles of the whole transistor deck started in lock.
-     - ``loop`` and ``cycles`` benches print ``cpu_minutes`` and ``mosfets``: 537 MOSFETs and
-       43 to 44 CPU-minutes for the settling run with its preset state, 681 MOSFETs and 23
-       CPU-minutes for the ten cycles at typical, in the last whole run. The whole-deck settling
+     - ``loop`` and ``cycles`` benches print ``cpu_minutes`` and ``mosfets``: 540 MOSFETs and
+       32.9 to 51.3 CPU-minutes for the settling run with its preset state and model step, 684
+       MOSFETs and 22.4 to 33.0 CPU-minutes for the ten cycles, over the corners of the last whole
+       run. The whole-deck settling
        run is the make target ``settle-transistors``, not run yet, and stands in
        ``signoff/pending``.
    * - DR5
@@ -148,8 +149,8 @@ Second review of the revised plan
      - The detector bench simulated 1.23 us of quadrupler and detector, about 64 minutes a run.
      - The quadrupler runs four periods at each code set. The detector alone is then driven by
        its measured edges while the DPA's read runs in ``d_cosim``.
-     - ``detector`` bench prints ``cpu_minutes`` and ``mosfets``: 158 MOSFETs and 27 to 30
-       CPU-minutes a run at typical and fast in the last whole run, against the 6 budgeted.
+     - ``detector`` bench prints ``cpu_minutes`` and ``mosfets``: 158 MOSFETs and 22.9 to 29.3
+       CPU-minutes a run over the corners of the last whole run, against the 6 budgeted.
 
 Later review of the plan
 ------------------------
@@ -291,7 +292,8 @@ on it.
        model, the faults, the drawn doubler and the flow are added.
      - Cut each run's cost rather than a row. The ten-cycle run starts its full run from the
        alignment run's solution and needs one alignment run.
-     - Every transistor run prints ``cpu_minutes``. The README records the measured costs.
+     - Every transistor run prints ``cpu_minutes``. The README records the measured costs and the
+       wall time of the last whole run, which is over the 100 minutes that CI is held to.
    * - DR28
      - high
      - A guard armed from loop release trips on a legitimate long acquisition pulse, most often

@@ -26,60 +26,59 @@ for each device size beside it. The DPA is synthesisable SystemVerilog in `rtl/`
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and was printed by the named
-bench under `signoff sim signoff/eskquad.toml BENCH --corner CORNER` or by a whole `signoff run`.
-Random jitter is an estimate, given under Jitter estimate below. Limits are the specification's, except the
-rows marked as the project's own, which come from the block budgets and the design review.
+bench in one whole `signoff run`, made by `.ci/run` in a clean clone of commit 05f0787 with an
+empty HOME. Random jitter is an estimate, given under Jitter estimate below. Limits are the
+specification's, except the rows marked as the project's own, which come from the block budgets
+and the design review.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
 | lowest band frequency over vctrl 0.35 to 0.85 V | 5.764 GHz | 5.532 GHz | 5.973 GHz | at most 6.10 GHz | vco |
 | highest band frequency | 6.837 GHz | 6.646 GHz | 6.981 GHz | at least 6.40 GHz | vco |
 | smallest overlap of adjacent bands | 24.7 MHz | 28.9 MHz | 13.3 MHz | at least 1 MHz | vco |
-| Kvco at mid-window, band nearest 6.25 GHz | -175 MHz/V | -210 MHz/V | -123 MHz/V | | vco |
+| Kvco at mid-window, band nearest 6.25 GHz | -175 MHz/V | -210 MHz/V | -123 MHz/V |  | vco |
 | smallest Kvco over the window, share of nominal (own row) | 0.51 | 0.37 | 0.80 | at least 0.6 | vco |
-| pushing (own row) | 0.37 MHz/V | 26.2 MHz/V | 23.0 MHz/V | at most 5 MHz/V | vco |
+| pushing at DC / with 10 mV at 1, 5, 20 MHz (own row: the worst) | 0.4 / 32.3 / 41.6 / 48.4 MHz/V | 26.2 / 24.9 / 23.9 / 83.1 MHz/V | 23.0 / 201.5 / 152.8 / 44.3 MHz/V | at most 5 MHz/V | vco |
 | drift from -40 to 125 C at fixed band and vctrl (own row) | 16.9 MHz | 32.7 MHz | 2.3 MHz | at most 25 MHz | vco |
-| oscillator power | 5.65 mW | 4.01 mW | 8.37 mW | | vco |
-| static phase error at the PFD, no trim | 3.0 ps | 4.0 ps | 0.4 ps | at most 20 ps | pfd_cp |
-| PFD reset pulse (own row) | 211 ps | 277 ps | 158 ps | 150 to 250 ps | pfd_cp |
+| drift margin (own row) | 0.3 MHz | -18.6 MHz | 13.0 MHz | at least 0 | vco |
+| oscillator power | 5.65 mW | 4.01 mW | 8.37 mW |  | vco |
+| static phase error at the PFD, no trim | 4.2 ps | 0.0 ps | 1.0 ps | at most 20 ps | pfd_cp |
+| PFD reset pulse (own row) | 205 ps | 214 ps | 183 ps | 150 to 250 ps | pfd_cp |
 | pump up and down mismatch over vtune 0.35 to 0.85 V (own row) | 0.41 % | 0.65 % | 0.68 % | at most 1 % | pfd_cp |
-| missing-edge guard, time to tristate (own row) | 2.53 ns | 3.47 ns | 1.82 ns | at most 2.4 ns | pfd_cp |
+| missing-edge guard, time to tristate (own row) | 1.79 ns | 2.10 ns | 1.45 ns | 1.26 to 2.4 ns | pfd_cp |
 | regulator rejection, worst of 1, 5 and 20 MHz at the trough (own row) | 34.4 dB | 29.0 dB | 36.3 dB | at least 26 dB at slow | regulator |
-| pass device headroom at the trough | -4 mV | -38 mV | 19 mV | | regulator |
 | regulator output noise at 1 MHz (own row) | 12.1 nV/rtHz | 13.8 nV/rtHz | 11.2 nV/rtHz | at most 50 | regulator |
 | DTC step (own row) | 0.78 ps | 0.96 ps | 0.62 ps | at most 1.0 ps | dtc |
 | DTC full scale (own row) | 3.24 ns | 3.99 ns | 2.57 ns | at least 2.5 ns | dtc |
 | DTC largest local step error (own row) | 0.27 LSB | 0.39 LSB | 0.31 LSB | at most 0.5 LSB | dtc |
-| highest div5 input frequency, worst of -40 and 125 C (own row) | 4.28 GHz | 3.66 GHz | above 4.5 GHz | at least 3.59 GHz | div5 |
-| quadrupler period spread before DPA, 45 % duty | 1336 ps | 987 ps | 1767 ps | reported | quadrupler |
-| quadrupler period spread after DPA, 45 % / 55 % duty | 0.80 / 0.45 ps | 2.04 / 1.10 ps | 0.51 / 0.40 ps | at most 4 ps | quadrupler |
-| the same, worst of five mismatch samples, 45 % / 55 % duty | 5.95 / 15.2 ps | | | at most 4 ps | quadrupler |
-| ref_x4 rising edges per reference period from the defaults | 4 | 4 (also at -40 C) | 4 | 4 | quadrupler |
-| period monitor reading error, worst before and after DPA, 45 % / 55 % duty | 9.7 / 20.9 ps | stops at the defaults | 11.6 / 11.0 ps | at most 3 ps | detector |
-| the same after DPA alone, 45 % / 55 % duty | 0.36 / 0.73 ps | | 0.51 / 0.46 ps | | detector |
-| settling run: largest PFD error over the last 64 cycles, 45 % / 55 % duty | 24.9 / 24.9 ps | no preset state | 9.2 / 9.4 ps | at most 30 ps | loop |
-| settling run: mean frequency error over the same cycles, 45 % / 55 % duty | 24.2 / 24.2 ppm | | 49.4 / 49.8 ppm | at most 100 ppm | loop |
-| whole transistor deck, ten cycles: count error, 45 % / 55 % duty | 0 / 0 | no preset state | 0 / 0 | 0 | cycles |
-| whole transistor deck, ten cycles: correction ratio, 45 % / 55 % duty | 1.77 / 1.96 | | 2.24 / 2.40 | at least 0.5 | cycles |
-| whole transistor deck: supply power in lock, both duties | 19.8 mW | | 27.2 mW | at most 40 mW | cycles |
-| MOSFETs of the whole transistor deck | 681 | | | at most 1,000 | cycles |
+| highest div5 input frequency, worst of -40 and 125 C (own row) | 4.28 GHz | 3.66 GHz | 4.50 GHz | at least 3.59 GHz | div5 |
+| quadrupler period spread before DPA, 45 % / 55 % duty | 1324 / 1276 ps | 818 / 757 ps | 1767 / 1731 ps | reported | quadrupler |
+| quadrupler period spread after DPA, 45 % / 55 % duty | 0.91 / 1.16 ps | 0.60 / 1.18 ps | 0.52 / 0.80 ps | at most 4 ps | quadrupler |
+| the same, worst of five mismatch samples, 45 % / 55 % duty | 1.30 / 1.31 ps |  |  | at most 4 ps | quadrupler |
+| ref_x4 rising edges per reference period from the defaults | 4 / 4 | 4 / 4 | 4 / 4 | 4 | quadrupler |
+| period monitor reading error, worst before and after DPA, 45 % / 55 % duty | 9.04 / 17.13 ps | 2.39 / 3.82 ps | 11.59 / 10.71 ps | at most 3 ps | detector |
+| the same after DPA alone, 45 % / 55 % duty | 0.26 / 1.70 ps | 1.07 / 0.74 ps | 0.57 / 0.28 ps |  | detector |
+| settling run: largest PFD error over the last 64 cycles, 45 % / 55 % duty | 25.2 / 24.5 ps | 41.0 / 41.6 ps | 12.2 / 12.0 ps | at most 30 ps | loop |
+| settling run: mean frequency error over the same cycles, 45 % / 55 % duty | 31.9 / 31.1 ppm | 33.5 / 31.5 ppm | 68.0 / 67.4 ppm | at most 100 ppm | loop |
+| model against settling run after the step, 45 % / 55 % duty | 27.6 / none (27.3 rerun) % | none (32.7 rerun) / none % | 10.6 / 10.2 % | at most 20 % | loop |
+| whole transistor deck, ten cycles: count error, 45 % / 55 % duty | 0 / 0 | 0 / 0 | 0 / 0 | 0 | cycles |
+| whole transistor deck, ten cycles: correction ratio, 45 % / 55 % duty | 1.75 / 1.74 | 14.50 / 15.75 | 1.94 / 2.08 | at least 0.5 | cycles |
+| whole transistor deck: supply power in lock, 45 % / 55 % duty | 19.8 / 19.8 mW | 13.6 / 13.6 mW | 27.1 / 27.1 mW | at most 40 mW at tt | cycles |
+| MOSFETs of the whole transistor deck | 684 |  |  | at most 1,000 | cycles |
+| spur at 156.25 MHz after DPA, on the oscillator's phase, 45 % / 55 % duty | -115 / -111 dBc | -101 / -107 dBc | -117 / -111 dBc | at most -42 dBc | model |
+| spur at 312.5 MHz, 45 % / 55 % duty | -143 / -133 dBc | -129 / -129 dBc | -130 / -143 dBc | at most -42 dBc | model |
+| spur at 625 MHz, 45 % / 55 % duty | -170 / -171 dBc | -158 / -155 dBc | -148 / -150 dBc | at most -42 dBc | model |
+| supply-induced jitter, 10 mV at the worst of 1 to 20 MHz, 45 % / 55 % duty |  | 8.58 / 8.58 ps |  | at most 6 ps at slow | model |
+| random jitter, 10 kHz to 100 MHz at clk_out, estimated | 274 fs |  |  | at most 1.5 ps (stretch 1.2) | model |
+| cold start, reset to locked, in the model with the logic | 29.3 / 29.3 us | 29.3 / 29.3 us | 29.3 / 29.3 us | stretch, at most 20 us | model |
 
-Every figure in the table comes from one whole `signoff run` of the schematic, made by `.ci/run` in
-a clean clone of the tree with the lock rows met at typical, except the fast column of the loop
-and cycles rows, which comes from single `signoff sim` runs of those benches at fast after the
-dtcs of the loop decks were given a proper starting state and the ten-cycle run's offset was
-placed on the mean of the four ref_x4 edges (see the note Loop decks at fast: ref_x4 periods far
-from the detector's readings). The settling run starts from the DPA's
-converged state, read by the transistor period detector, with fb placed on its ref_x4 edge and the
-pump released at a chosen ref_x4 edge. Its remaining error at typical is mostly a steady offset of
-about 20 ps, which the pump's extra charge in the loop decks holds (doc/notes/charge_pump-lock-offset.md).
-At slow the dpa RTL does not converge on the fitted quadrupler model, so neither loop deck has a
-preset state, and at fast the loop decks' dtcs had started from an operating point with their latches
-midway, which left the ref_x4 periods far from the detector's readings until the decks started
-them from a short transient (the same note). The lower register defaults that let the DPA converge at slow
-made the mismatch samples and the detector's readings before DPA worse
-(doc/notes/quadrupler-mismatch-defaults.md). Every unmet row stands in `signoff/pending` with its
-cause.
+The settling run starts from the DPA's converged state, read by the transistor period detector,
+with fb placed on its ref_x4 edge and the pump released at a chosen ref_x4 edge. Its remaining
+error is mostly a held offset, about 21 ps at typical and 37 ps at slow, which the pump's extra
+charge in the loop decks holds (doc/notes/charge_pump-lock-offset.md), so the lock row misses at
+slow. The model's step response was computed after the run for two cases where the run printed
+none, once its count of ref_x4 edges was mended (doc/notes/model-step-start.md). Every unmet row
+stands in `signoff/pending` with its cause.
 
 ### Jitter estimate
 
@@ -92,22 +91,36 @@ regulator's output noise reaches the edges through the supply sensitivities of t
 feedback and output paths, measured with vdd_clk raised by 10 mV. The loop's transfer functions
 use the fitted Kvco and the filter values. The model bench calls it at typical; run alone it fits
 the oscillator itself, and `--plot` writes doc/plots/phase_noise.png (matplotlib, not needed by CI).
-The figures below are from one run of `python3 model/budget.py --plot` on the tt schematic, with
-the environment of a `signoff sim signoff/eskquad.toml vco --corner tt` run, and took 5.4 CPU-minutes.
+The figures below are those of the model bench at typical in the whole run (11.2 CPU-minutes for
+the whole bench, the noise budget included). The plot doc/plots/phase_noise.png comes from an
+earlier run of `python3 model/budget.py --plot` on the tt schematic, which gave 275 fs.
 
 | Source | Estimated jitter |
 |---|---|
-| vco, from tank noise and impulse sensitivity | 82 fs |
-| reference path (ref_buffer, dtc threshold and ramp current, two xor_gate) | 78 fs |
-| pfd input buffers, charge_pump, loop_filter resistors | 107 fs |
-| feedback divider (div2_cml, div5) | 116 fs |
+| vco, from tank noise and impulse sensitivity | 80 fs |
+| reference path (ref_buffer, dtc threshold and ramp current, two xor_gate) | 79 fs |
+| pfd input buffers, charge_pump, loop_filter resistors | 103 fs |
+| feedback divider (div2_cml, div5) | 118 fs |
 | output dividers and output_buffer | 119 fs |
 | clock_regulator noise through the supply sensitivities | 154 fs |
-| Total (limit 1.5 ps, stretch 1.2 ps) | 275 fs |
+| Total (limit 1.5 ps, stretch 1.2 ps) | 274 fs |
 
 DPA code dither is not in the estimate. The reference path moved by -2.3 ps/mV with a DC step of
 vdd_clk at the register defaults, against 0.05 ps/mV in the supply budget, and that carries most of
 the regulator's line.
+
+## Logic
+
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file, under `eskquad_logic`,
+which holds the sequencer, band search, lock detector, watchdog (with its Gray-coded count in the
+clk_count domain), registers and the dpa. The logic bench (`make -s logic-bench`, bench logic)
+lints every top in Verilator and runs three Icarus benches and a reset test. `tb/dpa_tb.sv` runs
+the dpa around the quadrupler and period detector models, `tb/logic_unit_tb.sv` runs the top
+around a simple stand-in for the analog side, and `tb/logic_tb.sv` closes the loop around the
+real-number model at six fitted parts (typical, slow, fast, a band range that misses the target,
+a dtc range too short for the corner, and a part nine bands from mid-code). The reset test fails
+on any unknown output or register bit. Cases that fail stay in, listed with their reasons in
+`tb/misses`. In the whole run the bench printed failures = 0, unknown_outputs = 0 and listed_misses = 13.
 
 ## Model
 
@@ -132,26 +145,14 @@ the spurs at 156.25, 312.5 and 625 MHz on the oscillator's phase, the supply-ind
 clk_out for 10 mV at 1, 2, 5, 10 and 20 MHz against the same run without ripple, and the cold
 start of the logic's top around the model. The supply fits and the supply-induced jitter are made
 at slow alone, where the row is judged, and jitter_fs, from the noise budget with the fitted loop,
-at typical alone. Where the dpa RTL does not converge on the fitted quadrupler (slow,
-with range_exhausted), the spur rows are not computed and the supply rows run on the register
-defaults' edges. The loop bench runs the model fitted in the same command on the settling run's
+at typical alone. Where the dpa RTL does not converge on the fitted quadrupler, the spur rows are not computed
+and the supply rows run on the register defaults' edges. The loop bench runs the model fitted in the same command on the settling run's
 reference step, from the same fb offset at release, and prints step_mismatch_pct, the largest
 difference of the two runs' PFD error responses (each less its mean over the 16 cycles before the
 step). `make model-lint` lints the model in Icarus and Verilator.
 
-The figures below are the model's, fitted to the schematic, each from one run of
-`signoff sim signoff/eskquad.toml model --corner CORNER --at ref_duty=0.45`. The typical run was
-made before the supply fits were limited to slow, so it also gives a supply figure; the 55 % duty
-was not run. The loop bench's step_mismatch_pct has not been run at any corner.
-
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| spur at 156.25 / 312.5 / 625 MHz after DPA, on the oscillator's phase | -109.0 / -141.4 / -168.9 dBc | not computed: the dpa RTL ends its start read with range_exhausted | -111.5 / -137.7 / -151.2 dBc | at most -42 dBc |
-| supply-induced jitter, 10 mV at the worst of 1, 2, 5, 10 and 20 MHz | 3.87 ps | 8.57 ps at 2 MHz | not computed | at most 6 ps at slow |
-| integrated jitter, 10 kHz to 100 MHz, estimated | 273 fs | | | at most 1.5 ps (stretch 1.2) |
-| cold start, reset to locked | 29.3 us | no lock within 60 us, alarm raised | 29.3 us | stretch, at most 20 us |
-| residual period spread of the quadrupler the model runs on | 1.4 ps | 987 ps (register defaults) | 1.5 ps | |
-| CPU-minutes of the bench | 15.6 | 8.7 | 4.1 | about 10 |
+The model's figures, fitted to the schematic at each corner in the whole run, are in the results
+table above.
 
 ## Sign-off
 
@@ -177,6 +178,21 @@ The whole transistor deck's settling run at typical, outside CI, is `make settle
 has not been run.
 
 CI installs what it needs, runs the tests and the whole `signoff run`, and prints
-`signoff/pending`. The last whole run took 77.5 minutes on 8 cores. Its longest single runs, in
-CPU-minutes at typical, were the settling run (43 to 44, of which about 12 go to the preset state),
-the detector bench (27 to 28) and the ten-cycle whole-deck run (23, and 31 at fast).
+`signoff/pending`. The last whole run, of commit 05f0787 in a clean clone with an empty HOME,
+took about 115 minutes on 8 cores, over the 100 minutes that CI is held to: its spec check alone took 102
+minutes, and the faults check reran its rows after that. The runs' own cpu_minutes were as below.
+
+| Bench | Runs | CPU-minutes each | CPU-minutes in all |
+|---|---|---|---|
+| loop (preset state, alignment, settling run, model step) | 6 | 32.9 to 51.3 | 253 |
+| cycles (whole transistor deck, ten reference cycles) | 6 | 22.4 to 33.0 | 156 |
+| detector | 6 | 22.9 to 29.3 | 155 |
+| quadrupler, with five mismatch samples at tt | 16 | 3.1 to 5.5 | 65 |
+| model (block fits, model runs, noise budget at tt) | 6 | 5.8 to 11.3 | 56 |
+| vco, with supply ripple at 1, 5 and 20 MHz | 3 | 8.4 to 14.5 | 33 |
+| div5, dtc, pfd_cp, regulator | 12 | 0.6 to 6.2 | 39 |
+| logic (Icarus and Verilator, no corner; its time measured outside the run) | 1 | about 8 | 8 |
+| Total of the spec check | | | about 765 |
+
+The loop's preset read on the transistor detector (about 9 of its minutes) and the detector bench
+are the first places to cut.
