@@ -238,8 +238,8 @@ def preset_codes(env, folder, read=True, fitted_out=None):
         return preset
 
     converged = quadrupler_converge.Run(env, duty, [tuple(codes)] * 3, folder, "converged")
-    cycle, level, lead = detector.quadrupler_cycle(converged, 1)
-    replay = detector_replay.Replay(cycle, level, lead + detector.FIRST_CLOCK, lead)
+    cycle, level, advance = detector.quadrupler_cycle(converged, 1)
+    replay = detector_replay.Replay(cycle, level, advance + detector.FIRST_CLOCK, advance)
     readings, counts, _, _ = detector.read_periods(env, folder, "read", replay, level)
     if np.any(counts != 1):
         raise measure.MeasurementError("a logic cycle of the detector read without one measurement")

@@ -43,8 +43,8 @@ def quadrupler_cycle(run, reference):
     before = buffered[(buffered < cycle[0]) & (buffered > cycle[0] - dr.REF_PERIOD)]
     if before.size != 1:
         raise MeasurementError("no ref_buf edge in the reference period before the A edge")
-    lead = cycle[0] - before[0] - dr.DIVIDER_DELAY
-    return cycle, level, lead
+    advance = cycle[0] - before[0] - dr.DIVIDER_DELAY
+    return cycle, level, advance
 
 
 def replay_run(env, folder, name, replay, cycles, lines, phases=None):
@@ -133,8 +133,8 @@ def main():
             else:
                 run = Run(env, duty, [tuple(codes)] * 3, folder, "quadrupler_converged")
                 reference = 1
-            cycle, level, lead = quadrupler_cycle(run, reference)
-            replay = dr.Replay(cycle, level, lead + FIRST_CLOCK, lead)
+            cycle, level, advance = quadrupler_cycle(run, reference)
+            replay = dr.Replay(cycle, level, advance + FIRST_CLOCK, advance)
             readings, counts, latest, count = read_periods(env, folder, f"read_{label}", replay,
                                                            level)
             print(f"# {label}: periods ps " + " ".join(f"{p * 1e12:.2f}" for p in replay.periods)

@@ -204,11 +204,11 @@ def decode_margins(times, edges, period, allow_negative=False):
         raise MeasurementError("a cycle needs four ref_x4 falls and four qa or qb edges")
     launch, fall = [], []
     for time in times:
-        lead = [(time - t) % period for t in launches]
-        closest = int(np.argmin(lead))
-        if not 0 < lead[closest] < 1e-9:
+        since = [(time - t) % period for t in launches]
+        closest = int(np.argmin(since))
+        if not 0 < since[closest] < 1e-9:
             raise MeasurementError(f"no qa or qb edge within 1 ns before the edge at {time:.4g} s")
-        launch.append(time - lead[closest])
+        launch.append(time - since[closest])
         after = [(t - time) % period for t in falls]
         fall.append(time + min(after))
     launch = np.array(launch)

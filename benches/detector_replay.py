@@ -43,19 +43,19 @@ class Replay:
     reference period, the given placement before the A edge of that reference period as
     the ref_buffer's divider would put it; phases moves single logic cycles."""
 
-    def __init__(self, cycle, level, first, clock_lead):
+    def __init__(self, cycle, level, first, clock_advance):
         start, times, periods, edges = cycle
         self.times = np.asarray(times, dtype=float)
         self.periods = np.asarray(periods, dtype=float)
         self.edges = edges
         self.level = level
         self.first = first
-        self.clock_lead = clock_lead
-        if not 0 < clock_lead < REF_PERIOD:
+        self.clock_advance = clock_advance
+        if not 0 < clock_advance < REF_PERIOD:
             raise MeasurementError("clk_logic must lead the A edge by under a reference period")
 
     def clock_rise(self, cycle, phase=0.0):
-        return self.first - self.clock_lead + cycle * LOGIC_PERIOD + phase
+        return self.first - self.clock_advance + cycle * LOGIC_PERIOD + phase
 
     def edge_time(self, period, cycle_of_reference):
         """Rising ref_x4 edge that starts a period in a given reference cycle."""

@@ -36,7 +36,7 @@ SETTLE_US = 3.0
 SUPPLY_CORNERS = ("slow",)
 COLD_START_TIMEOUT_US = 60.0
 SPUR_RECORD_US = 0.64
-PFD_LEAD = 20e-12
+PFD_EARLY = 20e-12
 PFD_CYCLES = 16
 PFD_MEASURED = 8
 CYCLE = 1.6e-9
@@ -135,13 +135,13 @@ print current
     return values["current"]
 
 
-def pfd_charge(env, vtune, lead, name):
+def pfd_charge(env, vtune, early, name):
     """Net charge a cycle into a held vtune and the up and down overlap, with the pfd input
-    whose pulse charges vtune leading by lead seconds."""
+    whose pulse charges vtune early by the given seconds."""
     level = 0.87 * env["vdd"]
     stop = PFD_CYCLES * CYCLE
     base = math.asin(math.cos(pfd_cp.DUTY * math.pi)) / (2 * math.pi) - 625e6 * 1e-9
-    first = pfd_cp.edge_source("first", "first_source", f"{base + lead * 625e6:.9f}", level)
+    first = pfd_cp.edge_source("first", "first_source", f"{base + early * 625e6:.9f}", level)
     second = pfd_cp.edge_source("second", "second_source", f"{base:.9f}", level)
     body = f"""{pfd_cp.supplies(env)}
 {first}
@@ -198,8 +198,8 @@ def pump(env, folder, vtune, ripple=True):
               "mismatch": float(np.interp(vtune, points, mismatch)),
               "leakage": pump_leakage(local, vtune)}
     charge_zero, reset = pfd_charge(local, vtune, 0.0, "pfd_zero")
-    charge_lead, _ = pfd_charge(local, vtune, PFD_LEAD, "pfd_lead")
-    gain, offset = mm.static_offset(charge_zero, charge_lead, PFD_LEAD)
+    charge_early, _ = pfd_charge(local, vtune, PFD_EARLY, "pfd_early")
+    gain, offset = mm.static_offset(charge_zero, charge_early, PFD_EARLY)
     result.update({"reset": reset, "gain": gain, "static_offset": offset})
     if ripple:
         down_ripple, _ = pfd_cp.pump_ripple(local)
@@ -285,7 +285,7 @@ def parameters(env, oscillator_fit, quad, pump_fit, supply_fit=None, filter_fit=
     transient, not the static current, because the switches add charge with the pulse width
     (about a fifth more at tt) and the loop answers to that gain."""
     mismatch = pump_fit["mismatch"]
-    # the model's own zero-charge lead from mismatch alone; the pfd's skew makes up the rest
+    # the model's own zero-charge input offset from mismatch alone; the pfd's skew makes up the rest
     model_offset = -mismatch * pump_fit["reset"] / (1 + 0.5 * mismatch)
     names = ("A_RISE", "B_RISE", "A_FALL", "B_FALL")
     result = {

@@ -149,14 +149,15 @@ def path_delays(measured, codes, offsets, steps):
     return paths
 
 
-def static_offset(charge_zero, charge_lead, lead):
-    """Pump gain and the lead at which the net charge a cycle is zero, from the charge at zero
-    lead and at a given lead of the input whose pulse charges vtune."""
-    if lead == 0 or not np.isfinite(charge_zero) or not np.isfinite(charge_lead):
+def static_offset(charge_zero, charge_early, early):
+    """Pump gain and the pfd input offset at which the net charge a cycle is zero, from the
+    charge with the inputs aligned and with the input whose pulse charges vtune early by a
+    given time."""
+    if early == 0 or not np.isfinite(charge_zero) or not np.isfinite(charge_early):
         raise MeasurementError("pump charges missing")
-    gain = (charge_lead - charge_zero) / lead
+    gain = (charge_early - charge_zero) / early
     if gain <= 0:
-        raise MeasurementError("the charge does not grow with the lead")
+        raise MeasurementError("the charge does not grow with the input offset")
     return gain, -charge_zero / gain
 
 

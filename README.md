@@ -134,7 +134,7 @@ exact. Every fitted figure is a parameter of `pll_model`, with a typical default
 |---|---|---|
 | quadrupler | code sweep of the transistor quadrupler, the dpa RTL on the fitted tables, one transistor correction | dtc offset, step and path delay of each edge |
 | period_detector | the same sweep | offset, step, reading errors |
-| pfd, charge_pump | operating points of the pump at 0.35, 0.6 and 0.85 V, pfd and pump transients at 0 and 20 ps of lead, ripple runs | gain, mismatch, leakage, reset pulse, skew, supply sensitivity |
+| pfd, charge_pump | operating points of the pump at 0.35, 0.6 and 0.85 V, pfd and pump transients at 0 and 20 ps of input offset, ripple runs | gain, mismatch, leakage, reset pulse, skew, supply sensitivity |
 | loop_filter | two small-signal runs of the drawn filter | R1, C1, C2, R3, C3 |
 | vco | oscillator runs in the bands of a binary search, at three tuning voltages and at two supplies | band table, Kvco and its curvature, pushing |
 | clock_regulator | ripple runs at 1, 5 and 20 MHz at the trough | rejection |
