@@ -59,6 +59,22 @@ def read_edges(path):
     return {name: np.array(times) for name, times in found.items()}
 
 
+def run(binary, arguments, log, what, required):
+    """One vvp run in the binary's folder, its log kept; any error or warning line fails it, and
+    so does a required value that it did not print."""
+    result = subprocess.run(["vvp", "-n", str(binary.resolve())] + arguments, capture_output=True, text=True,
+                            cwd=binary.parent)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^(error|warning)", result.stdout + result.stderr,
+                                           re.IGNORECASE | re.MULTILINE):
+        raise spice.SimulationError(f"{what} failed: " + (result.stdout + result.stderr)[-500:])
+    values = spice.values(result.stdout)
+    for name in required:
+        if name not in values:
+            raise MeasurementError(f"the {what} printed no {name}")
+    return values
+
+
 def simulate(folder, parameters, codes, band, vtune, stop_us, record_us, duty,
              step_at_us=None, step_ps=0.0, phase=0.0, first_ns=1.0, release_ns=1.0):
     """One run of the closed-loop model with fitted parameters; returns the printed values,
@@ -68,7 +84,7 @@ def simulate(folder, parameters, codes, band, vtune, stop_us, record_us, duty,
     header = folder / "parameters.svh"
     header.write_text(parameter_text(parameters))
     binary = folder / "model.vvp"
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(header)]
+    built = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(binary), str(header)]
                            + [str(path) for path in model_sources()], capture_output=True, text=True)
     (folder / "build.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0 or built.stderr.strip():
@@ -80,16 +96,8 @@ def simulate(folder, parameters, codes, band, vtune, stop_us, record_us, duty,
         arguments.append(f"+code_{name}={int(codes[name])}")
     if step_at_us is not None:
         arguments += [f"+step_at_us={step_at_us:.6f}", f"+step_ps={step_ps:.6f}"]
-    result = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True,
-                            cwd=folder)
-    (folder / "model.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^(error|warning)", result.stdout + result.stderr,
-                                           re.IGNORECASE | re.MULTILINE):
-        raise spice.SimulationError("model run failed: " + (result.stdout + result.stderr)[-500:])
-    values = spice.values(result.stdout)
-    for name in ("vtune_end", "frequency_end_hz", "pfd_error_end_ps"):
-        if name not in values:
-            raise MeasurementError(f"the model printed no {name}")
+    values = run(binary, arguments, folder / "model.log", "model run",
+                 ("vtune_end", "frequency_end_hz", "pfd_error_end_ps"))
     edges = read_edges(folder / "edges.txt")
     phase_record = None
     if len((folder / "phase.txt").read_text().splitlines()) > 1:
@@ -116,14 +124,6 @@ def cold_start(folder, parameters, duty, timeout_us):
     (folder / "build.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0 or unexpected(built.stderr):
         raise spice.SimulationError("iverilog failed on the cold start: " + built.stderr.strip()[-500:])
-    result = subprocess.run(["vvp", "-n", str(binary), f"+duty={duty:.6f}", f"+timeout_us={timeout_us:.3f}"],
-                            capture_output=True, text=True, cwd=folder)
-    (folder / "cold_start.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^(error|warning)", result.stdout + result.stderr,
-                                           re.IGNORECASE | re.MULTILINE):
-        raise spice.SimulationError("cold start run failed: " + (result.stdout + result.stderr)[-500:])
-    values = spice.values(result.stdout)
-    for name in ("band_locked", "alarm_at_end", "vtune_at_end"):
-        if name not in values:
-            raise MeasurementError(f"the cold start printed no {name}")
+    values = run(binary, [f"+duty={duty:.6f}", f"+timeout_us={timeout_us:.3f}"], folder / "cold_start.log",
+                 "cold start run", ("band_locked", "alarm_at_end", "vtune_at_end"))
     return values.get("lock_time_us"), values

@@ -35,21 +35,7 @@ module model_tb;
         .clk_out
     );
 
-    function automatic real real_arg(input string name, input real fallback);
-        real value;
-        if ($value$plusargs({name, "=%f"}, value))
-            return value;
-        return fallback;
-    endfunction
-
-    function automatic int int_arg(input string name);
-        int value;
-        if (!$value$plusargs({name, "=%d"}, value)) begin
-            $display("error: +%s missing", name);
-            $finish(1);
-        end
-        return value;
-    endfunction
+    `include "plusargs.svh"
 
     int edges_file, phase_file;
 

@@ -285,7 +285,7 @@ def rtl_converge(fitted, duty, defaults, folder, reading_error=(0.0, 0.0, 0.0, 0
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "converge.vvp"
-    compile_log = subprocess.run(["iverilog", "-g2012", "-o", str(binary)]
+    compile_log = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(binary)]
                                  + [str(ROOT / path) for path in RTL],
                                  capture_output=True, text=True)
     if compile_log.returncode != 0 or "error" in compile_log.stderr.lower():

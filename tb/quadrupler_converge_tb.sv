@@ -45,21 +45,7 @@ module quadrupler_converge_tb;
     real detector_step = 0.8;
     real reading_error [4] = '{0.0, 0.0, 0.0, 0.0};
 
-    function automatic real real_arg(input string name, input real fallback);
-        real value;
-        if ($value$plusargs({name, "=%f"}, value))
-            return value;
-        return fallback;
-    endfunction
-
-    function automatic int int_arg(input string name);
-        int value;
-        if (!$value$plusargs({name, "=%d"}, value)) begin
-            $display("error: +%s missing", name);
-            $finish(1);
-        end
-        return value;
-    endfunction
+    `include "plusargs.svh"
 
     // delay table of one edge from the transistor code sweep
     task automatic load_table(input int which);

@@ -16,3 +16,11 @@ transistor run, and step_mismatch_pct of 27.3 %.
 
 A model step that still cannot be made leaves step_mismatch_pct unprinted, so that its row fails
 on its own while the settling run's figures stand.
+
+In the whole run of commit 05f0787 the step still gave no value at tt 55 % and at slow. The model's
+ref_x4 delays are measured per reference period from its rise, and at 55 % duty and at slow the D
+edge made by the fall comes after the next rise (about 0.15 ns at tt 55 %, about 0.6 ns at slow), so
+a period held the previous D edge and the edges were out of order or gave a negative path delay.
+Each period is now counted from 0.75 ns after its rise, which lies beyond every late D edge and
+short of every A edge (about 0.9 ns at fast at the least). Rerun on that whole run's waveforms,
+the step gave 27.3 % at tt 55 % and 32.7 % at slow 45 %.
