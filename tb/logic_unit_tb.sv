@@ -84,20 +84,7 @@ module logic_unit_tb;
         early <= #2.0 period_ns(select) > edge_ns(detector_code) - 0.56 + 0.1;
 
     // register port
-    task automatic write_register(input logic [4:0] address, input logic [15:0] value);
-        @(negedge clk_logic);
-        reg_addr = address;
-        reg_wdata = value;
-        reg_write = 1'b1;
-        @(negedge clk_logic);
-        reg_write = 1'b0;
-    endtask
-
-    task automatic read_register(input logic [4:0] address, output logic [15:0] value);
-        @(negedge clk_logic);
-        reg_addr = address;
-        #0.1 value = reg_rdata;
-    endtask
+    `include "register_access.svh"
 
     task automatic restart();
         rst_n = 1'b0;
