@@ -32,3 +32,4 @@ clean:
 	rm -rf build
 
 include tb/logic.mk
+include benches/crossings.mk

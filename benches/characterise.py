@@ -211,12 +211,13 @@ def preset_codes(env, folder, read=True, fitted_out=None):
     """The DPA's converged state at this corner and duty.
 
     The edge codes are the dpa RTL's, converged on the quadrupler model fitted from a code
-    sweep of the transistor quadrupler, with its detector code. With read, the edge codes are
-    then moved once to equalise the transistor detector's four readings of the transistor
-    quadrupler at those codes, as the dpa's tracking would, and the detector code is the mean
-    of those readings. The settling run needs the read, because the model's detector is off by
-    many steps and a detector off the mean drives every decision one way; the ten-cycle run
-    holds only five decisions and does without it."""
+    sweep of the transistor quadrupler, with its detector code. With read, the transistor
+    quadrupler is run at those codes, the edge codes are moved once to equalise its four
+    periods, and the detector code is set where the transistor detector reads the mean
+    period. The settling run needs the read, because the model's periods at its converged
+    codes are off the transistors' by up to about 30 ps and its detector by about 100 steps,
+    and a detector off the mean drives every decision one way; the ten-cycle run holds only
+    five decisions and does without it."""
     folder = Path(folder)
     duty = env["ref_duty"]
     error = np.array(quadrupler_converge.READING_ERROR.get(env["corner"], (0.0,) * 4))
@@ -240,20 +241,24 @@ def preset_codes(env, folder, read=True, fitted_out=None):
     converged = quadrupler_converge.Run(env, duty, [tuple(codes)] * 3, folder, "converged")
     cycle, level, advance = detector.quadrupler_cycle(converged, 1)
     replay = detector_replay.Replay(cycle, level, advance + detector.FIRST_CLOCK, advance)
-    readings, counts, _, _ = detector.read_periods(env, folder, "read", replay, level)
+    periods = np.asarray(replay.periods, dtype=float)
+    steps = np.array([fitted[name]["step"] for name in quadrupler_converge.EDGES])
+
+    # T0 alone is read, a third of the four reads' cost; the detector's step is taken as the
+    # edges' mean step, as in the model, and the dpa's reading errors of under a step are left
+    readings, counts, _, _ = detector.read_periods(env, folder, "read", replay, level,
+                                                   detector.FIRST_READ_CYCLES, wanted=(0,))
     if np.any(counts != 1):
         raise measure.MeasurementError("a logic cycle of the detector read without one measurement")
-    preset["detector"] = int(round(float(np.mean(readings))))
+    preset["detector"] = int(round(readings[0] - (periods[0] - np.mean(periods)) / np.mean(steps)))
 
-    # the dpa's own first correction: the readings are equalised, not the model's periods
-    steps = np.array([fitted[name]["step"] for name in quadrupler_converge.EDGES])
-    read = lock.PFD_PERIOD + (np.asarray(readings, dtype=float) - np.mean(readings)) * np.mean(steps)
-    moves = quadrupler_measure.correction(read, steps)
+    moves = quadrupler_measure.correction(periods, steps)
     for name, move in zip(quadrupler_converge.EDGES, moves):
         preset[name] = int(round(preset[name] + move))
     print("# preset codes " + " ".join(f"{name} {preset[name]}" for name in dpa_cosim.PRESET_NAMES)
           + ", dpa rtl codes " + " ".join(str(code) for code in codes)
-          + ", readings " + " ".join(str(int(r)) for r in readings)
+          + f", T0 reading {int(readings[0])}, transistor periods ps "
+          + " ".join(f"{p * 1e12:.1f}" for p in periods)
           + ", model periods ps " + " ".join(f"{p * 1e12:.1f}" for p in rtl["model_periods"]),
           flush=True)
     return preset

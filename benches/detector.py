@@ -16,6 +16,8 @@ from quadrupler_converge import (DEFAULT_CODES, READING_ERROR, Run, fit, rise_ti
 # logic cycles of a read: reset, the move to the read state, four reads of twelve, the last
 # decision
 READ_CYCLES = 52
+# two cycles of reset, then twelve on T0, judged at the next clk_logic edge, and one spare
+FIRST_READ_CYCLES = 16
 SWEEP_STEPS = (-3, -2, -1, 0, 1, 2, 3)
 PLACEMENTS = np.arange(0.0, 2.01e-9, 0.25e-9)
 PLACEMENT_MARGIN = 2
@@ -68,17 +70,18 @@ def decisions(wave, clocks, level):
     return selects, codes, early
 
 
-def read_periods(env, folder, name, replay, level):
-    """Four readings by the dpa rtl's successive-approximation search in d_cosim."""
+def read_periods(env, folder, name, replay, level, cycles=READ_CYCLES, wanted=(0, 1, 2, 3)):
+    """Readings by the dpa rtl's successive-approximation search in d_cosim, which reads T0
+    to T3 in turn; FIRST_READ_CYCLES is enough for T0 alone."""
     vvp = detector_cosim.build(Path(folder) / name)
     release = replay.clock_rise(1) + 1.0e-9
     lines = (f"vreset rst_n 0 pwl(0 0 {release:.6g} 0 {release + 50e-12:.6g} {level:.4g})\n"
              + detector_cosim.spice(vvp, level))
-    wave, count = replay_run(env, folder, name, replay, READ_CYCLES, lines)
-    clocks = np.array([replay.clock_rise(k) for k in range(READ_CYCLES + 1)])
+    wave, count = replay_run(env, folder, name, replay, cycles, lines)
+    clocks = np.array([replay.clock_rise(k) for k in range(cycles + 1)])
     selects, codes, early = decisions(wave, clocks, level)
     counts, latest = dr.activity(wave, clocks, level)
-    return dm.sar_readings(selects, codes, early), counts[2:], latest[2:].max(), count
+    return dm.sar_readings(selects, codes, early, wanted), counts[2:], latest[2:].max(), count
 
 
 def checks(replay, readings):

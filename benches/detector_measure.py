@@ -6,6 +6,7 @@ from measure import MeasurementError
 # (qa, qb) just after the ref_x4 edge that starts each period
 STATES = {(1, 0): 0, (1, 1): 1, (0, 1): 2, (0, 0): 3}
 SAR_BITS = 12
+LONGEST_EDGE = 1e-9
 
 
 def edges_with_rates(t, v, low, high):
@@ -20,15 +21,24 @@ def edges_with_rates(t, v, low, high):
         middle = measure.crossings(t, v, low + 0.5 * swing, edge)
         first = measure.crossings(t, v, low + (0.1 if edge == "rise" else 0.9) * swing, edge)
         last = measure.crossings(t, v, low + (0.9 if edge == "rise" else 0.1) * swing, edge)
+        times = []
         durations = []
         for time in middle:
             before = first[first <= time]
             after = last[last >= time]
+            # an edge that the record's start or end cuts, within the longest edge accepted, is
+            # left out; a runt anywhere else still fails
+            if not after.size and t[-1] - time < LONGEST_EDGE:
+                continue
+            if not before.size and time - t[0] < LONGEST_EDGE:
+                continue
             if not before.size or not after.size:
                 raise MeasurementError(f"an edge at {time:.4g} s does not cross 10 and 90 %")
+            times.append(time)
             durations.append(after[0] - before[-1])
+        middle = np.array(times)
         durations = np.array(durations)
-        if np.any(durations <= 0) or np.any(durations > 1e-9):
+        if np.any(durations <= 0) or np.any(durations > LONGEST_EDGE):
             raise MeasurementError("an edge is not a clean transition")
         result[edge] = (middle, durations)
     return result
@@ -97,8 +107,8 @@ def sampled(t, v, times, threshold, before=0.1e-9):
     return (np.interp(times, t, v) > threshold).astype(int)
 
 
-def sar_readings(selects, codes, decisions):
-    """Readings of the four periods from a successive-approximation record.
+def sar_readings(selects, codes, decisions, wanted=(0, 1, 2, 3)):
+    """Readings of the wanted periods from a successive-approximation record.
 
     selects and codes are the values applied in each logic cycle and decisions the early
     level judged one cycle later. Each read is twelve cycles on one select, starting at
@@ -127,10 +137,10 @@ def sar_readings(selects, codes, decisions):
                 break
             kept = code if decisions[index] else code & ~(1 << bit)
             code = kept | (1 << (bit - 1))
-    missing = [k for k in range(4) if k not in readings]
+    missing = [k for k in wanted if k not in readings]
     if missing:
         raise MeasurementError("no complete read of period " + ", ".join(map(str, missing)))
-    return np.array([readings[k] for k in range(4)])
+    return np.array([readings[k] for k in wanted])
 
 
 def reading_errors(readings, periods, step):

@@ -48,6 +48,11 @@ def run(env, folder, name, replay, offsets, level):
                 (rise + 0.8e-9, level), (rise + 0.8e-9 + DTC_EDGE, 0.0)]
     sources = replay.sources(cycles)
     body = f"""
+* a 1e12 ohm shunt on every node keeps the operating-point search of the regulator's
+* high-impedance filter nodes from a singular matrix; at slow and cold without it the search
+* failed and the transient began with vdd_clk at 0.74 V
+.option rshunt=1e12
+
 vsupply supply 0 {{vdd}}
 rgrid supply vdd 0.2
 xregulator vdd vdd_clk 0 clock_regulator

@@ -132,6 +132,9 @@ def step_response(t, v, start, stop, sign, window):
     times, values = t[inside], v[inside]
     peak = int(np.argmax(sign * (values - before)))
     excursion = float(sign * (values[peak] - before))
+    if times[peak] > start + window:
+        raise MeasurementError("the output still moves away from its level before the step "
+                               "after the ringing window, so it has not begun to recover")
     recovery = -sign * values[peak:][times[peak:] <= start + window]
     ringing = float(np.max(np.maximum.accumulate(recovery) - recovery))
     return excursion, ringing, float(values[-1]) - before

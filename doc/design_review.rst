@@ -178,8 +178,10 @@ on since, so each was checked against the blocks as built where a block exists.
      - ``logic`` bench (``tb/logic_tb.sv`` around the real-number model): pump-dead cases at
        slow and typical and in the unit bench, where ``locked`` must never rise. The typical case
        is a listed miss, because its band lies exactly on 6.25 GHz at mid-window and the count
-       error stays 0. The planted fault ``lock_detector_window`` must fail this bench. No case
-       holds vtune at a rail yet.
+       error stays 0. vtune held at each end of the tuning window from lock at typical and fast,
+       where ``locked`` falls within the windows that the rule gives and never rises again, and
+       the part ends in the lock alarm with clk_out low. The planted fault
+       ``lock_detector_window`` must fail this bench.
    * - DR17
      - high
      - With the reference lost, the watchdog clears ``locked`` after 0.41 us. If ``locked`` also
@@ -291,7 +293,9 @@ on it.
      - The measured run costs raise CI's CPU time past what 120 minutes on 8 cores allow once the
        model, the faults, the drawn doubler and the flow are added.
      - Cut each run's cost rather than a row. The ten-cycle run starts its full run from the
-       alignment run's solution and needs one alignment run.
+       alignment run's solution and needs one alignment run. The settling run's preset reads T0
+       alone on the transistor detector. A higher trtol for the settling run was tried and stops
+       on a time step at some corners (note Settling run: trtol above 1 stops on a time step).
      - Every transistor run prints ``cpu_minutes``. The README records the measured costs and the
        wall time of the last whole run, which is over the 100 minutes that CI is held to.
    * - DR28

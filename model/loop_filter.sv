@@ -12,6 +12,8 @@ module loop_filter_model #(
 ) (
     input  real  current,
     input  logic hold,
+    input  logic stuck,
+    input  real  rail,
     output real  vtune,
     output real  vctrl
 );
@@ -76,10 +78,14 @@ module loop_filter_model #(
             vtune = VTUNE_MID;
             vzero = VTUNE_MID;
             vctrl = VTUNE_MID;
+        end else if (stuck) begin
+            vtune = rail;
+            vzero = rail;
+            vctrl = rail;
         end
     endtask
 
-    always @(current or hold)
+    always @(current or hold or stuck or rail)
         update();
 
     always #(TICK)

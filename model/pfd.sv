@@ -18,6 +18,12 @@ module pfd_model #(
     int up_pulse = 0;
     int dn_pulse = 0;
 
+    // the number of each pulse, delivered the guard time after it starts. A delayed assignment
+    // carries it because Icarus gives a process forked in an automatic task the arguments of
+    // the task's latest call, so a watch would judge the pulse then running, not its own.
+    int up_due = 0;
+    int dn_due = 0;
+
     // the latch comes up tripped from the operating point
     initial begin
         up = 1'b0;
@@ -30,7 +36,7 @@ module pfd_model #(
         if (!up) begin
             up = 1'b1;
             up_pulse++;
-            watch(1'b1, up_pulse);
+            up_due <= #(GUARD) up_pulse;
         end
     end
 
@@ -39,7 +45,7 @@ module pfd_model #(
         if (!dn) begin
             dn = 1'b1;
             dn_pulse++;
-            watch(1'b0, dn_pulse);
+            dn_due <= #(GUARD) dn_pulse;
         end
     end
 
@@ -52,16 +58,13 @@ module pfd_model #(
         end
 
     // an output high alone for the guard time trips the latch while armed
-    task automatic watch(input bit is_up, input int pulse);
-        fork
-            begin
-                #(GUARD);
-                if (guard_arm && (is_up ? (up && !dn && up_pulse == pulse)
-                                        : (dn && !up && dn_pulse == pulse)))
-                    guard_tripped = 1'b1;
-            end
-        join_none
-    endtask
+    always @(up_due)
+        if (guard_arm && up && !dn && up_pulse == up_due)
+            guard_tripped = 1'b1;
+
+    always @(dn_due)
+        if (guard_arm && dn && !up && dn_pulse == dn_due)
+            guard_tripped = 1'b1;
 
     always @(posedge guard_clear)
         guard_tripped = 1'b0;

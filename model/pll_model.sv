@@ -91,8 +91,12 @@ module pll_model #(
     output logic        clk_out
 );
 
-    // fault hook: a test bench forces this high for a pump that gives no current
+    // fault hooks: a test bench forces pump_dead high for a pump that gives no current, and
+    // vtune_stuck high for vtune held at vtune_rail whenever the hold switch is open, as a
+    // pump source stuck on would hold it at the end of its compliance
     logic pump_dead = 1'b0;
+    logic vtune_stuck = 1'b0;
+    real vtune_rail = 0.0;
 
     // observation, read by the benches
     /* verilator lint_off UNUSEDSIGNAL */
@@ -185,7 +189,10 @@ module pll_model #(
 
     loop_filter_model #(
         .R1(R1), .C1(C1), .C2(C2), .R3(R3), .C3(C3), .VTUNE_MID(VTUNE_MID), .TICK(TICK)
-    ) filter (.current(pump_current), .hold(vtune_hold), .vtune, .vctrl);
+    ) filter (
+        .current(pump_current), .hold(vtune_hold), .stuck(vtune_stuck), .rail(vtune_rail), .vtune,
+        .vctrl
+    );
 
     // oscillator and dividers
     logic osc, div8;

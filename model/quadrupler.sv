@@ -48,25 +48,21 @@ module dtc_model (
 
     initial out = 1'b0;
 
-    // each input edge starts a ramp; a ramp whose input has moved again is abandoned
+    // each input edge starts a ramp; a ramp whose input has moved again is abandoned. The
+    // ramp's number arrives by a delayed assignment, because a forked process would read the
+    // number of the latest ramp and let an abandoned one end early.
     int ramp = 0;
+    int due = 0;
 
-    always @(in) begin : start_ramp
-        int this_ramp;
-        real delay;
+    always @(in) begin
         ramp++;
-        this_ramp = ramp;
-        if (in !== out) begin
-            delay = delay_ns(in);
-            fork
-                begin
-                    #(delay);
-                    if (ramp == this_ramp)
-                        out = in;
-                end
-            join_none
-        end
+        if (in !== out)
+            due <= #(delay_ns(in)) ramp;
     end
+
+    always @(due)
+        if (ramp == due)
+            out = in;
 
 endmodule
 

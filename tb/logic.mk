@@ -49,12 +49,20 @@ logic-bench: logic-lint
 	done
 	@iverilog -g2012 -o $(LOGIC_BUILD)/reset_tb.vvp tb/reset_tb.sv $(LOGIC_RTL) > $(LOGIC_BUILD)/reset_tb.build.log 2>&1 \
 	    || { cat $(LOGIC_BUILD)/reset_tb.build.log >&2; exit 1; }
-	@for bench in $(LOGIC_BENCHES); do \
-	    vvp -n $(LOGIC_BUILD)/$$bench.vvp +misses=$(LOGIC_BUILD)/$$bench.misses > $(LOGIC_BUILD)/$$bench.log 2>&1 \
-	        || { cat $(LOGIC_BUILD)/$$bench.log >&2; echo "$$bench did not finish" >&2; exit 1; }; \
+# the benches are independent single-threaded runs, so they run side by side and each leaves
+# its exit status beside its log
+	@for bench in $(LOGIC_BENCHES) reset_tb; do \
+	    rm -f $(LOGIC_BUILD)/$$bench.status; \
+	    misses=; [ $$bench = reset_tb ] || misses=+misses=$(LOGIC_BUILD)/$$bench.misses; \
+	    { vvp -n $(LOGIC_BUILD)/$$bench.vvp $$misses > $(LOGIC_BUILD)/$$bench.log 2>&1; \
+	      echo $$? > $(LOGIC_BUILD)/$$bench.status; } & \
+	done; \
+	wait; \
+	for bench in $(LOGIC_BENCHES) reset_tb; do \
+	    if [ "$$(cat $(LOGIC_BUILD)/$$bench.status 2>/dev/null)" != 0 ]; then \
+	        cat $(LOGIC_BUILD)/$$bench.log >&2; echo "$$bench did not finish" >&2; exit 1; \
+	    fi; \
 	done
-	@vvp -n $(LOGIC_BUILD)/reset_tb.vvp > $(LOGIC_BUILD)/reset_tb.log 2>&1 \
-	    || { cat $(LOGIC_BUILD)/reset_tb.log >&2; echo "reset_tb did not finish" >&2; exit 1; }
 	@failures=0; misses=0; \
 	for bench in $(LOGIC_BENCHES); do \
 	    log=$(LOGIC_BUILD)/$$bench.log; \

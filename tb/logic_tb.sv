@@ -26,8 +26,8 @@ module logic_tb #(
     // a dtc whose full scale, 4095 steps of 0.3 ps, is shorter than the 1.6 ns of B - A
     localparam real EDGE_STEP = SLOW ? 0.96 : FAST ? 0.62 : PART == DTC_SHORT ? 0.3 : 0.78;
     localparam real DETECTOR_STEP = SLOW ? 0.97 : FAST ? 0.63 : 0.79;
-    localparam real GUARD_TIME = SLOW ? 3.47 : FAST ? 1.82 : 2.53;
-    localparam real PFD_RESET = SLOW ? 0.277 : FAST ? 0.158 : 0.211;
+    localparam real GUARD_TIME = SLOW ? 2.10 : FAST ? 1.45 : 1.79;
+    localparam real PFD_RESET = SLOW ? 0.214 : FAST ? 0.183 : 0.205;
 
     // reference, stopped for the lost-reference cases
     logic reference = 1'b0;
@@ -195,17 +195,19 @@ module logic_tb #(
 
     real vtune_limit = 0.12;
 
-    // cold start from reset to lock, then a second of lock
-    task automatic cold_start(input string name);
-        real released_at, locked_at, hertz, vtune_offset;
+    // cold start from reset to lock at a reference duty, then a second of lock
+    task automatic cold_start(input string name, input real start_duty);
+        real started, released_at, locked_at, hertz, vtune_offset;
         begin_case(name);
         locked_seen = 1'b0;
+        duty = start_duty;
         reset_logic();
+        started = $realtime;
         wait_state(RELEASE, 40000.0);
-        released_at = $realtime;
+        released_at = $realtime - started;
         check(out_edges == 0, "clk_out ran before the first lock");
         wait_state(LOCKED, 40000.0);
-        locked_at = $realtime;
+        locked_at = $realtime - started;
         repeat (4) @(posedge clk_logic);
         check(state_of() == LOCKED && locked, "no lock within 40 us of loop release");
         check(!alarm, "alarm raised in a clean start");
@@ -213,14 +215,17 @@ module logic_tb #(
               $sformatf("band %0d kept, %0d is nearer by more than a count", band, best_band()));
         output_frequency(256, hertz);
         vtune_offset = model.vtune - 0.6;
-        $display("%s: band %0d (best %0d), released at %0.1f us, locked %0.1f us later, vtune %0.3f V, clk_out %0.3f MHz, dpa converged %0b, spread %0.2f ps",
-                 name, band, best_band(), released_at * 1.0e-3, (locked_at - released_at) * 1.0e-3,
-                 model.vtune, hertz * 1.0e-6, dut.dpa_converged, period_spread_ps());
+        $display("%s: duty %0.0f %%, band %0d (best %0d), released %0.1f us after reset, locked %0.1f us later, vtune %0.3f V, clk_out %0.3f MHz, dpa converged %0b, spread %0.2f ps",
+                 name, start_duty * 100.0, band, best_band(), released_at * 1.0e-3,
+                 (locked_at - released_at) * 1.0e-3, model.vtune, hertz * 1.0e-6, dut.dpa_converged,
+                 period_spread_ps());
         check(hertz > 781.0e6 && hertz < 781.5e6, "clk_out is not at 781.25 MHz in lock");
         check(vtune_offset < vtune_limit && vtune_offset > -vtune_limit,
               "vtune more than 0.12 V from mid-window in lock");
+        check(dut.dpa_converged, "the dpa is not converged in lock");
         check(!dut.dpa_range_exhausted, "a dtc code reached an end");
         check(shortest_period > 1.2 && shortest_pulse > 0.5, "clk_out gave a short period or pulse");
+        duty = 0.5;
     endtask
 
     // a calibration that can't succeed ends in alarm with clk_out held low
@@ -252,6 +257,70 @@ module logic_tb #(
         check(state_of() == FAILED && alarm && dut.steps.alarm_cause[2], "no lock alarm");
         check(out_edges == 0, "clk_out enabled with the pump dead");
         model.pump_dead = 1'b0;
+    endtask
+
+    // DR16: vtune held at a rail from lock on. The transistor oscillator's tuning flattens past
+    // the window, so a rail gives about the frequency of the window's end. The model's gain is
+    // linear, so it is held at the window's end rather than at 0 V or vdd, where it would sit
+    // more than twice as far off as the transistor oscillator does.
+    task automatic vtune_at_rail(input string name, input real rail);
+        real held_at, fell_at, failed_at, held_hz, count_error;
+        int window_ends, fall_limit, edges_at_failure;
+        bit fell = 1'b0, rose_again = 1'b0, searched = 1'b0, out_in_search = 1'b0;
+        begin_case(name);
+        reset_logic();
+        wait_state(LOCKED, 80000.0);
+        repeat (4) @(posedge clk_logic);
+        check(locked, "not locked before vtune is held");
+        model.vtune_rail = rail;
+        model.vtune_stuck = 1'b1;
+        held_at = $realtime;
+        fell_at = -1.0;
+        failed_at = -1.0;
+        window_ends = 0;
+
+        // count error a window from the held frequency, 256 counts a window at 6.25 GHz
+        #1.0;
+        held_hz = model.frequency_hz;
+        count_error = (held_hz / 6.25e9 - 1.0) * 256.0;
+
+        // the anchor may sit a count either side of the total at lock and each window's count
+        // is whole, so the total is more than 2 from the anchor once the error has built up
+        // 5 counts. One window more covers the window that the hold starts in.
+        fall_limit = $rtoi($ceil(5.0 / (count_error < 0.0 ? -count_error : count_error))) + 1;
+
+        // locked falls, the stored band fails, a band search and its release fail too
+        while (state_of() != FAILED && $realtime - held_at < 80000.0) begin
+            @(posedge clk_logic);
+            if (dut.window_end && !fell)
+                window_ends++;
+            if (!locked && !fell) begin
+                fell = 1'b1;
+                fell_at = $realtime - held_at;
+            end
+            if (locked && fell)
+                rose_again = 1'b1;
+            if (state_of() == SEARCH) begin
+                searched = 1'b1;
+                if (clk_out) out_in_search = 1'b1;
+            end
+        end
+        if (state_of() == FAILED)
+            failed_at = $realtime - held_at;
+        repeat (20) @(posedge clk_logic);
+        edges_at_failure = out_edges;
+        repeat (20) @(posedge clk_logic);
+        $display("%s: vtune held at %0.3f V from lock, frequency %0.4f GHz, count error %0.2f a window, locked fell %0.2f us and %0d window ends after the hold (limit %0d), rose again %0b, searched %0b, failed %0.1f us after the hold, state %0d, alarm %0b, causes %b, clk_out %0b and %0d edges after the failure",
+                 name, rail, held_hz * 1.0e-9, count_error, fell_at * 1.0e-3,
+                 window_ends, fall_limit, rose_again, searched, failed_at * 1.0e-3, state_of(), alarm,
+                 dut.steps.alarm_cause, clk_out, out_edges - edges_at_failure);
+        check(fell && window_ends <= fall_limit, "locked did not fall within the rule's windows");
+        check(!rose_again, "locked rose again with vtune at the rail");
+        check(searched, "no band search after the stored band failed");
+        check(!out_in_search, "clk_out ran during the band search");
+        check(state_of() == FAILED && alarm && dut.steps.alarm_cause[2], "no lock alarm");
+        check(!output_enable && clk_out == 1'b0 && out_edges == edges_at_failure, "clk_out not held low");
+        model.vtune_stuck = 1'b0;
     endtask
 
     // DR28: a trip during the lock wait keeps locked low until the next release clears it
@@ -399,26 +468,36 @@ module logic_tb #(
         read_misses();
         case (PART)
             TYPICAL: begin
-                cold_start("logic_typical_cold_start");
+                cold_start("logic_typical_cold_start", 0.5);
                 reference_lost("logic_typical_reference_lost", 1'b0);
                 guard_trip_in_wait();
                 pump_dead("logic_typical_pump_dead");
+                cold_start("logic_typical_cold_start_duty_45", 0.45);
+                cold_start("logic_typical_cold_start_duty_55", 0.55);
+                vtune_at_rail("logic_typical_vtune_bottom_rail", 0.35);
+                vtune_at_rail("logic_typical_vtune_top_rail", 0.85);
             end
             SLOW_PART: begin
-                cold_start("logic_slow_cold_start");
+                cold_start("logic_slow_cold_start", 0.5);
                 detector_off_mean("logic_slow_detector_above", 300);
                 detector_off_mean("logic_slow_detector_below", -300);
                 pump_dead("logic_slow_pump_dead");
+                cold_start("logic_slow_cold_start_duty_45", 0.45);
+                cold_start("logic_slow_cold_start_duty_55", 0.55);
             end
             FAST_PART: begin
-                cold_start("logic_fast_cold_start");
+                cold_start("logic_fast_cold_start", 0.5);
                 detector_off_mean("logic_fast_detector_above", 300);
                 detector_off_mean("logic_fast_detector_below", -300);
+                cold_start("logic_fast_cold_start_duty_45", 0.45);
+                cold_start("logic_fast_cold_start_duty_55", 0.55);
+                vtune_at_rail("logic_fast_vtune_bottom_rail", 0.35);
+                vtune_at_rail("logic_fast_vtune_top_rail", 0.85);
             end
             BAND_MISS: calibration_fails("logic_band_miss_calibration", 1);
             DTC_SHORT: calibration_fails("logic_dtc_short_calibration", 3);
             NINE_BANDS: begin
-                cold_start("logic_nine_bands_cold_start");
+                cold_start("logic_nine_bands_cold_start", 0.5);
                 reference_lost("logic_nine_bands_relock", 1'b0);
                 reference_lost("logic_nine_bands_relock_search", 1'b1);
             end

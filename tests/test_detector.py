@@ -40,6 +40,25 @@ def test_edges_with_rates_garbled_fails():
         dm.edges_with_rates(t, np.ones_like(t), 1.0, 0.0)
 
 
+def test_edges_with_rates_leaves_out_an_edge_cut_by_the_record_end():
+    t, v = trapezoid([(2 * NS, 40 * PS, True), (5 * NS, 80 * PS, False), (8 * NS, 200 * PS, True)],
+                     stop=8.05 * NS)
+    found = dm.edges_with_rates(t, v, 0.0, 1.0)
+    assert found["rise"][0] == pytest.approx([2 * NS], abs=0.01 * PS)
+    assert found["fall"][0] == pytest.approx([5 * NS], abs=0.01 * PS)
+    assert found["rise"][1] == pytest.approx([40 * PS], abs=0.1 * PS)
+
+
+def test_edges_with_rates_runt_before_the_end_fails():
+    # a rise that stops at 70 % and falls back, 3 ns before the record ends
+    t = np.arange(0.0, 10 * NS, 1 * PS)
+    v = np.interp(t, [0, 6.9 * NS, 7.0 * NS, 7.5 * NS, 7.6 * NS, 10 * NS], [0, 0, 0.7, 0.7, 0, 0])
+    with pytest.raises(MeasurementError):
+        dm.edges_with_rates(t, v, 0.0, 1.0)
+    with pytest.raises(MeasurementError):
+        dm.edges_with_rates(t, 1.0 - v, 0.0, 1.0)
+
+
 def cycle_records(periods, offset=3 * NS):
     """ref_x4, qa and qb of two reference cycles with the given periods."""
     starts = offset + np.concatenate(([0.0], np.cumsum(periods)))
@@ -111,6 +130,18 @@ def test_sar_readings_missing_or_garbled_fails():
     d[3] = 2
     with pytest.raises(MeasurementError):
         dm.sar_readings(s, c, d)
+
+
+def test_sar_readings_first_period_alone():
+    s0, c0, d0 = sar_record(1700, 0)
+    s1, c1, d1 = sar_record(600, 1)
+    # a record cut two cycles into the read of T1
+    selects, codes, decisions = [3, 3] + s0 + s1[:2], [1600, 1600] + c0 + c1[:2], [1, 0] + d0 + d1[:2]
+    assert list(dm.sar_readings(selects, codes, decisions, wanted=(0,))) == [1700]
+    with pytest.raises(MeasurementError):
+        dm.sar_readings(selects, codes, decisions, wanted=(1,))
+    with pytest.raises(MeasurementError):
+        dm.sar_readings(selects[:-3], codes[:-3], decisions[:-3], wanted=(0,))
 
 
 def test_reading_errors_sign_and_size():

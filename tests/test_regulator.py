@@ -159,6 +159,17 @@ def test_step_response_sign_matters():
         rm.step_response(t, v, 2e-6, 6e-6, -1, 200e-9)
 
 
+def test_step_response_fails_while_still_moving_away():
+    # a quick droop that turns back, then a slow fall below it that lasts past the window
+    t = np.linspace(0, 5e-6, 200001)
+    after = np.clip(t - 2e-6, 0, None)
+    v = 1.13 - 0.07 * np.exp(-after / 5e-9) * (after > 0) - 0.13 * (1 - np.exp(-after / 1e-6))
+    with pytest.raises(MeasurementError):
+        rm.step_response(t, v, 2e-6, 5e-6, -1, 200e-9)
+    with pytest.raises(MeasurementError):
+        rm.step_response(t, 2.0 - v, 2e-6, 5e-6, 1, 200e-9)
+
+
 def test_settling_time_known_answer():
     t = np.linspace(0, 100e-6, 100001)
     v = 1.0 * (1 - np.exp(-t / 10e-6))

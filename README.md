@@ -26,7 +26,7 @@ for each device size beside it. The DPA is synthesisable SystemVerilog in `rtl/`
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and was printed by the named
-bench in one whole `signoff run`, made by `.ci/run` in a clean clone of commit 05f0787 with an
+bench in one whole `signoff run`, made by `.ci/run` in a clean clone of commit 3f44286 with an
 empty HOME. Random jitter is an estimate, given under Jitter estimate below. Limits are the
 specification's, except the rows marked as the project's own, which come from the block budgets
 and the design review.
@@ -58,9 +58,9 @@ and the design review.
 | ref_x4 rising edges per reference period from the defaults | 4 / 4 | 4 / 4 | 4 / 4 | 4 | quadrupler |
 | period monitor reading error, worst before and after DPA, 45 % / 55 % duty | 9.04 / 17.13 ps | 2.39 / 3.82 ps | 11.59 / 10.71 ps | at most 3 ps | detector |
 | the same after DPA alone, 45 % / 55 % duty | 0.26 / 1.70 ps | 1.07 / 0.74 ps | 0.57 / 0.28 ps |  | detector |
-| settling run: largest PFD error over the last 64 cycles, 45 % / 55 % duty | 25.2 / 24.5 ps | 41.0 / 41.6 ps | 12.2 / 12.0 ps | at most 30 ps | loop |
-| settling run: mean frequency error over the same cycles, 45 % / 55 % duty | 31.9 / 31.1 ppm | 33.5 / 31.5 ppm | 68.0 / 67.4 ppm | at most 100 ppm | loop |
-| model against settling run after the step, 45 % / 55 % duty | 27.6 / none (27.3 rerun) % | none (32.7 rerun) / none % | 10.6 / 10.2 % | at most 20 % | loop |
+| settling run: largest PFD error over the last 64 cycles, 45 % / 55 % duty | 25.1 / 24.7 ps | 41.3 / 40.6 ps | 13.1 / 12.4 ps | at most 30 ps | loop |
+| settling run: mean frequency error over the same cycles, 45 % / 55 % duty | 29.6 / 30.9 ppm | 33.7 / 31.4 ppm | 68.0 / 67.9 ppm | at most 100 ppm | loop |
+| model against settling run after the step, 45 % / 55 % duty | 27.2 / 27.2 % | 32.8 / 32.5 % | 10.3 / 11.0 % | at most 20 % | loop |
 | whole transistor deck, ten cycles: count error, 45 % / 55 % duty | 0 / 0 | 0 / 0 | 0 / 0 | 0 | cycles |
 | whole transistor deck, ten cycles: correction ratio, 45 % / 55 % duty | 1.75 / 1.74 | 14.50 / 15.75 | 1.94 / 2.08 | at least 0.5 | cycles |
 | whole transistor deck: supply power in lock, 45 % / 55 % duty | 19.8 / 19.8 mW | 13.6 / 13.6 mW | 27.1 / 27.1 mW | at most 40 mW at tt | cycles |
@@ -72,13 +72,16 @@ and the design review.
 | random jitter, 10 kHz to 100 MHz at clk_out, estimated | 274 fs |  |  | at most 1.5 ps (stretch 1.2) | model |
 | cold start, reset to locked, in the model with the logic | 29.3 / 29.3 us | 29.3 / 29.3 us | 29.3 / 29.3 us | stretch, at most 20 us | model |
 
-The settling run starts from the DPA's converged state, read by the transistor period detector,
-with fb placed on its ref_x4 edge and the pump released at a chosen ref_x4 edge. Its remaining
-error is mostly a held offset, about 21 ps at typical and 37 ps at slow, which the pump's extra
-charge in the loop decks holds (doc/notes/charge_pump-lock-offset.md), so the lock row misses at
-slow. The model's step response was computed after the run for two cases where the run printed
-none, once its count of ref_x4 edges was mended (doc/notes/model-step-start.md). Every unmet row
-stands in `signoff/pending` with its cause.
+The settling run starts from the DPA's converged state, with fb placed on its ref_x4 edge and the
+pump released at a chosen ref_x4 edge. The edge codes come from the dpa RTL on the fitted quadrupler
+model, moved once to equalise the transistor quadrupler's four periods at those codes, and the
+detector code from a transistor read of T0 alone, referred to the mean period. Its remaining error
+is mostly a held offset, about 21 ps at typical and 37 ps at slow, which the pump's extra charge in
+the loop decks holds (doc/notes/charge_pump-lock-offset.md), so the lock row misses at slow. The
+offset is there before the step too. In the loop bench at typical and 45 % duty and at slow and 55 %
+duty (signoff sim, schematic) the mean PFD error over 20 cycles ending 10 ns before the step was 9
+and 18 ps, where the fitted model held 0, and over the 20 cycles up to 0.79 us it stood 16 and 33 ps
+above the model's. Every unmet row stands in `signoff/pending` with its cause.
 
 ### Jitter estimate
 
@@ -109,6 +112,127 @@ DPA code dither is not in the estimate. The reference path moved by -2.3 ps/mV w
 vdd_clk at the register defaults, against 0.05 ps/mV in the supply budget, and that carries most of
 the regulator's line.
 
+## Corner crossings
+
+The CI corners pair slow transistors with 125 C and fast ones with -40 C. The specification's
+ranges also allow the crossings below, at which each block's shortest bench was run once, outside
+CI, on the schematic. `make -k -j 3 crossings` repeats the runs. It calls
+`signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0` for each bench and
+crossing, into `build/signoff/x_BENCH_CROSSING`, with the printout beside it in
+`x_BENCH_CROSSING.log`. `benches/crossings.toml` includes `signoff/eskquad.toml` and adds the four
+corners, because `--at` sets the supply and temperature but not the resistor and capacitor corners.
+It stays outside `signoff/`, so CI never runs it.
+
+| Crossing | Transistors | vdd | Temperature | rppd, rsil and cap_cmim |
+|---|---|---|---|---|
+| slow_cold | ss | 1.14 V | -40 C | wcs |
+| fast_hot_low | ff | 1.14 V | 125 C | bcs |
+| slow_bcs | ss | 1.14 V | 125 C | bcs |
+| fast_wcs | ff | 1.26 V | -40 C | wcs |
+
+Every figure below comes from the schematic and was printed by the named bench in the run
+`x_BENCH_CROSSING`, made at commit 82fb52d or at a later one that left that bench unchanged, except
+the reruns whose commit is named. A figure in bold misses its limit.
+
+| Figure | slow_cold | fast_hot_low | slow_bcs | fast_wcs | Limit | Bench |
+|---|---|---|---|---|---|---|
+| regulator rejection, worst of 1, 5 and 20 MHz at the trough | 36.2 dB | 27.6 dB (bench stopped) | 27.3 dB | 36.5 dB | at least 26 dB | regulator |
+| regulator output noise at 1 MHz | 10.2 nV/rtHz | 14.6 nV/rtHz (bench stopped) | 15.3 nV/rtHz | 9.8 nV/rtHz | at most 50 | regulator |
+| duty error of the reference buffer | 0.24 % | **not measured** | 0.12 % | 0.10 % | at most 1 % | regulator |
+| DTC step | **1.042 ps** | 0.617 ps | 0.662 ps | 0.902 ps | at most 1.0 ps | dtc |
+| DTC full scale | 4.32 ns | 2.545 ns | 2.74 ns | 3.74 ns | at least 2.5 ns | dtc |
+| DTC largest local step error | **0.547 LSB** | 0.423 LSB | **0.528 LSB** | 0.428 LSB | at most 0.5 LSB | dtc |
+| static phase error at the PFD, no trim | 0.6 ps | 0.7 ps | 2.0 ps | 3.9 ps | at most 20 ps | pfd_cp |
+| PFD reset pulse | **358.5 ps** | **128.8 ps** | 197.3 ps | 202.3 ps | 150 to 250 ps | pfd_cp |
+| pump up and down mismatch over vtune 0.35 to 0.85 V | 0.19 % | 0.73 % | **1.65 %** | 0.79 % | at most 1 % | pfd_cp |
+| missing-edge guard, time to tristate | **3.19 ns** | **1.18 ns** | 1.85 ns | 1.73 ns | 1.26 to 2.4 ns | pfd_cp |
+| pump current | 114 uA | 307 uA | 253 uA | 185 uA |  | pfd_cp |
+| highest div5 input frequency, worst of -40 and 125 C | 3.656 GHz | 4.281 GHz | **3.594 GHz** (3.59375) | 4.469 GHz | at least 3.594 GHz | div5 |
+| quadrupler period spread before DPA, 45 % / 55 % duty | 717 / 585 ps | 1792 / 1735 ps | **none** / 1727 ps | 929 / 895 ps | reported | quadrupler |
+| quadrupler period spread after DPA, 45 % / 55 % duty | 0.78 / 1.73 ps | 0.79 / 0.26 ps | **none** / 2.09 ps | 1.28 / 0.82 ps | at most 4 ps | quadrupler |
+| ref_x4 rising edges per reference period from the defaults | 4 / 4 | 4 / 4 | **none** / 4 | 4 / 4 | 4 | quadrupler |
+| lowest band frequency over vctrl 0.35 to 0.85 V | 5.548 GHz | 5.980 GHz | 6.026 GHz | 5.521 GHz | at most 6.10 GHz | vco |
+| highest band frequency | 6.664 GHz | 6.998 GHz | 7.085 GHz | 6.590 GHz | at least 6.40 GHz | vco |
+| smallest overlap of adjacent bands | 35.7 MHz | 13.8 MHz | 20.6 MHz | 24.0 MHz | at least 1 MHz | vco |
+| pushing, worst of DC and 10 mV at 1, 5, 20 MHz | **59.4 MHz/V** | **49.8 MHz/V** | **37.0 MHz/V** | **58.8 MHz/V** | at most 5 MHz/V | vco |
+| drift from -40 to 125 C at fixed band and vctrl | **32.8 MHz** | 0.4 MHz | 5.6 MHz | 20.7 MHz | at most 25 MHz | vco |
+| drift margin | **-6.6 MHz** | 7.2 MHz | 11.6 MHz | **-7.5 MHz** | at least 0 | vco |
+| smallest Kvco over the window, share of nominal | 0.64 | **0.44** | 0.61 | **0.38** | at least 0.6 | vco |
+| largest Kvco over the window, share of nominal | 1.02 | 1.18 | 1.01 | 1.01 | at most 1.6 | vco |
+| period monitor reading error, worst before and after DPA, 45 % duty | **not measured** | **791.1 ps** | **not measured** | 2.995 ps | at most 3 ps | detector |
+| the same after DPA alone, 45 % duty | not reached | 5.60 ps | not reached | 1.41 ps |  | detector |
+| sampler flip, dtc output after the ref_x4 edge (window deck, no row) | 232.6 ps (rerun, 92a47d7) | stopped | 205.4 ps | stopped |  | detector_window |
+
+The regulator bench stopped at fast_hot_low after its rejection and noise runs. With no external
+load the rail sits at 1.128 V there, and after the load step to 8 mA it was still falling toward
+its loaded level of 0.999 V at the end of the record. The step measurement crashed on that record.
+It now stops with a plain message, which the rerun at commit 92a47d7 printed, and the duty error
+was not measured at that crossing.
+
+The div5 bench bisects in steps of 31.25 MHz. At slow_bcs the chain divided at 3.59375 GHz and
+failed at 3.625 GHz in its 125 C run, so the figure lies just below the limit. A toggle check of
+the same netlist at 125 C, run alone, divided at 3.594 and 3.609 GHz.
+
+At slow_bcs and 45 % duty the dpa RTL ran out of code range on the fitted model and did not
+converge, so the quadrupler bench printed none of its rows for that duty. The oscillator misses are
+the rows already listed at the CI corners, with the same causes.
+
+The detector bench at slow_cold first stopped on its own edge measurement, which failed on a
+ref_x4 edge cut by the end of a record. That was mended (commit 92a47d7) and the rerun reached the
+read before DPA, where the sampler took 1.47 ns to resolve one close decision, start fired twice in
+one logic cycle and the bench stopped. At 55 % duty it stopped on the same check. At fast_hot_low
+the read before DPA took one period for another (791.1 ps), and after DPA the readings'
+differences came out about 12 % short. At slow_bcs the bench stopped on the quadrupler's record at
+the register defaults, whose ref_x4 falls and rises again within 166 ps without reaching 10 % of
+its swing. At fast_wcs the row was met, with 5 fs to spare.
+
+The sampler window deck (`benches/detector_window.py`) is the shortest deck that holds the
+detector_sampler, but no row uses it. The quadrupler bench loads ref_x4, qa and qb with capacitors
+in place of the sampler. At slow_cold the deck first stopped because the operating-point search
+failed and vdd_clk began at 0.74 V. The deck now shunts every node (commit 96393b4), and the rerun
+found the flip. At tt, fast, fast_hot_low and fast_wcs it stops in its fourth round because the
+decisions within about 0.6 ps of the flip point are not monotonic, the sampler's slow
+regeneration listed as detector_metastability. At slow the flip lies at 204.6 ps. The window
+figure that the deck prints at slow, slow_bcs and slow_cold is left out, because its fit assumes a
+decision within 0.25 ns, which the slow sampler does not reach.
+
+The regulator rail with no load, the DTC step and local step error, the PFD reset pulse and guard
+time, the pump mismatch, the div5 speed, the quadrupler's code range and the detector are described
+in the notes clock_regulator with no load at fast and hot, dtc step and local step error at the
+crossings, pfd reset pulse and guard time at the crossings, charge_pump mismatch with slow
+transistors and bcs passives, div5 speed with slow transistors and bcs passives, Quadrupler with
+slow transistors and bcs passives, Detector bench at slow and cold, and Detector bench at fast and
+hot with low supply. None was mended in the circuit. The crossings are not CI corners, so these
+cases belong in `signoff/pending` as unmet rather than in rows.
+
+After the two measurement changes the regulator bench was rerun at tt and slow and printed 34.4 dB,
+12.1 nV/rtHz and 0.13 % at tt and 29.0 dB, 13.8 nV/rtHz and 0.13 % at slow, as in the results
+table. The detector bench, rerun at tt and slow at 45 % duty after its edge measurement changed,
+printed 9.04 and 2.39 ps (0.26 and 1.07 ps after DPA alone), as in the results table.
+
+The loop, cycles, model and settle_transistors benches were not run at the crossings, because each
+takes far longer than a block bench. The quadrupler's five mismatch samples are judged at typical
+alone and were left out. The detector bench costs about 25 CPU-minutes a run, so it ran at 45 %
+duty at each crossing and at 55 % only at slow_cold.
+
+The runs took the CPU-minutes below, from their own cpu_minutes. The window deck prints none, so
+its figure is wall time on one core.
+
+| Bench | Runs | CPU-minutes each | CPU-minutes in all |
+|---|---|---|---|
+| regulator | 5, two of them stopped at fast_hot_low and printed none | 0.85 to 0.90 | about 3.5 |
+| dtc | 4 | 5.3 to 6.5 | 23.3 |
+| pfd_cp | 4 | 4.5 to 5.4 | 19.3 |
+| div5, and the toggle check at 3.594 and 3.609 GHz | 4 and 1 | 6.3 to 7.2, and 0.7 | 28.1 |
+| quadrupler, 45 and 55 % duty | 8 | 1.9 to 4.6 | 32.3 |
+| vco | 4 | 13.0 to 14.8 | 57.0 |
+| detector_window, wall time | 5 | 0.5 to 3.2 | about 11 |
+| detector, 45 % at each crossing and 55 % at slow_cold, with the first slow_cold run | 6, four of them stopped early | 1.7 to 27.8 | 76.8 |
+| Total at the crossings | | | about 251 |
+
+The checks at the CI corners took 1.8 CPU-minutes for the regulator at tt and slow, 50.2 for the
+detector at tt and slow, and about 7 wall-minutes for the window deck at tt, slow and fast.
+
 ## Logic
 
 The logic is synthesisable SystemVerilog in `rtl/`, one module a file, under `eskquad_logic`,
@@ -118,9 +242,22 @@ lints every top in Verilator and runs three Icarus benches and a reset test. `tb
 the dpa around the quadrupler and period detector models, `tb/logic_unit_tb.sv` runs the top
 around a simple stand-in for the analog side, and `tb/logic_tb.sv` closes the loop around the
 real-number model at six fitted parts (typical, slow, fast, a band range that misses the target,
-a dtc range too short for the corner, and a part nine bands from mid-code). The reset test fails
-on any unknown output or register bit. Cases that fail stay in, listed with their reasons in
-`tb/misses`. In the whole run the bench printed failures = 0, unknown_outputs = 0 and listed_misses = 13.
+a dtc range too short for the corner, and a part nine bands from mid-code). Its cases are listed
+below. The benches run side by side. The reset test fails on any unknown output or register bit.
+Cases that fail stay in, listed with their reasons in `tb/misses`.
+
+| Case | Parts | Outcome asserted |
+|---|---|---|
+| cold start at 45, 50 and 55 % duty | typical, slow, fast, nine bands (50 % only) | lock with the dpa converged, no range_exhausted |
+| calibration that can't succeed | band miss, dtc short | alarm raised, clk_out held low |
+| pump dead | typical, slow | locked never rises |
+| vtune held at each end of the window from lock | typical, fast | locked falls within the rule's windows and never rises again, lock alarm |
+| guard trip during the lock wait | typical | locked low until the next release |
+| reference lost for 5 us in lock | typical, nine bands (stored band good and failed) | vtune held within 10 mV, relock, no clk_out period under 1.2 ns |
+| detector 300 steps above and below the mean | slow, fast | the dpa converges within 20 us |
+
+`make -s logic-bench` on the merged tree (outside signoff) printed failures = 0,
+unknown_outputs = 0 and listed_misses = 13.
 
 ## Model
 
@@ -178,21 +315,28 @@ The whole transistor deck's settling run at typical, outside CI, is `make settle
 has not been run.
 
 CI installs what it needs, runs the tests and the whole `signoff run`, and prints
-`signoff/pending`. The last whole run, of commit 05f0787 in a clean clone with an empty HOME,
-took about 115 minutes on 8 cores, over the 100 minutes that CI is held to: its spec check alone took 102
-minutes, and the faults check reran its rows after that. The runs' own cpu_minutes were as below.
+`signoff/pending`. The last whole run, of commit 3f44286 in a clean clone with an empty HOME, took
+7,542 s (about 126 minutes) on 8 cores, over the 100 minutes that CI is held to. Its spec check
+took 6,849 s with all 8 cores busy until its last few runs, and the faults check 675 s after it.
+The runs' own cpu_minutes were as below, with those of the run of commit 05f0787 beside them.
 
-| Bench | Runs | CPU-minutes each | CPU-minutes in all |
-|---|---|---|---|
-| loop (preset state, alignment, settling run, model step) | 6 | 32.9 to 51.3 | 253 |
-| cycles (whole transistor deck, ten reference cycles) | 6 | 22.4 to 33.0 | 156 |
-| detector | 6 | 22.9 to 29.3 | 155 |
-| quadrupler, with five mismatch samples at tt | 16 | 3.1 to 5.5 | 65 |
-| model (block fits, model runs, noise budget at tt) | 6 | 5.8 to 11.3 | 56 |
-| vco, with supply ripple at 1, 5 and 20 MHz | 3 | 8.4 to 14.5 | 33 |
-| div5, dtc, pfd_cp, regulator | 12 | 0.6 to 6.2 | 39 |
-| logic (Icarus and Verilator, no corner; its time measured outside the run) | 1 | about 8 | 8 |
-| Total of the spec check | | | about 765 |
+| Bench | Runs | CPU-minutes each | CPU-minutes in all | In all, commit 05f0787 |
+|---|---|---|---|---|
+| loop (preset state, alignment, settling run, model step) | 6 | 31.4 to 49.0 | 241 | 253 |
+| cycles (whole transistor deck, ten reference cycles) | 6 | 24.1 to 35.7 | 169 | 156 |
+| detector | 6 | 26.0 to 33.1 | 178 | 155 |
+| quadrupler, with five mismatch samples at tt | 16 | 4.1 to 6.2 | 82 | 65 |
+| model (block fits, model runs, noise budget at tt) | 6 | 7.1 to 12.0 | 60 | 56 |
+| vco, with supply ripple at 1, 5 and 20 MHz | 3 | 12.5 to 19.2 | 47 | 33 |
+| div5, dtc, pfd_cp, regulator | 12 | 0.8 to 7.3 | 59 | 39 |
+| logic (Icarus and Verilator, no corner, measured outside the run) | 1 | about 14 | 14 | 8 |
+| Total of the spec check | | | about 850 | about 765 |
 
-The loop's preset read on the transistor detector (about 9 of its minutes) and the detector bench
-are the first places to cut.
+The benches whose code did not change (cycles, detector, quadrupler, vco) took 8 to 42 % more
+CPU time than in the earlier run, so the machine ran slower than it had. The loop bench, whose
+preset now reads T0 alone, took less in spite of that, about 7 CPU-minutes a run less at equal
+speed in `signoff sim` runs. The logic bench grew with its ten new cases. A higher trtol for the
+settling run, the largest single cost, stops on a time step at some corners
+(doc/notes/loop-settling-trtol.md). The cost is now spread over the loop, cycles and detector
+benches, whose runs are each dominated by one transistor deck, and no cut found so far brings the
+whole run under 100 minutes.

@@ -30,3 +30,12 @@ coupling path is inferred, not measured. The pfd_cp bench drives the pump from t
 would show the same kick, unless its replica node sits nearer vtune between pulses. A follow-up
 probe of source_up, sink, up and dn in one settling run, and a bypass capacitor from trim to vdd
 of a few hundred femtofarads beside the 1.2 kohm, are the next steps. They were not run.
+
+A 2 pF cap_cmim from trim to vdd, beside the 1.2 kohm, was tried as the first attempt on this
+offset. In the pfd_cp bench (schematic) it made the pump's own closed loop worse: the static
+phase error went from 4.24 to 6.30 ps at typical and from 0.02 to 3.57 ps at slow, and the
+supply ripple mismatch from 0.10 to 0.14 % at typical and from 0.19 to 0.26 % at slow, while
+the mismatch at the three vtune points did not move. The settling run at slow with the capacitor
+did not finish (it stopped on a time step, see the note on the settling run's trtol), so its
+effect on the loop decks' held offset was not measured. The capacitor was not kept, and the
+kick on trim is not shown to be the cause.
