@@ -128,7 +128,7 @@ let current = i(vtune)
 print current
 .endc
 """
-    log = spice.run(spice.deck(env, "pump leakage", body), env["dir"], "leakage")
+    log = spice.run(spice.deck(env, "pump leakage", body), env["dir"], "leakage", shared=())
     values = spice.values(log)
     if "current" not in values:
         raise MeasurementError("the leakage run printed no current")
@@ -162,7 +162,7 @@ tran 2p {stop:.6e} 0 4p
 wrdata {name}.dat v(first) v(up) v(dn) i(vtune) v(vdd_clk)
 .endc
 """
-    spice.run(spice.deck(env, "pfd and pump charge", body), env["dir"], name)
+    spice.run(spice.deck(env, "pfd and pump charge", body), env["dir"], name, shared=(f"{name}.dat",))
     data = measure.load(env["dir"] / f"{name}.dat")
     t = data["time"]
     half = 0.5 * float(np.mean(data["v(vdd_clk)"]))
@@ -265,7 +265,7 @@ let current_real = real(i(vdrive))
 print current_real
 .endc
 """
-    log = spice.run(spice.deck(env, "loop filter small signal", body), folder, "filter")
+    log = spice.run(spice.deck(env, "loop filter small signal", body), folder, "filter", shared=())
     found = spice.values(log)
     for name in ("current_real", "transfer_real", "transfer_imag"):
         if name not in found:

@@ -81,3 +81,58 @@ xm2 b a vss vss sg13_lv_nmos w=1u $ second
 .ends
 """
     assert spice.mosfets(text, "pair") == 2
+
+
+def shared_deck(tmp_path, cells, top="xdut a y vdd 0 chain", output="sweep.dat"):
+    netlist = tmp_path / f"cells_{abs(hash(cells))}.spice"
+    netlist.write_text(cells)
+    return "\n".join(["title", f".include {netlist}", top, ".control", f"wrdata {output} v(y)",
+                      ".endc", ".end"])
+
+
+def test_circuit_key_leaves_out_unused_cells_comments_and_output_names(tmp_path):
+    spare = "* other bench\n.subckt spare a y\nxr a y rppd w=1u l=2u\n.ends\n"
+    first = spice.circuit_key(shared_deck(tmp_path, NETLIST), ("sweep.dat",))
+    assert spice.circuit_key(shared_deck(tmp_path, NETLIST + spare, output="defaults.dat"),
+                             ("defaults.dat",)) == first
+
+
+def test_circuit_key_follows_used_cells_and_top_lines(tmp_path):
+    first = spice.circuit_key(shared_deck(tmp_path, NETLIST), ("sweep.dat",))
+    wider = NETLIST.replace("xn y a vss vss sg13_lv_nmos w=1u", "xn y a vss vss sg13_lv_nmos w=2u")
+    assert spice.circuit_key(shared_deck(tmp_path, wider), ("sweep.dat",)) != first
+    assert spice.circuit_key(shared_deck(tmp_path, NETLIST, top="xdut a y vdd 0 top"),
+                             ("sweep.dat",)) != first
+    unused = NETLIST.replace("xm1 y a vss vss sg13_lv_nmos w=1u", "xm1 y a vss vss sg13_lv_nmos w=3u")
+    assert spice.circuit_key(shared_deck(tmp_path, unused), ("sweep.dat",)) == first
+
+
+def test_shared_deck_runs_once_and_hands_its_files_on(tmp_path, monkeypatch):
+    runs = []
+
+    def fake_run(text, folder, name, allow=(), shared=None):
+        assert shared is None
+        runs.append(folder)
+        (folder / f"{name}.log").write_text("v = 1\n")
+        (folder / "sweep.dat").write_text(f"from {folder.name}\n")
+        return "v = 1\n"
+
+    monkeypatch.setattr(spice, "SHARED_DECKS", tmp_path / "store")
+    monkeypatch.setattr(spice, "run", fake_run)
+    deck = shared_deck(tmp_path, NETLIST)
+    for bench in ("loop", "cycles"):
+        (tmp_path / bench).mkdir()
+        assert spice.run_shared(deck, tmp_path / bench, "sweep", (), ("sweep.dat",)) == "v = 1\n"
+    assert runs == [tmp_path / "loop"]
+    assert (tmp_path / "cycles" / "sweep.dat").read_text() == "from loop\n"
+
+
+def test_shared_deck_stores_nothing_when_its_run_fails(tmp_path, monkeypatch):
+    def failing(text, folder, name, allow=(), shared=None):
+        raise SimulationError("no convergence")
+
+    monkeypatch.setattr(spice, "SHARED_DECKS", tmp_path / "store")
+    monkeypatch.setattr(spice, "run", failing)
+    with pytest.raises(SimulationError):
+        spice.run_shared(shared_deck(tmp_path, NETLIST), tmp_path, "sweep", (), ("sweep.dat",))
+    assert not any((tmp_path / "store").glob("*/complete"))
