@@ -294,10 +294,13 @@ on it.
        model, the faults, the drawn doubler and the flow are added.
      - Cut each run's cost rather than a row. The ten-cycle run starts its full run from the
        alignment run's solution and needs one alignment run. The settling run's preset reads T0
-       alone on the transistor detector. A higher trtol for the settling run was tried and stops
-       on a time step at some corners (note Settling run: trtol above 1 stops on a time step).
+       alone on the transistor detector. A deck that recurs in several benches at one corner and
+       duty (the quadrupler's code sweep and converged runs, the oscillator, pump and filter fits)
+       runs once a checkout. The regulator fault reruns the regulator bench, not the model. A
+       higher trtol for the settling run was tried and stops on a time step at some corners (note
+       Settling run: trtol above 1 stops on a time step).
      - Every transistor run prints ``cpu_minutes``. The README records the measured costs and the
-       wall time of the last whole run, which is over the 100 minutes that CI is held to.
+       wall time of the last whole run, 74 minutes on 8 cores.
    * - DR28
      - high
      - A guard armed from loop release trips on a legitimate long acquisition pulse, most often

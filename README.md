@@ -26,7 +26,7 @@ for each device size beside it. The DPA is synthesisable SystemVerilog in `rtl/`
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and was printed by the named
-bench in one whole `signoff run`, made by `.ci/run` in a clean clone of commit 3f44286 with an
+bench in one whole `signoff run`, made by `.ci/run` in a clean clone of commit 7a836c4 with an
 empty HOME. Random jitter is an estimate, given under Jitter estimate below. Limits are the
 specification's, except the rows marked as the project's own, which come from the block budgets
 and the design review.
@@ -131,8 +131,8 @@ It stays outside `signoff/`, so CI never runs it.
 | fast_wcs | ff | 1.26 V | -40 C | wcs |
 
 Every figure below comes from the schematic and was printed by the named bench in the run
-`x_BENCH_CROSSING`, made at commit 82fb52d or at a later one that left that bench unchanged, except
-the reruns whose commit is named. A figure in bold misses its limit.
+`x_BENCH_CROSSING`, made on that bench's code as commit 4bdc654 holds it, except the reruns marked
+as such, which came after the change that they name. A figure in bold misses its limit.
 
 | Figure | slow_cold | fast_hot_low | slow_bcs | fast_wcs | Limit | Bench |
 |---|---|---|---|---|---|---|
@@ -161,13 +161,13 @@ the reruns whose commit is named. A figure in bold misses its limit.
 | largest Kvco over the window, share of nominal | 1.02 | 1.18 | 1.01 | 1.01 | at most 1.6 | vco |
 | period monitor reading error, worst before and after DPA, 45 % duty | **not measured** | **791.1 ps** | **not measured** | 2.995 ps | at most 3 ps | detector |
 | the same after DPA alone, 45 % duty | not reached | 5.60 ps | not reached | 1.41 ps |  | detector |
-| sampler flip, dtc output after the ref_x4 edge (window deck, no row) | 232.6 ps (rerun, 92a47d7) | stopped | 205.4 ps | stopped |  | detector_window |
+| sampler flip, dtc output after the ref_x4 edge (window deck, no row) | 232.6 ps (rerun) | stopped | 205.4 ps | stopped |  | detector_window |
 
 The regulator bench stopped at fast_hot_low after its rejection and noise runs. With no external
 load the rail sits at 1.128 V there, and after the load step to 8 mA it was still falling toward
 its loaded level of 0.999 V at the end of the record. The step measurement crashed on that record.
-It now stops with a plain message, which the rerun at commit 92a47d7 printed, and the duty error
-was not measured at that crossing.
+It now stops with a plain message, which the rerun printed, and the duty error was not measured
+at that crossing.
 
 The div5 bench bisects in steps of 31.25 MHz. At slow_bcs the chain divided at 3.59375 GHz and
 failed at 3.625 GHz in its 125 C run, so the figure lies just below the limit. A toggle check of
@@ -178,7 +178,7 @@ converge, so the quadrupler bench printed none of its rows for that duty. The os
 the rows already listed at the CI corners, with the same causes.
 
 The detector bench at slow_cold first stopped on its own edge measurement, which failed on a
-ref_x4 edge cut by the end of a record. That was mended (commit 92a47d7) and the rerun reached the
+ref_x4 edge cut by the end of a record. That was mended and the rerun reached the
 read before DPA, where the sampler took 1.47 ns to resolve one close decision, start fired twice in
 one logic cycle and the bench stopped. At 55 % duty it stopped on the same check. At fast_hot_low
 the read before DPA took one period for another (791.1 ps), and after DPA the readings'
@@ -189,7 +189,7 @@ its swing. At fast_wcs the row was met, with 5 fs to spare.
 The sampler window deck (`benches/detector_window.py`) is the shortest deck that holds the
 detector_sampler, but no row uses it. The quadrupler bench loads ref_x4, qa and qb with capacitors
 in place of the sampler. At slow_cold the deck first stopped because the operating-point search
-failed and vdd_clk began at 0.74 V. The deck now shunts every node (commit 96393b4), and the rerun
+failed and vdd_clk began at 0.74 V. The deck now shunts every node, and the rerun
 found the flip. At tt, fast, fast_hot_low and fast_wcs it stops in its fourth round because the
 decisions within about 0.6 ps of the flip point are not monotonic, the sampler's slow
 regeneration listed as detector_metastability. At slow the flip lies at 204.6 ps. The window
@@ -315,28 +315,32 @@ The whole transistor deck's settling run at typical, outside CI, is `make settle
 has not been run.
 
 CI installs what it needs, runs the tests and the whole `signoff run`, and prints
-`signoff/pending`. The last whole run, of commit 3f44286 in a clean clone with an empty HOME, took
-7,542 s (about 126 minutes) on 8 cores, over the 100 minutes that CI is held to. Its spec check
-took 6,849 s with all 8 cores busy until its last few runs, and the faults check 675 s after it.
-The runs' own cpu_minutes were as below, with those of the run of commit 05f0787 beside them.
+`signoff/pending`. The last whole run, of commit 7a836c4 in a clean clone with an empty HOME, took
+4,428 s (about 74 minutes) on 8 cores. Its spec check took 4,058 s, and its last runs were the
+oscillator bench's three, which start late in the run's order. The faults check took 358 s after it. The runs' own
+cpu_minutes were as below, with those of the previous whole run beside them, made on the same
+benches before decks were shared.
 
-| Bench | Runs | CPU-minutes each | CPU-minutes in all | In all, commit 05f0787 |
+| Bench | Runs | CPU-minutes each | CPU-minutes in all | In all, previous run |
 |---|---|---|---|---|
-| loop (preset state, alignment, settling run, model step) | 6 | 31.4 to 49.0 | 241 | 253 |
-| cycles (whole transistor deck, ten reference cycles) | 6 | 24.1 to 35.7 | 169 | 156 |
-| detector | 6 | 26.0 to 33.1 | 178 | 155 |
-| quadrupler, with five mismatch samples at tt | 16 | 4.1 to 6.2 | 82 | 65 |
-| model (block fits, model runs, noise budget at tt) | 6 | 7.1 to 12.0 | 60 | 56 |
-| vco, with supply ripple at 1, 5 and 20 MHz | 3 | 12.5 to 19.2 | 47 | 33 |
-| div5, dtc, pfd_cp, regulator | 12 | 0.8 to 7.3 | 59 | 39 |
-| logic (Icarus and Verilator, no corner, measured outside the run) | 1 | about 14 | 14 | 8 |
-| Total of the spec check | | | about 850 | about 765 |
+| loop (preset state, alignment, settling run, model step) | 6 | 19.6 to 30.3 | 153 | 241 |
+| cycles (whole transistor deck, ten reference cycles) | 6 | 15.7 to 25.2 | 116 | 169 |
+| detector | 6 | 14.0 to 18.3 | 96 | 178 |
+| quadrupler, with five mismatch samples at tt | 16 | 0.0 to 3.4 | 35 | 82 |
+| vco, with supply ripple at 1, 5 and 20 MHz | 3 | 8.7 to 12.4 | 32 | 47 |
+| model (block fits, model runs, noise budget at tt) | 6 | 1.5 to 5.3 | 23 | 60 |
+| div5, dtc, pfd_cp, regulator | 12 | 0.6 to 5.3 | 39 | 59 |
+| logic (Icarus and Verilator, no corner, measured alone outside the run, 3.2 minutes of wall time) | 1 | 9.4 | 9 | 14 |
+| Total of the spec check | | | about 503 | about 850 |
 
-The benches whose code did not change (cycles, detector, quadrupler, vco) took 8 to 42 % more
-CPU time than in the earlier run, so the machine ran slower than it had. The loop bench, whose
-preset now reads T0 alone, took less in spite of that, about 7 CPU-minutes a run less at equal
-speed in `signoff sim` runs. The logic bench grew with its ten new cases. A higher trtol for the
-settling run, the largest single cost, stops on a time step at some corners
-(doc/notes/loop-settling-trtol.md). The cost is now spread over the loop, cycles and detector
-benches, whose runs are each dominated by one transistor deck, and no cut found so far brings the
-whole run under 100 minutes.
+A deck that names the files it writes is run once for all benches of a checkout
+(`benches/spice.py`). The quadrupler's code sweep and converged runs, the oscillator fits and the
+pump and filter fits recur in the loop, cycles, detector, model and quadrupler benches at the same
+corner and duty, and the first bench to reach one runs it while the others wait for its results.
+In this run 174 decks were taken that way, whose first runs took about 45 CPU-minutes, and a
+bench that took all of its decks prints close to 0. The regulator fault now reruns the regulator
+bench at slow rather than the model bench. The rest of the difference is the machine: the cycles
+bench, whose only change is the shared sweep and fits, took 32 % less, and the figures of every
+bench are those of the previous run. On a machine as slow as that of the previous run this run
+would take about 110 minutes. The settling run, the ten-cycle run and the detector's three replay
+decks remain the bulk, and the cuts tried on them are in doc/notes/ci-run-time.md.
