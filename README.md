@@ -343,4 +343,4 @@ bench at slow rather than the model bench. The rest of the difference is the mac
 bench, whose only change is the shared sweep and fits, took 32 % less, and the figures of every
 bench are those of the previous run. On a machine as slow as that of the previous run this run
 would take about 110 minutes. The settling run, the ten-cycle run and the detector's three replay
-decks remain the bulk, and the cuts tried on them are in doc/notes/ci-run-time.md.
+decks remain the bulk, and the cuts tried on them are in the note CI over its 100 minutes.

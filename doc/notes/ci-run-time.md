@@ -13,7 +13,7 @@ oscillator fit in three.
 | Change | Deck, typical, 45 % duty | Effect | Why not taken |
 |---|---|---|---|
 | step ceiling 6.4 ps instead of 3.2 ps | ten-cycle short run | 4,051 points, 595 rejected, against 5,790 and 54; transient 121 s against 124 s | no time saved |
-| reltol 1e-3 instead of 1e-4 | detector, whole bench | 8.9 CPU-minutes against 16.8; readings moved by 1 to 3 codes, error after DPA 0.67 ps against 0.26 ps, 7 start-edge cases of 9 against 8 | a shift of up to 3 steps is as large as the 3 ps that the period monitor row allows (see also the note on the detector's run cost) |
+| reltol 1e-3 instead of 1e-4 | detector, whole bench | 8.9 CPU-minutes against 16.8; readings moved by 1 to 3 codes, error after DPA 0.67 ps against 0.26 ps, 7 start-edge cases of 9 against 8 | a shift of up to 3 steps is as large as the 3 ps that the period monitor row allows (see also the note Detector bench: run cost) |
 | reltol 3e-4 | detector, read before DPA | 250 s against 295 s | little saved |
 
 ## Fix
