@@ -317,7 +317,9 @@ has not been run.
 CI installs what it needs, runs the tests and the whole `signoff run`, and prints
 `signoff/pending`. The last whole run, of commit 7a836c4 in a clean clone with an empty HOME, took
 4,428 s (about 74 minutes) on 8 cores. Its spec check took 4,058 s, and its last runs were the
-oscillator bench's three, which start late in the run's order. The faults check took 358 s after it. The runs' own
+oscillator bench's three, which start late in the run's order. The faults check took 358 s after it.
+A second whole run, of commit 746772e, which changed only documents, took 4,418 s (spec check
+3,995 s, faults 409 s) and printed the same figures. The runs' own
 cpu_minutes were as below, with those of the previous whole run beside them, made on the same
 benches before decks were shared.
 
