@@ -105,22 +105,7 @@ def circuit_key(text, outputs):
     lines = expanded(text)[1:]
     for index, output in enumerate(outputs):
         lines = [line.replace(output, f"@output{index}") for line in lines]
-    top, bodies, name = [], {}, None
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            name = words[1].lower()
-            bodies[name] = [line]
-        elif keyword == ".ends":
-            bodies[name].append(line)
-            name = None
-        elif name is not None:
-            bodies[name].append(line)
-        else:
-            top.append(line)
+    top, bodies = subcircuits("\n".join(lines))
     # a subcircuit counts as reached wherever its name stands as a word, which may take in one
     # that is not used but never leaves out one that is
     reached, waiting = set(), [top]
@@ -129,7 +114,7 @@ def circuit_key(text, outputs):
             for word in re.split(r"[\s{}()=,]+", line.lower()):
                 if word in bodies and word not in reached:
                     reached.add(word)
-                    waiting.append(bodies[word][1:-1])
+                    waiting.append(bodies[word])
     text = "\n".join(top + [line for cell in sorted(reached) for line in bodies[cell]])
     return hashlib.sha256(text.encode()).hexdigest()
 
@@ -171,22 +156,34 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60.0
 
 
-def mosfets(text, top):
-    """MOSFETs under one subcircuit, counting every instance of every level below it."""
-    bodies = {}
-    name = None
+def subcircuits(text):
+    """Top-level lines and the body of each subcircuit by name, continuations joined and
+    comments left out."""
+    top, bodies, name = [], {}, None
     for line in re.sub(r"\n\+", " ", text).splitlines():
-        words = re.split(r"\s[;$]", " " + line)[0].split()
+        line = re.split(r"\s[;$]", " " + line)[0].strip()
+        words = line.split()
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
         if keyword == ".subckt":
             name = words[1].lower()
-            bodies[name] = []
+            bodies[name] = [line]
         elif keyword == ".ends":
             name = None
-        elif name is not None and keyword.startswith("x"):
-            bodies[name].append([word.lower() for word in words if "=" not in word][-1])
+        elif name is not None:
+            bodies[name].append(line)
+        else:
+            top.append(line)
+    return top, bodies
+
+
+def mosfets(text, top):
+    """MOSFETs under one subcircuit, counting every instance of every level below it."""
+    _, lines = subcircuits(text)
+    bodies = {cell: [[word.lower() for word in line.split() if "=" not in word][-1]
+                     for line in body[1:] if line.lower().startswith("x")]
+              for cell, body in lines.items()}
     if top.lower() not in bodies:
         raise SimulationError(f"no subcircuit {top} to count")
 
