@@ -332,7 +332,7 @@ benches before decks were shared.
 | vco, with supply ripple at 1, 5 and 20 MHz | 3 | 8.7 to 12.4 | 32 | 47 |
 | model (block fits, model runs, noise budget at tt) | 6 | 1.5 to 5.3 | 23 | 60 |
 | div5, dtc, pfd_cp, regulator | 12 | 0.6 to 5.3 | 39 | 59 |
-| logic (Icarus and Verilator, no corner, measured alone outside the run, 3.2 minutes of wall time) | 1 | 9.4 | 9 | 14 |
+| logic (Icarus and Verilator, no corner, measured alone by `make -s logic-bench` on the tree of commit 4bdc654, 3.2 minutes of wall time) | 1 | 9.4 | 9 | 14 |
 | Total of the spec check | | | about 503 | about 850 |
 
 A deck that names the files it writes is run once for all benches of a checkout
