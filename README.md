@@ -319,7 +319,9 @@ CI installs what it needs, runs the tests and the whole `signoff run`, and print
 4,428 s (about 74 minutes) on 8 cores. Its spec check took 4,058 s, and its last runs were the
 oscillator bench's three, which start late in the run's order. The faults check took 358 s after it.
 A second whole run, of commit 746772e, which changed only documents, took 4,418 s (spec check
-3,995 s, faults 409 s) and printed the same figures. The runs' own
+3,995 s, faults 409 s) and printed the same figures. A third, of commit 850b29c, which merged the
+two subcircuit parsers of `benches/spice.py`, took 3,798 s (spec check 3,380 s, faults 406 s) and
+printed the same figures again. The runs' own
 cpu_minutes were as below, with those of the previous whole run beside them, made on the same
 benches before decks were shared.
 
