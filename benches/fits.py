@@ -48,7 +48,7 @@ def tank_crossings(waves, start):
 def oscillator_frequency(env, folder, band, vctrl):
     name = f"osc_b{band}_v{int(round(vctrl * 1000))}"
     run_folder = folder / name
-    spice.run(oscillator_deck(env, band, vctrl, RUN), run_folder, "oscillator", shared=("waves.txt",))
+    spice.run(oscillator_deck(env, band, vctrl, RUN), run_folder, "oscillator")
     return measure.frequency(tank_crossings(measure.load(run_folder / "waves.txt"), SETTLE))
 
 
@@ -89,7 +89,7 @@ cfb fb vss 10f"""
     run_folder = folder / "divider"
     stop = SETTLE + 12e-9
     spice.run(oscillator_deck(env, band, vctrl, stop, extra, "v(tankp) v(tankn) v(fb) v(vdd_clk)"),
-              run_folder, "divider", shared=("waves.txt",))
+              run_folder, "divider")
     waves = measure.load(run_folder / "waves.txt")
     tank = tank_crossings(waves, SETTLE)
     level = float(np.mean(waves["v(vdd_clk)"])) / 2

@@ -128,7 +128,7 @@ let current = i(vtune)
 print current
 .endc
 """
-    log = spice.run(spice.deck(env, "pump leakage", body), env["dir"], "leakage", shared=())
+    log = spice.run(spice.deck(env, "pump leakage", body), env["dir"], "leakage")
     values = spice.values(log)
     if "current" not in values:
         raise MeasurementError("the leakage run printed no current")
@@ -162,7 +162,7 @@ tran 2p {stop:.6e} 0 4p
 wrdata {name}.dat v(first) v(up) v(dn) i(vtune) v(vdd_clk)
 .endc
 """
-    spice.run(spice.deck(env, "pfd and pump charge", body), env["dir"], name, shared=(f"{name}.dat",))
+    spice.run(spice.deck(env, "pfd and pump charge", body), env["dir"], name)
     data = measure.load(env["dir"] / f"{name}.dat")
     t = data["time"]
     half = 0.5 * float(np.mean(data["v(vdd_clk)"]))
@@ -265,7 +265,7 @@ let current_real = real(i(vdrive))
 print current_real
 .endc
 """
-    log = spice.run(spice.deck(env, "loop filter small signal", body), folder, "filter", shared=())
+    log = spice.run(spice.deck(env, "loop filter small signal", body), folder, "filter")
     found = spice.values(log)
     for name in ("current_real", "transfer_real", "transfer_imag"):
         if name not in found:

@@ -158,7 +158,7 @@ class Run:
         parents = "".join((spice.CIRCUITS / f"{cell}.cir").read_text() for cell in PARENTS)
         cells = Path(env["netlist"]).read_text() + parents
         self.mosfets = sum(spice.mosfets(cells, cell) for cell in TOP_CELLS)
-        spice.run(text, folder, name, shared=(data,))
+        spice.run(text, folder, name)
         self.wave = measure.load(Path(folder) / data)
         self._measure()
 

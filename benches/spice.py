@@ -1,9 +1,6 @@
-import fcntl
-import hashlib
 import os
 import re
 import resource
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -55,16 +52,10 @@ def deck(env, title, body, include=(), temp=None):
     return "\n".join(lines) + "\n"
 
 
-def run(text, folder, name, allow=(), shared=None):
-    """Run one ngspice deck in its own folder and return its log; any error raises.
-
-    A deck that names the files it writes in shared may be run once for all benches of the
-    checkout: the first run is kept under build/shared_decks, keyed by the circuit it
-    simulates, and a later deck with the same circuit takes its log and files."""
+def run(text, folder, name, allow=()):
+    """Run one ngspice deck in its own folder and return its log; any error raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if shared is not None:
-        return run_shared(text, folder, name, allow, shared)
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
@@ -79,67 +70,6 @@ def run(text, folder, name, allow=(), shared=None):
         if not any(pattern in line for pattern in allow):
             raise SimulationError(f"{path}: {line.strip()}")
     return output
-
-
-SHARED_DECKS = ROOT / "build" / "shared_decks"
-
-
-def expanded(text, depth=0):
-    """Deck lines with every .include outside the kit replaced by its file's lines."""
-    if depth > 10:
-        raise SimulationError("includes nested more than ten deep")
-    kit = os.environ.get("PDK_ROOT", "/nonexistent")
-    lines = []
-    for line in re.sub(r"\n\+", " ", text).splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and not words[1].startswith(kit):
-            lines += expanded(Path(words[1]).read_text(), depth + 1)
-        else:
-            lines.append(line)
-    return lines
-
-
-def circuit_key(text, outputs):
-    """Hash of what a deck simulates: its own lines, and the subcircuits that it reaches, in
-    name order, with comments, the title and the names of its output files left out."""
-    lines = expanded(text)[1:]
-    for index, output in enumerate(outputs):
-        lines = [line.replace(output, f"@output{index}") for line in lines]
-    top, bodies = subcircuits("\n".join(lines))
-    # a subcircuit counts as reached wherever its name stands as a word, which may take in one
-    # that is not used but never leaves out one that is
-    reached, waiting = set(), [top]
-    while waiting:
-        for line in waiting.pop():
-            for word in re.split(r"[\s{}()=,]+", line.lower()):
-                if word in bodies and word not in reached:
-                    reached.add(word)
-                    waiting.append(bodies[word])
-    text = "\n".join(top + [line for cell in sorted(reached) for line in bodies[cell]])
-    return hashlib.sha256(text.encode()).hexdigest()
-
-
-def run_shared(text, folder, name, allow, outputs):
-    key = circuit_key(text, outputs)
-    store = SHARED_DECKS / key
-    SHARED_DECKS.mkdir(parents=True, exist_ok=True)
-    with open(SHARED_DECKS / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not (store / "complete").exists():
-            output = run(text, folder, name, allow)
-            store.mkdir(exist_ok=True)
-            shutil.copyfile(folder / f"{name}.log", store / "log")
-            for index, output_name in enumerate(outputs):
-                shutil.copyfile(folder / output_name, store / f"output{index}")
-            (store / "complete").write_text(str(folder / f"{name}.sp") + "\n")
-            return output
-    (folder / f"{name}.sp").write_text(text)
-    shutil.copyfile(store / "log", folder / f"{name}.log")
-    for index, output_name in enumerate(outputs):
-        shutil.copyfile(store / f"output{index}", folder / output_name)
-    print(f"# {folder / name}.sp: the same circuit as {(store / 'complete').read_text().strip()}, "
-          "whose results it takes", flush=True)
-    return (folder / f"{name}.log").read_text(errors="replace")
 
 
 def values(output):

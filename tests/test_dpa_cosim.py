@@ -108,20 +108,21 @@ def test_build_command_rejects_bad_options(options):
         dpa_cosim.build_command("out.vvp", **options)
 
 
-def test_spice_instance_nets_and_levels():
-    text = dpa_cosim.spice("q_", "/tmp/x.vvp", 1.2, inputs={"clk_logic": "clk_logic"})
+def test_spice_instance_nets_and_levels(tmp_path):
+    vvp = tmp_path / "x.vvp"
+    text = dpa_cosim.spice("q_", vvp, 1.2, inputs={"clk_logic": "clk_logic"})
     groups = bracket_groups(text)
     assert groups[0] == ["clk_logic", "q_ref_buf", "q_early", "q_rst_n", "q_enable"]
     assert groups[1] == [f"q_dig_{name}" for name in dpa_cosim.INPUTS]
     assert groups[3] == [f"q_dig_{name}" for name in dpa_cosim.output_names()]
-    assert groups[4] == ['"/tmp/x.vvp"']
+    assert groups[4] == [f'"{vvp}"']
     assert groups[5] == groups[3]
     assert groups[6] == ["q_" + name for name in dpa_cosim.output_names()]
     assert "in_low=0.6 in_high=0.6" in text
     assert "out_high=1.2 " in text and "out_undef=0.6 " in text
     assert "rise_delay=20p fall_delay=20p" in text
     assert "t_rise=20p t_fall=20p" in text
-    assert 'simulation="ivlng" sim_args=["/tmp/x.vvp"] delay=20p' in text
+    assert f'simulation="ivlng" sim_args=["{vvp}"] delay=20p' in text
     assert text.count(".model q_dpa_") == 3
 
 

@@ -1,4 +1,3 @@
-import shutil
 import sys
 from pathlib import Path
 
@@ -14,8 +13,6 @@ from measure import MeasurementError
 CODES = {"a_rise": 219, "b_rise": 2265, "a_fall": 624, "b_fall": 2701, "detector": 1600}
 STEP_AT = 2e-6
 STEP = 100e-12
-
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 
 
 def step_run(folder, **values):
