@@ -13,9 +13,15 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
+# signoff sim exits 1 when a row misses, so the ten-cycle run still runs after a settling run
+# that misses one, and the target fails at the end
 lock-typical:
-	signoff sim $(CONFIG) loop --corner tt
-	signoff sim $(CONFIG) cycles --corner tt
+	@failed=""; \
+	for bench in loop cycles; do \
+	    echo "signoff sim $(CONFIG) $$bench --corner tt"; \
+	    signoff sim $(CONFIG) $$bench --corner tt || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "lock-typical: a row missed or a run failed in$$failed"; exit 1; fi
 
 settle-transistors:
 	signoff sim $(CONFIG) settle_transistors --corner tt --at ref_duty=0.45 --out build/signoff/settle
