@@ -306,16 +306,20 @@ cycles of the whole transistor deck), printing their lock figures:
 
     make lock-typical
 
-The tests, as CI runs them (unit tests of the measurement code, then the whole sign-off run, then
-the list of open items):
+It runs the ten-cycle run even when the settling run misses a row, and fails at the end if
+either run missed a row or failed.
 
-    bash .ci/run
+The tests (unit tests of the measurement code, then the whole sign-off run, then the list of open
+items):
+
+    make check
 
 The whole transistor deck's settling run at typical, outside CI, is `make settle-transistors`. It
 has not been run.
 
-CI installs what it needs, runs the tests and the whole `signoff run`, and prints
-`signoff/pending`. The last whole run, of commit 7a836c4 in a clean clone with an empty HOME, took
+CI runs `bash .ci/run`, which installs the packages that the tests need, stops with a plain message
+when signoff, ngspice or the kit under `PDK_ROOT` is missing, and runs `make check`. The last whole
+run, of commit 7a836c4 in a clean clone with an empty HOME, took
 4,428 s (about 74 minutes) on 8 cores. Its spec check took 4,058 s, and its last runs were the
 oscillator bench's three, which start late in the run's order. The faults check took 358 s after it.
 A second whole run, of commit 746772e, which changed only documents, took 4,418 s (spec check
@@ -337,14 +341,15 @@ benches before decks were shared.
 | logic (Icarus and Verilator, no corner, measured alone by `make -s logic-bench` on the tree of commit 4bdc654, 3.2 minutes of wall time) | 1 | 9.4 | 9 | 14 |
 | Total of the spec check | | | about 503 | about 850 |
 
-A deck that names the files it writes is run once for all benches of a checkout
-(`benches/spice.py`). The quadrupler's code sweep and converged runs, the oscillator fits and the
-pump and filter fits recur in the loop, cycles, detector, model and quadrupler benches at the same
-corner and duty, and the first bench to reach one runs it while the others wait for its results.
-In this run 174 decks were taken that way, whose first runs took about 45 CPU-minutes, and a
-bench that took all of its decks prints close to 0. The regulator fault now reruns the regulator
-bench at slow rather than the model bench. The rest of the difference is the machine: the cycles
-bench, whose only change is the shared sweep and fits, took 32 % less, and the figures of every
-bench are those of the previous run. On a machine as slow as that of the previous run this run
-would take about 110 minutes. The settling run, the ten-cycle run and the detector's three replay
-decks remain the bulk, and the cuts tried on them are in the note CI over its 100 minutes.
+Up to this run a deck that named the files it wrote ran once for all benches of a checkout, and the
+other benches took its results from a store under build. The quadrupler's code sweep and converged
+runs, the oscillator fits and the pump and filter fits recur in the loop, cycles, detector, model
+and quadrupler benches at the same corner and duty, and in this run 174 decks were taken from the
+store, so a bench that took all of its decks printed close to 0. Benches may share no results, so
+the store has gone and every bench runs every deck it reads. The note CI over its 100 minutes
+measures what the store saved and estimates the whole run without it. The regulator fault now reruns
+the regulator bench at slow rather than the model bench. The rest of the difference is the machine:
+the cycles bench, whose only change was taking the sweep and fits from the store, took 32 % less,
+and the figures of every bench are those of the previous run. On a machine as slow as that of the
+previous run this run would take about 110 minutes. The settling run, the ten-cycle run and the
+detector's three replay decks remain the bulk, and the cuts tried on them are in the same note.
