@@ -1,13 +1,12 @@
 # CI over its 100 minutes
 
-The clean-clone CI run of commit 4bdc654 less its last README and logic-bench edits took 7,542 s
-on 8 cores, about 850 CPU-minutes of benches and 675 s of faults after them. Most of it is in three decks that each bench runs once a corner and duty. In
-`signoff sim` runs on the schematic at typical and 45 % duty these were the settling run
-(20.5 of the loop bench's 24.3 CPU-minutes), the
-ten-cycle run (620 s for its full run and 194 s for its short run, of 14.9 CPU-minutes) and the
-detector's three replay decks (295, 343 and 294 s, of 16.8 CPU-minutes). Around them, the same
-quadrupler code sweep (about a minute) ran in five benches at each corner and duty, and the
-oscillator fit in three.
+The clean-clone CI run of commit 4bdc654 less its last README and logic-bench edits took 7,542 s on
+8 cores, about 850 CPU-minutes of benches and 675 s of faults after them. Most of it is in three
+decks that each bench runs once a corner and duty. In `signoff sim` runs on the schematic at typical
+and 45 % duty these were the settling run (20.5 of the loop bench's 24.3 CPU-minutes), the ten-cycle
+run (620 s for its full run and 194 s for its short run, of 14.9 CPU-minutes) and the detector's
+three replay decks (295, 343 and 294 s, of 16.8 CPU-minutes). Around them, the same quadrupler code
+sweep (about a minute) ran in five benches at each corner and duty, and the oscillator fit in three.
 
 ## Tried and not taken
 
@@ -48,13 +47,13 @@ decks that recur between benches are these, with their cost in those runs.
 | Total | | | | 213 decks | about 45 |
 
 An oscillator fit is nine decks and a pump and filter set four, so the 24 sweeps, 12 six-period
-runs, 6 three-period runs, 15 fits and 9 sets come to 213 decks. A deck's cost is the time from
-its writing to the end of its log, on one core, in the `signoff sim` runs below of the quadrupler,
-detector and model benches at typical and 45 % duty on the schematic, and the saving takes the
-mean of those runs. The first column was run on commit c97f8b6 with its store emptied before each
-bench, the second on commit 5d53db8, without the store. Both printed the figures of the README's whole
-run. The machine was shared with other work, which moved the same deck's time by up to a third
-between runs.
+runs, 6 three-period runs, 15 fits and 9 sets come to 213 decks. A deck's cost is the time from its
+writing to the end of its log, on one core, in the `signoff sim` runs below of the quadrupler,
+detector and model benches at typical and 45 % duty on the schematic, and the saving takes the mean
+of those runs. The first column was run on commit c97f8b6 with its store emptied before each bench,
+the second on commit 5d53db8, without the store. Both printed the figures of the README's whole run.
+The machine was shared with other work, which moved the same deck's time by up to a third between
+runs.
 
 | Bench, typical, 45 % duty | CPU-minutes, store in place and empty | CPU-minutes, store gone | Figures |
 |---|---|---|---|
