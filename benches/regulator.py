@@ -10,6 +10,9 @@ FREQUENCIES = (1e6, 5e6, 20e6)
 REF_PERIOD = 6.4e-9
 REF_EDGE = 150e-12
 SHIFT = 0.01
+OSCILLATOR_LOADS = (3e-3, 5e-3, 7e-3)
+MIRROR = 100
+STEP_SETTLE_BAND = 2e-3
 
 SUPPLY = """vsup supply 0 {source}
 rgrid supply vdd 0.2
@@ -23,6 +26,26 @@ cwire_ref ref_buf 0 20f
 clogic clk_logic 0 5f
 cwire_logic clk_logic 0 20f
 """
+
+
+VCO_SUPPLY = """vsup supply 0 {source}
+rgrid supply vdd 0.2
+xvreg vdd vdd_vco reference 0 vco_regulator
+"""
+
+# the oscillator's tail current, a long-channel mirror of a bench current whose drain sits near
+# the diode's level, and the centre tap and bias wiring that the core hangs on its rail
+OSCILLATOR = """iosc 0 oscbias {current}
+xoscdiode oscbias oscbias 0 0 sg13_lv_nmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+vosc vdd_vco oscdrain 0
+xosctail oscdrain oscbias 0 0 sg13_lv_nmos w=1000u l=2u ng=200 ad=190p as=191p pd=1.08e+03u ps=1.08e+03u
+ccentre vdd_vco 0 10f
+cbias vdd_vco 0 0.5p
+"""
+
+
+def oscillator(current):
+    return OSCILLATOR.format(current=current)
 
 
 def reference(env):
@@ -156,6 +179,148 @@ def edge_delays(env, wave, rail):
     return result
 
 
+def vco_levels(env):
+    """Rail and load current at each oscillator current, at the corner's supply and at the trough
+    of the ripple."""
+    vdd = env["vdd"]
+    body = VCO_SUPPLY.format(source=f"dc {vdd}") + oscillator(OSCILLATOR_LOADS[0] / MIRROR) + """
+.control
+set num_threads=1
+"""
+    for index, load in enumerate(OSCILLATOR_LOADS):
+        for name, supply in (("nominal", vdd), ("trough", vdd - 2 * RIPPLE)):
+            body += f"""alter iosc dc = {load / MIRROR}
+alter vsup dc = {supply}
+op
+let rail_{name}_{index} = v(vdd_vco)
+let load_{name}_{index} = i(vosc)
+print rail_{name}_{index} load_{name}_{index}
+"""
+    body += """let reference_level = v(reference)
+print reference_level
+.endc
+"""
+    log = spice.run(spice.deck(env, "oscillator regulator levels", body), env["dir"], "vco_levels")
+    found = spice.values(log)
+    rails, loads = {}, {}
+    for index in range(len(OSCILLATOR_LOADS)):
+        for name in ("nominal", "trough"):
+            for table, prefix in ((rails, "rail"), (loads, "load")):
+                key = f"{prefix}_{name}_{index}"
+                if key not in found:
+                    raise measure.MeasurementError(f"{key} missing from the operating points")
+                table[name, index] = found[key]
+    if "reference_level" not in found:
+        raise measure.MeasurementError("reference_level missing from the operating points")
+    return rails, loads, found["reference_level"]
+
+
+def vco_ripple(env, frequency, load):
+    mean = env["vdd"] - RIPPLE
+    settle = max(2 / frequency, 1e-6)
+    window = max(3 / frequency, 0.5e-6)
+    stop = settle + window
+    step = 1 / (frequency * 200)
+    name = f"vco_ripple_{frequency:.0f}_{load * 1e3:.0f}ma"
+    body = VCO_SUPPLY.format(source=f"dc {mean} sin({mean} {RIPPLE} {frequency})") + \
+        oscillator(load / MIRROR) + f"""
+.control
+set num_threads=1
+tran {step} {stop} 0 {step}
+set wr_vecnames
+set wr_singlescale
+wrdata {env['dir']}/regulator_{name}.txt v(vdd) v(vdd_vco)
+.endc
+"""
+    spice.run(spice.deck(env, "oscillator regulator ripple rejection", body), env["dir"], name)
+    wave = measure.load(env["dir"] / f"regulator_{name}.txt")
+    t = wave["time"]
+    ripple_in = rm.sine_amplitude(t, wave["v(vdd)"], frequency, settle, stop)
+    ripple_out = rm.sine_amplitude(t, wave["v(vdd_vco)"], frequency, settle, stop)
+    return rm.rejection_db(ripple_in, ripple_out)
+
+
+def vco_load_step(env):
+    """Oscillator current from the low to the high load at 2 us and back at 5 us."""
+    low, high = OSCILLATOR_LOADS[0] / MIRROR, OSCILLATOR_LOADS[-1] / MIRROR
+    current = f"pwl(0 {low} 2u {low} 2.001u {high} 5u {high} 5.001u {low})"
+    body = VCO_SUPPLY.format(source=f"dc {env['vdd']}") + oscillator(current) + """
+.control
+set num_threads=1
+tran 0.1n 8u 0 0.5n
+set wr_vecnames
+set wr_singlescale
+wrdata {folder}/regulator_vco_step.txt v(vdd_vco)
+.endc
+""".format(folder=env["dir"])
+    spice.run(spice.deck(env, "oscillator regulator load step", body), env["dir"], "vco_step")
+    wave = measure.load(env["dir"] / "regulator_vco_step.txt")
+    t, v = wave["time"], wave["v(vdd_vco)"]
+    results = []
+    for start, stop, sign in ((2e-6, 5e-6, -1), (5e-6, 8e-6, 1)):
+        excursion, overshoot = rm.step_figures(t, v, start, stop, sign)
+        inside = (t >= start) & (t <= stop)
+        settle = rm.settling_time(t[inside], v[inside], start, STEP_SETTLE_BAND)
+        results.append((excursion, overshoot, settle))
+    return results
+
+
+def vco_start_up(env, level):
+    """Supply ramp from zero in 10 us with the oscillator's nominal current on the rail."""
+    ramp = 10e-6
+    body = f"""vsup supply 0 pwl(0 0 {ramp} {env['vdd']})
+rgrid supply vdd 0.2
+xvreg vdd vdd_vco reference 0 vco_regulator
+""" + oscillator(OSCILLATOR_LOADS[1] / MIRROR) + f"""
+.control
+set num_threads=1
+tran 10n 60u 0 20n
+set wr_vecnames
+set wr_singlescale
+wrdata {env['dir']}/regulator_vco_start.txt v(vdd_vco)
+.endc
+"""
+    spice.run(spice.deck(env, "oscillator regulator start-up", body), env["dir"], "vco_start")
+    wave = measure.load(env["dir"] / "regulator_vco_start.txt")
+    t, v = wave["time"], wave["v(vdd_vco)"]
+    final = float(v[-1])
+    if abs(final - level) > 0.005:
+        raise measure.MeasurementError(f"the oscillator rail starts at {final:.3f} V, not at its "
+                                       f"level {level:.3f} V")
+    return rm.settling_time(t, v, ramp, 0.01 * final), max(0.0, float(v.max()) - final)
+
+
+def oscillator_regulator(env):
+    rails, loads, reference_level = vco_levels(env)
+    nominal = [rails["nominal", index] for index in range(len(OSCILLATOR_LOADS))]
+    measure.report("vdd_vco_mv", rails["nominal", 1] * 1e3)
+    measure.report("vdd_vco_low_mv", rm.smallest(nominal) * 1e3)
+    measure.report("vdd_vco_high_mv", rm.largest(nominal) * 1e3)
+    measure.report("vco_reference_mv", reference_level * 1e3)
+    measure.report("vco_load_low_ma", loads["nominal", 0] * 1e3)
+    measure.report("vco_load_high_ma", loads["nominal", len(OSCILLATOR_LOADS) - 1] * 1e3)
+
+    # each rejection is the worse of the lightest and the heaviest oscillator current
+    ends = (0, len(OSCILLATOR_LOADS) - 1)
+    rejections = [rm.smallest([rm.dc_rejection_db(2 * RIPPLE, rails["nominal", index] - rails["trough", index])
+                               for index in ends])]
+    measure.report("vco_rejection_dc_db", rejections[0])
+    for frequency in FREQUENCIES:
+        rejections.append(rm.smallest([vco_ripple(env, frequency, OSCILLATOR_LOADS[index]) for index in ends]))
+        measure.report(f"vco_rejection_{frequency / 1e6:.0f}mhz_db", rejections[-1])
+    measure.report("vco_rejection_db", rm.smallest(rejections))
+
+    (droop, droop_overshoot, droop_settle), (rise, rise_overshoot, rise_settle) = vco_load_step(env)
+    measure.report("vco_step_droop_mv", droop * 1e3)
+    measure.report("vco_step_rise_mv", rise * 1e3)
+    measure.report("vco_step_overshoot_pct", rm.largest([droop_overshoot / droop, rise_overshoot / rise]) * 100)
+    measure.report("vco_step_settling_ns", rm.largest([droop_settle, rise_settle]) * 1e9)
+
+    settle, overshoot = vco_start_up(env, rails["nominal", 1])
+    measure.report("vco_start_up_us", settle * 1e6)
+    measure.report("vco_start_up_overshoot_mv", overshoot * 1e3)
+
+
 def main():
     env = spice.environment()
 
@@ -217,8 +382,11 @@ def main():
     measure.report("ref_buffer_ps_per_mv_rail", measure.worst(per_mv))
     measure.report("ref_path_ps_per_mv", measure.worst(per_mv) * measure.worst(transfers))
 
+    oscillator_regulator(env)
+
     netlist = open(env["netlist"]).read()
     measure.report("mosfets_clock_regulator", spice.mosfets(netlist, "clock_regulator"))
+    measure.report("mosfets_vco_regulator", spice.mosfets(netlist, "vco_regulator"))
     measure.report("mosfets_ref_buffer", spice.mosfets(netlist, "ref_buffer"))
     measure.report("cpu_minutes", spice.cpu_minutes())
 

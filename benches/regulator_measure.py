@@ -52,6 +52,23 @@ def smallest(values):
     return min(values)
 
 
+def largest(values):
+    """The largest of a list of figures, such as the worst ringing."""
+    return -smallest([-float(value) for value in values])
+
+
+def dc_rejection_db(supply_change, output_change):
+    """20 log10 of a supply change over the output change that it causes, of either sign."""
+    for value in (supply_change, output_change):
+        if not math.isfinite(value):
+            raise MeasurementError("a level change is not finite")
+    if supply_change == 0:
+        raise MeasurementError("the supply did not change")
+    if output_change == 0:
+        raise MeasurementError("the output did not change, so the rejection is not resolved")
+    return 20 * math.log10(abs(supply_change) / abs(output_change))
+
+
 def duty(t, v, level):
     """High time over period, from the rising edges that bound whole cycles."""
     rises = crossings(t, v, level, "rise")
@@ -138,6 +155,33 @@ def step_response(t, v, start, stop, sign, window):
     recovery = -sign * values[peak:][times[peak:] <= start + window]
     ringing = float(np.max(np.maximum.accumulate(recovery) - recovery))
     return excursion, ringing, float(values[-1]) - before
+
+
+def step_figures(t, v, start, stop, sign):
+    """Excursion and overshoot of a step response that may settle without turning back.
+
+    sign is -1 when the disturbance pulls the output down and +1 when it pushes it up. The
+    excursion is the largest move from the level before the step in that direction. The
+    overshoot is how far the output then swings back past its final value, zero for a response
+    that settles from one side. Both are magnitudes in volts.
+    """
+    t, v = checked(t, v)
+    if sign not in (-1, 1):
+        raise MeasurementError("sign must be -1 or 1")
+    if not (t[0] < start < stop <= t[-1]):
+        raise MeasurementError("the step window runs outside the record")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasurementError("too few points after the step")
+    before = float(np.interp(start, t, v))
+    moved = sign * (v[inside] - before)
+    peak = int(np.argmax(moved))
+    excursion = float(moved[peak])
+    if not excursion > 0:
+        raise MeasurementError("the output did not move in the direction of the step")
+    final = float(moved[-1])
+    overshoot = max(0.0, final - float(np.min(moved[peak:])))
+    return excursion, overshoot
 
 
 def settling_time(t, v, start, tolerance):
