@@ -194,7 +194,8 @@ alter vsup dc = {supply}
 op
 let rail_{name}_{index} = v(vdd_vco)
 let load_{name}_{index} = i(vosc)
-print rail_{name}_{index} load_{name}_{index}
+let supply_{name}_{index} = -i(vsup)
+print rail_{name}_{index} load_{name}_{index} supply_{name}_{index}
 """
     body += """let reference_level = v(reference)
 print reference_level
@@ -202,17 +203,17 @@ print reference_level
 """
     log = spice.run(spice.deck(env, "oscillator regulator levels", body), env["dir"], "vco_levels")
     found = spice.values(log)
-    rails, loads = {}, {}
+    rails, loads, supplies = {}, {}, {}
     for index in range(len(OSCILLATOR_LOADS)):
         for name in ("nominal", "trough"):
-            for table, prefix in ((rails, "rail"), (loads, "load")):
+            for table, prefix in ((rails, "rail"), (loads, "load"), (supplies, "supply")):
                 key = f"{prefix}_{name}_{index}"
                 if key not in found:
                     raise measure.MeasurementError(f"{key} missing from the operating points")
                 table[name, index] = found[key]
     if "reference_level" not in found:
         raise measure.MeasurementError("reference_level missing from the operating points")
-    return rails, loads, found["reference_level"]
+    return rails, loads, supplies, found["reference_level"]
 
 
 def vco_ripple(env, frequency, load):
@@ -291,7 +292,7 @@ wrdata {env['dir']}/regulator_vco_start.txt v(vdd_vco)
 
 
 def oscillator_regulator(env):
-    rails, loads, reference_level = vco_levels(env)
+    rails, loads, supplies, reference_level = vco_levels(env)
     nominal = [rails["nominal", index] for index in range(len(OSCILLATOR_LOADS))]
     measure.report("vdd_vco_mv", rails["nominal", 1] * 1e3)
     measure.report("vdd_vco_low_mv", rm.smallest(nominal) * 1e3)
@@ -299,6 +300,7 @@ def oscillator_regulator(env):
     measure.report("vco_reference_mv", reference_level * 1e3)
     measure.report("vco_load_low_ma", loads["nominal", 0] * 1e3)
     measure.report("vco_load_high_ma", loads["nominal", len(OSCILLATOR_LOADS) - 1] * 1e3)
+    measure.report("vco_power_overhead_mw", env["vdd"] * (supplies["nominal", 1] - loads["nominal", 1]) * 1e3)
 
     # each rejection is the worse of the lightest and the heaviest oscillator current
     ends = (0, len(OSCILLATOR_LOADS) - 1)

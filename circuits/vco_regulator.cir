@@ -33,10 +33,10 @@ xrefcap reference vss cap_cmim w=58u l=58u   ; 5 pf, a pole near 150 khz
 * amplifier bias
 xtailsource biasn coremirror vdd_vco vdd_vco sg13_lv_pmos w=40u l=2u ng=10 ad=7.6p as=8.8p pd=43.8u ps=52.4u   ; a copy of the core current, 10 ua
 xtaildiode biasn biasn vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xtail tail biasn vss vss sg13_lv_nmos w=60u l=1u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.2u   ; 100 ua, ten times the diode
+xtail tail biasn vss vss sg13_lv_nmos w=60u l=1u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.2u   ; 150 ua, fifteen times the diode
 
 * error amplifier, nmos pair with pmos mirror and a resistor split
-xinfb mirror fb tail vss sg13_lv_nmos w=60u l=0.5u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.2u
+xinfb mirror fb tail vss sg13_lv_nmos w=60u l=0.5u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.2u   ; weak inversion, 75 ua
 xinref amp reference tail vss sg13_lv_nmos w=60u l=0.5u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.2u   ; matched to xinfb
 xloaddiode mirror mirror vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 ad=5.7p as=7.2p pd=32.3u ps=42.9u
 xloadout amp mirror vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6 ad=5.7p as=7.2p pd=32.3u ps=42.9u   ; matched to xloaddiode
@@ -44,30 +44,31 @@ xsplitres amp split vss rppd w=1u l=96u b=0   ; 25 kohm sets the amplifier gain 
 xsplitcap split mirror cap_cmim w=25.8u l=25.8u   ; 1 pf, full mirror gain below about 8 mhz
 
 * second stage and gate driver
-xdrivesource drive amp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.2u   ; twice the mirror load, 100 ua
+xdrivesource drive amp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.2u   ; twice the mirror load, about 50 ua in regulation
 xdrivediode drive drive vss vss sg13_lv_nmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.5u ps=32.1u
-xgatesink gate drive vss vss sg13_lv_nmos w=60u l=0.5u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.2u   ; three times the diode, so that the second stage balances the mirror
+xgatesink gate drive vss vss sg13_lv_nmos w=60u l=0.5u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.2u   ; three times the diode, about 190 ua at 5 ma
 xgateoff vdd gate vss rppd w=1u l=76u b=0   ; 20 kohm takes the leakage of xgatesink when hot
 xgatediode gate gate vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10 ad=19p as=22p pd=104u ps=124u   ; one fortieth of the pass device
 xpass vdd_vco gate vdd vdd sg13_lv_pmos w=4000u l=0.13u ng=400 ad=760p as=763p pd=4.15e+03u ps=4.17e+03u   ; 7 ma with 0.18 v across it at the trough
 
 * feedback divider
-xfbtop vdd_vco fb vss rppd w=1u l=41.3u b=0   ; 10.7 kohm, fb at the reference level
+xfbtop vdd_vco fb vss rppd w=1u l=41.2u b=0   ; 10.7 kohm, fb at the reference level
 xfbbottom fb vss vss rppd w=1u l=58.7u b=0   ; 15.3 kohm
-xfbfeed vdd_vco fb cap_cmim w=100u l=100u   ; 15 pf
-* A little of the supply ripple fed to fb cancels what the pass device lets through
+xfbfeed vdd_vco fb cap_cmim w=100u l=100u   ; 15 pf, full feedback above 1 mhz
+* One thirty-first of the supply ripple fed to fb cancels part of what the pass device lets
+* through at the trough, where its output conductance is largest.
 xfbripple vdd fb cap_cmim w=18.3u l=18.3u   ; 0.5 pf
 
 * output capacitance, gate oxide about eight times denser than cap_cmim
 xdirect vss vdd_vco vss vss sg13_lv_nmos w=4000u l=5u ng=400 ad=760p as=763p pd=4.15e+03u ps=4.17e+03u   ; 250 pf at the core
-xbank1 vss decap vss vss sg13_lv_nmos w=4000u l=5u ng=400 ad=760p as=763p pd=4.15e+03u ps=4.17e+03u   ; 750 pf behind the zero resistor
+xbank1 vss decap vss vss sg13_lv_nmos w=4000u l=5u ng=400 ad=760p as=763p pd=4.15e+03u ps=4.17e+03u   ; 1.75 nf in seven parts behind the zero resistor
 xbank2 vss decap vss vss sg13_lv_nmos w=4000u l=5u ng=400 ad=760p as=763p pd=4.15e+03u ps=4.17e+03u
 xbank3 vss decap vss vss sg13_lv_nmos w=4000u l=5u ng=400 ad=760p as=763p pd=4.15e+03u ps=4.17e+03u
 xbank4 vss decap vss vss sg13_lv_nmos w=4000u l=5u ng=400 ad=760p as=763p pd=4.15e+03u ps=4.17e+03u
 xbank5 vss decap vss vss sg13_lv_nmos w=4000u l=5u ng=400 ad=760p as=763p pd=4.15e+03u ps=4.17e+03u
 xbank6 vss decap vss vss sg13_lv_nmos w=4000u l=5u ng=400 ad=760p as=763p pd=4.15e+03u ps=4.17e+03u
 xbank7 vss decap vss vss sg13_lv_nmos w=4000u l=5u ng=400 ad=760p as=763p pd=4.15e+03u ps=4.17e+03u
-xzero vdd_vco decap vss rsil w=20u l=3u b=0   ; 1.2 ohm, a zero near 100 mhz
+xzero vdd_vco decap vss rsil w=20u l=3u b=0   ; 1.2 ohm, a zero near 75 mhz
 cwire vdd_vco vss 1p   ; wire
 
 .ends vco_regulator

@@ -182,3 +182,73 @@ def test_settling_time_fails_when_still_moving():
         rm.settling_time(t, t / 10e-6, 0.0, 0.01)
     with pytest.raises(MeasurementError):
         rm.settling_time(t, np.sin(2 * math.pi * t / 3e-6), 0.0, 0.01)
+
+
+def test_largest_picks_the_worst_in_either_order():
+    assert rm.largest([3.0, 12.5, 7.0]) == 12.5
+    assert rm.largest([7.0, 12.5, 3.0]) == 12.5
+    with pytest.raises(MeasurementError):
+        rm.largest([])
+    with pytest.raises(MeasurementError):
+        rm.largest([1.0, float("inf")])
+
+
+def test_dc_rejection_known_answer_and_either_sign():
+    assert rm.dc_rejection_db(0.02, 0.001) == pytest.approx(26.02, abs=0.01)
+    assert rm.dc_rejection_db(0.02, -0.001) == pytest.approx(26.02, abs=0.01)
+    assert rm.dc_rejection_db(0.02, 0.002) == pytest.approx(20.0, abs=0.01)
+
+
+def test_dc_rejection_rejects_missing_changes():
+    with pytest.raises(MeasurementError):
+        rm.dc_rejection_db(0.0, 0.001)
+    with pytest.raises(MeasurementError):
+        rm.dc_rejection_db(0.02, 0.0)
+    with pytest.raises(MeasurementError):
+        rm.dc_rejection_db(0.02, float("nan"))
+
+
+def settling_step(ring, droop=0.02, shift=-0.006):
+    # a load step at 2 us: an overdamped fall to the new level, or a droop that rings about it
+    t = np.linspace(0, 5e-6, 100001)
+    after = np.clip(t - 2e-6, 0, None)
+    if ring:
+        move = shift - (droop + shift) * np.exp(-after / 20e-9) * np.cos(2 * math.pi * after / 60e-9)
+    else:
+        move = shift * (1 - np.exp(-after / 30e-9))
+    return t, 0.94 + np.where(t > 2e-6, move, 0.0)
+
+
+def test_step_figures_monotonic_settling():
+    t, v = settling_step(False)
+    excursion, overshoot = rm.step_figures(t, v, 2e-6, 5e-6, -1)
+    assert excursion == pytest.approx(0.006, rel=1e-3)
+    assert overshoot == pytest.approx(0.0, abs=1e-9)
+
+
+def test_step_figures_ringing():
+    t, v = settling_step(True)
+    excursion, overshoot = rm.step_figures(t, v, 2e-6, 5e-6, -1)
+    # the first trough reaches the full droop; the swing back peaks where the damped cosine
+    # turns, at 2 pi a / 60 ns = pi - atan(60 ns / (2 pi 20 ns)), 3.5 mV past the final level
+    assert excursion == pytest.approx(0.02, rel=0.01)
+    turn = (math.pi - math.atan(60e-9 / (2 * math.pi * 20e-9))) * 60e-9 / (2 * math.pi)
+    expected = -0.014 * math.exp(-turn / 20e-9) * math.cos(2 * math.pi * turn / 60e-9)
+    assert expected == pytest.approx(0.0035, abs=1e-4)
+    assert overshoot == pytest.approx(expected, rel=1e-3)
+
+
+def test_step_figures_sign_and_garbled_input():
+    t, v = settling_step(False)
+    excursion, _ = rm.step_figures(t, 2 * 0.94 - v, 2e-6, 5e-6, 1)
+    assert excursion == pytest.approx(0.006, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        rm.step_figures(t, v, 2e-6, 5e-6, 1)
+    with pytest.raises(MeasurementError):
+        rm.step_figures(t, v, 2e-6, 5e-6, 0)
+    with pytest.raises(MeasurementError):
+        rm.step_figures(t, v, 2e-6, 6e-6, -1)
+    garbled = v.copy()
+    garbled[70000] = np.nan
+    with pytest.raises(MeasurementError):
+        rm.step_figures(t, garbled, 2e-6, 5e-6, -1)
