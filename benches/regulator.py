@@ -241,11 +241,21 @@ wrdata {env['dir']}/regulator_{name}.txt v(vdd) v(vdd_vco)
     return rm.rejection_db(ripple_in, ripple_out)
 
 
+# a second tail for the difference between the high and the low current, switched in 100 ps so
+# that the step reaches the regulator faster than its loop settles
+STEP = """xoscextra stepdrain oscbias 0 0 sg13_lv_nmos w={width}u l=2u ng=200 ad=253p as=255p pd=1.41e+03u ps=1.42e+03u
+xoscswitch vdd_vco stepgate stepdrain 0 sg13_lv_nmos w=400u l=0.13u ng=40 ad=76p as=79p pd=415u ps=436u
+vstep stepdrive 0 pwl(0 0 2u 0 2.0001u {vdd} 5u {vdd} 5.0001u 0)
+rstep stepdrive stepgate 50
+"""
+
+
 def vco_load_step(env):
     """Oscillator current from the low to the high load at 2 us and back at 5 us."""
-    low, high = OSCILLATOR_LOADS[0] / MIRROR, OSCILLATOR_LOADS[-1] / MIRROR
-    current = f"pwl(0 {low} 2u {low} 2.001u {high} 5u {high} 5.001u {low})"
-    body = VCO_SUPPLY.format(source=f"dc {env['vdd']}") + oscillator(current) + """
+    low, high = OSCILLATOR_LOADS[0], OSCILLATOR_LOADS[-1]
+    width = 1000 * (high - low) / low
+    body = VCO_SUPPLY.format(source=f"dc {env['vdd']}") + oscillator(low / MIRROR) + \
+        STEP.format(width=f"{width:.0f}", vdd=env["vdd"]) + """
 .control
 set num_threads=1
 tran 0.1n 8u 0 0.5n
