@@ -187,15 +187,23 @@ def vco_levels(env):
 .control
 set num_threads=1
 """
+    # the values are printed after the last solution from each solution's plot, so that the
+    # solver's convergence notes cannot fall into a printed line
+    plots = []
     for index, load in enumerate(OSCILLATOR_LOADS):
         for name, supply in (("nominal", vdd), ("trough", vdd - 2 * RIPPLE)):
             body += f"""alter iosc dc = {load / MIRROR}
 alter vsup dc = {supply}
 op
-let rail_{name}_{index} = v(vdd_vco)
-let load_{name}_{index} = i(vosc)
-let supply_{name}_{index} = -i(vsup)
-print rail_{name}_{index} load_{name}_{index} supply_{name}_{index}
+"""
+            plots.append((f"op{len(plots) + 1}", name, index))
+    for plot, name, index in plots:
+        body += f"""let rail_{name}_{index} = {plot}.v(vdd_vco)
+let load_{name}_{index} = {plot}.vosc#branch
+let supply_{name}_{index} = -{plot}.vsup#branch
+print rail_{name}_{index}
+print load_{name}_{index}
+print supply_{name}_{index}
 """
     body += """let reference_level = v(reference)
 print reference_level

@@ -55,9 +55,6 @@ xpass vdd_vco gate vdd vdd sg13_lv_pmos w=4000u l=0.13u ng=400 ad=760p as=763p p
 xfbtop vdd_vco fb vss rppd w=1u l=41.2u b=0   ; 10.7 kohm, fb at the reference level
 xfbbottom fb vss vss rppd w=1u l=58.7u b=0   ; 15.3 kohm
 xfbfeed vdd_vco fb cap_cmim w=100u l=100u   ; 15 pf, full feedback above 1 mhz
-* One thirty-first of the supply ripple fed to fb cancels part of what the pass device lets
-* through at the trough, where its output conductance is largest.
-xfbripple vdd fb cap_cmim w=18.3u l=18.3u   ; 0.5 pf
 
 * output capacitance, gate oxide about eight times denser than cap_cmim
 xdirect vss vdd_vco vss vss sg13_lv_nmos w=4000u l=5u ng=400 ad=760p as=763p pd=4.15e+03u ps=4.17e+03u   ; 250 pf at the core
