@@ -12,6 +12,7 @@ REF_EDGE = 150e-12
 SHIFT = 0.01
 OSCILLATOR_LOADS = (3e-3, 5e-3, 7e-3)
 MIRROR = 100
+TAIL_WIDTH = 1000
 STEP_SETTLE_BAND = 2e-3
 
 SUPPLY = """vsup supply 0 {source}
@@ -38,14 +39,14 @@ xvreg vdd vdd_vco reference 0 vco_regulator
 OSCILLATOR = """iosc 0 oscbias {current}
 xoscdiode oscbias oscbias 0 0 sg13_lv_nmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
 vosc vdd_vco oscdrain 0
-xosctail oscdrain oscbias 0 0 sg13_lv_nmos w=1000u l=2u ng=200 ad=190p as=191p pd=1.08e+03u ps=1.08e+03u
+xosctail oscdrain oscbias 0 0 sg13_lv_nmos w={width}u l=2u ng=200 ad=190p as=191p pd=1.08e+03u ps=1.08e+03u
 ccentre vdd_vco 0 10f
 cbias vdd_vco 0 0.5p
 """
 
 
 def oscillator(current):
-    return OSCILLATOR.format(current=current)
+    return OSCILLATOR.format(current=current, width=TAIL_WIDTH)
 
 
 def reference(env):
@@ -261,7 +262,7 @@ rstep stepdrive stepgate 50
 def vco_load_step(env):
     """Oscillator current from the low to the high load at 2 us and back at 5 us."""
     low, high = OSCILLATOR_LOADS[0], OSCILLATOR_LOADS[-1]
-    width = 1000 * (high - low) / low
+    width = TAIL_WIDTH * (high - low) / low
     body = VCO_SUPPLY.format(source=f"dc {env['vdd']}") + oscillator(low / MIRROR) + \
         STEP.format(width=f"{width:.0f}", vdd=env["vdd"]) + """
 .control
