@@ -21,23 +21,28 @@ xm8 source_up trim vdd vdd sg13_lv_pmos w=84u l=0.5u ng=12 ad=16p as=18.1p pd=88
 xm9 replica_source trim vdd vdd sg13_lv_pmos w=21u l=0.5u ng=3 ad=5.04p as=5.04p pd=29.4u ps=29.4u ; replica at a quarter
 
 * steering switches
-* The idle current is steered into the replica node instead of being switched off, so the source
-* drains never swing toward the rails and a gate high at vdd_clk keeps the up switch off.
+* The idle current is steered into its own node, held at vtune, instead of being switched off,
+* so the source drains never swing toward the rails and a gate high at vdd_clk keeps the up
+* switch off.
 xm10 vtune upb source_up vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u ; 0.1 v drop at vtune 0.85 v
-xm11 replica up source_up vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u ; matches xm10
+xm11 idle up source_up vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u ; matches xm10
 xm12 vtune dn sink vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.1u ; 200 ua at vdd_clk gate
-xm13 replica dnb sink vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.1u ; matches xm12
+xm13 idle dnb sink vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.1u ; matches xm12
 
 * half-size dummies on vtune, driven in antiphase, take back the switch channel charge
 xm26 vtune up vtune vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; half of xm10
 xm27 vtune dnb vtune vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u ; half of xm12
 
-* replica branch, both switches on
+* replica branch, both switches on, dc only
 xm14 replica vss replica_source vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; quarter of xm10
-* Two replica down switches gated by dn and dnb: one of them is always high at the vdd_clk level,
-* so the replica switch sees the same gate drive as the main one without a vdd_clk port.
-xm15 replica dn replica_sink vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; quarter of xm12
-xm28 replica dnb replica_sink vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; quarter of xm12
+xm15 replica replica_gate replica_sink vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; quarter of xm12
+
+* The replica down switch takes the high level of dn or dnb, whichever is high, through a
+* crossed pmos pair onto a held node. It then sees the main switch's gate drive without a vdd_clk
+* port, and no steering edge reaches the replica node.
+xm28 replica_gate dnb dn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; passes dn while dnb is low
+xm39 replica_gate dn dnb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; passes dnb while dn is low
+xc5 replica_gate vss cap_cmim w=11.5u l=11.5u ; 200 ff, holds the level through the overlap of dn and dnb
 
 * replica amplifier, nmos pair
 xm16 tail_n sink_gate vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; about 3 ua, low gm for a slow loop
@@ -53,9 +58,34 @@ xm23 trim vtune tail_p vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68
 xm24 mirror_p mirror_p vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; long load for gain
 xm25 trim mirror_p vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; long load for gain
 
+* idle node buffer, a follower transconductor
+* The node takes the whole pump current for the length of an up or down pulse, so the buffer
+* sources and sinks more than I_cp and the node's capacitor sets its bandwidth. A pmos pair for
+* low vtune was left out: at slow its tail sits in triode above vtune 0.6 V and passes vdd ripple
+* through the pair's gate capacitance to vtune.
+xm29 idle_tail sink_gate vss vss sg13_lv_nmos w=84u l=1u ng=20 ad=16p as=16.8p pd=91.6u ps=97.4u ; ten units, 250 ua
+xm30 idle_mirror vtune idle_tail vss sg13_lv_nmos w=40u l=0.3u ng=8 ad=7.6p as=8.55p pd=43u ps=48.6u ; near weak inversion, short for a small gate-drain capacitance to the ripple on idle_mirror
+xm31 idle idle idle_tail vss sg13_lv_nmos w=40u l=0.3u ng=8 ad=7.6p as=8.55p pd=43u ps=48.6u ; matches xm30
+xm32 idle_mirror idle_mirror vdd vdd sg13_lv_pmos w=192u l=0.5u ng=32 ad=36.5p as=37.6p pd=204u ps=210u ; wide, so that xm30 keeps its drain at vtune 0.85 V and slow
+xm33 idle idle_mirror vdd vdd sg13_lv_pmos w=192u l=0.5u ng=32 ad=36.5p as=37.6p pd=204u ps=210u ; matches xm32
+xc4 idle vss cap_cmim w=36.5u l=36.5u ; 2 pf, holds a 37 ps error to 3.7 mV
+
+* idle node trim, a slow amplifier built like the replica amplifier
+* The follower's gain of about 30 alone leaves the node 26 mV above vtune at 0.35 V and 11 mV
+* below it at 0.85 V. This loop adds up to 50 uA into the node until it sits at vtune.
+xm40 idle_trim_tail sink_gate vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; about 3 ua, slow and high gain
+xm41 idle_sense idle idle_trim_tail vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as xm17
+xm42 idle_trim vtune idle_trim_tail vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches xm41
+xm43 idle_sense idle_sense vdd vdd sg13_lv_pmos w=3.9u l=1u ng=1 ad=1.33p as=1.33p pd=8.48u ps=8.48u ; current density of xm34, so both drains sit at one level
+xm44 idle_trim idle_sense vdd vdd sg13_lv_pmos w=3.9u l=1u ng=1 ad=1.33p as=1.33p pd=8.48u ps=8.48u ; matches xm43
+xm34 idle idle_trim vdd vdd sg13_lv_pmos w=126u l=1u ng=18 ad=23.9p as=25.3p pd=134u ps=140u ; 50 ua, weak inversion for gain
+xm35 idle sink_gate vss vss sg13_lv_nmos w=16.8u l=1u ng=4 ad=3.19p as=4.45p pd=18.3u ps=27.3u ; 50 ua, centres the trim range
+xc6 idle_trim vdd cap_cmim w=36.5u l=36.5u ; 2 pf to vdd, a pole near 1 mhz
+
 * compensation to vdd so the up gates follow ripple
 xc1 zero vdd cap_cmim w=81.6u l=81.6u ; 10 pf dominant pole
 xr5 trim zero vss rppd w=1u l=4.4u b=0 ; 1.2 kohm, zero on the replica pole
 
 cwire_vtune vtune vss 10f ; wire
+cwire_idle idle vss 10f ; wire
 .ends

@@ -32,7 +32,7 @@ xm21 reset state_up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p p
 xm22 reset state_dn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; same as xm21
 xm23 ramp_stack state_up ramp_source vdd_clk sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; series pair, wide so that xm25 sets the slope
 xm24 reset state_dn ramp_stack vdd_clk sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; series pair, wide so that xm25 sets the slope
-xm25 ramp_source bias_p vdd_clk vdd_clk sg13_lv_pmos w=15u l=0.5u ng=3 ad=2.55p as=3.4p pd=16.7u ps=21.7u ; about 36 ua, sets a 200 ps pulse
+xm25 ramp_source bias_p vdd_clk vdd_clk sg13_lv_pmos w=10.5u l=0.5u ng=3 ad=1.79p as=2.38p pd=12.2u ps=15.2u ; about 25 ua, sets a 280 ps pulse
 
 * missing-edge timer, a ramp from the bias current while either state is set
 xm29 timer state_up timer_source vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; charges while up is high
@@ -66,27 +66,39 @@ xm41 guard_tripped guard_clear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p
 xm42 guard_tripped tripped_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; nor with clear
 
 * outputs, forced off while tripped
-* Each main switch gate (upb, dn) switches one stage ahead of its idle-path gate (up, dnb), so
-* a main switch opens before its idle path closes and closes before the idle path opens again.
-* Any gap in the steering then loads the replica node, never vtune.
+* Each pair of switch gates comes from a cross-coupled pair of gates, so the switch that turns on
+* always leads the switch that turns off. Both steering edges then make before they break, the
+* source drains never float, and the replica's two down switches are never both off.
 xm43 up_set state_up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; nor with tripped
 xm44 up_set guard_tripped vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; nor with tripped
 xm45 up_stack guard_tripped vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series pair
 xm46 up_set state_up up_stack vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series pair
-xm47 upb up_set vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; strong fall, widens the low pulse to match dn
-xm48 upb up_set vdd_clk vdd_clk sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; weak rise, see xm47
-xm49 up upb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; drives the idle up switch
-xm50 up upb vdd_clk vdd_clk sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives the idle up switch
-xm51 dn_set state_dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same as xm43
-xm52 dn_set guard_tripped vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; same as xm44
-xm53 dn_stack guard_tripped vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as xm45
-xm54 dn_set state_dn dn_stack vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as xm46
-xm55 dn_set_n dn_set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; restores polarity
-xm56 dn_set_n dn_set vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; restores polarity
-xm57 dn dn_set_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; drives the main down switch
-xm58 dn dn_set_n vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; drives the main down switch
-xm59 dnb dn vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; drives the idle down switch
-xm60 dnb dn vdd_clk vdd_clk sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; drives the idle down switch
+xm47 up_set_n up_set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; ends the pulse on the idle side first
+xm48 up_set_n up_set vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; ends the pulse on the idle side first
+xm49 upb up_set vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; main up switch on first
+xm50 upb up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds upb low while the idle switch is off
+xm51 upb_stack up_set vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; series pair
+xm52 upb up upb_stack vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; main off only once the idle switch is on
+xm53 up up_set_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; idle up switch on first
+xm54 up upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds up low while the main switch is off
+xm55 up_stack_idle up_set_n vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; series pair
+xm56 up upb up_stack_idle vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; idle off only once the main switch is on
+xm57 dn_set state_dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same as xm43
+xm58 dn_set guard_tripped vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; same as xm44
+xm59 dn_stack guard_tripped vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as xm45
+xm60 dn_set state_dn dn_stack vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as xm46
+xm68 dn_set_n dn_set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; starts the pulse on the main side
+xm69 dn_set_n dn_set vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; starts the pulse on the main side
+xm70 dn_set_late dn_set_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; a stage later, as up_set_n is to up_set
+xm71 dn_set_late dn_set_n vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; a stage later, as up_set_n is to up_set
+xm72 dn dn_set_n vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; main down switch on first, sized so that up and dn carry equal charge
+xm73 dn dnb vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; holds dn high while the idle switch is off
+xm74 dn dn_set_n dn_stack_main vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series pair
+xm75 dn_stack_main dnb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; main off only once the idle switch is on
+xm76 dnb dn_set_late vdd_clk vdd_clk sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u ; idle down switch on first
+xm77 dnb dn vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; holds dnb high while the main switch is off
+xm78 dnb dn_set_late dn_stack_idle vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series pair
+xm79 dn_stack_idle dn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; idle off only once the main switch is on
 
 cwire_up up vss 5f ; wire
 cwire_upb upb vss 5f ; wire
