@@ -197,7 +197,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 tran 2p {length:.6e} 0 20p
-wrdata {name}.dat v(ref_x4) v(fb) v(xpfd.clock_ref) v(xpfd.clock_fb) v(up) v(dn) v(vtune) v(vctrl) v(guard_tripped) v(vdd_clk) v(pump_supply) i(vpfd_sense) i(vpump_sense)
+wrdata {name}.dat v(ref_x4) v(fb) v(xpfd.clock_ref) v(xpfd.clock_fb) v(up) v(dn) v(vtune) v(vctrl) v(guard_tripped) v(vdd_clk) v(pump_supply) i(vpfd_sense) i(vpump_sense) v(xpump.idle)
 .endc
 """
     return spice.deck(env, "pfd and pump loop", body), last_edge
@@ -294,6 +294,10 @@ def report_lock_and_guard(env, gain, vlock, order, level):
     lock = (t >= reference[-MEASURED_CYCLES]) & (t <= window_end)
     widths = pm.overlaps(t[lock], data["v(up)"][lock], data["v(dn)"][lock], half)
     measure.report("reset_pulse_ps", float(np.mean(widths)) * 1e12)
+    steering = np.concatenate([measure.crossings(t[lock], data[node][lock], half, kind)
+                               for node in ("v(up)", "v(dn)") for kind in ("rise", "fall")])
+    measure.report("idle_steering_offset_mv", pm.steering_offset(t, data["v(xpump.idle)"], data["v(vtune)"],
+                                                                 steering) * 1e3)
     level = 2 * half
     slews = [float(np.mean(pm.rise_times(t[lock], data[node][lock], 0.2 * level, 0.8 * level)))
              for node in ("v(xpfd.clock_ref)", "v(xpfd.clock_fb)")]

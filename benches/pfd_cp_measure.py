@@ -102,6 +102,20 @@ def first_pulse(t, v, level, start):
     return float(falls[0] - rises[0])
 
 
+def steering_offset(t, idle, vtune, edges):
+    """Largest distance of the idle node from vtune at the given steering edges."""
+    t = np.asarray(t, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    difference = np.asarray(idle, dtype=float) - np.asarray(vtune, dtype=float)
+    if edges.size == 0:
+        raise MeasurementError("no steering edge")
+    if not np.all(np.isfinite(difference)) or not np.all(np.isfinite(edges)):
+        raise MeasurementError("idle or vtune not a number")
+    if edges.min() < t[0] or edges.max() > t[-1]:
+        raise MeasurementError("a steering edge lies outside the record")
+    return float(np.max(np.abs(np.interp(edges, t, difference))))
+
+
 def kvco(f_low, f_high, v_low, v_high):
     """Oscillator gain in Hz/V from two operating points."""
     if v_high == v_low or not (np.isfinite(f_low) and np.isfinite(f_high)) or f_low <= 0 or f_high <= 0:

@@ -120,6 +120,32 @@ def test_first_pulse_fails_when_high_at_the_start_or_absent():
         pm.first_pulse(t, garbled, 0.5, 1e-9)
 
 
+def test_steering_offset_is_the_worst_distance_at_the_edges():
+    t = np.arange(0, 10e-9, STEP)
+    vtune = np.full_like(t, 0.6)
+    idle = vtune + 1e-3 * np.sin(2 * np.pi * t / 4e-9)
+    # 1 mV below at 3 ns, 0.5 mV above at 1/3 ns
+    edges = np.array([1e-9 / 3, 3e-9])
+    assert pm.steering_offset(t, idle, vtune, edges) == pytest.approx(1e-3, rel=1e-4)
+    assert pm.steering_offset(t, idle, vtune, edges[::-1]) == pytest.approx(1e-3, rel=1e-4)
+    assert pm.steering_offset(t, vtune, idle, edges) == pytest.approx(1e-3, rel=1e-4)
+    assert pm.steering_offset(t, idle, vtune, edges[:1]) == pytest.approx(0.5e-3, rel=1e-3)
+    assert pm.steering_offset(t, 2 * idle - vtune, vtune, edges[:1]) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_steering_offset_fails_without_edges_or_with_garbled_input():
+    t = np.arange(0, 10e-9, STEP)
+    vtune = np.full_like(t, 0.6)
+    with pytest.raises(MeasurementError):
+        pm.steering_offset(t, vtune, vtune, np.array([]))
+    with pytest.raises(MeasurementError):
+        pm.steering_offset(t, vtune, vtune, np.array([11e-9]))
+    garbled = vtune.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasurementError):
+        pm.steering_offset(t, garbled, vtune, np.array([2e-9]))
+
+
 def test_kvco_keeps_its_sign():
     assert pm.kvco(6.26e9, 6.24e9, 0.55, 0.65) == pytest.approx(-200e6)
     assert pm.kvco(6.24e9, 6.26e9, 0.55, 0.65) == pytest.approx(200e6)
