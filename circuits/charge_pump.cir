@@ -58,16 +58,23 @@ xm23 trim vtune tail_p vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68
 xm24 mirror_p mirror_p vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; long load for gain
 xm25 trim mirror_p vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; long load for gain
 
-* idle node buffer, a follower transconductor
+* idle node buffer, an nmos and a pmos follower transconductor in parallel
 * The node takes the whole pump current for the length of an up or down pulse, so the buffer
-* sources and sinks more than I_cp and the node's capacitor sets its bandwidth. A pmos pair for
-* low vtune was left out: at slow its tail sits in triode above vtune 0.6 V and passes vdd ripple
-* through the pair's gate capacitance to vtune.
+* sources and sinks more than I_cp and the node's capacitor sets its bandwidth.
 xm29 idle_tail sink_gate vss vss sg13_lv_nmos w=84u l=1u ng=20 ad=16p as=16.8p pd=91.6u ps=97.4u ; ten units, 250 ua
 xm30 idle_mirror vtune idle_tail vss sg13_lv_nmos w=40u l=0.3u ng=8 ad=7.6p as=8.55p pd=43u ps=48.6u ; near weak inversion, short for a small gate-drain capacitance to the ripple on idle_mirror
 xm31 idle idle idle_tail vss sg13_lv_nmos w=40u l=0.3u ng=8 ad=7.6p as=8.55p pd=43u ps=48.6u ; matches xm30
 xm32 idle_mirror idle_mirror vdd vdd sg13_lv_pmos w=192u l=0.5u ng=32 ad=36.5p as=37.6p pd=204u ps=210u ; wide, so that xm30 keeps its drain at vtune 0.85 V and slow
 xm33 idle idle_mirror vdd vdd sg13_lv_pmos w=192u l=0.5u ng=32 ad=36.5p as=37.6p pd=204u ps=210u ; matches xm32
+* The pmos pair is small and its body sits on its tail. At slow its tail leaves saturation above
+* vtune 0.6 V and follows vdd, which reaches vtune through the pair's gate capacitance.
+xm47 idle_pbias sink_gate vss vss sg13_lv_nmos w=8.4u l=1u ng=2 ad=1.6p as=2.86p pd=9.16u ps=18.2u ; one unit, 25 ua
+xm48 idle_pbias idle_pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.9u ps=27.6u ; diode for xm36, wide for a low saturation voltage
+xm36 idle_tail_p idle_pbias vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20 ad=19p as=20.9p pd=107u ps=113u ; five units, 125 ua
+xm37 idle_mirror_p vtune idle_tail_p idle_tail_p sg13_lv_pmos w=12u l=0.3u ng=2 ad=2.28p as=3.96p pd=14.3u ps=22.8u ; small gate capacitance on vtune
+xm38 idle idle idle_tail_p idle_tail_p sg13_lv_pmos w=12u l=0.3u ng=2 ad=2.28p as=3.96p pd=14.3u ps=22.8u ; matches xm37
+xm45 idle_mirror_p idle_mirror_p vss vss sg13_lv_nmos w=32u l=0.5u ng=4 ad=6.08p as=7.28p pd=34u ps=43.1u ; wide, so that xm37 keeps its drain at vtune 0.35 V
+xm46 idle idle_mirror_p vss vss sg13_lv_nmos w=32u l=0.5u ng=4 ad=6.08p as=7.28p pd=34u ps=43.1u ; matches xm45
 xc4 idle vss cap_cmim w=36.5u l=36.5u ; 2 pf, holds a 37 ps error to 3.7 mV
 
 * idle node trim, a slow amplifier built like the replica amplifier

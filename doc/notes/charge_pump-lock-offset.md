@@ -39,3 +39,13 @@ the mismatch at the three vtune points did not move. The settling run at slow wi
 did not finish (it stopped on a time step, see the note on the settling run's trtol), so its
 effect on the loop decks' held offset was not measured. The capacitor was not kept, and the
 kick on trim is not shown to be the cause.
+
+The pump now steers its idle current into a node of its own held at vtune, and both steering
+edges make before they break (see the notes Charge pump idle node and Make-before-break steering
+in the pfd). This removes the two paths named above in the pfd_cp bench's loop deck at tt
+(schematic, 300 ns, probes added for the run). With the idle node and the old drive, source_up
+rose to 503 mV above vtune in the gap at each pulse's end, the replica node swung from 11 mV below
+to 119 mV above vtune, and trim moved 26 mV peak to peak. With make-before-break steering
+source_up stays 151 to 253 mV above vtune, the replica node 3 to 14 mV above it, and trim moves
+8 mV peak to peak, while idle stays within 1.9 mV of vtune. The held offset of the loop decks has
+not been measured with this pump, so how much of it these paths carried is still open.
