@@ -71,8 +71,8 @@ xm33 idle idle_mirror vdd vdd sg13_lv_pmos w=192u l=0.5u ng=32 ad=36.5p as=37.6p
 xm47 idle_pbias sink_gate vss vss sg13_lv_nmos w=8.4u l=1u ng=2 ad=1.6p as=2.86p pd=9.16u ps=18.2u ; one unit, 25 ua
 xm48 idle_pbias idle_pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.9u ps=27.6u ; diode for xm36, wide for a low saturation voltage
 xm36 idle_tail_p idle_pbias vdd vdd sg13_lv_pmos w=100u l=0.5u ng=20 ad=19p as=20.9p pd=107u ps=113u ; five units, 125 ua
-xm37 idle_mirror_p vtune idle_tail_p idle_tail_p sg13_lv_pmos w=12u l=0.3u ng=2 ad=2.28p as=3.96p pd=14.3u ps=22.8u ; small gate capacitance on vtune
-xm38 idle idle idle_tail_p idle_tail_p sg13_lv_pmos w=12u l=0.3u ng=2 ad=2.28p as=3.96p pd=14.3u ps=22.8u ; matches xm37
+xm37 idle_mirror_p vtune idle_tail_p idle_tail_p sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u ; small gate capacitance on vtune, short for a low threshold and room for the tail
+xm38 idle idle idle_tail_p idle_tail_p sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u ; matches xm37
 xm45 idle_mirror_p idle_mirror_p vss vss sg13_lv_nmos w=32u l=0.5u ng=4 ad=6.08p as=7.28p pd=34u ps=43.1u ; wide, so that xm37 keeps its drain at vtune 0.35 V
 xm46 idle idle_mirror_p vss vss sg13_lv_nmos w=32u l=0.5u ng=4 ad=6.08p as=7.28p pd=34u ps=43.1u ; matches xm45
 xc4 idle vss cap_cmim w=36.5u l=36.5u ; 2 pf, holds a 37 ps error to 3.7 mV

@@ -1,39 +1,41 @@
 # Charge pump idle node
 
-The pump steers each source's current into the node idle whenever its main switch is off. An
-NMOS follower transconductor with a 250 uA tail holds idle at vtune, with 2 pF on the node, and a
-slow amplifier built like the replica amplifier trims the node's DC level by adding up to 50 uA.
-The figures below come from operating-point, ripple and loop decks made from the pfd_cp bench's
-own decks (schematic), with the vtune source held at 0.35, 0.6 and 0.85 V unless a loop is named.
+The pump steers each source's current into the node idle whenever its main switch is off. Two
+follower transconductors in parallel hold idle at vtune, an NMOS one with a 250 uA tail and a
+small PMOS one with a 125 uA tail, with 2 pF on the node. A slow amplifier built like the replica
+amplifier trims the node's DC level by adding up to 50 uA. The figures below come from
+operating-point, ripple and loop decks made from the pfd_cp bench's own decks (schematic), with
+the vtune source held at 0.35, 0.6 and 0.85 V unless a loop is named.
 
 ## Follower gain
 
-The first buffer was two follower transconductors in parallel, an NMOS pair and a PMOS pair with
-125 uA tails, each with a current-mirror load. Their gain of about 30 left idle 8.3, -1.7 and
--8.7 mV from vtune at 0.35, 0.6 and 0.85 V at tt, and -13.7 mV at slow and 0.85 V, against the
-3 mV that the idle node may be from vtune when the switches steer. Longer input pairs and loads
-(0.5 to 2 um) did not help. At slow the longer PMOS loads took a larger source-gate voltage and
-left the NMOS pair's drain 60 mV above its source at vtune 0.85 V, so the offset there grew to
--42 mV.
+The first buffer had an NMOS and a PMOS follower with 125 uA tails and current-mirror loads.
+Their gain of about 30 left idle 8.3, -1.7 and -8.7 mV from vtune at 0.35, 0.6 and 0.85 V at tt,
+and -13.7 mV at slow and 0.85 V, against the 3 mV that the idle node may be from vtune when the
+switches steer. Longer input pairs and loads (0.5 to 2 um) did not help. At slow the longer PMOS
+loads took a larger source-gate voltage and left the NMOS pair's drain 60 mV above its source at
+vtune 0.85 V, so the offset there grew to -42 mV.
 
 A slow trim loop now sets the node's DC level. Its first form had an NMOS and a PMOS pair, as the
 replica amplifier has, and left idle 5 mV above vtune at 0.6 V, because the PMOS pair's NMOS
 loads sat 0.27 V and 0.64 V from ground. With the NMOS pair alone, and its PMOS loads at the
 current density of the PMOS that the loop drives, both load drains sit at one level and idle is
 within 2.8 mV of vtune at every corner and at the three vtune points (worst -2.8 mV at slow and
-0.85 V). The follower alone is 26 mV above vtune at 0.35 V and 11 mV below at 0.85 V at slow.
+0.85 V).
 
 ## Supply ripple
 
-With the PMOS pair in the follower the pump's current moved 0.18 % of I_cp for 10 mV of ripple
-at 20 MHz at tt (0.10 % before the idle node) and 0.24 % at slow (0.20 % before), with up and
-down both on. An AC run at slow put 19 % of the vdd ripple on the PMOS pair's tail node, which
-reached vtune through the pair's gate capacitance. The pair's body was first tied to vdd, and
-tying it to the tail brought tt to 0.13 %. The tail itself had only 0.13 V across it at slow and
-vtune 0.6 V, so it sat in triode and followed vdd. A wide tail with a bias of its own gave 0.23 %
-at slow. The PMOS pair was therefore left out. The NMOS follower, with a 40 um by 0.3 um pair to
-keep its gate-drain capacitance to the rippling mirror node small, gives 0.19 % at slow.
+With the first PMOS follower (96 um by 0.5 um pair) the pump's current moved 0.18 % of I_cp for
+10 mV of ripple at 20 MHz at tt (0.10 % before the idle node) and 0.24 % at slow (0.19 %
+before), with up and down both on. An AC run at slow put 19 % of the vdd ripple on the PMOS
+pair's tail node, which reached vtune through the pair's gate capacitance. Tying the pair's body
+to its tail instead of vdd brought tt to 0.13 %. The tail still had only 0.13 V across it at slow
+and vtune 0.6 V, so it sat in triode and followed vdd, and a wide tail with a bias of its own
+only brought slow to 0.23 %.
 
-The cost is the follower's drive at the bottom of the window. With idle held 150 mV from vtune
-it sources 84 to 106 uA at 0.35 V, against 210 to 250 uA at 0.6 V, because its tail leaves
-saturation there. It sinks 150 to 210 uA at 0.35 V.
+An NMOS follower alone, with a 40 um by 0.3 um pair to keep its gate-drain capacitance to the
+rippling mirror node small, gave 0.18 % at slow, but with idle held 150 mV from vtune it sourced
+only 84 to 106 uA at vtune 0.35 V, where its tail leaves saturation. A PMOS follower with a
+12 um by 0.3 um pair beside it keeps the slow figure at 0.19 % and raises that current to 167
+to 211 uA. With the same 150 mV the buffer sources 264 to 342 uA and sinks 252 to 366 uA at
+0.6 V, and sources at least 223 uA and sinks at least 240 uA at 0.85 V.
