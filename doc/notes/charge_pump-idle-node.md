@@ -35,7 +35,13 @@ only brought slow to 0.23 %.
 
 An NMOS follower alone, with a 40 um by 0.3 um pair to keep its gate-drain capacitance to the
 rippling mirror node small, gave 0.18 % at slow, but with idle held 150 mV from vtune it sourced
-only 84 to 106 uA at vtune 0.35 V, where its tail leaves saturation. A PMOS follower with a
-12 um by 0.3 um pair beside it keeps the slow figure at 0.19 % and raises that current to 167
-to 211 uA. With the same 150 mV the buffer sources 264 to 342 uA and sinks 252 to 366 uA at
-0.6 V, and sources at least 223 uA and sinks at least 240 uA at 0.85 V.
+only 84 to 106 uA at vtune 0.35 V, where its tail leaves saturation. A PMOS follower beside it
+with a 12 um by 0.3 um pair raised that current to 167 to 211 uA and kept slow at 0.19 %, but
+moved tt to 0.104 %. Its pair is now 6 um by 0.13 um, whose lower threshold leaves its tail more
+room. The pfd_cp bench now reads 0.096 % at tt, 0.18 % at slow and 0.067 % at fast, against
+0.100, 0.19 and 0.064 % before the idle node, so only fast, which is far inside the 0.1 % line,
+is a little higher.
+
+With idle held 150 mV from vtune the buffer then sources 175 to 219 uA and sinks 242 to 335 uA
+at 0.35 V, sources 265 to 344 uA and sinks 251 to 379 uA at 0.6 V, and sources 219 to 314 uA and
+sinks 239 to 301 uA at 0.85 V (slow to fast). The trim loop is left out of these figures.

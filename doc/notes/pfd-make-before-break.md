@@ -15,13 +15,16 @@ first sizing the up pulse started 34 ps ahead of dn and the loop held a static p
 -31 ps. A weaker upb pull-down made it worse (-69 ps at 1.2 um, -140 ps at 0.7 um), because it
 also slowed up_set, and a stronger one did not move it. The pull-up that starts dn sets the
 balance, at about 50 ps per micrometre: 3 um gave -31 ps, 1.2 um gave +32 ps, and 2 um gives
-5.5 ps in the pfd_cp bench at tt.
+5.3 ps at tt, -8.8 ps at slow and 8.6 ps at fast in the pfd_cp bench. The magnitudes were 4.2,
+0.0 and 1.0 ps with the old drive. The spread over the corners follows from the stage that dn has
+more than upb, whose delay moves with the corner.
 
 ## Reset pulse
 
 The bench reads the reset pulse as the overlap of up and dn. up now rises only after upb has
 fallen and falls before upb rises, so the overlap fell from 205 to 114 ps at tt in the pfd_cp
-bench. The ramp current was lowered from about 36 to 25 uA, which gives 216 ps at tt.
+bench. The ramp current was lowered from about 36 to 25 uA, which gives 216 ps at tt, 175 ps at
+slow and 214 ps at fast.
 
 ## Replica node
 
