@@ -23,6 +23,15 @@ current density of the PMOS that the loop drives, both load drains sit at one le
 within 2.8 mV of vtune at every corner and at the three vtune points (worst -2.8 mV at slow and
 0.85 V).
 
+## Acquisition and a held error
+
+A deck made from the pfd_cp bench's long-pulse deck at tt gave the PFD 1.5 ns pulses for ten
+cycles and then a steady 37 ps input offset. During the long pulses idle was 6 to 13 mV from
+vtune at the steering edges, and within 2.4 mV at the first edge of the cycle after they ended.
+With the 37 ps offset it sits 0.6 mV below vtune when each pulse starts and 5.4 mV above it when
+the later of up and dn rises, because between the two rising edges, about 150 ps apart at the
+switch gates, the node carries the whole current of one source.
+
 ## Supply ripple
 
 With the first PMOS follower (96 um by 0.5 um pair) the pump's current moved 0.18 % of I_cp for
