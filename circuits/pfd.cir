@@ -32,7 +32,7 @@ xm21 reset state_up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p p
 xm22 reset state_dn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; same as xm21
 xm23 ramp_stack state_up ramp_source vdd_clk sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; series pair, wide so that xm25 sets the slope
 xm24 reset state_dn ramp_stack vdd_clk sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; series pair, wide so that xm25 sets the slope
-xm25 ramp_source bias_p vdd_clk vdd_clk sg13_lv_pmos w=10.5u l=0.5u ng=3 ad=1.79p as=2.38p pd=12.2u ps=15.2u ; about 25 ua, sets a 280 ps pulse
+xm25 ramp_source bias_p vdd_clk vdd_clk sg13_lv_pmos w=10.5u l=0.5u ng=3 ad=1.79p as=2.38p pd=12.2u ps=15.2u ; about 25 ua, so that up and dn overlap by about 215 ps
 
 * missing-edge timer, a ramp from the bias current while either state is set
 xm29 timer state_up timer_source vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; charges while up is high
