@@ -7,6 +7,12 @@ gate led the idle-path gate by one inverter, which made before it broke on the f
 broke before it made on the second. The figures below come from loop decks made from the pfd_cp
 bench's loop deck at tt (schematic, 300 ns), and from the pfd_cp bench where named.
 
+At tt the up sources' drain (source_up) rose to 503 mV above vtune in the gap at the end of each
+pulse with the old drive, and now stays 151 to 253 mV above it, the lower end while both switches
+conduct. In the bench's loop decks at slow and fast, run for 200 ns with probes, it stays 156 to
+254 and 115 to 214 mV above vtune, and the down sources' drain (sink) 258 to 364 and 145 to
+252 mV below it.
+
 ## Charge balance
 
 The flops give both states at one polarity, while the up switch turns on with a low gate and the
