@@ -10,7 +10,6 @@ module charge_pump_model #(
     input  logic up,
     input  logic dn,
     input  logic enable,
-    input  logic dead,
     input  real  vdd_error,
     output real  current
 );
@@ -20,10 +19,10 @@ module charge_pump_model #(
     initial current = LEAKAGE;
 
     // mismatch is up less down over their mean; the supply moves both sources together
-    always @(up or dn or enable or dead or vdd_error) begin
+    always @(up or dn or enable or vdd_error) begin
         scale = CURRENT * (1.0 + SUPPLY_PER_V * vdd_error);
         current = LEAKAGE;
-        if (enable && !dead) begin
+        if (enable) begin
             if (up)
                 current += scale * (1.0 + 0.5 * MISMATCH);
             if (dn)

@@ -10,6 +10,7 @@ module clock_regulator_model #(
     parameter real TICK = 0.1
 ) (
     output real vdd_error,
+    output real vdd_quadrature,
     output real vdd_clk_error
 );
 
@@ -26,13 +27,16 @@ module clock_regulator_model #(
         vdd = VDD;
         vdd_clk = RATIO * VDD;
         vdd_error = 0.0;
+        vdd_quadrature = 0.0;
         vdd_clk_error = 0.0;
     end
 
-    // the ripple is a sine on vdd, and vdd_clk carries it less the rejection
+    // the ripple is a sine on vdd, and vdd_clk carries it less the rejection; its quadrature, a
+    // quarter period ahead, lets a block answer the ripple with a phase
     always #(TICK) begin
         time_s = $realtime * 1.0e-9;
         vdd_error = RIPPLE * $sin(TWO_PI * RIPPLE_HZ * time_s);
+        vdd_quadrature = RIPPLE * $cos(TWO_PI * RIPPLE_HZ * time_s);
         vdd = VDD + vdd_error;
         vdd_clk_error = vdd_error * 10.0 ** (-REJECTION_DB / 20.0);
         vdd_clk = RATIO * VDD + vdd_clk_error;

@@ -12,8 +12,6 @@ module loop_filter_model #(
 ) (
     input  real  current,
     input  logic hold,
-    input  logic stuck,
-    input  real  rail,
     output real  vtune,
     output real  vctrl
 );
@@ -78,14 +76,10 @@ module loop_filter_model #(
             vtune = VTUNE_MID;
             vzero = VTUNE_MID;
             vctrl = VTUNE_MID;
-        end else if (stuck) begin
-            vtune = rail;
-            vzero = rail;
-            vctrl = rail;
         end
     endtask
 
-    always @(current or hold or stuck or rail)
+    always @(current or hold)
         update();
 
     always #(TICK)

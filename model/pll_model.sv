@@ -56,8 +56,18 @@ module pll_model #(
     parameter real BAND_STEP = -34.0e6,
     parameter real KVCO = -175.0e6,
     parameter real KVCO_CURVE = 0.0,
-    parameter real PUSHING = 0.37e6,
     parameter real DRIFT = 0.1e6,
+
+    // oscillator pushing against vdd in Hz/V, signed, at DC and under ripple at 1, 5 and 20 MHz,
+    // each with its phase in degrees against the ripple on vdd (positive where the frequency
+    // leads the ripple)
+    parameter real PUSHING_DC = 0.37e6,
+    parameter real PUSHING_1MHZ = 32.3e6,
+    parameter real PUSHING_5MHZ = 41.6e6,
+    parameter real PUSHING_20MHZ = 48.4e6,
+    parameter real PUSHING_PHASE_1MHZ = 0.0,
+    parameter real PUSHING_PHASE_5MHZ = 0.0,
+    parameter real PUSHING_PHASE_20MHZ = 0.0,
 
     // dividers and output, delays in ns
     parameter real FEEDBACK_DELAY = 0.25,
@@ -91,13 +101,6 @@ module pll_model #(
     output logic        clk_out
 );
 
-    // fault hooks: a test bench forces pump_dead high for a pump that gives no current, and
-    // vtune_stuck high for vtune held at vtune_rail whenever the hold switch is open, as a
-    // pump source stuck on would hold it at the end of its compliance
-    logic pump_dead = 1'b0;
-    logic vtune_stuck = 1'b0;
-    real vtune_rail = 0.0;
-
     // observation, read by the benches
     /* verilator lint_off UNUSEDSIGNAL */
     real vtune;
@@ -107,12 +110,12 @@ module pll_model #(
     /* verilator lint_on UNUSEDSIGNAL */
 
     // supply
-    real vdd_error, vdd_clk_error;
+    real vdd_error, vdd_quadrature, vdd_clk_error;
 
     clock_regulator_model #(
         .VDD(VDD), .RATIO(VDD_CLK_RATIO), .REJECTION_DB(REJECTION_DB), .RIPPLE(RIPPLE),
         .RIPPLE_HZ(RIPPLE_HZ), .TICK(TICK)
-    ) regulator (.vdd_error, .vdd_clk_error);
+    ) regulator (.vdd_error, .vdd_quadrature, .vdd_clk_error);
 
     // reference path
     reference_buffer_model #(.DELAY(REFERENCE_DELAY)) reference (.ref_in(\ref ), .clk_logic);
@@ -181,7 +184,7 @@ module pll_model #(
         .CURRENT(PUMP_CURRENT), .MISMATCH(PUMP_MISMATCH), .LEAKAGE(PUMP_LEAKAGE),
         .SUPPLY_PER_V(PUMP_SUPPLY_PER_V)
     ) pump (
-        .up, .dn, .enable(pump_enable && !guard_tripped), .dead(pump_dead), .vdd_error,
+        .up, .dn, .enable(pump_enable && !guard_tripped), .vdd_error,
         .current(pump_current)
     );
 
@@ -190,17 +193,39 @@ module pll_model #(
     loop_filter_model #(
         .R1(R1), .C1(C1), .C2(C2), .R3(R3), .C3(C3), .VTUNE_MID(VTUNE_MID), .TICK(TICK)
     ) filter (
-        .current(pump_current), .hold(vtune_hold), .stuck(vtune_stuck), .rail(vtune_rail), .vtune,
-        .vctrl
+        .current(pump_current), .hold(vtune_hold), .vtune, .vctrl
     );
+
+    // pushing at the ripple frequency, interpolated linearly in frequency between the fitted
+    // points as its parts in phase and in quadrature with the ripple, and held above 20 MHz
+    localparam real DEGREE = 3.141592653589793 / 180.0;
+
+    function automatic real interpolated(input real at_dc, input real at_1, input real at_5,
+                                         input real at_20);
+        if (RIPPLE_HZ <= 1.0e6)
+            return at_dc + (at_1 - at_dc) * RIPPLE_HZ / 1.0e6;
+        if (RIPPLE_HZ <= 5.0e6)
+            return at_1 + (at_5 - at_1) * (RIPPLE_HZ - 1.0e6) / 4.0e6;
+        if (RIPPLE_HZ <= 20.0e6)
+            return at_5 + (at_20 - at_5) * (RIPPLE_HZ - 5.0e6) / 15.0e6;
+        return at_20;
+    endfunction
+
+    localparam real PUSHING_IN_PHASE = interpolated(
+        PUSHING_DC, PUSHING_1MHZ * $cos(PUSHING_PHASE_1MHZ * DEGREE),
+        PUSHING_5MHZ * $cos(PUSHING_PHASE_5MHZ * DEGREE), PUSHING_20MHZ * $cos(PUSHING_PHASE_20MHZ * DEGREE));
+    localparam real PUSHING_QUADRATURE = interpolated(
+        0.0, PUSHING_1MHZ * $sin(PUSHING_PHASE_1MHZ * DEGREE),
+        PUSHING_5MHZ * $sin(PUSHING_PHASE_5MHZ * DEGREE), PUSHING_20MHZ * $sin(PUSHING_PHASE_20MHZ * DEGREE));
 
     // oscillator and dividers
     logic osc, div8;
 
     vco_model #(
         .F_BAND0(F_BAND0), .BAND_STEP(BAND_STEP), .VTUNE_MID(VTUNE_MID), .KVCO(KVCO),
-        .CURVE(KVCO_CURVE), .PUSHING(PUSHING), .DRIFT(DRIFT), .TICK(TICK)
-    ) oscillator (.band, .vctrl, .vdd_error, .osc);
+        .CURVE(KVCO_CURVE), .PUSHING(PUSHING_IN_PHASE), .PUSHING_QUADRATURE(PUSHING_QUADRATURE),
+        .DRIFT(DRIFT), .TICK(TICK)
+    ) oscillator (.band, .vctrl, .vdd_error, .vdd_quadrature, .osc);
 
     always @(oscillator.frequency)
         frequency_hz = oscillator.frequency;

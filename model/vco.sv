@@ -1,7 +1,8 @@
 `timescale 1ns / 1fs
 
 // lc oscillator: frequency from band, vctrl, supply and temperature, phase integrated in
-// cycles, and an edge at every half cycle
+// cycles, and an edge at every half cycle. The supply's ripple comes with its quadrature, so
+// that pushing may lag or lead it
 module vco_model #(
     parameter real F_BAND0 = 6.794e9,
     parameter real BAND_STEP = -34.0e6,
@@ -9,12 +10,14 @@ module vco_model #(
     parameter real KVCO = -175.0e6,
     parameter real CURVE = 0.0,
     parameter real PUSHING = 0.37e6,
+    parameter real PUSHING_QUADRATURE = 0.0,
     parameter real DRIFT = 0.1e6,
     parameter real TICK = 0.1
 ) (
     input  logic [4:0] band,
     input  real        vctrl,
     input  real        vdd_error,
+    input  real        vdd_quadrature,
     output logic       osc
 );
 
@@ -33,7 +36,8 @@ module vco_model #(
         real v;
         v = vctrl - VTUNE_MID;
         return F_BAND0 + BAND_STEP * real'(band) + KVCO * v + CURVE * v * v
-               + PUSHING * vdd_error + DRIFT * temperature_shift;
+               + PUSHING * vdd_error + PUSHING_QUADRATURE * vdd_quadrature
+               + DRIFT * temperature_shift;
     endfunction
 
     // the tick runs half a tick after the filter's, so it reads a settled vctrl

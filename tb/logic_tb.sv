@@ -77,6 +77,30 @@ module logic_tb #(
         .output_enable, .locked, .alarm
     );
 
+    // faults forced on the model from outside it: a pump that gives no current, and vtune held
+    // at a rail whenever the hold switch is open, as a pump source stuck on would hold it at the
+    // end of its compliance. The stuck source holds the filter's other two nodes there too.
+    bit pump_dead_forced = 1'b0;
+    bit vtune_stuck_forced = 1'b0;
+    real vtune_rail = 0.0;
+
+    always @(pump_dead_forced)
+        if (pump_dead_forced)
+            force model.pump_current = 0.0;
+        else
+            release model.pump_current;
+
+    always @(vtune_stuck_forced or vtune_hold or vtune_rail)
+        if (vtune_stuck_forced && !vtune_hold) begin
+            force model.filter.vtune = vtune_rail;
+            force model.filter.vzero = vtune_rail;
+            force model.filter.vctrl = vtune_rail;
+        end else begin
+            release model.filter.vtune;
+            release model.filter.vzero;
+            release model.filter.vctrl;
+        end
+
     // +trace prints each change of the sequencer's state
     bit trace = 1'b0;
 
@@ -248,7 +272,7 @@ module logic_tb #(
     task automatic pump_dead(input string name);
         begin_case(name);
         locked_seen = 1'b0;
-        model.pump_dead = 1'b1;
+        pump_dead_forced = 1'b1;
         reset_logic();
         wait_state(FAILED, 80000.0);
         $display("%s: state %0d, band %0d, lock total %0d, vtune %0.3f V, frequency %0.4f GHz",
@@ -256,7 +280,7 @@ module logic_tb #(
         check(!locked_seen, "locked rose with the pump dead");
         check(state_of() == FAILED && alarm && dut.steps.alarm_cause[2], "no lock alarm");
         check(out_edges == 0, "clk_out enabled with the pump dead");
-        model.pump_dead = 1'b0;
+        pump_dead_forced = 1'b0;
     endtask
 
     // DR16: vtune held at a rail from lock on. The transistor oscillator's tuning flattens past
@@ -272,8 +296,8 @@ module logic_tb #(
         wait_state(LOCKED, 80000.0);
         repeat (4) @(posedge clk_logic);
         check(locked, "not locked before vtune is held");
-        model.vtune_rail = rail;
-        model.vtune_stuck = 1'b1;
+        vtune_rail = rail;
+        vtune_stuck_forced = 1'b1;
         held_at = $realtime;
         fell_at = -1.0;
         failed_at = -1.0;
@@ -320,7 +344,7 @@ module logic_tb #(
         check(!out_in_search, "clk_out ran during the band search");
         check(state_of() == FAILED && alarm && dut.steps.alarm_cause[2], "no lock alarm");
         check(!output_enable && clk_out == 1'b0 && out_edges == edges_at_failure, "clk_out not held low");
-        model.vtune_stuck = 1'b0;
+        vtune_stuck_forced = 1'b0;
     endtask
 
     // DR28: a trip during the lock wait keeps locked low until the next release clears it
@@ -388,7 +412,7 @@ module logic_tb #(
         // the stored band is made to fail by vtune moved to the top of the window, 44 MHz or
         // 1.8 counts a window away, and a pump that gives nothing until the band search
         if (fail_stored_band) begin
-            model.pump_dead = 1'b1;
+            pump_dead_forced = 1'b1;
             model.filter.vtune = 0.85;
             model.filter.vzero = 0.85;
             model.filter.vctrl = 0.85;
@@ -402,7 +426,7 @@ module logic_tb #(
             @(posedge clk_logic);
             if (state_of() == SEARCH) begin
                 searched = 1'b1;
-                model.pump_dead = 1'b0;
+                pump_dead_forced = 1'b0;
                 if (clk_out) out_in_search = 1'b1;
             end
         end
@@ -420,7 +444,7 @@ module logic_tb #(
         write_register(5'h00, 16'h0201);
         repeat (2) @(posedge clk_logic);
         check(!alarm, "alarm_clear did not clear the lost reference");
-        model.pump_dead = 1'b0;
+        pump_dead_forced = 1'b0;
     endtask
 
     // DR23: the dpa started in tracking with the detector 300 steps off the converged mean
