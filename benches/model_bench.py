@@ -23,7 +23,10 @@ from measure import MeasurementError
 ROOT = Path(__file__).resolve().parent.parent
 SPUR_OFFSETS = (156.25e6, 312.5e6, 625e6)
 RIPPLE = 0.01
-RIPPLE_HZ = (1e6, 2e6, 5e6, 10e6, 20e6)
+
+# the worst supply jitter lies near the loop's peaking, so the grid is fine from 1 to 3 MHz
+RIPPLE_HZ = tuple(1e6 + 0.25e6 * step for step in range(9)) + (4e6, 5e6, 7e6, 10e6, 15e6, 20e6)
+PUSHING_HZ = (1e6, 5e6, 20e6)
 REGULATOR_HZ = (1e6, 5e6, 20e6)
 SUPPLY_STEP = 0.05
 RAIL_STEP = 0.01
@@ -31,6 +34,12 @@ REFERENCE_AFTER = 1e-9 + 6.4e-9 * 0.9
 DIVIDER_AFTER = 4e-9
 DIVIDER_SETTLE = 6e-9
 SETTLE_US = 3.0
+
+# the ripple's share of the edges settles within 1 us of the start to 0.01 ps, and a line and a
+# sine need a little more than one ripple period
+RIPPLE_SETTLE_US = 1.0
+RIPPLE_PERIODS = 1.25
+RIPPLE_RECORD_US = 0.25
 
 # the specification binds supply-induced jitter at the slow corner
 SUPPLY_CORNERS = ("slow",)
@@ -277,6 +286,18 @@ print current_real
     return values
 
 
+def pushing_parameters(oscillator_fit):
+    """The model's signed pushing at DC and at each ripple point, with its phase against the
+    ripple in degrees. The oscillator fit gives the DC figure alone, which stands for every
+    frequency."""
+    pushing = float(oscillator_fit["pushing"])
+    result = {"PUSHING_DC": pushing}
+    for frequency in PUSHING_HZ:
+        result[f"PUSHING_{frequency / 1e6:.0f}MHZ"] = pushing
+        result[f"PUSHING_PHASE_{frequency / 1e6:.0f}MHZ"] = 0.0
+    return result
+
+
 def parameters(env, oscillator_fit, quad, pump_fit, supply_fit=None, filter_fit=None):
     """pll_model parameters at this corner, from the block fits. Without the supply fits the
     supply terms keep the model's defaults, which act only under ripple.
@@ -309,7 +330,7 @@ def parameters(env, oscillator_fit, quad, pump_fit, supply_fit=None, filter_fit=
         result.update({
             "REJECTION_DB": supply_fit["rejection_db"],
             "PUMP_SUPPLY_PER_V": pump_fit["supply_per_v"],
-            "PUSHING": oscillator_fit["pushing"],
+            **pushing_parameters(oscillator_fit),
             "REFERENCE_PS_PER_MV": supply_fit["reference_ps_per_mv"],
             "FEEDBACK_PS_PER_MV": supply_fit["feedback_ps_per_mv"],
             "OUTPUT_PS_PER_MV": supply_fit["output_ps_per_mv"],
@@ -336,21 +357,36 @@ def spurs(env, folder, values, codes, band, vtune):
     return mm.spurs_dbc(phase["time"], phase["phase"], SPUR_OFFSETS)
 
 
+def ripple_record_us(frequency):
+    return max(RIPPLE_PERIODS / frequency * 1e6, RIPPLE_RECORD_US)
+
+
 def supply_jitter(env, folder, values, codes, band, vtune):
-    """Worst peak-to-peak change of the clk_out edges that 10 mV of ripple in 1 to 20 MHz makes,
-    against the same run without ripple, so that what is left of the start is not counted."""
-    record = 2.0
-    stop = SETTLE_US + record
-    _, quiet, _ = model_run.simulate(folder / "quiet", values, codes, band, vtune, stop, SETTLE_US,
+    """Worst peak-to-peak sine that 10 mV of ripple on the grid from 1 to 20 MHz puts on the
+    clk_out edges, each run against the same run without ripple, so that what is left of the
+    start is not counted, and fitted with a line and a sine at the ripple frequency.
+
+    Each run records from the same time, so the quiet run, as long as the longest, gives the
+    baseline edge for edge."""
+    stop = RIPPLE_SETTLE_US + max(ripple_record_us(frequency) for frequency in RIPPLE_HZ)
+    _, quiet, _ = model_run.simulate(folder / "quiet", values, codes, band, vtune, stop, RIPPLE_SETTLE_US,
                                      env["ref_duty"])
-    worst = []
+    readings = {}
     for frequency in RIPPLE_HZ:
         rippled = dict(values, RIPPLE=RIPPLE, RIPPLE_HZ=frequency)
-        _, edges, _ = model_run.simulate(folder / f"ripple_{frequency / 1e6:.0f}", rippled, codes,
-                                         band, vtune, stop, SETTLE_US, env["ref_duty"])
-        worst.append(mm.difference_pp(edges["o"], quiet["o"]))
-        print(f"# ripple {frequency / 1e6:.0f} MHz: {worst[-1] * 1e12:.3f} ps p-p at clk_out", flush=True)
-    return max(worst)
+        stop = RIPPLE_SETTLE_US + ripple_record_us(frequency)
+        _, edges, _ = model_run.simulate(folder / f"ripple_{frequency / 1e3:.0f}khz", rippled, codes,
+                                         band, vtune, stop, RIPPLE_SETTLE_US, env["ref_duty"])
+        count = edges["o"].size
+        if quiet["o"].size < count:
+            raise MeasurementError(f"the quiet run holds {quiet['o'].size} clk_out edges, "
+                                   f"fewer than the {count} of the {frequency / 1e6:g} MHz run")
+        readings[frequency], residual = mm.ripple_jitter_pp(edges["o"], quiet["o"][:count], frequency)
+        print(f"# ripple {frequency / 1e6:g} MHz: {readings[frequency] * 1e12:.3f} ps p-p at clk_out "
+              f"(line and sine fit over {count} edges, residual {residual * 1e12:.3f} ps p-p)", flush=True)
+    worst, frequency = mm.worst_reading(readings)
+    print(f"# supply jitter worst at {frequency / 1e6:g} MHz", flush=True)
+    return worst
 
 
 def noise_budget(env, folder, fitted):
@@ -397,6 +433,13 @@ def report_fit(fitted):
     measure.report("pfd_static_offset_ps", pump_fit["static_offset"] * 1e12)
     if supply_fit is not None:
         measure.report("pushing_mhz_per_v", oscillator_fit["pushing"] / 1e6)
+        pushing = pushing_parameters(oscillator_fit)
+        for frequency in PUSHING_HZ:
+            name = f"{frequency / 1e6:.0f}MHZ"
+            measure.report(f"model_pushing_{name.lower()}_mhz_per_v", pushing[f"PUSHING_{name}"] / 1e6)
+            measure.report(f"model_pushing_phase_{name.lower()}_deg", pushing[f"PUSHING_PHASE_{name}"])
+        print("# the oscillator fit gives pushing at DC alone, which the model takes at every ripple frequency",
+              flush=True)
         measure.report("pump_supply_pct_per_10mv", pump_fit["supply_per_v"] * RIPPLE * 100)
         measure.report("regulator_rejection_db", supply_fit["rejection_db"])
         for path in ("reference", "feedback", "output"):

@@ -43,18 +43,6 @@ def spurs_dbc(t, phase, offsets, period=REFERENCE_PERIOD):
     return levels
 
 
-def tie_pp(edges):
-    """Peak-to-peak time interval error of an edge train against its own straight-line fit."""
-    edges = np.asarray(edges, dtype=float)
-    if edges.size < 8 or not np.all(np.isfinite(edges)):
-        raise MeasurementError("a time interval error needs eight or more finite edges")
-    if np.any(np.diff(edges) <= 0):
-        raise MeasurementError("edge times do not rise")
-    index = np.arange(edges.size)
-    slope, intercept = np.polyfit(index, edges, 1)
-    return measure.spread(edges - (slope * index + intercept))
-
-
 def edge_shift(nominal, moved):
     """Mean time shift of the edges of one run against another's, edge for edge."""
     nominal = np.asarray(nominal, dtype=float)
@@ -68,9 +56,33 @@ def edge_shift(nominal, moved):
     return float(np.mean(shift))
 
 
-def difference_pp(edges, baseline):
-    """Peak-to-peak of the time difference between two runs' edge trains, edge for edge, less
-    its straight-line fit, which is the part that the one run's disturbance adds."""
+def line_and_sine(t, values, frequency):
+    """Peak amplitude, phase in degrees and the residual's peak-to-peak of a sine at a known
+    frequency, fitted by least squares together with a straight line.
+
+    The phase is that of sin(2 pi f t + phase) with t from zero, the start of the ripple. The
+    record must span a whole period, or the line could take up part of the sine."""
+    t, values = measure.checked(t, values)
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise MeasurementError("the sine's frequency must be positive")
+    if t.size < 8 or np.any(np.diff(t) <= 0):
+        raise MeasurementError("a sine fit needs eight or more samples at rising times")
+    if (t[-1] - t[0]) * frequency < 1 - 1e-9:
+        raise MeasurementError("the record spans less than one period of the sine")
+    if np.max(np.diff(t)) * frequency > 0.25:
+        raise MeasurementError("fewer than four samples a period of the sine")
+    angle = 2 * np.pi * frequency * t
+    basis = np.column_stack([np.ones_like(t), t - t[0], np.sin(angle), np.cos(angle)])
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    sine, cosine = coefficients[2:]
+    residual = values - basis @ coefficients
+    return float(np.hypot(sine, cosine)), float(np.degrees(np.arctan2(cosine, sine))), measure.spread(residual)
+
+
+def ripple_jitter_pp(edges, baseline, frequency):
+    """Peak-to-peak of the sine at the ripple frequency in the time difference between a run's
+    edges and the same run's without ripple, edge for edge, fitted with a straight line, and the
+    fit's residual peak-to-peak."""
     edges = np.asarray(edges, dtype=float)
     baseline = np.asarray(baseline, dtype=float)
     if edges.size != baseline.size:
@@ -80,9 +92,19 @@ def difference_pp(edges, baseline):
     difference = edges - baseline
     if np.max(np.abs(difference)) > 0.1 * np.min(np.diff(baseline)):
         raise MeasurementError("the edge trains are not edge for edge")
-    index = np.arange(edges.size)
-    slope, intercept = np.polyfit(index, difference, 1)
-    return measure.spread(difference - (slope * index + intercept))
+    amplitude, _, residual = line_and_sine(baseline, difference, frequency)
+    return 2 * amplitude, residual
+
+
+def worst_reading(readings):
+    """Largest of readings keyed by frequency, and its frequency."""
+    if not readings:
+        raise MeasurementError("no reading to choose from")
+    values = {key: float(value) for key, value in readings.items()}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise MeasurementError("a reading is not finite")
+    key = max(values, key=values.get)
+    return values[key], key
 
 
 def pfd_error_sequence(reference, feedback):

@@ -55,21 +55,6 @@ def test_spur_needs_a_uniform_and_long_record():
         mm.spurs_dbc(t, garbled, [156.25e6])
 
 
-def test_time_interval_error_of_a_modulated_clock():
-    index = np.arange(4000)
-    edges = index * 1.28e-9 + 3e-12 * np.sin(2 * np.pi * index * 1.28e-9 * 5e6)
-    assert mm.tie_pp(edges) == pytest.approx(6e-12, rel=0.01)
-
-
-def test_time_interval_error_rejects_garbled_edges():
-    with pytest.raises(MeasurementError):
-        mm.tie_pp([1e-9, 2e-9])
-    edges = np.arange(20) * 1e-9
-    edges[4] = edges[3]
-    with pytest.raises(MeasurementError):
-        mm.tie_pp(edges)
-
-
 def step_run(gain=1.0, offset=0.0, delay=0.0, settle=150e-9, sign=1.0):
     """Reference edges and pfd errors of a loop answering a 100 ps step at 100 ns."""
     reference = np.arange(0, 400e-9, PERIOD / 4) + 0.2e-9 + delay
@@ -192,24 +177,92 @@ def test_folded_offset_in_both_directions():
         mm.folded_offset(reference, reference, 40e-9)
 
 
-def test_difference_of_two_edge_trains():
-    index = np.arange(2000)
-    baseline = index * 1.28e-9 + 2e-12 * np.sin(2 * np.pi * index / 97)
-    edges = baseline + 1.5e-12 * np.sin(2 * np.pi * index * 1.28e-9 * 5e6) + 3e-15 * index
-    assert mm.difference_pp(edges, baseline) == pytest.approx(3e-12, rel=0.01)
-    assert mm.difference_pp(baseline, edges) == pytest.approx(3e-12, rel=0.01)
+# clk_out edges over 1.25 periods of a 1.5 MHz ripple, where a straight line over the record
+# takes up part of the sine
+OUTPUT_PERIOD = 1.28e-9
+RIPPLE_HZ = 1.5e6
 
 
-def test_difference_needs_matching_trains():
-    baseline = np.arange(100) * 1.28e-9
+def ripple_edges(peak=3e-12, phase=100.0, frequency=RIPPLE_HZ, start=1e-6, periods=1.25):
+    baseline = start + np.arange(int(periods / frequency / OUTPUT_PERIOD)) * OUTPUT_PERIOD
+    baseline = baseline + 2e-12 * np.sin(2 * np.pi * np.arange(baseline.size) / 97)
+    ramp = 4e-12 + 1.5e-6 * (baseline - start)
+    sine = peak * np.sin(2 * np.pi * frequency * baseline + np.radians(phase))
+    return baseline + ramp + sine, baseline
+
+
+def test_line_and_sine_reads_a_sine_on_a_ramp():
+    edges, baseline = ripple_edges()
+    amplitude, phase, residual = mm.line_and_sine(baseline, edges - baseline, RIPPLE_HZ)
+    assert amplitude == pytest.approx(3e-12, rel=1e-6)
+    assert phase == pytest.approx(100.0, abs=1e-4)
+    assert residual < 1e-17
+
+    # a straight line over the record leaves a peak-to-peak far from the sine's
+    difference = edges - baseline
+    line = np.polyval(np.polyfit(baseline, difference, 1), baseline)
+    assert abs(np.ptp(difference - line) - 6e-12) > 0.5e-12
+
+
+def test_ripple_jitter_is_the_sine_peak_to_peak():
+    edges, baseline = ripple_edges()
+    reading, residual = mm.ripple_jitter_pp(edges, baseline, RIPPLE_HZ)
+    assert reading == pytest.approx(6e-12, rel=1e-6)
+    assert residual < 1e-17
+    doubled, _ = mm.ripple_jitter_pp(*ripple_edges(peak=6e-12), RIPPLE_HZ)
+    assert doubled == pytest.approx(12e-12, rel=1e-6)
+    edges, baseline = ripple_edges(frequency=20e6, periods=5)
+    assert mm.ripple_jitter_pp(edges, baseline, 20e6)[0] == pytest.approx(6e-12, rel=1e-6)
+
+
+def test_line_and_sine_keeps_the_sign():
+    edges, baseline = ripple_edges(peak=-3e-12)
+    amplitude, phase, _ = mm.line_and_sine(baseline, edges - baseline, RIPPLE_HZ)
+    assert amplitude == pytest.approx(3e-12, rel=1e-6)
+    assert phase == pytest.approx(100.0 - 180.0, abs=1e-4)
+    edges, baseline = ripple_edges()
+    _, phase, _ = mm.line_and_sine(baseline, baseline - edges, RIPPLE_HZ)
+    assert phase == pytest.approx(100.0 - 180.0, abs=1e-4)
+
+
+def test_line_and_sine_reads_only_its_own_frequency():
+    edges, baseline = ripple_edges()
+    reading, residual = mm.ripple_jitter_pp(edges, baseline, 2 * RIPPLE_HZ)
+    assert abs(reading - 6e-12) > 1e-12
+    assert residual > 1e-12
+
+
+def test_ripple_jitter_refuses_garbled_input():
+    edges, baseline = ripple_edges()
     with pytest.raises(MeasurementError):
-        mm.difference_pp(baseline[1:], baseline[:-1] + 1e-12)
+        mm.ripple_jitter_pp(edges[1:], baseline[:-1], RIPPLE_HZ)
     with pytest.raises(MeasurementError):
-        mm.difference_pp(baseline[1:] , baseline[:-1])
-    garbled = baseline.copy()
-    garbled[7] = np.inf
+        mm.ripple_jitter_pp(edges[:-1], baseline, RIPPLE_HZ)
+    garbled = edges.copy()
+    garbled[7] = np.nan
     with pytest.raises(MeasurementError):
-        mm.difference_pp(garbled, baseline)
+        mm.ripple_jitter_pp(garbled, baseline, RIPPLE_HZ)
+    with pytest.raises(MeasurementError):
+        mm.ripple_jitter_pp(edges, baseline, 0.0)
+    with pytest.raises(MeasurementError):
+        mm.ripple_jitter_pp(*ripple_edges(periods=0.9), RIPPLE_HZ)
+    with pytest.raises(MeasurementError):
+        mm.line_and_sine(baseline[::200], (edges - baseline)[::200], RIPPLE_HZ)
+    backwards = baseline.copy()
+    backwards[[5, 6]] = backwards[[6, 5]]
+    with pytest.raises(MeasurementError):
+        mm.line_and_sine(backwards, edges - baseline, RIPPLE_HZ)
+
+
+def test_worst_reading_in_both_orders():
+    assert mm.worst_reading({1.5e6: 8.5e-12, 2e6: 8.2e-12}) == (8.5e-12, 1.5e6)
+    assert mm.worst_reading({2e6: 8.2e-12, 1.5e6: 8.5e-12}) == (8.5e-12, 1.5e6)
+    assert mm.worst_reading({1.5e6: 8.2e-12, 2e6: 8.5e-12}) == (8.5e-12, 2e6)
+    assert mm.worst_reading({2e6: 8.5e-12, 1.5e6: 8.2e-12}) == (8.5e-12, 2e6)
+    with pytest.raises(MeasurementError):
+        mm.worst_reading({})
+    with pytest.raises(MeasurementError):
+        mm.worst_reading({1e6: 1e-12, 2e6: np.nan})
 
 
 def test_filter_values_at_a_corner():

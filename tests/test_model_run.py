@@ -43,3 +43,48 @@ def test_model_step_response_settles_and_compares(tmp_path):
 def test_model_run_rejects_a_parameter_that_is_not_finite(tmp_path):
     with pytest.raises(MeasurementError):
         model_run.simulate(tmp_path, {"KVCO": float("nan")}, CODES, 16, 0.6, 0.1, 0.1, 0.45)
+
+
+# pushing points whose parts in phase and in quadrature differ between every pair
+PUSHING = {"PUSHING_DC": 2e6, "PUSHING_1MHZ": 10e6, "PUSHING_5MHZ": 30e6, "PUSHING_20MHZ": -20e6,
+           "PUSHING_PHASE_1MHZ": 0.0, "PUSHING_PHASE_5MHZ": 90.0, "PUSHING_PHASE_20MHZ": 0.0}
+RIPPLE = 0.01
+
+
+def open_loop_pushing(folder, frequency, **points):
+    """Pushing in Hz/V and its phase in degrees against the ripple on vdd, read on the phase of
+    the model's oscillator with the pump off."""
+    values = dict(PUSHING, PUMP_CURRENT=0.0, RIPPLE=RIPPLE, RIPPLE_HZ=frequency, **points)
+    record_us = 0.2
+    stop_us = record_us + 1.25 / frequency * 1e6
+    _, _, phase = model_run.simulate(folder, values, CODES, 16, 0.6, stop_us, record_us, 0.45)
+    amplitude, lag, _ = mm.line_and_sine(phase["time"], phase["phase"], frequency)
+    # the phase in cycles is the frequency's integral, a quarter period behind it
+    return amplitude * 2 * np.pi * frequency / RIPPLE, (lag + 90.0 + 180.0) % 360.0 - 180.0
+
+
+@pytest.mark.parametrize("frequency, pushing", [
+    (0.5e6, 6e6),
+    (3e6, complex(5e6, 15e6)),
+    (5e6, complex(0.0, 30e6)),
+    (12.5e6, complex(-10e6, 15e6)),
+    (25e6, -20e6),
+])
+def test_model_pushing_is_interpolated_at_the_ripple_frequency(tmp_path, frequency, pushing):
+    magnitude, phase = open_loop_pushing(tmp_path, frequency)
+    assert magnitude == pytest.approx(abs(pushing), rel=0.01)
+    assert phase == pytest.approx(np.degrees(np.angle(pushing)), abs=1.0)
+
+
+def test_model_pushing_follows_its_sign_and_size(tmp_path):
+    magnitude, phase = open_loop_pushing(tmp_path / "doubled", 0.5e6, PUSHING_DC=4e6, PUSHING_1MHZ=20e6)
+    assert magnitude == pytest.approx(12e6, rel=0.01)
+    assert phase == pytest.approx(0.0, abs=1.0)
+    magnitude, phase = open_loop_pushing(tmp_path / "negated", 0.5e6, PUSHING_DC=-2e6, PUSHING_1MHZ=-10e6)
+    assert magnitude == pytest.approx(6e6, rel=0.01)
+    assert abs(phase) == pytest.approx(180.0, abs=1.0)
+
+
+def test_model_run_rejects_a_pushing_that_is_not_finite(tmp_path):
+    with pytest.raises(MeasurementError):
+        model_run.simulate(tmp_path, dict(PUSHING, PUSHING_5MHZ=float("nan")), CODES, 16, 0.6, 0.1, 0.1, 0.45)
