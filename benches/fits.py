@@ -1,7 +1,10 @@
+from pathlib import Path
+
 import numpy as np
 
 import measure
 import spice
+import vco_measure
 from measure import MeasurementError
 
 TARGET_HZ = 6.25e9
@@ -14,15 +17,16 @@ def band_lines(band, vdd):
     return "\n".join(f"vband{bit} b{bit} vss {vdd if band >> bit & 1 else 0}" for bit in range(5))
 
 
-def oscillator_deck(env, band, vctrl, stop, extra="", probes="v(tankp) v(tankn)"):
+def oscillator_deck(env, band, vctrl, stop, extra="", probes="v(tankp) v(tankn)", ripple=""):
     vdd = env["vdd"]
-    body = f"""vsupply supply_pin vss {vdd}
+    body = f"""vsupply supply_pin vss {vdd}{ripple}
 rgrid supply_pin supply 0.2
 vss vss 0 0
 vcontrol vctrl vss {vctrl}
 {band_lines(band, vdd)}
-xoscillator vctrl b0 b1 b2 b3 b4 tankp tankn supply vss vco
-xcoil tankp tankn supply vss coil
+xvco_regulator supply vdd_vco vco_reference vss vco_regulator
+xoscillator vctrl b0 b1 b2 b3 b4 tankp tankn vdd_vco vco_reference vss vco
+xcoil tankp tankn vdd_vco vss coil
 xprescaler tankp tankn div2p div2n div2qp div2qn supply vss div2_cml
 ikick tankp tankn pulse(0 5m 10p 5p 5p 40p 1)
 {extra}
@@ -78,6 +82,48 @@ def fit_oscillator(env, folder, window=(0.35, 0.85)):
     kvco = slope + 2 * curve * (v0 - middle)
     return {"band": band, "v0": float(v0), "f0": TARGET_HZ, "kvco": float(kvco), "curve": float(curve),
             "middle": middle, "f_middle": float(f_mid), "band_step": float(band_step)}
+
+
+def supply_pushing(env, folder, band, vctrl, frequencies, amplitude=0.01, step=0.05):
+    """Pushing against vdd with the oscillator's regulator in the deck, in Hz/V.
+
+    The DC figure comes from two steady supplies step apart. The figure at each ripple frequency
+    is complex, with the phase of the frequency against the ripple on vdd, from a run with a sine
+    of amplitude on vdd from SETTLE less one quiet run of the same deck and start, so that the
+    oscillator's own settling is not read as pushing."""
+    folder = Path(folder)
+    vdd = env["vdd"]
+    probes = "v(tankp) v(tankn) v(supply)"
+
+    steady = []
+    for sign, name in ((-1, "pushing_low"), (1, "pushing_high")):
+        moved = dict(env, vdd=vdd + sign * step)
+        spice.run(oscillator_deck(moved, band, vctrl, RUN), folder / name, name)
+        steady.append(measure.frequency(tank_crossings(measure.load(folder / name / "waves.txt"), SETTLE)))
+    dc = (steady[1] - steady[0]) / (2 * step)
+
+    def record(name, stop, ripple=""):
+        spice.run(oscillator_deck(env, band, vctrl, stop, probes=probes, ripple=ripple), folder / name, name)
+        waves = measure.load(folder / name / "waves.txt")
+        return waves["time"], waves["v(tankp)"], waves["v(tankn)"], waves["v(supply)"]
+
+    quiet = record("pushing_quiet", SETTLE + max(ripple_span(f) / f for f in frequencies))
+    rippled = {}
+    for frequency in frequencies:
+        name = f"pushing_{frequency / 1e6:g}mhz"
+        span = ripple_span(frequency)
+        source = f" sin({vdd:.6g} {amplitude:.6g} {frequency:.6g} {SETTLE:.4g} 0 0)"
+        rippled[frequency] = vco_measure.ripple_pushing(record(name, SETTLE + span / frequency, source),
+                                                        quiet, SETTLE, frequency, span)
+    return dc, rippled
+
+
+def ripple_span(frequency):
+    """Share of a ripple period that a pushing run holds.
+
+    Below 2 MHz a quarter period is enough, because the quiet run removes the oscillator's
+    settling, and it halves the longest pair of runs."""
+    return 0.25 if frequency < 2e6 else 0.5
 
 
 def divider_delay(env, folder, band, vctrl):

@@ -65,11 +65,13 @@ def oscillator(env, folder, pushing=True):
     transistor oscillator."""
     fit = fits.fit_oscillator(env, folder / "fit")
     if pushing:
-        frequencies = []
-        for sign in (-1, 1):
-            supplied = moved(env, folder / f"supply_{sign:+d}", vdd=env["vdd"] + sign * SUPPLY_STEP)
-            frequencies.append(fits.oscillator_frequency(supplied, supplied["dir"], fit["band"], fit["v0"]))
-        fit["pushing"] = (frequencies[1] - frequencies[0]) / (2 * SUPPLY_STEP)
+        # DC in Hz/V, and at each ripple frequency the magnitude in Hz/V with the phase of the
+        # frequency against the ripple on vdd
+        dc, rippled = fits.supply_pushing(env, folder / "pushing", fit["band"], fit["v0"], REGULATOR_HZ,
+                                          RIPPLE, SUPPLY_STEP)
+        fit["pushing"] = dc
+        fit["pushing_ripple"] = {frequency: {"hz_per_v": abs(value), "phase_deg": float(np.degrees(np.angle(value)))}
+                                 for frequency, value in rippled.items()}
     fit["slope_middle"] = fit["kvco"] - 2 * fit["curve"] * (fit["v0"] - fit["middle"])
     return fit
 
@@ -397,6 +399,9 @@ def report_fit(fitted):
     measure.report("pfd_static_offset_ps", pump_fit["static_offset"] * 1e12)
     if supply_fit is not None:
         measure.report("pushing_mhz_per_v", oscillator_fit["pushing"] / 1e6)
+        for frequency, value in oscillator_fit["pushing_ripple"].items():
+            measure.report(f"pushing_{frequency / 1e6:g}mhz_mhz_per_v", value["hz_per_v"] / 1e6)
+            measure.report(f"pushing_{frequency / 1e6:g}mhz_phase_deg", value["phase_deg"])
         measure.report("pump_supply_pct_per_10mv", pump_fit["supply_per_v"] * RIPPLE * 100)
         measure.report("regulator_rejection_db", supply_fit["rejection_db"])
         for path in ("reference", "feedback", "output"):

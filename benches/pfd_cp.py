@@ -50,8 +50,9 @@ def oscillator_frequency(env, vctrl):
     body = f"""{supplies(env)}
 vctrl vctrl 0 {vctrl}
 vband4 b4 0 {{vdd}}
-xvco vctrl 0 0 0 0 b4 tankp tankn vdd 0 vco
-xcoil tankp tankn vdd 0 coil
+xvco_regulator vdd vdd_vco vco_reference 0 vco_regulator
+xvco vctrl 0 0 0 0 b4 tankp tankn vdd_vco vco_reference 0 vco
+xcoil tankp tankn vdd_vco 0 coil
 cdividerp tankp 0 15f
 cdividern tankn 0 15f
 ikick tankp tankn pulse(0 5m 10p 5p 5p 40p 1)

@@ -98,27 +98,74 @@ def drift_margin(window_ends, middle, step, drift):
     return side - 0.5 * abs(step) - abs(drift)
 
 
-def ripple_pushing(t, tankp, tankn, start, ripple, amplitude):
-    """Peak frequency deviation at the ripple frequency over the ripple's peak, in Hz/V.
+def ripple_pushing(rippled, quiet, onset, ripple, span=0.5):
+    """Pushing at the ripple frequency against a quiet run, as a complex number in Hz/V.
 
-    The period of each tank cycle after start gives one frequency at the cycle's mid-time, and a
-    least-squares fit of an offset and the two phases of the ripple frequency gives the
-    deviation. Half a ripple period is enough for the fit, because the frequency is known."""
-    t, tankp = measure.checked(t, tankp)
-    t, tankn = measure.checked(t, tankn)
-    if not (np.isfinite(ripple) and ripple > 0 and np.isfinite(amplitude) and amplitude > 0):
-        raise MeasurementError("ripple frequency and amplitude must be positive")
-    if t[-1] - start < 0.5 / ripple * 0.99:
-        raise MeasurementError("the record holds less than half a ripple period after start")
-    rises = measure.edges_between(measure.crossings(t, tankp - tankn, 0.0, "rise"), start, t[-1])
-    if rises.size < 20:
-        raise MeasurementError(f"{rises.size} tank cycles after start, 20 needed")
-    middle = 0.5 * (rises[:-1] + rises[1:])
-    instant = 1.0 / np.diff(rises)
-    phase = 2 * np.pi * ripple * middle
-    basis = np.column_stack([np.ones_like(middle), np.cos(phase), np.sin(phase)])
-    (_, cosine, sine), *_ = np.linalg.lstsq(basis, instant, rcond=None)
-    return float(np.hypot(cosine, sine) / amplitude)
+    rippled and quiet are (t, tankp, tankn, supply) of one deck from one start, the first with a
+    sine on the supply from onset. Each tank cycle of the rippled run is timed against the same
+    cycle of the quiet run, so the oscillator's own settling cancels, and a fit of an offset and
+    the two phases of the ripple frequency to that time error gives the frequency deviation. The
+    same fit to the supply's difference gives the ripple, and the ratio keeps the phase of the
+    frequency against the supply (0 degrees where the frequency rises with vdd). The records must
+    hold span of a ripple period after the onset."""
+    if not (np.isfinite(ripple) and ripple > 0):
+        raise MeasurementError("ripple frequency must be positive")
+    t_ripple, p_ripple, n_ripple, v_ripple = rippled
+    t_quiet, p_quiet, n_quiet, v_quiet = quiet
+    t_ripple, p_ripple = measure.checked(t_ripple, p_ripple)
+    t_ripple, n_ripple = measure.checked(t_ripple, n_ripple)
+    t_ripple, v_ripple = measure.checked(t_ripple, v_ripple)
+    t_quiet, p_quiet = measure.checked(t_quiet, p_quiet)
+    t_quiet, n_quiet = measure.checked(t_quiet, n_quiet)
+    t_quiet, v_quiet = measure.checked(t_quiet, v_quiet)
+    stop = min(t_ripple[-1], t_quiet[-1])
+    if not 0.2 <= span <= 1.0:
+        raise MeasurementError("the fit needs a fifth to a whole ripple period")
+    if stop - onset < span / ripple * 0.99:
+        raise MeasurementError(f"the records hold less than {span:g} of a ripple period after the onset")
+
+    ripple_edges = measure.crossings(t_ripple, p_ripple - n_ripple, 0.0, "rise")
+    quiet_edges = measure.crossings(t_quiet, p_quiet - n_quiet, 0.0, "rise")
+    before = np.count_nonzero(ripple_edges < onset)
+    if before < 2 or before != np.count_nonzero(quiet_edges < onset):
+        raise MeasurementError("the two runs do not share their cycles before the onset")
+    if abs(ripple_edges[before - 1] - quiet_edges[before - 1]) > 1e-12:
+        raise MeasurementError("the two runs differ before the onset, so they are not one deck and start")
+    count = min(np.count_nonzero(ripple_edges < stop), np.count_nonzero(quiet_edges < stop))
+    if count - before < 20:
+        raise MeasurementError(f"{count - before} tank cycles after the onset, 20 needed")
+    ripple_edges = ripple_edges[before:count]
+    quiet_edges = quiet_edges[before:count]
+    if np.any(np.abs(ripple_edges - quiet_edges) > 0.25 * np.mean(np.diff(quiet_edges))):
+        raise MeasurementError("a tank cycle moved by more than a quarter period, the runs do not align")
+
+    def phasor(times, values):
+        phase = 2 * np.pi * ripple * (times - onset)
+        basis = np.column_stack([np.ones_like(phase), np.cos(phase), np.sin(phase)])
+        (_, cosine, sine), *_ = np.linalg.lstsq(basis, values, rcond=None)
+        return complex(cosine, -sine)
+
+    # frequency deviation from the time error: df = -f0 d(error)/dt
+    f0 = (quiet_edges.size - 1) / (quiet_edges[-1] - quiet_edges[0])
+    error = phasor(quiet_edges, ripple_edges - quiet_edges)
+    deviation = -f0 * 2j * np.pi * ripple * error
+
+    window = (t_ripple >= onset) & (t_ripple <= stop)
+    supply = phasor(t_ripple[window], v_ripple[window] - np.interp(t_ripple[window], t_quiet, v_quiet))
+    if abs(supply) < 1e-6:
+        raise MeasurementError("no ripple on the supply")
+    return deviation / supply
+
+
+def pushing_figures(pushing):
+    """Magnitude in Hz/V and phase in degrees of each complex pushing, keyed as given."""
+    figures = {}
+    for key, value in pushing.items():
+        value = complex(value)
+        if not (np.isfinite(value.real) and np.isfinite(value.imag)):
+            raise MeasurementError(f"pushing at {key} is not finite")
+        figures[key] = (abs(value), float(np.degrees(np.angle(value))))
+    return figures
 
 
 def worst(figures):

@@ -26,9 +26,10 @@ xpfd fb ref_x4 up upb dn dnb guard_arm guard_clear guard_tripped vdd_clk vss pfd
 xpump up upb dn dnb vtune vdd vss charge_pump
 xfilter vtune vctrl vss loop_filter
 
-* oscillator
-xoscillator vctrl b0 b1 b2 b3 b4 tankp tankn vdd vss vco
-xcoil tankp tankn vdd vss coil
+* oscillator on its own rail
+xvco_regulator vdd vdd_vco vco_reference vss vco_regulator
+xoscillator vctrl b0 b1 b2 b3 b4 tankp tankn vdd_vco vco_reference vss vco
+xcoil tankp tankn vdd_vco vss coil
 
 * feedback divider
 xprescaler tankp tankn div2p div2n div2qp div2qn vdd vss div2_cml

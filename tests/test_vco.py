@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import measure
 import vco_measure
 from measure import MeasurementError
 
@@ -113,39 +114,93 @@ def test_drift_margin_takes_the_nearer_side():
         vco_measure.drift_margin((6.31e9, 6.19e9), 6.35e9, 34e6, 10e6)
 
 
-def modulated(deviation, ripple, phase=0.0, stop=30e-9, frequency=6.25e9, points_per_cycle=50):
+def pushed(pushing=0.0, phase=0.0, amplitude=0.01, ripple=20e6, onset=4e-9, stop=40e-9, settling=20e6,
+           frequency=6.25e9, points_per_cycle=50):
+    """Tank and supply of a run whose frequency settles from settling above frequency, with a
+    supply sine of amplitude from onset that moves the frequency by pushing at phase degrees."""
     t = np.arange(0.0, stop, 1.0 / (frequency * points_per_cycle))
-    angle = 2 * np.pi * frequency * t - deviation / ripple * np.cos(2 * np.pi * ripple * t + phase)
-    half = 0.4 * np.sin(angle)
-    return t, 1.2 + half, 1.2 - half
+    after = np.clip(t - onset, 0.0, None)
+    angle = 2 * np.pi * ripple * after
+    supply = 1.2 + amplitude * np.sin(angle) * (t > onset)
+    instant = (frequency + settling * np.exp(-t / 15e-9)
+               + pushing * amplitude * np.sin(angle + np.radians(phase)) * (t > onset))
+    cycles = np.concatenate([[0.0], np.cumsum(0.5 * (instant[1:] + instant[:-1]) * np.diff(t))])
+    half = 0.4 * np.sin(2 * np.pi * cycles)
+    return t, 1.2 + half, 1.2 - half, supply
 
 
-def test_ripple_pushing_reads_the_deviation_over_the_ripple():
-    t, tankp, tankn = modulated(50e3, 20e6)
-    assert vco_measure.ripple_pushing(t, tankp, tankn, 2e-9, 20e6, 0.01) == pytest.approx(5e6, rel=0.03)
-    t, tankp, tankn = modulated(100e3, 20e6, phase=1.0)
-    assert vco_measure.ripple_pushing(t, tankp, tankn, 2e-9, 20e6, 0.01) == pytest.approx(10e6, rel=0.03)
-    t, tankp, tankn = modulated(100e3, 20e6)
-    assert vco_measure.ripple_pushing(t, tankp, tankn, 2e-9, 20e6, 0.02) == pytest.approx(5e6, rel=0.03)
+def test_ripple_pushing_reads_magnitude_and_phase_against_a_quiet_run():
+    quiet = pushed(amplitude=0.0)
+    value = vco_measure.ripple_pushing(pushed(5e6), quiet, 4e-9, 20e6)
+    assert abs(value) == pytest.approx(5e6, rel=0.03)
+    assert np.degrees(np.angle(value)) == pytest.approx(0.0, abs=3.0)
+    value = vco_measure.ripple_pushing(pushed(10e6, phase=60.0), quiet, 4e-9, 20e6)
+    assert abs(value) == pytest.approx(10e6, rel=0.03)
+    assert np.degrees(np.angle(value)) == pytest.approx(60.0, abs=3.0)
 
 
-def test_ripple_pushing_ignores_a_steady_offset_and_another_tone():
-    t, tankp, tankn = modulated(0.0, 20e6)
-    assert vco_measure.ripple_pushing(t, tankp, tankn, 2e-9, 20e6, 0.01) < 0.2e6
-
-
-def test_ripple_pushing_refuses_a_short_record_and_bad_input():
-    t, tankp, tankn = modulated(50e3, 5e6, stop=30e-9)
+def test_ripple_pushing_reads_a_quarter_period_of_slow_ripple():
+    quiet = pushed(amplitude=0.0, ripple=1e6, stop=260e-9, points_per_cycle=25)
+    rippled = pushed(-5e6, phase=30.0, ripple=1e6, stop=260e-9, points_per_cycle=25)
+    value = vco_measure.ripple_pushing(rippled, quiet, 4e-9, 1e6, span=0.25)
+    assert abs(value) == pytest.approx(5e6, rel=0.03)
+    assert np.degrees(np.angle(value)) == pytest.approx(-150.0, abs=3.0)
     with pytest.raises(MeasurementError):
-        vco_measure.ripple_pushing(t, tankp, tankn, 2e-9, 5e6, 0.01)
-    t, tankp, tankn = modulated(50e3, 20e6)
+        vco_measure.ripple_pushing(rippled, quiet, 4e-9, 1e6, span=0.5)
+
+
+def test_ripple_pushing_keeps_the_sign_and_scales_with_the_ripple():
+    quiet = pushed(amplitude=0.0)
+    falling = vco_measure.ripple_pushing(pushed(-5e6), quiet, 4e-9, 20e6)
+    assert abs(falling) == pytest.approx(5e6, rel=0.03)
+    assert abs(np.degrees(np.angle(falling))) == pytest.approx(180.0, abs=3.0)
+    # twice the ripple for the same deviation is half the pushing
+    doubled = vco_measure.ripple_pushing(pushed(2.5e6, amplitude=0.02), pushed(amplitude=0.0), 4e-9, 20e6)
+    assert abs(doubled) == pytest.approx(2.5e6, rel=0.03)
+
+
+def test_ripple_pushing_removes_the_settling_that_a_lone_run_reads():
+    rippled = pushed(5e6)
+    value = vco_measure.ripple_pushing(rippled, pushed(amplitude=0.0), 4e-9, 20e6)
+    assert abs(value) == pytest.approx(5e6, rel=0.03)
+    # the rippled run alone, fitted for the same tone, mistakes the settling for pushing
+    t, tankp, tankn, _ = rippled
+    rises = measure.crossings(t, tankp - tankn, 0.0, "rise")
+    rises = rises[rises > 4e-9]
+    middle = 0.5 * (rises[1:] + rises[:-1])
+    phase = 2 * np.pi * 20e6 * (middle - 4e-9)
+    basis = np.column_stack([np.ones_like(phase), np.cos(phase), np.sin(phase)])
+    (_, cosine, sine), *_ = np.linalg.lstsq(basis, 1.0 / np.diff(rises), rcond=None)
+    assert np.hypot(cosine, sine) / 0.01 > 1.3 * 5e6
+
+
+def test_ripple_pushing_refuses_garbled_input():
+    quiet = pushed(amplitude=0.0)
+    short = pushed(5e6, stop=10e-9)
     with pytest.raises(MeasurementError):
-        vco_measure.ripple_pushing(t, tankp, tankn, 2e-9, 20e6, 0.0)
-    tankp[100] = np.nan
+        vco_measure.ripple_pushing(short, pushed(amplitude=0.0, stop=10e-9), 4e-9, 20e6)
     with pytest.raises(MeasurementError):
-        vco_measure.ripple_pushing(t, tankp, tankn, 2e-9, 20e6, 0.01)
+        vco_measure.ripple_pushing(pushed(5e6), quiet, 4e-9, 0.0)
+    # a quiet run of another start does not share the cycles before the onset
     with pytest.raises(MeasurementError):
-        vco_measure.ripple_pushing(t[:10], tankp[:10], tankn[:10], 0.0, 20e6, 0.01)
+        vco_measure.ripple_pushing(pushed(5e6), pushed(amplitude=0.0, settling=40e6), 4e-9, 20e6)
+    with pytest.raises(MeasurementError):
+        vco_measure.ripple_pushing(quiet, quiet, 4e-9, 20e6)
+    t, tankp, tankn, supply = pushed(5e6)
+    tankp = tankp.copy()
+    tankp[500] = np.nan
+    with pytest.raises(MeasurementError):
+        vco_measure.ripple_pushing((t, tankp, tankn, supply), quiet, 4e-9, 20e6)
+    with pytest.raises(MeasurementError):
+        vco_measure.ripple_pushing((t[:-1], tankp[:-1], tankn, supply), quiet, 4e-9, 20e6)
+
+
+def test_pushing_figures_give_magnitude_and_phase():
+    figures = vco_measure.pushing_figures({1e6: -3e6, 5e6: 4e6j})
+    assert figures[1e6] == pytest.approx((3e6, 180.0))
+    assert figures[5e6] == pytest.approx((4e6, 90.0))
+    with pytest.raises(MeasurementError):
+        vco_measure.pushing_figures({1e6: complex(float("nan"), 0.0)})
 
 
 def test_worst_takes_the_largest_magnitude_in_either_order():
