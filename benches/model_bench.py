@@ -74,11 +74,13 @@ def oscillator(env, folder, pushing=True):
     transistor oscillator."""
     fit = fits.fit_oscillator(env, folder / "fit")
     if pushing:
-        frequencies = []
-        for sign in (-1, 1):
-            supplied = moved(env, folder / f"supply_{sign:+d}", vdd=env["vdd"] + sign * SUPPLY_STEP)
-            frequencies.append(fits.oscillator_frequency(supplied, supplied["dir"], fit["band"], fit["v0"]))
-        fit["pushing"] = (frequencies[1] - frequencies[0]) / (2 * SUPPLY_STEP)
+        # DC in Hz/V, and at each ripple frequency the magnitude in Hz/V with the phase of the
+        # frequency against the ripple on vdd
+        dc, rippled = fits.supply_pushing(env, folder / "pushing", fit["band"], fit["v0"], REGULATOR_HZ,
+                                          RIPPLE, SUPPLY_STEP)
+        fit["pushing"] = dc
+        fit["pushing_ripple"] = {frequency: {"hz_per_v": abs(value), "phase_deg": float(np.degrees(np.angle(value)))}
+                                 for frequency, value in rippled.items()}
     fit["slope_middle"] = fit["kvco"] - 2 * fit["curve"] * (fit["v0"] - fit["middle"])
     return fit
 
@@ -287,14 +289,15 @@ print current_real
 
 
 def pushing_parameters(oscillator_fit):
-    """The model's signed pushing at DC and at each ripple point, with its phase against the
-    ripple in degrees. The oscillator fit gives the DC figure alone, which stands for every
-    frequency."""
-    pushing = float(oscillator_fit["pushing"])
-    result = {"PUSHING_DC": pushing}
+    """The model's signed pushing at DC and, at each ripple point, its magnitude with its phase
+    against the ripple on vdd in degrees."""
+    result = {"PUSHING_DC": float(oscillator_fit["pushing"])}
     for frequency in PUSHING_HZ:
-        result[f"PUSHING_{frequency / 1e6:.0f}MHZ"] = pushing
-        result[f"PUSHING_PHASE_{frequency / 1e6:.0f}MHZ"] = 0.0
+        found = oscillator_fit["pushing_ripple"].get(frequency)
+        if found is None:
+            raise MeasurementError(f"the oscillator fit gives no pushing at {frequency / 1e6:g} MHz")
+        result[f"PUSHING_{frequency / 1e6:.0f}MHZ"] = float(found["hz_per_v"])
+        result[f"PUSHING_PHASE_{frequency / 1e6:.0f}MHZ"] = float(found["phase_deg"])
     return result
 
 
@@ -433,13 +436,9 @@ def report_fit(fitted):
     measure.report("pfd_static_offset_ps", pump_fit["static_offset"] * 1e12)
     if supply_fit is not None:
         measure.report("pushing_mhz_per_v", oscillator_fit["pushing"] / 1e6)
-        pushing = pushing_parameters(oscillator_fit)
-        for frequency in PUSHING_HZ:
-            name = f"{frequency / 1e6:.0f}MHZ"
-            measure.report(f"model_pushing_{name.lower()}_mhz_per_v", pushing[f"PUSHING_{name}"] / 1e6)
-            measure.report(f"model_pushing_phase_{name.lower()}_deg", pushing[f"PUSHING_PHASE_{name}"])
-        print("# the oscillator fit gives pushing at DC alone, which the model takes at every ripple frequency",
-              flush=True)
+        for frequency, value in oscillator_fit["pushing_ripple"].items():
+            measure.report(f"pushing_{frequency / 1e6:g}mhz_mhz_per_v", value["hz_per_v"] / 1e6)
+            measure.report(f"pushing_{frequency / 1e6:g}mhz_phase_deg", value["phase_deg"])
         measure.report("pump_supply_pct_per_10mv", pump_fit["supply_per_v"] * RIPPLE * 100)
         measure.report("regulator_rejection_db", supply_fit["rejection_db"])
         for path in ("reference", "feedback", "output"):
