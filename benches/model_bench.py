@@ -41,6 +41,15 @@ RIPPLE_SETTLE_US = 1.0
 RIPPLE_PERIODS = 1.25
 RIPPLE_RECORD_US = 0.25
 
+# the model's parameters of each supply path, which the path split sets to zero for the others
+SUPPLY_PATHS = {
+    "oscillator pushing": ("PUSHING_DC", "PUSHING_1MHZ", "PUSHING_5MHZ", "PUSHING_20MHZ"),
+    "reference path": ("REFERENCE_PS_PER_MV",),
+    "feedback divider": ("FEEDBACK_PS_PER_MV",),
+    "output path": ("OUTPUT_PS_PER_MV",),
+    "pump current": ("PUMP_SUPPLY_PER_V",),
+}
+
 # the specification binds supply-induced jitter at the slow corner
 SUPPLY_CORNERS = ("slow",)
 COLD_START_TIMEOUT_US = 60.0
@@ -384,11 +393,26 @@ def supply_jitter(env, folder, values, codes, band, vtune):
         if quiet["o"].size < count:
             raise MeasurementError(f"the quiet run holds {quiet['o'].size} clk_out edges, "
                                    f"fewer than the {count} of the {frequency / 1e6:g} MHz run")
-        readings[frequency], residual = mm.ripple_jitter_pp(edges["o"], quiet["o"][:count], frequency)
-        print(f"# ripple {frequency / 1e6:g} MHz: {readings[frequency] * 1e12:.3f} ps p-p at clk_out "
-              f"(line and sine fit over {count} edges, residual {residual * 1e12:.3f} ps p-p)", flush=True)
+        readings[frequency], phase, residual = mm.ripple_jitter_pp(edges["o"], quiet["o"][:count], frequency)
+        print(f"# ripple {frequency / 1e6:g} MHz: {readings[frequency] * 1e12:.3f} ps p-p at clk_out, "
+              f"phase {phase:.1f} deg (line and sine fit over {count} edges, residual "
+              f"{residual * 1e12:.3f} ps p-p)", flush=True)
     worst, frequency = mm.worst_reading(readings)
     print(f"# supply jitter worst at {frequency / 1e6:g} MHz", flush=True)
+
+    # the loop is linear in the ripple, so the paths alone add as phasors to the whole
+    stop = RIPPLE_SETTLE_US + ripple_record_us(frequency)
+    for path, names in SUPPLY_PATHS.items():
+        alone = dict(values, RIPPLE=RIPPLE, RIPPLE_HZ=frequency)
+        for other, zeroed in SUPPLY_PATHS.items():
+            if other != path:
+                alone.update({name: 0.0 for name in zeroed})
+        _, edges, _ = model_run.simulate(folder / f"path_{path.split()[0]}", alone, codes, band, vtune, stop,
+                                         RIPPLE_SETTLE_US, env["ref_duty"])
+        count = edges["o"].size
+        reading, phase, _ = mm.ripple_jitter_pp(edges["o"], quiet["o"][:count], frequency)
+        print(f"# at {frequency / 1e6:g} MHz, {path} alone: {reading * 1e12:.3f} ps p-p at clk_out, "
+              f"phase {phase:.1f} deg", flush=True)
     return worst
 
 

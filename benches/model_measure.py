@@ -81,8 +81,8 @@ def line_and_sine(t, values, frequency):
 
 def ripple_jitter_pp(edges, baseline, frequency):
     """Peak-to-peak of the sine at the ripple frequency in the time difference between a run's
-    edges and the same run's without ripple, edge for edge, fitted with a straight line, and the
-    fit's residual peak-to-peak."""
+    edges and the same run's without ripple, edge for edge, fitted with a straight line, with the
+    sine's phase in degrees and the fit's residual peak-to-peak."""
     edges = np.asarray(edges, dtype=float)
     baseline = np.asarray(baseline, dtype=float)
     if edges.size != baseline.size:
@@ -92,8 +92,8 @@ def ripple_jitter_pp(edges, baseline, frequency):
     difference = edges - baseline
     if np.max(np.abs(difference)) > 0.1 * np.min(np.diff(baseline)):
         raise MeasurementError("the edge trains are not edge for edge")
-    amplitude, _, residual = line_and_sine(baseline, difference, frequency)
-    return 2 * amplitude, residual
+    amplitude, phase, residual = line_and_sine(baseline, difference, frequency)
+    return 2 * amplitude, phase, residual
 
 
 def worst_reading(readings):

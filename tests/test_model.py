@@ -206,10 +206,11 @@ def test_line_and_sine_reads_a_sine_on_a_ramp():
 
 def test_ripple_jitter_is_the_sine_peak_to_peak():
     edges, baseline = ripple_edges()
-    reading, residual = mm.ripple_jitter_pp(edges, baseline, RIPPLE_HZ)
+    reading, phase, residual = mm.ripple_jitter_pp(edges, baseline, RIPPLE_HZ)
     assert reading == pytest.approx(6e-12, rel=1e-6)
+    assert phase == pytest.approx(100.0, abs=1e-4)
     assert residual < 1e-17
-    doubled, _ = mm.ripple_jitter_pp(*ripple_edges(peak=6e-12), RIPPLE_HZ)
+    doubled, _, _ = mm.ripple_jitter_pp(*ripple_edges(peak=6e-12), RIPPLE_HZ)
     assert doubled == pytest.approx(12e-12, rel=1e-6)
     edges, baseline = ripple_edges(frequency=20e6, periods=5)
     assert mm.ripple_jitter_pp(edges, baseline, 20e6)[0] == pytest.approx(6e-12, rel=1e-6)
@@ -223,11 +224,14 @@ def test_line_and_sine_keeps_the_sign():
     edges, baseline = ripple_edges()
     _, phase, _ = mm.line_and_sine(baseline, baseline - edges, RIPPLE_HZ)
     assert phase == pytest.approx(100.0 - 180.0, abs=1e-4)
+    # the time axis is then the rippled run's, a few picoseconds off
+    _, phase, _ = mm.ripple_jitter_pp(baseline, edges, RIPPLE_HZ)
+    assert phase == pytest.approx(100.0 - 180.0, abs=0.01)
 
 
 def test_line_and_sine_reads_only_its_own_frequency():
     edges, baseline = ripple_edges()
-    reading, residual = mm.ripple_jitter_pp(edges, baseline, 2 * RIPPLE_HZ)
+    reading, _, residual = mm.ripple_jitter_pp(edges, baseline, 2 * RIPPLE_HZ)
     assert abs(reading - 6e-12) > 1e-12
     assert residual > 1e-12
 
