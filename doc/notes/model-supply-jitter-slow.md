@@ -1,16 +1,32 @@
 # Model: supply-induced jitter at slow over its limit
 
-The model bench at slow and 45 % duty gives 8.57 ps peak-to-peak at clk_out for 10 mV of ripple
-at 2 MHz (7.67 ps at 1 MHz, 4.88 ps at 5 MHz), against 6 ps. The reference path, the reference
-buffer and the quadrupler at the register defaults into the pfd input, moves by -3.59 ps per mV
-of vdd_clk, the feedback divider by -0.27 ps/mV and the output path by -0.92 ps/mV. The
-regulator's 29.0 dB at the trough leaves 0.35 mV of the ripple on vdd_clk, so the reference path
-alone shifts ref_x4 by about 1.3 ps, which the loop passes to the output below its bandwidth,
-on top of the oscillator's 22.6 MHz/V of pushing through the error transfer. The supply budget
-allows 0.05 ps/mV of vdd for the reference path less the divider, and this is about 0.12 ps/mV.
+The model bench reads the supply-induced jitter as the peak-to-peak of a sine at the ripple
+frequency, fitted together with a straight line to the difference between the clk_out edges of a
+run with 10 mV of ripple on vdd and of the same run without it. The grid runs from 1 to 3 MHz in
+steps of 0.25 MHz and on at 4, 5, 7, 10, 15 and 20 MHz.
 
-The dtc ramps set most of that sensitivity. The figure was measured at the register defaults, and
-the converged codes at slow could not be used because the dpa RTL ends its start read there with
-range_exhausted. No fix is made here. The dtc's supply sensitivity or the regulator's rejection at
-slow has to improve for the row to be met; the model was not run with smaller figures to find by
-how much.
+In the model bench at slow and 45 % duty (signoff sim, run folder build/signoff/model_slow_45, the
+model fitted to the schematic at commit 69ff9b5) the worst was 7.51 ps at 2 MHz, against 6 ps. It
+was 6.84 ps at 1 MHz, 7.35 ps at 1.5 MHz, 7.46 ps at 2.5 MHz, 4.76 ps at 5 MHz and 0.79 ps at
+20 MHz, and each fit left a residual of at most 0.013 ps. The earlier reading, a straight line
+removed over the record, gave 8.57 ps at 2 MHz for the same fits. That oscillator was still on vdd,
+with 22.6 MHz/V of pushing at DC, which the model took at every ripple frequency.
+
+The model run at 2 MHz with one supply path at a time, on that run's fitted parameters, gave the
+split below. The paths add as phasors to the whole, because the loop is linear in the ripple.
+
+| Path alone at 2 MHz | ps p-p | phase against the ripple, degrees |
+|---|---|---|
+| oscillator pushing, 22.6 MHz/V | 4.38 | 174 |
+| reference path, -3.59 ps/mV of vdd_clk behind 29.0 dB | 3.04 | 140 |
+| output path, -0.92 ps/mV | 0.65 | 180 |
+| feedback divider, -0.27 ps/mV | 0.23 | -40 |
+| pump current, 0.04 % for 10 mV | 0.00 | |
+| all paths together | 7.51 | 163 |
+
+Over the whole grid on the same parameters, the model gave 3.39 ps without pushing, 5.15 ps with
+10 MHz/V and 6.08 ps with 15 MHz/V (in phase with vdd at every frequency), so the row can be met
+at slow once the oscillator's pushing at 1 to 3 MHz is below about 14 MHz/V. The oscillator on its own rail
+(vdd_vco and vco_regulator) was merged but not yet run in the model bench, because its fit stops
+(see the note on the oscillator fit at band 31). The reference path is 0.12 ps/mV of vdd against
+the 0.05 ps/mV of the supply budget, from the dtc ramps.
