@@ -2,11 +2,11 @@
 .subckt vco vctrl b0 b1 b2 b3 b4 tankp tankn vdd_vco reference vss
 
 * cross-coupled pair
-xcorep tankp tankn tail vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u ; low gate-source voltage keeps the tail out of triode, shared drains for less junction on vdd
+xcorep tankp tankn tail vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u ; low gate-source voltage keeps the tail out of triode, shared drains for less junction on the tank
 xcoren tankn tankp tail vss sg13_lv_nmos w=40u l=0.13u ng=20 ad=7.6p as=8.2p pd=47.6u ps=52.2u ; same as its pair
 
 * tail source, 80 x the reference diode
-xtail tail tailgate vss vss sg13_lv_nmos w=320u l=0.5u ng=160 ad=60.8p as=61.4p pd=381u ps=385u ; 4.4 mA at 0.2 V saturation voltage
+xtail tail tailgate vss vss sg13_lv_nmos w=320u l=0.5u ng=160 ad=60.8p as=61.4p pd=381u ps=385u ; 5 mA at 0.2 V saturation voltage
 xtailfilter refn tailgate vss rppd w=0.5u l=38u ; 20 kohm with the 1 pf below
 xtailcap tailgate vss cap_cmim w=26u l=26u ; filter corner near 8 MHz
 
@@ -37,7 +37,7 @@ xampn refgate level amptail vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p
 xampload ampmirror ampmirror vdd_vco vdd_vco sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mirror load
 xampout refgate ampmirror vdd_vco vdd_vco sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mirror output
 xamptail amptail refn vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 7 uA from the reference
-xampcomp refgate vdd_vco cap_cmim w=18u l=18u ; dominant pole, referred to vdd so the gate follows the supply
+xampcomp refgate vdd_vco cap_cmim w=18u l=18u ; dominant pole, referred to vdd_vco so the gate follows the rail
 
 * bank off-state bias, the reference diode voltage filtered
 xofffilter refn offbias vss rppd w=0.5u l=38u ; 20 kohm, carries only leakage, 0.49 V keeps the off plates above ground
@@ -108,14 +108,14 @@ xr4p plate4p bias4 vss rppd w=0.5u l=75u
 xr4n plate4n bias4 vss rppd w=0.5u l=75u
 
 * varactor bias, the reference less one minimum-length threshold
-* The channel sits one varactor threshold below the reference, so the capacitance step lies at
-* vctrl near the reference at every corner and temperature.
+* The channel sits one varactor threshold below the reference, less a drop that is a fixed share
+* of the bias level, so the capacitance step lies near mid-window at every corner and temperature.
 xvarfilter reference varlevel vss rppd w=0.5u l=38u ; 20 kohm, keeps the tank's second harmonic off the reference
 xvarfiltercap varlevel vss cap_cmim w=18u l=18u ; 0.5 pF
 xvarfollow vdd_vco varlevel varsource vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; minimum length like the varactor, wide for a small overdrive
-xvardrop varsource varbias vss rppd w=0.5u l=112u ; 58 kohm, its drop a fixed share of the reference through the reference current
+xvardrop varsource varbias vss rppd w=0.5u l=112u ; 58 kohm, 0.45 V, a ratio of polysilicon resistors times the bias level
 xvarsink varbias refn vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 8 uA from the reference diode
-xvarbiascap varbias vss cap_cmim w=81.6u l=81.6u ; 10 pF, returns the tank common mode that the coupling caps pass to the channel
+xvarbiascap varbias vss cap_cmim w=81.6u l=81.6u ; 10 pF, grounds the tank common mode that the coupling caps pass to the channel, 1 pF pushed five times as much at 20 MHz
 
 * varactor, gate on vctrl, channel ac-coupled to the tank and held at varbias
 xccp tankp varp cap_cmim w=28u l=28u ; 1.2 pF, passes most of the tank swing for a broad tuning curve
