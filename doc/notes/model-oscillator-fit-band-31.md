@@ -9,5 +9,12 @@ trouble at node vss#branch, after dynamic gmin stepping in the operating point.
 The same deck with the oscillator regulator's first cut in place of its present netlist also ran
 in band 0 and failed in band 31 at slow, so the failure lies in the oscillator deck of the band
 search with the oscillator's new netlist, not in the regulator's later changes. The oscillator
-deck and the oscillator are not changed here. Until that deck runs, the model bench prints no
-figure at any corner on the merged tree.
+deck and the oscillator are not changed here.
+
+The oscillator's next revision put a shunt conductance (rshunt of 1e12 ohm) in that deck. With it
+the model bench at slow (run folder build/signoff/model_slow_45d) had not finished the band-0 deck
+after 7 minutes, where the same deck had taken 11 s before the oscillator moved to its own rail, and
+the run was stopped. The first 0.3 ns of that deck alone took more than 300 s with the shunt and
+81 s without it (1,777 time points and 50,573 iterations), both runs sharing one core with the
+stopped bench. Until that deck runs at its former pace, the model bench prints no figure at any
+corner on the merged tree.
