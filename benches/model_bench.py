@@ -402,7 +402,7 @@ def supply_jitter(env, folder, values, codes, band, vtune):
 
     # the loop is linear in the ripple, so the paths alone add as phasors to the whole
     stop = RIPPLE_SETTLE_US + ripple_record_us(frequency)
-    for path, names in SUPPLY_PATHS.items():
+    for path in SUPPLY_PATHS:
         alone = dict(values, RIPPLE=RIPPLE, RIPPLE_HZ=frequency)
         for other, zeroed in SUPPLY_PATHS.items():
             if other != path:
