@@ -12,6 +12,7 @@ REF_EDGE = 150e-12
 SHIFT = 0.01
 OSCILLATOR_LOADS = (3e-3, 5e-3, 7e-3)
 MIRROR = 100
+TAIL_WIDTH = 1000
 STEP_SETTLE_BAND = 2e-3
 
 SUPPLY = """vsup supply 0 {source}
@@ -38,14 +39,14 @@ xvreg vdd vdd_vco reference 0 vco_regulator
 OSCILLATOR = """iosc 0 oscbias {current}
 xoscdiode oscbias oscbias 0 0 sg13_lv_nmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
 vosc vdd_vco oscdrain 0
-xosctail oscdrain oscbias 0 0 sg13_lv_nmos w=1000u l=2u ng=200 ad=190p as=191p pd=1.08e+03u ps=1.08e+03u
+xosctail oscdrain oscbias 0 0 sg13_lv_nmos w={width}u l=2u ng=200 ad=190p as=191p pd=1.08e+03u ps=1.08e+03u
 ccentre vdd_vco 0 10f
 cbias vdd_vco 0 0.5p
 """
 
 
 def oscillator(current):
-    return OSCILLATOR.format(current=current)
+    return OSCILLATOR.format(current=current, width=TAIL_WIDTH)
 
 
 def reference(env):
@@ -187,15 +188,23 @@ def vco_levels(env):
 .control
 set num_threads=1
 """
+    # the values are printed after the last solution from each solution's plot, so that the
+    # solver's convergence notes cannot fall into a printed line
+    plots = []
     for index, load in enumerate(OSCILLATOR_LOADS):
         for name, supply in (("nominal", vdd), ("trough", vdd - 2 * RIPPLE)):
             body += f"""alter iosc dc = {load / MIRROR}
 alter vsup dc = {supply}
 op
-let rail_{name}_{index} = v(vdd_vco)
-let load_{name}_{index} = i(vosc)
-let supply_{name}_{index} = -i(vsup)
-print rail_{name}_{index} load_{name}_{index} supply_{name}_{index}
+"""
+            plots.append((f"op{len(plots) + 1}", name, index))
+    for plot, name, index in plots:
+        body += f"""let rail_{name}_{index} = {plot}.v(vdd_vco)
+let load_{name}_{index} = {plot}.vosc#branch
+let supply_{name}_{index} = -{plot}.vsup#branch
+print rail_{name}_{index}
+print load_{name}_{index}
+print supply_{name}_{index}
 """
     body += """let reference_level = v(reference)
 print reference_level
@@ -253,7 +262,7 @@ rstep stepdrive stepgate 50
 def vco_load_step(env):
     """Oscillator current from the low to the high load at 2 us and back at 5 us."""
     low, high = OSCILLATOR_LOADS[0], OSCILLATOR_LOADS[-1]
-    width = 1000 * (high - low) / low
+    width = TAIL_WIDTH * (high - low) / low
     body = VCO_SUPPLY.format(source=f"dc {env['vdd']}") + oscillator(low / MIRROR) + \
         STEP.format(width=f"{width:.0f}", vdd=env["vdd"]) + """
 .control
