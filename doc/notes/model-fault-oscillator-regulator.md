@@ -23,6 +23,6 @@ about 14 MHz/V of pushing in phase with vdd. With the core's -39 MHz/V against i
 the oscillator's note gives at typical, 0.46 of the ripple would make about 18 MHz/V, so the fault
 is expected to move the row past its limit, but that is an estimate.
 
-The fault was not entered, because the model bench does not run on the merged tree (see the note
-on the oscillator fit at band 31), so neither the row without the fault nor the row with it was
+The fault was not entered, because the model bench does not run on the merged tree (see the note on
+the oscillator fit on its own rail), so neither the row without the fault nor the row with it was
 checked by a run of the bench.
