@@ -24,8 +24,8 @@ split below. The paths add as phasors to the whole, because the loop is linear i
 | pump current, 0.04 % for 10 mV | 0.00 | |
 | all paths together | 7.51 | 163 |
 
-Over the whole grid on the same parameters, the model gave 3.39 ps without pushing, 5.15 ps with 10
-MHz/V and 6.08 ps with 15 MHz/V (in phase with vdd at every frequency), so the row can be met at
+Over the whole grid on the same parameters, the model gave 3.39 ps without pushing, 5.15 ps with
+10 MHz/V and 6.08 ps with 15 MHz/V (in phase with vdd at every frequency), so the row can be met at
 slow once the oscillator's pushing at 1 to 3 MHz is below about 14 MHz/V. The oscillator on its own
 rail (vdd_vco and vco_regulator) was merged but not yet run in the model bench, because its fit
 stops (see the note on the oscillator fit on its own rail). The reference path is 0.12 ps/mV of vdd
