@@ -10,20 +10,12 @@ xtail tail tailgate vss vss sg13_lv_nmos w=320u l=0.5u ng=160 ad=60.8p as=61.4p 
 xtailfilter refn tailgate vss rppd w=0.5u l=38u ; 20 kohm with the 1 pf below
 xtailcap tailgate vss cap_cmim w=26u l=26u ; filter corner near 8 MHz
 
-* bias level, a filtered tap of vdd_vco
-* The regulator holds vdd_vco at a fixed multiple of its reference, and the reference itself lies
-* within 60 mV of the rail, too high for an input pair or a current source on vdd_vco. The tap's
-* pole near 140 kHz keeps the rail's residual ripple off the bias.
-xlevelupper vdd_vco level vss rppd w=0.5u l=692u ; 360 kohm
-xlevellower level vss vss rppd w=0.5u l=1230u ; 640 kohm, level at 0.64 of the rail
-xlevelcap level vss cap_cmim w=58u l=58u ; 5 pF, mim because gate oxide leaks the tap down at 125 C
-
-* reference current, the bias level across a polysilicon resistor
+* reference current, the rail's reference across a polysilicon resistor
 * The current follows only the resistor, whose small tempco and 10 % corner spread keep the swing
 * at slow near that at typical, where a constant-gm reference lost a third of it.
 xrefdiode refn refn vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; mirror unit for the tail
 xrefsource refs refgate vdd_vco vdd_vco sg13_lv_pmos w=16u l=0.5u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u ; wide for a high gate level at 0.90 V
-xrefset refs vss vss rppd w=1u l=37u ; 9.6 kohm, 62 uA at a 0.6 V level
+xrefset refs vss vss rppd w=1u l=33.7u ; 8.75 kohm, 62 uA at a 0.55 V reference
 xrefmirror refn refgate vdd_vco vdd_vco sg13_lv_pmos w=16u l=0.5u ng=8 ad=3.04p as=3.64p pd=19u ps=23.6u ; 1:1 with its pair
 
 * start-up, pulls the source gates low until the reference diode conducts
@@ -31,9 +23,9 @@ xstartpull startsense vss vdd_vco vdd_vco sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.0
 xstartsense startsense refn vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; overcomes the pull once the reference runs
 xstartkick refgate startsense vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; turns the sources on from the zero-current state
 
-* amplifier holding the resistor at the bias level
+* amplifier holding the resistor at the reference
 xampx ampmirror refs amptail vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; short for a high threshold, leaves the tail 0.15 V at slow
-xampn refgate level amptail vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; pair of the above
+xampn refgate reference amptail vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; pair of the above
 xampload ampmirror ampmirror vdd_vco vdd_vco sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mirror load
 xampout refgate ampmirror vdd_vco vdd_vco sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mirror output
 xamptail amptail refn vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 7 uA from the reference
@@ -108,12 +100,12 @@ xr4p plate4p bias4 vss rppd w=0.5u l=75u
 xr4n plate4n bias4 vss rppd w=0.5u l=75u
 
 * varactor bias, the reference less one minimum-length threshold
-* The channel sits one varactor threshold below the reference, less a drop that is a fixed share
-* of the bias level, so the capacitance step lies near mid-window at every corner and temperature.
+* The channel sits one varactor threshold below the reference, so the capacitance step lies near
+* mid-window at every corner and temperature.
 xvarfilter reference varlevel vss rppd w=0.5u l=38u ; 20 kohm, keeps the tank's second harmonic off the reference
 xvarfiltercap varlevel vss cap_cmim w=18u l=18u ; 0.5 pF
 xvarfollow vdd_vco varlevel varsource vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; minimum length like the varactor, wide for a small overdrive
-xvardrop varsource varbias vss rppd w=0.5u l=112u ; 58 kohm, 0.45 V, a ratio of polysilicon resistors times the bias level
+xvardrop varsource varbias vss rppd w=0.5u l=11.5u ; 6 kohm, 47 mV with the sink, centres the step between the window's ends at slow
 xvarsink varbias refn vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; 8 uA from the reference diode
 xvarbiascap varbias vss cap_cmim w=81.6u l=81.6u ; 10 pF, grounds the tank common mode that the coupling caps pass to the channel, 1 pF pushed five times as much at 20 MHz
 
