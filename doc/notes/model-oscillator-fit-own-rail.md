@@ -11,6 +11,7 @@ signoff sim run of the model bench at 45 % duty.
 | the same with the regulator's first cut | slow | build/signoff/model_slow_45_firstcut | the same failure in band 31 |
 | shunt conductance (rshunt of 1e12 ohm) added to the deck | slow | build/signoff/model_slow_45d | band 0 not finished after 7 minutes, stopped |
 | the regulator's rows and corrected reference merged (commit deb0993) | slow | build/signoff/model_slow_45e | band 0 failed at 0.13 ps with a time step too small at node vss#branch |
+| the oscillator's bias from the regulator's 0.55 V reference (commit 6fc410e) | slow | build/signoff/model_slow_45f | band 0 not finished after 3.5 minutes, stopped |
 
 Before the oscillator moved to its own rail, the same band-0 deck ran its 6 ns in 11 s at slow.
 With the shunt conductance, that deck alone on one core had not finished after 600 s, and its first
