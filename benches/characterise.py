@@ -17,7 +17,6 @@ import quadrupler_measure
 import spice
 import start
 
-STAND_INS = Path(__file__).resolve().parent / "stand_ins.cir"
 LOCK_WINDOW = 64
 STEP_AT = 100e-9
 STEP = 100e-12
@@ -37,9 +36,10 @@ RELEASE_DELAY = 0.4e-9
 CLEAR_WIDTH = 0.4e-9
 LOGIC_EDGE = 30e-12
 
-# blocks that the settling run replaces by the fitted phase integrator
-OSCILLATOR_AND_DIVIDERS = ("xoscillator", "xcoil", "xprescaler", "xdivider", "xoutput4", "xoutput8",
-                           "xdriver")
+# blocks that the settling run replaces by the fitted phase integrator; the vco regulator feeds
+# the oscillator alone
+OSCILLATOR_AND_DIVIDERS = ("xoscillator", "xcoil", "xvco_regulator", "xprescaler", "xdivider", "xoutput4",
+                           "xoutput8", "xdriver")
 
 
 def bus(prefix, width=23):
@@ -71,19 +71,14 @@ cvctrl vctrl vss {VCTRL_LOAD:.3e}
 """
 
 
-def settling_top(fit, vclk, folder, stand_in=()):
-    """eskquad with its oscillator and dividers replaced by the fitted phase integrator.
-
-    Blocks named in stand_in take their behavioural stand-ins, which is how the loop was first
-    closed and then moved to transistors one block at a time."""
+def settling_top(fit, vclk, folder):
+    """eskquad with its oscillator and dividers replaced by the fitted phase integrator."""
     text = spice.CIRCUITS.joinpath("eskquad.cir").read_text()
     kept = []
     for line in text.splitlines():
         words = line.split()
         if words and words[0].lower() in OSCILLATOR_AND_DIVIDERS:
             continue
-        if words and words[-1] in stand_in:
-            line = line + "_stand_in"
         kept.append(line)
     text = "\n".join(kept).replace(".subckt eskquad ", ".subckt eskquad_settling ")
     text = text.replace("\n.ends", oscillator(fit, vclk) + "\n.ends")
@@ -136,18 +131,17 @@ def guard_lines(release, vclk, stop):
     ])
 
 
-def loop_deck(env, fit, codes, folder, stop, stand_in=(), start_nodes=None, delay=0.0, release=None):
+def loop_deck(env, fit, codes, folder, stop, start_nodes=None, delay=0.0, release=None):
     vclk = 0.87 * env["vdd"]
     rises, falls = lock.reference_edges(env["ref_duty"], stop, first=1e-9 + delay, step_at=STEP_AT,
                                         step=STEP)
-    top = settling_top(fit, vclk, folder, stand_in)
+    top = settling_top(fit, vclk, folder)
     connections = {"b0": "vss", "b1": "vss", "b2": "vss", "b3": "vss", "b4": "vss",
                    "out_enable": "vss", "guard_arm": "armed", "guard_clear": "clear",
                    "guard_tripped": "guard_tripped", "clk_out": "clk_out"}
     body = "\n".join([
         supply_and_reference(env, rises, falls, stop),
         f".include {top}",
-        f".include {STAND_INS}" if stand_in else "",
         top_instance("dut", "eskquad_settling", connections),
         guard_lines(release, vclk, stop),
         logic(folder, codes, vclk),
@@ -183,11 +177,11 @@ def loop_edges(folder):
     return waves, reference, feedback, level
 
 
-def settle(env, fit, codes, folder, stand_in=()):
+def settle(env, fit, codes, folder):
     """Short run with the pump off to place ref_x4 on fb, then the settling run itself."""
     folder = Path(folder)
     nodes, _ = start.initial_conditions(env, folder / "start", fit)
-    spice.run(loop_deck(env, fit, codes, folder / "align", ALIGNMENT_RUN, stand_in, nodes),
+    spice.run(loop_deck(env, fit, codes, folder / "align", ALIGNMENT_RUN, nodes),
               folder / "align", "align", allow=("d_cosim",))
     _, reference, feedback, _ = loop_edges(folder / "align")
     delay = lock.reference_delay(reference[reference > ALIGNMENT_AFTER],
@@ -195,7 +189,7 @@ def settle(env, fit, codes, folder, stand_in=()):
     shifted = reference + delay
     release = shifted[shifted > RELEASE_AFTER][0] + RELEASE_DELAY
 
-    output = spice.run(loop_deck(env, fit, codes, folder, SETTLE, stand_in, nodes, delay, release),
+    output = spice.run(loop_deck(env, fit, codes, folder, SETTLE, nodes, delay, release),
                        folder, "loop", allow=("d_cosim",))
     waves, reference, feedback, level = loop_edges(folder)
     t = waves["time"]
@@ -319,13 +313,13 @@ def model_step(env, fit, codes, fitted, folder, state):
     return model_measure.step_mismatch_pct(model, transistor, STEP_AT, STEP)
 
 
-def run_loop(env, stand_in):
+def run_loop(env):
     folder = env["dir"] / "loop"
     fit = fits.fit_oscillator(env, folder / "fit")
     fitted = {}
     codes = preset_codes(env, folder / "codes", fitted_out=fitted)
     codes["phase"] = 0.75
-    errors, ppm, state, _ = settle(env, fit, codes, folder, stand_in)
+    errors, ppm, state, _ = settle(env, fit, codes, folder)
     flat = (folder / "eskquad_settling.cir").read_text() + "".join(
         spice.CIRCUITS.joinpath(name + ".cir").read_text()
         for name in ("quadrupler", "doubler_calibrated", "doubler_fixed", "period_detector")) + \
@@ -350,12 +344,10 @@ def run_loop(env, stand_in):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["loop", "cycles", "settle_transistors", "model"])
-    parser.add_argument("--stand-in", default="", help="blocks replaced by their stand-ins, by cell")
     arguments = parser.parse_args()
     env = spice.environment()
-    stand_in = tuple(filter(None, arguments.stand_in.split(",")))
     if arguments.bench == "loop":
-        run_loop(env, stand_in)
+        run_loop(env)
     elif arguments.bench == "model":
         import model_bench
         model_bench.run(env)
