@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 import detector
+import div5
 import detector_replay
 import dpa_cosim
 import fits
@@ -22,7 +23,6 @@ STEP_AT = 100e-9
 STEP = 100e-12
 SETTLE = 0.8e-6
 REFERENCE_EDGE = 150e-12
-FEEDBACK_SOURCE_OHMS = 300
 VCTRL_LOAD = 100e-15
 CHARGE_PUMP_AMPS = 200e-6
 FILTER_FARADS = {"zero": 65e-12, "vtune": 3.2e-12, "vctrl": 1.6e-12}
@@ -35,6 +35,24 @@ RELEASE_AFTER = 12e-9
 RELEASE_DELAY = 0.4e-9
 CLEAR_WIDTH = 0.4e-9
 LOGIC_EDGE = 30e-12
+
+# fb as the div5 retimer drives it, from two divider chains that differ only in load, and the
+# fitted source through trial steepnesses
+DIVIDER_INPUT_HZ = 6.25e9 / 2
+FEEDBACK_WIRE = 10e-15
+FEEDBACK_EXTRA = 20e-15
+FEEDBACK_SETTLE = 8e-9
+FEEDBACK_CYCLES = 6
+FEEDBACK_STEEPNESS = (1.5, 3.0, 6.0, 12.0, 24.0)
+
+# the pump node that takes the idle current and the pump and pfd nodes probed beside it
+IDLE_NODE = "xpump.replica"
+PUMP_PROBES = ("xpump.source_up", "xpump.sink", "up", "dn")
+IDLE_BEFORE = 100e-12
+PROBES = tuple(dict.fromkeys(
+    ("xdut.ref_x4", "fb", "xdut.phase", "xdut.vctrl", "xdut.vdd_clk", "guard_tripped", "xdut.vtune",
+     "xdut.xfilter.zero", "xdut.xpump.trim", "xdut.xpump.replica", f"xdut.{IDLE_NODE}")
+    + tuple(f"xdut.{node}" for node in PUMP_PROBES)))
 
 # blocks that the settling run replaces by the fitted phase integrator; the vco regulator feeds
 # the oscillator alone
@@ -52,7 +70,72 @@ def top_ports():
     return header.group(1).replace("\n+", " ").split()
 
 
-def oscillator(fit, vclk, edge_steepness=8.0):
+def feedback_expression(phase, vclk, rise, fall):
+    """fb's source voltage against its phase in cycles: a tanh edge whose steepness is rise at
+    the rising edge and fall at the falling one."""
+    middle, half = (rise + fall) / 2, (rise - fall) / 2
+    return (f"{vclk / 2:.4f}*(1+tanh(({middle:.4f}+{half:.4f}*cos(2*pi*{phase}))"
+            f"*sin(2*pi*{phase})))")
+
+
+def pfd_load(name, node):
+    """The pfd with fb on the input that eskquad gives it, and the estimated wire of fb."""
+    return (f"xpfd_{name} {node} 0 up_{name} upb_{name} dn_{name} dnb_{name} 0 0 tripped_{name} "
+            f"vdd_clk 0 pfd\ncwire_{name} {node} 0 {FEEDBACK_WIRE:.3e}\n")
+
+
+def feedback_edge(env, folder):
+    """Edge times and source resistance of fb at the pfd, from div2_cml and div5 driven as in the
+    div5 bench, and the steepnesses that give a source through that resistance the same edges."""
+    folder = Path(folder)
+    vclk = 0.87 * env["vdd"]
+    stop = FEEDBACK_SETTLE + FEEDBACK_CYCLES * lock.PFD_PERIOD
+    chains = div5.source(2 * DIVIDER_INPUT_HZ) + div5.supply("vdd_div", "{vdd}") + \
+        div5.supply("vdd_clk", "{0.87*vdd}")
+    for name in ("light", "heavy"):
+        chains += (f"x1_{name} clkp clkn i1p_{name} i1n_{name} q1p_{name} q1n_{name} vdd_div 0 div2_cml\n"
+                   f"x5_{name} i1p_{name} i1n_{name} fb_{name} vdd_div vdd_clk 0 div5\n"
+                   f"x2_{name} q1p_{name} q1n_{name} i2p_{name} i2n_{name} q2p_{name} q2n_{name} vdd_div 0 "
+                   f"div2_cml\n" + div5.kick(f"i1n_{name}", 0.3e-9) + div5.kick(f"i2n_{name}", 1.0e-9)
+                   + pfd_load(name, f"fb_{name}"))
+    chains += f"cextra fb_heavy 0 {FEEDBACK_EXTRA:.3e}\n"
+    # the counter's operating point with the clock at mid-rail can fail, as in the div5 bench
+    chains += (".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
+               f"tran 2p {stop:.4e} 0 2p uic\nwrdata chains.txt v(fb_light) v(fb_heavy)\n.endc")
+    spice.run(spice.deck(env, "fb at the pfd from the divider chain", chains), folder, "chains")
+    waves = measure.load(folder / "chains.txt")
+    t = waves["time"]
+    result = {}
+    for edge in ("rise", "fall"):
+        light, heavy = (measure.crossings(t, waves[f"v(fb_{name})"], vclk / 2, edge)
+                        for name in ("light", "heavy"))
+        shift = lock.folded_shift(light[light > FEEDBACK_SETTLE], heavy[heavy > FEEDBACK_SETTLE],
+                                  1 / DIVIDER_INPUT_HZ)
+        result[f"{edge}_ohms"] = lock.source_ohms(shift, FEEDBACK_EXTRA)
+        result[edge] = lock.transition_time(t, waves["v(fb_light)"], 0.2 * vclk, 0.8 * vclk, edge,
+                                            FEEDBACK_SETTLE)
+
+    # the pfd acts on the rising edge, so the source takes its resistance
+    trials = div5.supply("vdd_clk", "{0.87*vdd}")
+    for index, value in enumerate(FEEDBACK_STEEPNESS):
+        expression = feedback_expression(f"{1 / lock.PFD_PERIOD:.6e}*time", vclk, value, value)
+        trials += (f"btrial_{index} source_{index} 0 v={expression}\n"
+                   f"rtrial_{index} source_{index} pin_{index} {result['rise_ohms']:.1f}\n"
+                   + pfd_load(f"trial_{index}", f"pin_{index}"))
+    pins = " ".join(f"v(pin_{index})" for index in range(len(FEEDBACK_STEEPNESS)))
+    trials += (".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
+               f"tran 1p {4 * lock.PFD_PERIOD:.4e} 0 1p uic\nwrdata trials.txt {pins}\n.endc")
+    spice.run(spice.deck(env, "fb source trials at the pfd", trials), folder, "trials")
+    waves = measure.load(folder / "trials.txt")
+    for edge in ("rise", "fall"):
+        times = [lock.transition_time(waves["time"], waves[f"v(pin_{index})"], 0.2 * vclk, 0.8 * vclk,
+                                      edge, lock.PFD_PERIOD)
+                 for index in range(len(FEEDBACK_STEEPNESS))]
+        result[f"{edge}_steepness"] = lock.steepness(result[edge], FEEDBACK_STEEPNESS, times)
+    return result
+
+
+def oscillator(fit, vclk, feedback):
     """Phase integrator standing for the oscillator and both dividers, in feedback cycles.
 
     The integrator holds the phase, so the deck never carries a 6.25 GHz waveform and its time
@@ -65,13 +148,14 @@ def oscillator(fit, vclk, edge_steepness=8.0):
 * oscillator and dividers, fitted at this corner
 bphase 0 phase i=1e-12*({f0:.9e}+{slope:.9e}*(v(vctrl)-{v0:.6f})+{curve:.9e}*(v(vctrl)-{v0:.6f})^2)/10
 cphase phase 0 1p
-bfeedback fbsource vss v={vclk / 2:.4f}*(1+tanh({edge_steepness:.3f}*sin(2*pi*v(phase))))
-rfeedback fbsource fb {FEEDBACK_SOURCE_OHMS}
+bfeedback fbsource vss v={feedback_expression("v(phase)", vclk, feedback["rise_steepness"],
+                                             feedback["fall_steepness"])}
+rfeedback fbsource fb {feedback["rise_ohms"]:.1f}
 cvctrl vctrl vss {VCTRL_LOAD:.3e}
 """
 
 
-def settling_top(fit, vclk, folder):
+def settling_top(fit, vclk, folder, feedback):
     """eskquad with its oscillator and dividers replaced by the fitted phase integrator."""
     text = spice.CIRCUITS.joinpath("eskquad.cir").read_text()
     kept = []
@@ -81,7 +165,7 @@ def settling_top(fit, vclk, folder):
             continue
         kept.append(line)
     text = "\n".join(kept).replace(".subckt eskquad ", ".subckt eskquad_settling ")
-    text = text.replace("\n.ends", oscillator(fit, vclk) + "\n.ends")
+    text = text.replace("\n.ends", oscillator(fit, vclk, feedback) + "\n.ends")
     path = Path(folder) / "eskquad_settling.cir"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text + "\n")
@@ -131,11 +215,11 @@ def guard_lines(release, vclk, stop):
     ])
 
 
-def loop_deck(env, fit, codes, folder, stop, start_nodes=None, delay=0.0, release=None):
+def loop_deck(env, fit, feedback, codes, folder, stop, start_nodes=None, delay=0.0, release=None):
     vclk = 0.87 * env["vdd"]
     rises, falls = lock.reference_edges(env["ref_duty"], stop, first=1e-9 + delay, step_at=STEP_AT,
                                         step=STEP)
-    top = settling_top(fit, vclk, folder)
+    top = settling_top(fit, vclk, folder, feedback)
     connections = {"b0": "vss", "b1": "vss", "b2": "vss", "b3": "vss", "b4": "vss",
                    "out_enable": "vss", "guard_arm": "armed", "guard_clear": "clear",
                    "guard_tripped": "guard_tripped", "clk_out": "clk_out"}
@@ -159,8 +243,7 @@ def loop_deck(env, fit, codes, folder, stop, start_nodes=None, delay=0.0, releas
         "set wr_vecnames",
         "set wr_singlescale",
         f"tran 2p {stop:.4e} 0 20p",
-        "wrdata waves.txt v(xdut.ref_x4) v(fb) v(xdut.phase) v(xdut.vctrl) v(xdut.vdd_clk) "
-        "v(guard_tripped) v(xdut.vtune) v(xdut.xfilter.zero) v(xdut.xpump.trim) v(xdut.xpump.replica)",
+        "wrdata waves.txt " + " ".join(f"v({node})" for node in PROBES),
         "rusage all",
         ".endc",
     ])
@@ -177,11 +260,11 @@ def loop_edges(folder):
     return waves, reference, feedback, level
 
 
-def settle(env, fit, codes, folder):
+def settle(env, fit, feedback, codes, folder):
     """Short run with the pump off to place ref_x4 on fb, then the settling run itself."""
     folder = Path(folder)
     nodes, _ = start.initial_conditions(env, folder / "start", fit)
-    spice.run(loop_deck(env, fit, codes, folder / "align", ALIGNMENT_RUN, nodes),
+    spice.run(loop_deck(env, fit, feedback, codes, folder / "align", ALIGNMENT_RUN, nodes),
               folder / "align", "align", allow=("d_cosim",))
     _, reference, feedback, _ = loop_edges(folder / "align")
     delay = lock.reference_delay(reference[reference > ALIGNMENT_AFTER],
@@ -189,7 +272,7 @@ def settle(env, fit, codes, folder):
     shifted = reference + delay
     release = shifted[shifted > RELEASE_AFTER][0] + RELEASE_DELAY
 
-    output = spice.run(loop_deck(env, fit, codes, folder, SETTLE, nodes, delay, release),
+    output = spice.run(loop_deck(env, fit, feedback, codes, folder, SETTLE, nodes, delay, release),
                        folder, "loop", allow=("d_cosim",))
     waves, reference, feedback, level = loop_edges(folder)
     t = waves["time"]
@@ -197,7 +280,10 @@ def settle(env, fit, codes, folder):
     ppm = lock.frequency_error_ppm(t, waves["v(xdut.phase)"], reference[-LOCK_WINDOW], reference[-1])
     state = {"reference_delay_ps": delay * 1e12, "release_ns": release * 1e9,
              "start_offset_ps": lock.first_offset(reference, feedback, release) * 1e12,
-             "guard_tripped": float(waves["v(guard_tripped)"][-1] > level)}
+             "guard_tripped": float(waves["v(guard_tripped)"][-1] > level),
+             "mean_pfd_error_ps": float(np.mean(errors)) * 1e12,
+             "idle_offset_mv": abs(lock.idle_offset(t, waves[f"v(xdut.{IDLE_NODE})"], waves["v(xdut.vtune)"],
+                                                    reference, LOCK_WINDOW, IDLE_BEFORE)) * 1e3}
     return errors, ppm, state, output
 
 
@@ -319,7 +405,12 @@ def run_loop(env):
     fitted = {}
     codes = preset_codes(env, folder / "codes", fitted_out=fitted)
     codes["phase"] = 0.75
-    errors, ppm, state, _ = settle(env, fit, codes, folder)
+    feedback = feedback_edge(env, folder / "feedback")
+    for edge in ("rise", "fall"):
+        measure.report(f"fb_{edge}_ps", feedback[edge] * 1e12)
+        measure.report(f"fb_{edge}_ohms", feedback[f"{edge}_ohms"])
+        measure.report(f"fb_{edge}_steepness", feedback[f"{edge}_steepness"])
+    errors, ppm, state, _ = settle(env, fit, feedback, codes, folder)
     flat = (folder / "eskquad_settling.cir").read_text() + "".join(
         spice.CIRCUITS.joinpath(name + ".cir").read_text()
         for name in ("quadrupler", "doubler_calibrated", "doubler_fixed", "period_detector")) + \

@@ -97,3 +97,84 @@ def first_offset(reference, feedback, after):
     if abs(nearest - later[0]) > PFD_PERIOD / 2:
         raise MeasurementError("the first reference edge has no feedback edge within half a period")
     return float(nearest - later[0])
+
+
+def transition_time(t, v, low, high, edge, after=0.0):
+    """Mean time for v to pass from low to high (rise) or from high to low (fall), over the
+    edges that start after a time; each edge must finish before the next one starts."""
+    if not low < high:
+        raise MeasurementError("the transition levels must rise from low to high")
+    first, last = (low, high) if edge == "rise" else (high, low)
+    starts = measure.crossings(t, v, first, edge)
+    ends = measure.crossings(t, v, last, edge)
+    starts = starts[starts > after]
+    if starts.size < 2:
+        raise MeasurementError(f"fewer than two {edge} edges to time")
+    times = []
+    for begin, following in zip(starts, np.append(starts[1:], np.inf)):
+        finished = ends[(ends > begin) & (ends < following)]
+        if finished.size == 0:
+            if np.isfinite(following):
+                raise MeasurementError(f"a {edge} edge does not reach its end level")
+            continue
+        times.append(finished[0] - begin)
+    if len(times) < 2:
+        raise MeasurementError(f"fewer than two whole {edge} edges to time")
+    return float(np.mean(times))
+
+
+def folded_shift(first, second, period):
+    """Mean time by which the edges of second follow the nearest edges of first, folded into
+    half a period either side, because two dividers may start a whole input cycle apart."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.size < 2 or second.size < 2:
+        raise MeasurementError("a shift needs two edges of each train")
+    nearest = first[np.argmin(np.abs(first[None, :] - second[:, None]), axis=1)]
+    shifts = (second - nearest + period / 2) % period - period / 2
+    if np.ptp(shifts) > 0.1 * period:
+        raise MeasurementError("the two edge trains do not keep one shift")
+    return float(np.mean(shifts))
+
+
+def source_ohms(shift, extra_farads):
+    """Resistance of a driver whose 50 % crossing moves by shift for extra_farads of load."""
+    if not extra_farads > 0:
+        raise MeasurementError("the extra load must be positive")
+    if not shift > 0:
+        raise MeasurementError("the heavier load did not delay the edge")
+    return shift / (np.log(2) * extra_farads)
+
+
+def steepness(target, steepnesses, times):
+    """Source steepness that gives the target edge time, interpolated on logarithms between
+    trial steepnesses whose edge times fall as the steepness rises."""
+    steepnesses = np.asarray(steepnesses, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if steepnesses.size < 2 or steepnesses.size != times.size:
+        raise MeasurementError("steepness needs two or more trials, one time each")
+    if np.any(steepnesses <= 0) or np.any(times <= 0) or not np.all(np.isfinite(times)):
+        raise MeasurementError("a trial steepness or edge time is not positive")
+    order = np.argsort(steepnesses)
+    steepnesses, times = steepnesses[order], times[order]
+    if np.any(np.diff(times) >= 0):
+        raise MeasurementError("the trial edge times do not fall with the steepness")
+    if not times[-1] <= target <= times[0]:
+        raise MeasurementError(f"an edge of {target * 1e12:.1f} ps lies outside the trials' "
+                               f"{times[-1] * 1e12:.1f} to {times[0] * 1e12:.1f} ps")
+    return float(np.exp(np.interp(np.log(target), np.log(times[::-1]), np.log(steepnesses[::-1]))))
+
+
+def idle_offset(t, idle, vtune, reference, window, before=100e-12):
+    """Signed largest difference of the pump's idle node from vtune, before before each of the
+    last window reference edges."""
+    t, idle = measure.checked(t, idle)
+    t, vtune = measure.checked(t, vtune)
+    reference = np.asarray(reference, dtype=float)
+    if reference.size < window:
+        raise MeasurementError(f"fewer than {window} reference edges to judge")
+    times = reference[-window:] - before
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise MeasurementError("an idle node sample lies outside the record")
+    difference = np.interp(times, t, idle) - np.interp(times, t, vtune)
+    return float(measure.worst(difference))

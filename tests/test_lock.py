@@ -101,3 +101,104 @@ def test_first_offset_keeps_sign():
     assert lock.first_offset(reference, reference - 40e-12, 2e-9) == pytest.approx(-40e-12)
     with pytest.raises(MeasurementError):
         lock.first_offset(reference, reference, 20e-9)
+
+
+def trapezoid(rise, fall, period=1.6e-9, cycles=6, high=1.0):
+    """A clock whose edges run linearly between 0 and high in rise and fall seconds."""
+    times, values = [0.0], [0.0]
+    for cycle in range(cycles):
+        start = 0.2e-9 + cycle * period
+        times += [start, start + rise, start + period / 2, start + period / 2 + fall]
+        values += [0.0, high, high, 0.0]
+    return np.array(times), np.array(values)
+
+
+def test_transition_time_of_known_edges():
+    t, v = trapezoid(50e-12, 100e-12)
+    assert lock.transition_time(t, v, 0.2, 0.8, "rise") == pytest.approx(30e-12)
+    assert lock.transition_time(t, v, 0.2, 0.8, "fall") == pytest.approx(60e-12)
+    t, v = trapezoid(100e-12, 50e-12)
+    assert lock.transition_time(t, v, 0.2, 0.8, "rise") == pytest.approx(60e-12)
+    assert lock.transition_time(t, v, 0.2, 0.8, "fall") == pytest.approx(30e-12)
+
+
+def test_transition_time_fails_on_a_runt_and_on_no_edges():
+    t, v = trapezoid(50e-12, 50e-12)
+    v[6:8] = 0.7
+    with pytest.raises(MeasurementError):
+        lock.transition_time(t, v, 0.2, 0.8, "rise")
+    with pytest.raises(MeasurementError):
+        lock.transition_time(t, np.zeros_like(v), 0.2, 0.8, "rise")
+    with pytest.raises(MeasurementError):
+        lock.transition_time(t, v, 0.8, 0.2, "rise")
+
+
+def test_folded_shift_keeps_sign_across_whole_cycles():
+    first = np.arange(8) * 1.6e-9
+    assert lock.folded_shift(first, first + 12e-12, 320e-12) == pytest.approx(12e-12)
+    assert lock.folded_shift(first, first + 320e-12 - 12e-12, 320e-12) == pytest.approx(-12e-12)
+    with pytest.raises(MeasurementError):
+        lock.folded_shift(first, first + np.arange(8) * 20e-12, 320e-12)
+    with pytest.raises(MeasurementError):
+        lock.folded_shift(first[:1], first, 320e-12)
+
+
+def test_source_ohms_of_a_known_shift():
+    assert lock.source_ohms(np.log(2) * 1e3 * 20e-15, 20e-15) == pytest.approx(1e3)
+    assert lock.source_ohms(np.log(2) * 2e3 * 20e-15, 20e-15) == pytest.approx(2e3)
+    with pytest.raises(MeasurementError):
+        lock.source_ohms(-5e-12, 20e-15)
+    with pytest.raises(MeasurementError):
+        lock.source_ohms(5e-12, 0.0)
+
+
+def test_steepness_interpolates_in_either_order():
+    steepnesses = [2.0, 4.0, 8.0]
+    times = [80e-12, 40e-12, 20e-12]
+    assert lock.steepness(40e-12, steepnesses, times) == pytest.approx(4.0)
+    assert lock.steepness(20e-12 * 2 ** 0.5, steepnesses, times) == pytest.approx(8.0 / 2 ** 0.5)
+    assert lock.steepness(40e-12, steepnesses[::-1], times[::-1]) == pytest.approx(4.0)
+
+
+def test_steepness_fails_outside_the_trials_and_on_garbled_trials():
+    with pytest.raises(MeasurementError):
+        lock.steepness(10e-12, [2.0, 4.0, 8.0], [80e-12, 40e-12, 20e-12])
+    with pytest.raises(MeasurementError):
+        lock.steepness(40e-12, [2.0, 4.0, 8.0], [80e-12, 40e-12, 50e-12])
+    with pytest.raises(MeasurementError):
+        lock.steepness(40e-12, [2.0, 4.0], [80e-12, 40e-12, 20e-12])
+
+
+def idle_record(offsets, window=64):
+    """vtune at 0.6 V and an idle node that sits offsets[k] away 100 ps before edge k, and far
+    away elsewhere in each cycle."""
+    reference = 10e-9 + np.arange(window) * 1.6e-9
+    t = np.sort(np.concatenate([reference - 100e-12, reference - 300e-12, reference + 300e-12]))
+    sampled = np.interp(t, reference - 100e-12, offsets)
+    idle = 0.6 + np.where(np.isin(t, reference - 100e-12), sampled, 0.2)
+    return t, idle, np.full(t.size, 0.6), reference
+
+
+def test_idle_offset_of_a_known_record_in_both_orders():
+    offsets = np.full(64, 1e-3)
+    offsets[10] = -4e-3
+    offsets[40] = 2e-3
+    t, idle, vtune, reference = idle_record(offsets)
+    assert lock.idle_offset(t, idle, vtune, reference, 64) == pytest.approx(-4e-3)
+    t, idle, vtune, reference = idle_record(offsets[::-1])
+    assert lock.idle_offset(t, idle, vtune, reference, 64) == pytest.approx(-4e-3)
+    t, idle, vtune, reference = idle_record(-2 * offsets)
+    assert lock.idle_offset(t, idle, vtune, reference, 64) == pytest.approx(8e-3)
+
+
+def test_idle_offset_fails_on_short_or_garbled_records():
+    t, idle, vtune, reference = idle_record(np.full(64, 1e-3))
+    with pytest.raises(MeasurementError):
+        lock.idle_offset(t, idle, vtune, reference[:10], 64)
+    with pytest.raises(MeasurementError):
+        lock.idle_offset(t, idle[:-1], vtune, reference, 64)
+    with pytest.raises(MeasurementError):
+        lock.idle_offset(t, idle, vtune, reference + 1e-6, 64)
+    idle[5] = np.nan
+    with pytest.raises(MeasurementError):
+        lock.idle_offset(t, idle, vtune, reference, 64)
