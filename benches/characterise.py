@@ -266,20 +266,20 @@ def settle(env, fit, feedback, codes, folder):
     nodes, _ = start.initial_conditions(env, folder / "start", fit)
     spice.run(loop_deck(env, fit, feedback, codes, folder / "align", ALIGNMENT_RUN, nodes),
               folder / "align", "align", allow=("d_cosim",))
-    _, reference, feedback, _ = loop_edges(folder / "align")
+    _, reference, edges, _ = loop_edges(folder / "align")
     delay = lock.reference_delay(reference[reference > ALIGNMENT_AFTER],
-                                 feedback[feedback > ALIGNMENT_AFTER], START_OFFSET)
+                                 edges[edges > ALIGNMENT_AFTER], START_OFFSET)
     shifted = reference + delay
     release = shifted[shifted > RELEASE_AFTER][0] + RELEASE_DELAY
 
     output = spice.run(loop_deck(env, fit, feedback, codes, folder, SETTLE, nodes, delay, release),
                        folder, "loop", allow=("d_cosim",))
-    waves, reference, feedback, level = loop_edges(folder)
+    waves, reference, edges, level = loop_edges(folder)
     t = waves["time"]
-    errors = lock.pfd_errors(reference, feedback, LOCK_WINDOW)
+    errors = lock.pfd_errors(reference, edges, LOCK_WINDOW)
     ppm = lock.frequency_error_ppm(t, waves["v(xdut.phase)"], reference[-LOCK_WINDOW], reference[-1])
     state = {"reference_delay_ps": delay * 1e12, "release_ns": release * 1e9,
-             "start_offset_ps": lock.first_offset(reference, feedback, release) * 1e12,
+             "start_offset_ps": lock.first_offset(reference, edges, release) * 1e12,
              "guard_tripped": float(waves["v(guard_tripped)"][-1] > level),
              "mean_pfd_error_ps": float(np.mean(errors)) * 1e12,
              "idle_offset_mv": abs(lock.idle_offset(t, waves[f"v(xdut.{IDLE_NODE})"], waves["v(xdut.vtune)"],
