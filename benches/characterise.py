@@ -7,12 +7,13 @@ from pathlib import Path
 import numpy as np
 
 import detector
-import div5
 import detector_replay
+import div5
 import dpa_cosim
 import fits
 import lock
 import measure
+import model_measure
 import quadrupler_converge
 import quadrupler_measure
 import spice
@@ -26,14 +27,17 @@ REFERENCE_EDGE = 150e-12
 VCTRL_LOAD = 100e-15
 CHARGE_PUMP_AMPS = 200e-6
 FILTER_FARADS = {"zero": 65e-12, "vtune": 3.2e-12, "vctrl": 1.6e-12}
-# the settling run starts with fb on its ref_x4 edge, and the pump is released 0.4 ns after a
-# ref_x4 edge once both run
-START_OFFSET = 0.0
+# the settling run starts with fb where the pfd and pump give no charge, and the pump is
+# released 0.4 ns after a ref_x4 edge once both run; that offset comes from two short runs with
+# vtune held, fb on its ref_x4 edge and fb early by HELD_EARLY
 ALIGNMENT_RUN = 16e-9
 ALIGNMENT_AFTER = 8e-9
 RELEASE_AFTER = 12e-9
 RELEASE_DELAY = 0.4e-9
 CLEAR_WIDTH = 0.4e-9
+HELD_EARLY = 20e-12
+HELD_SKIP = 2
+HELD_CYCLES = 8
 LOGIC_EDGE = 30e-12
 
 # fb as the div5 retimer drives it, from two divider chains that differ only in load, and the
@@ -155,8 +159,9 @@ cvctrl vctrl vss {VCTRL_LOAD:.3e}
 """
 
 
-def settling_top(fit, vclk, folder, feedback):
-    """eskquad with its oscillator and dividers replaced by the fitted phase integrator."""
+def settling_top(fit, vclk, folder, feedback, held=None):
+    """eskquad with its oscillator and dividers replaced by the fitted phase integrator, and
+    with held, vtune held at that voltage."""
     text = spice.CIRCUITS.joinpath("eskquad.cir").read_text()
     kept = []
     for line in text.splitlines():
@@ -165,7 +170,8 @@ def settling_top(fit, vclk, folder, feedback):
             continue
         kept.append(line)
     text = "\n".join(kept).replace(".subckt eskquad ", ".subckt eskquad_settling ")
-    text = text.replace("\n.ends", oscillator(fit, vclk, feedback) + "\n.ends")
+    hold = "" if held is None else f"vhold vtune vss {held:.6f}\n"
+    text = text.replace("\n.ends", oscillator(fit, vclk, feedback) + hold + "\n.ends")
     path = Path(folder) / "eskquad_settling.cir"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text + "\n")
@@ -215,11 +221,12 @@ def guard_lines(release, vclk, stop):
     ])
 
 
-def loop_deck(env, fit, feedback, codes, folder, stop, start_nodes=None, delay=0.0, release=None):
+def loop_deck(env, fit, feedback, codes, folder, stop, start_nodes=None, delay=0.0, release=None,
+              held=None):
     vclk = 0.87 * env["vdd"]
     rises, falls = lock.reference_edges(env["ref_duty"], stop, first=1e-9 + delay, step_at=STEP_AT,
                                         step=STEP)
-    top = settling_top(fit, vclk, folder, feedback)
+    top = settling_top(fit, vclk, folder, feedback, held)
     connections = {"b0": "vss", "b1": "vss", "b2": "vss", "b3": "vss", "b4": "vss",
                    "out_enable": "vss", "guard_arm": "armed", "guard_clear": "clear",
                    "guard_tripped": "guard_tripped", "clk_out": "clk_out"}
@@ -243,7 +250,8 @@ def loop_deck(env, fit, feedback, codes, folder, stop, start_nodes=None, delay=0
         "set wr_vecnames",
         "set wr_singlescale",
         f"tran 2p {stop:.4e} 0 20p",
-        "wrdata waves.txt " + " ".join(f"v({node})" for node in PROBES),
+        "wrdata waves.txt " + " ".join(f"v({node})" for node in PROBES)
+        + ("" if held is None else " i(v.xdut.vhold)"),
         "rusage all",
         ".endc",
     ])
@@ -261,16 +269,31 @@ def loop_edges(folder):
 
 
 def settle(env, fit, feedback, codes, folder):
-    """Short run with the pump off to place ref_x4 on fb, then the settling run itself."""
+    """Short run with the pump off to place ref_x4 on fb, two short runs with vtune held for the
+    fb offset at which the pfd and pump give no charge, then the settling run from that offset."""
     folder = Path(folder)
     nodes, _ = start.initial_conditions(env, folder / "start", fit)
     spice.run(loop_deck(env, fit, feedback, codes, folder / "align", ALIGNMENT_RUN, nodes),
               folder / "align", "align", allow=("d_cosim",))
-    _, reference, edges, _ = loop_edges(folder / "align")
-    delay = lock.reference_delay(reference[reference > ALIGNMENT_AFTER],
-                                 edges[edges > ALIGNMENT_AFTER], START_OFFSET)
-    shifted = reference + delay
-    release = shifted[shifted > RELEASE_AFTER][0] + RELEASE_DELAY
+    _, aligned, aligned_edges, _ = loop_edges(folder / "align")
+
+    def placed(offset):
+        delay = lock.reference_delay(aligned[aligned > ALIGNMENT_AFTER],
+                                     aligned_edges[aligned_edges > ALIGNMENT_AFTER], offset)
+        shifted = aligned + delay
+        return delay, shifted[shifted > RELEASE_AFTER][0] + RELEASE_DELAY
+
+    charges = []
+    for name, offset in (("held_zero", 0.0), ("held_early", -HELD_EARLY)):
+        delay, release = placed(offset)
+        stop = release + (HELD_SKIP + HELD_CYCLES + 1) * lock.PFD_PERIOD
+        spice.run(loop_deck(env, fit, feedback, codes, folder / name, stop, nodes, delay, release,
+                            held=fit["v0"]), folder / name, "held", allow=("d_cosim",))
+        waves, reference, _, _ = loop_edges(folder / name)
+        charges.append(lock.charge_per_cycle(waves["time"], waves["i(v.xdut.vhold)"], reference,
+                                             release + HELD_SKIP * lock.PFD_PERIOD, HELD_CYCLES))
+    gain, early = model_measure.static_offset(charges[0], charges[1], HELD_EARLY)
+    delay, release = placed(-early)
 
     output = spice.run(loop_deck(env, fit, feedback, codes, folder, SETTLE, nodes, delay, release),
                        folder, "loop", allow=("d_cosim",))
@@ -279,6 +302,7 @@ def settle(env, fit, feedback, codes, folder):
     errors = lock.pfd_errors(reference, edges, LOCK_WINDOW)
     ppm = lock.frequency_error_ppm(t, waves["v(xdut.phase)"], reference[-LOCK_WINDOW], reference[-1])
     state = {"reference_delay_ps": delay * 1e12, "release_ns": release * 1e9,
+             "zero_charge_offset_ps": -early * 1e12, "held_pump_gain_ua": gain * 1e6,
              "start_offset_ps": lock.first_offset(reference, edges, release) * 1e12,
              "guard_tripped": float(waves["v(guard_tripped)"][-1] > level),
              "mean_pfd_error_ps": float(np.mean(errors)) * 1e12,
@@ -352,7 +376,6 @@ def model_step(env, fit, codes, fitted, folder, state):
     the step, and its oscillator phase is set so that its first fb edge after the release lies
     where the transistor run's does."""
     import model_bench
-    import model_measure
     import model_run
 
     _, reference, feedback, _ = loop_edges(folder)
@@ -369,6 +392,12 @@ def model_step(env, fit, codes, fitted, folder, state):
             "paths": model_measure.path_delays(measured, four, offsets, steps),
             "error": np.array(quadrupler_converge.READING_ERROR.get(env["corner"], (0.0,) * 4))}
     pump = model_bench.pump(env, folder / "model_pump", fit["v0"], ripple=False)
+    # the pump bench drives both pfd inputs with like edges, so the offset and gain come from the
+    # runs with vtune held, whose fb and ref_x4 edges are the settling run's
+    print(f"# pump bench gain {pump['gain'] * 1e6:.1f} uA and offset {pump['static_offset'] * 1e12:.2f} ps, "
+          f"held runs {state['held_pump_gain_ua']:.1f} uA and {-state['zero_charge_offset_ps']:.2f} ps",
+          flush=True)
+    pump.update(gain=state["held_pump_gain_ua"] * 1e-6, static_offset=-state["zero_charge_offset_ps"] * 1e-12)
     filter_fit = model_bench.loop_filter(env, folder / "model_filter", VCTRL_LOAD + 8e-15)
     oscillator_fit = dict(fit, slope_middle=fit["kvco"] - 2 * fit["curve"] * (fit["v0"] - fit["middle"]))
     values = model_bench.parameters(env, oscillator_fit, quad, pump, filter_fit=filter_fit)

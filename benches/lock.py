@@ -178,3 +178,20 @@ def idle_offset(t, idle, vtune, reference, window, before=100e-12):
         raise MeasurementError("an idle node sample lies outside the record")
     difference = np.interp(times, t, idle) - np.interp(times, t, vtune)
     return float(measure.worst(difference))
+
+
+def charge_per_cycle(t, current, reference, after, cycles, period=PFD_PERIOD):
+    """Mean charge a cycle of a current over whole cycles that begin half a period before each
+    reference edge, from the first edge after a time."""
+    t, current = measure.checked(t, current)
+    reference = np.asarray(reference, dtype=float)
+    later = reference[reference > after]
+    if later.size < cycles + 1:
+        raise MeasurementError(f"fewer than {cycles + 1} reference edges after {after:.4g} s")
+    start, stop = later[0] - period / 2, later[cycles] - period / 2
+    if start < t[0] or stop > t[-1]:
+        raise MeasurementError("the charge window lies outside the record")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.interp(times, t, current)
+    return float(np.trapezoid(values, times)) / cycles

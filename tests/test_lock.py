@@ -202,3 +202,32 @@ def test_idle_offset_fails_on_short_or_garbled_records():
     idle[5] = np.nan
     with pytest.raises(MeasurementError):
         lock.idle_offset(t, idle, vtune, reference, 64)
+
+
+def pulse_record(charge, cycles=12, width=100e-12):
+    """A current that delivers charge in one pulse after each reference edge."""
+    reference = 2e-9 + np.arange(cycles) * 1.6e-9
+    t = np.sort(np.concatenate([[0.0, 30e-9], reference - 1e-12, reference, reference + width,
+                                reference + width + 1e-12]))
+    inside = np.zeros(t.size, dtype=bool)
+    for edge in reference:
+        inside |= (t >= edge) & (t <= edge + width)
+    return t, np.where(inside, charge / width, 0.0), reference
+
+
+def test_charge_per_cycle_of_known_pulses_keeps_sign_and_scale():
+    t, current, reference = pulse_record(3e-15)
+    assert lock.charge_per_cycle(t, current, reference, 4e-9, 6) == pytest.approx(3e-15, rel=0.02)
+    t, current, reference = pulse_record(-6e-15)
+    assert lock.charge_per_cycle(t, current, reference, 4e-9, 6) == pytest.approx(-6e-15, rel=0.02)
+
+
+def test_charge_per_cycle_fails_on_short_or_garbled_records():
+    t, current, reference = pulse_record(3e-15)
+    with pytest.raises(MeasurementError):
+        lock.charge_per_cycle(t, current, reference, 4e-9, 20)
+    with pytest.raises(MeasurementError):
+        lock.charge_per_cycle(t[:-1], current, reference, 4e-9, 6)
+    current[3] = np.inf
+    with pytest.raises(MeasurementError):
+        lock.charge_per_cycle(t, current, reference, 4e-9, 6)
