@@ -51,7 +51,7 @@ FEEDBACK_STEEPNESS = (1.5, 3.0, 6.0, 12.0, 24.0)
 
 # the pump node that takes the idle current and the pump and pfd nodes probed beside it
 IDLE_NODE = "xpump.idle"
-PUMP_PROBES = ("xpump.source_up", "xpump.sink", "up", "dn")
+PUMP_PROBES = ("xpump.source_up", "xpump.sink", "up", "upb", "dn", "dnb")
 IDLE_BEFORE = 100e-12
 PROBES = tuple(dict.fromkeys(
     ("xdut.ref_x4", "fb", "xdut.phase", "xdut.vctrl", "xdut.vdd_clk", "guard_tripped", "xdut.vtune",
