@@ -28,8 +28,9 @@ VCTRL_LOAD = 100e-15
 CHARGE_PUMP_AMPS = 200e-6
 FILTER_FARADS = {"zero": 65e-12, "vtune": 3.2e-12, "vctrl": 1.6e-12}
 # the settling run starts with fb where the pfd and pump give no charge, and the pump is
-# released 0.4 ns after a ref_x4 edge once both run; that offset comes from two short runs with
-# vtune held, fb on its ref_x4 edge and fb early by HELD_EARLY
+# released 0.4 ns after a ref_x4 edge once both run; that offset comes from short runs with vtune
+# held, fb on its ref_x4 edge, fb early by HELD_EARLY and fb where those two put the offset, and
+# the gain near it from the last two
 ALIGNMENT_RUN = 16e-9
 ALIGNMENT_AFTER = 8e-9
 RELEASE_AFTER = 12e-9
@@ -38,6 +39,7 @@ CLEAR_WIDTH = 0.4e-9
 HELD_EARLY = 20e-12
 HELD_SKIP = 2
 HELD_CYCLES = 8
+HELD_RUNS = 3
 LOGIC_EDGE = 30e-12
 
 # fb as the div5 retimer drives it, from two divider chains that differ only in load, and the
@@ -269,8 +271,8 @@ def loop_edges(folder):
 
 
 def settle(env, fit, feedback, codes, folder):
-    """Short run with the pump off to place ref_x4 on fb, two short runs with vtune held for the
-    fb offset at which the pfd and pump give no charge, then the settling run from that offset."""
+    """Short run with the pump off to place ref_x4 on fb, short runs with vtune held for the fb
+    offset at which the pfd and pump give no charge, then the settling run from that offset."""
     folder = Path(folder)
     nodes, _ = start.initial_conditions(env, folder / "start", fit)
     spice.run(loop_deck(env, fit, feedback, codes, folder / "align", ALIGNMENT_RUN, nodes),
@@ -283,17 +285,24 @@ def settle(env, fit, feedback, codes, folder):
         shifted = aligned + delay
         return delay, shifted[shifted > RELEASE_AFTER][0] + RELEASE_DELAY
 
-    charges = []
-    for name, offset in (("held_zero", 0.0), ("held_early", -HELD_EARLY)):
-        delay, release = placed(offset)
+    held_errors, charges = [], []
+    for run in range(HELD_RUNS):
+        target = (0.0, -HELD_EARLY)[run] if run < 2 else lock.zero_charge(held_errors, charges)[1]
+        delay, release = placed(target)
         stop = release + (HELD_SKIP + HELD_CYCLES + 1) * lock.PFD_PERIOD
+        name = f"held_{run}"
         spice.run(loop_deck(env, fit, feedback, codes, folder / name, stop, nodes, delay, release,
                             held=fit["v0"]), folder / name, "held", allow=("d_cosim",))
-        waves, reference, _, _ = loop_edges(folder / name)
-        charges.append(lock.charge_per_cycle(waves["time"], waves["i(v.xdut.vhold)"], reference,
-                                             release + HELD_SKIP * lock.PFD_PERIOD, HELD_CYCLES))
-    gain, early = model_measure.static_offset(charges[0], charges[1], HELD_EARLY)
-    delay, release = placed(-early)
+        waves, reference, edges, _ = loop_edges(folder / name)
+        after = release + HELD_SKIP * lock.PFD_PERIOD
+        window = reference[reference > after][:HELD_CYCLES]
+        held_errors.append(float(np.mean(lock.pfd_errors(window, edges, HELD_CYCLES))))
+        charges.append(lock.charge_per_cycle(waves["time"], waves["i(v.xdut.vhold)"], reference, after,
+                                             HELD_CYCLES))
+        print(f"# vtune held: pfd error {held_errors[-1] * 1e12:.2f} ps, charge {charges[-1] * 1e15:.3f} fC a cycle",
+              flush=True)
+    gain, offset = lock.zero_charge(held_errors, charges)
+    delay, release = placed(offset)
 
     output = spice.run(loop_deck(env, fit, feedback, codes, folder, SETTLE, nodes, delay, release),
                        folder, "loop", allow=("d_cosim",))
@@ -302,7 +311,7 @@ def settle(env, fit, feedback, codes, folder):
     errors = lock.pfd_errors(reference, edges, LOCK_WINDOW)
     ppm = lock.frequency_error_ppm(t, waves["v(xdut.phase)"], reference[-LOCK_WINDOW], reference[-1])
     state = {"reference_delay_ps": delay * 1e12, "release_ns": release * 1e9,
-             "zero_charge_offset_ps": -early * 1e12, "held_pump_gain_ua": gain * 1e6,
+             "zero_charge_offset_ps": offset * 1e12, "held_pump_gain_ua": gain * 1e6,
              "start_offset_ps": lock.first_offset(reference, edges, release) * 1e12,
              "guard_tripped": float(waves["v(guard_tripped)"][-1] > level),
              "mean_pfd_error_ps": float(np.mean(errors)) * 1e12,

@@ -195,3 +195,21 @@ def charge_per_cycle(t, current, reference, after, cycles, period=PFD_PERIOD):
     times = np.concatenate([[start], t[inside], [stop]])
     values = np.interp(times, t, current)
     return float(np.trapezoid(values, times)) / cycles
+
+
+def zero_charge(offsets, charges):
+    """Pump gain and the pfd error at which the charge a cycle is zero, on the line through the
+    last two (error, charge) points; an earlier fb, a more negative error, charges vtune."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size < 2 or offsets.size != charges.size:
+        raise MeasurementError("a zero-charge offset needs two or more runs, one charge each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("a run's error or charge is not finite")
+    (first, second), (charge_first, charge_second) = offsets[-2:], charges[-2:]
+    if first == second:
+        raise MeasurementError("the last two runs share one error")
+    gain = (charge_second - charge_first) / (first - second)
+    if gain <= 0:
+        raise MeasurementError("the charge does not grow as fb comes earlier")
+    return float(gain), float(first + charge_first / gain)

@@ -231,3 +231,30 @@ def test_charge_per_cycle_fails_on_short_or_garbled_records():
     current[3] = np.inf
     with pytest.raises(MeasurementError):
         lock.charge_per_cycle(t, current, reference, 4e-9, 6)
+
+
+def test_zero_charge_of_a_known_line_in_either_order():
+    def charge(error):
+        return -200e-6 * (error + 15e-12)
+
+    errors = [0.0, -20e-12]
+    gain, offset = lock.zero_charge(errors, [charge(e) for e in errors])
+    assert gain == pytest.approx(200e-6)
+    assert offset == pytest.approx(-15e-12)
+    gain, offset = lock.zero_charge(errors[::-1], [charge(e) for e in errors[::-1]])
+    assert (gain, offset) == pytest.approx((200e-6, -15e-12))
+    errors = [0.0, -20e-12, -56e-12, -50e-12]
+    gain, offset = lock.zero_charge(errors, [charge(e) if e > -30e-12 else -400e-6 * (e + 55e-12)
+                                             for e in errors])
+    assert (gain, offset) == pytest.approx((400e-6, -55e-12))
+
+
+def test_zero_charge_fails_on_a_wrong_sign_or_garbled_runs():
+    with pytest.raises(MeasurementError):
+        lock.zero_charge([0.0, -20e-12], [1e-15, -1e-15])
+    with pytest.raises(MeasurementError):
+        lock.zero_charge([0.0, 0.0], [1e-15, 2e-15])
+    with pytest.raises(MeasurementError):
+        lock.zero_charge([0.0], [1e-15])
+    with pytest.raises(MeasurementError):
+        lock.zero_charge([0.0, np.nan], [1e-15, 2e-15])
