@@ -1,0 +1,24 @@
+# Loop settling run at slow: lock missed by the fb input path
+
+The lock row asks for at most 30 ps of PFD error over the last 64 cycles of the settling run. At
+slow the last whole run gave 41.3 ps with the old fb source, a held offset of about 37 ps. With
+the pump's idle node held at vtune that offset was expected to fall under 30 ps. It did not,
+because fb now reaches the pfd with the div5 retimer's own edges, which are much slower than
+ref_x4's (see the note on fb edges from the div5 retimer).
+
+| Attempt | Change | lock_phase_error_ps | Mean PFD error | idle_offset_mv | CPU minutes |
+|---|---|---|---|---|---|
+| 1 | fb with the retimer's edges, old pump (idle current into the replica node) | 52.0 | -48.3 ps | 48.3 (replica node) | 16.4 |
+| 2 | pump with its idle node held at vtune and make-before-break steering | 59.2 | -55.4 ps | 1.23 | 19.6 |
+| 3 | settling run started at the zero-charge offset from runs with vtune held | 58.6 | -54.9 ps | 1.33 | 20.7 |
+
+Each is the loop bench at slow and 45 % duty (`signoff sim`, schematic, folders
+build/signoff/loop_slow_1 to loop_slow_3 of the branch). The frequency row was met in each, at
+29.8, 15.1 and 17.0 ppm.
+
+The held error is now almost all input-path skew. With vtune held, the pfd and pump give no net
+charge with fb 56 ps ahead of ref_x4 when both come with their own edges, against 7.2 ps when
+the pump bench drives both inputs with like 40 ps edges. The pump's own part shrank with the held
+idle node, but the fb path took its place. The fix lies in div5's last inverter, which drives fb
+through about 5.9 kohm at slow, or in the pfd's input buffers, whose delay follows the input slew.
+Neither is changed here.

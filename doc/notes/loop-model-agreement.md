@@ -1,0 +1,49 @@
+# Loop settling run against the model: the run was still acquiring at the step
+
+step_mismatch_pct compares the model's PFD error after the 100 ps reference step with the
+settling run's, each less its mean over the 16 cycles before the step. In the whole run of
+commit 7a836c4 it was 27.2 % at typical and 32.8 % at slow, and after the step the transistor
+error rose 20 to 30 ps above the model's between 0.2 and 0.3 us, on a tail slower than the
+filter's R1 C1 of 254 ns suggests.
+
+## Cause
+
+The settling run placed fb on its ref_x4 edge at the release, but the pfd and pump give no net
+charge only with fb about 14 ps (tt) and 56 ps (slow) ahead, because fb's edge is slower than
+ref_x4's (see the note on the split of the held error). The loop moved fb there by a frequency
+excursion whose slow part was still running at the step. Over 90 to 106 ns fb ran 177 to 208 ppm
+fast at tt and 457 to 515 ppm fast at slow (old pump, first row below), where the model ran about
+40 ppm slow. The model's pfd offset came from the pump bench, which drives both inputs with like
+edges (0.3 ps at tt), so it had no such transient. Taking out the mean before the step removes
+an offset but not a tail, and that tail is the late rise.
+
+These were checked and left out as causes, on the same runs.
+
+| Suspect | Found |
+|---|---|
+| DPA on the stepped period | ref_x4 periods 1596 to 1603 ps before and after the step, the stepped one 1697.8 ps against the model's 1696.1 ps, no code move in the window |
+| Kvco's curvature | fb's frequency over 8 ns windows follows the fitted quadratic of vctrl within 20 to 40 ppm, and the model takes the same quadratic; at the peak vctrl of 0.736 V Kvco is -166.7 MHz/V against -169.8 MHz/V at the start |
+| pump current | the filter's charge a cycle against the gate pulse widths after the step gives 214 uA at tt with the old pump (model 212.7 uA) and 187 uA with the new pump (model 200.3 to 202.0 uA) |
+| pump trim | with the old pump the up sources' gate moved by 4.2 mV at tt and 6.5 mV at slow during the step, as the replica node swung 80 to 95 mV from vtune; with the idle node held it moves by at most 1.1 mV |
+
+## Change
+
+The settling run now starts from the offset at which the pfd and pump give no charge. Three short
+runs of the same deck with vtune held at its start voltage, with fb on its ref_x4 edge, 20 ps
+early and then at the offset that those two give, find the offset and the gain near it from the
+last two. The model's step takes that offset and gain in place of the pump bench's, which stays
+the model bench's source. Both are measured on blocks with vtune held, not taken from the settling
+run.
+
+| Attempt, 45 % duty | tt | slow |
+|---|---|---|
+| 1, fb with the div5 retimer's edges, old pump | 23.5 % | 33.7 % |
+| 2, pump with its idle node held | 21.7 % | 18.7 % |
+| 3, start and model offset from two runs with vtune held | 11.9 % | 18.9 % |
+
+The runs are the loop bench (`signoff sim`, schematic, folders build/signoff/loop_tt_1 to
+loop_tt_3 and loop_slow_1 to loop_slow_3 of the branch). In attempt 3 at tt the two responses,
+averaged over 20 ns, stay within 5.2 ps of each other from the step to the end, and both hold
+-15.1 ps before the step. At slow the first held run gave 275 uA, against about 210 uA from the
+filter's charge after the step, because the gain between fb on its edge and 20 ps early is not
+the gain near the 56 ps offset, which is why the third held run was added.
