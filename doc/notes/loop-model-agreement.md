@@ -23,7 +23,7 @@ These were checked and left out as causes, on the same runs.
 |---|---|
 | DPA on the stepped period | ref_x4 periods 1596 to 1603 ps before and after the step, the stepped one 1697.8 ps against the model's 1696.1 ps, no code move in the window |
 | Kvco's curvature | fb's frequency over 8 ns windows follows the fitted quadratic of vctrl within 20 to 40 ppm, and the model takes the same quadratic; at the peak vctrl of 0.736 V Kvco is -166.7 MHz/V against -169.8 MHz/V at the start |
-| pump current | the filter's charge a cycle against the gate pulse widths after the step gives 214 uA at tt with the old pump (model 212.7 uA) and 187 uA with the new pump (model 200.3 to 202.0 uA) |
+| pump current | a line through the filter's charge a cycle against the PFD error from 100 to 400 ns gives 214 uA at tt and 194 uA at slow with the old pump (model 212.7 and 215.3 uA), and 196 and 304 uA with the new one (pump bench 200.3 and 301.8 uA) |
 | pump trim | with the old pump the up sources' gate moved by 4.2 mV at tt and 6.5 mV at slow during the step, as the replica node swung 80 to 95 mV from vtune; with the idle node held it moves by at most 1.1 mV |
 
 ## Change
@@ -44,6 +44,6 @@ run.
 The runs are the loop bench (`signoff sim`, schematic, folders build/signoff/loop_tt_1 to
 loop_tt_3 and loop_slow_1 to loop_slow_3 of the branch). In attempt 3 at tt the two responses,
 averaged over 20 ns, stay within 5.2 ps of each other from the step to the end, and both hold
--15.1 ps before the step. At slow the first held run gave 275 uA, against about 210 uA from the
-filter's charge after the step, because the gain between fb on its edge and 20 ps early is not
-the gain near the 56 ps offset, which is why the third held run was added.
+-15.1 ps before the step. At slow the held runs with fb on its edge and 20 ps early gave 275 uA, against 304 uA
+from the filter's charge after the step around the 55 ps offset, so a third held run at the
+estimated offset now sets the gain near it.
