@@ -10,7 +10,9 @@ on its three capacitors.
 The held error e is the offset at which the main switches start, less the input-path skew, the
 extra delay of the fb path over the ref_x4 path. The start offset is what the pump needs for zero
 net charge, so it is the pump's part. The filter still takes a little charge each cycle in the
-window, and that part is taken out below as the share not yet settled, at 200 uA.
+window, and that part is taken out below as the share not yet settled, at the gain of a line
+through the filter's charge a cycle against the PFD error after the step (196 uA at tt, 305 uA
+at slow).
 
 | Figure, last 64 cycles | tt | slow |
 |---|---|---|
@@ -18,13 +20,13 @@ window, and that part is taken out below as the share not yet settled, at 200 uA
 | fb to upb, ref_x4 to dn | 404.9 / 394.5 ps | 589.1 / 559.4 ps |
 | input-path skew | -10.4 ps | -29.7 ps |
 | main up and down gate widths | 461.3 / 448.4 ps | 511.7 / 490.7 ps |
-| net filter charge a cycle, as time at 200 uA | -0.56 fC, 2.8 ps | -0.24 fC, 1.2 ps |
-| pump charge, settled | -4.1 ps | -26.3 ps |
+| net filter charge a cycle, and as time | -0.56 fC, 2.8 ps | -0.24 fC, 0.8 ps |
+| pump charge, settled | -4.1 ps | -25.9 ps |
 | idle node less vtune, largest | 0.71 mV | 1.33 mV |
 
 These come from the loop bench at 45 % duty with the pump whose idle node is held at vtune
 (`signoff sim`, schematic, folders build/signoff/loop_tt_3 and loop_slow_3 of the branch, the
-runs that start from the zero-charge offset). The settled sums, -14.5 and -56.0 ps, agree with the
+runs that start from the zero-charge offset). The settled sums, -14.5 and -55.6 ps, agree with the
 offsets at which the runs with vtune held give no charge (-13.9 and -56.0 ps).
 
 The gates' crossings of half of vdd_clk are not the switches' own thresholds, so a few
