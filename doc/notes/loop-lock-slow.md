@@ -11,10 +11,11 @@ ref_x4's (see the note on fb edges from the div5 retimer).
 | 1 | fb with the retimer's edges, old pump (idle current into the replica node) | 52.0 | -48.3 ps | 48.3 (replica node) | 16.4 |
 | 2 | pump with its idle node held at vtune and make-before-break steering | 59.2 | -55.4 ps | 1.23 | 19.6 |
 | 3 | settling run started at the zero-charge offset from runs with vtune held | 58.6 | -54.9 ps | 1.33 | 20.7 |
+| 4 | a third run with vtune held at the estimated offset | 58.6 | -54.9 ps | 1.33 | 21.5 |
 
 Each is the loop bench at slow and 45 % duty (`signoff sim`, schematic, folders
-build/signoff/loop_slow_1 to loop_slow_3 of the branch). The frequency row was met in each, at
-29.8, 15.1 and 17.0 ppm.
+build/signoff/loop_slow_1 to loop_slow_4 of the branch). The frequency row was met in each, at
+29.8, 15.1, 17.0 and 17.0 ppm.
 
 The held error is now almost all input-path skew. With vtune held, the pfd and pump give no net
 charge with fb 56 ps ahead of ref_x4 when both come with their own edges, against 7.2 ps when

@@ -40,10 +40,14 @@ run.
 | 1, fb with the div5 retimer's edges, old pump | 23.5 % | 33.7 % |
 | 2, pump with its idle node held | 21.7 % | 18.7 % |
 | 3, start and model offset from two runs with vtune held | 11.9 % | 18.9 % |
+| 4, a third held run at the estimated offset, the gain near it | 11.9 % | 19.3 % |
 
 The runs are the loop bench (`signoff sim`, schematic, folders build/signoff/loop_tt_1 to
-loop_tt_3 and loop_slow_1 to loop_slow_3 of the branch). In attempt 3 at tt the two responses,
+loop_tt_4 and loop_slow_1 to loop_slow_4 of the branch). In attempt 3 at tt the two responses,
 averaged over 20 ns, stay within 5.2 ps of each other from the step to the end, and both hold
--15.1 ps before the step. At slow the held runs with fb on its edge and 20 ps early gave 275 uA, against 304 uA
-from the filter's charge after the step around the 55 ps offset, so a third held run at the
-estimated offset now sets the gain near it.
+-15.1 ps before the step. At slow the held runs with fb on its edge and 20 ps early gave
+275 uA, against 304 uA from the filter's charge after the step around the 55 ps offset, so a third held run at the
+estimated offset now sets the gain near it (306 uA). In attempt 4 at slow the 20 ns means stay
+within 6 ps of each other, and the largest difference, 19.3 ps at 425 ns, falls on one ref_x4
+edge in each reference period from 418 to 501 ns. There the pattern of the four ref_x4 periods
+differs between the two runs. Its cause was not looked for.
