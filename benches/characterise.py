@@ -8,38 +8,62 @@ import numpy as np
 
 import detector
 import detector_replay
+import div5
 import dpa_cosim
 import fits
 import lock
 import measure
+import model_measure
 import quadrupler_converge
 import quadrupler_measure
 import spice
 import start
 
-STAND_INS = Path(__file__).resolve().parent / "stand_ins.cir"
 LOCK_WINDOW = 64
 STEP_AT = 100e-9
 STEP = 100e-12
 SETTLE = 0.8e-6
 REFERENCE_EDGE = 150e-12
-FEEDBACK_SOURCE_OHMS = 300
 VCTRL_LOAD = 100e-15
 CHARGE_PUMP_AMPS = 200e-6
 FILTER_FARADS = {"zero": 65e-12, "vtune": 3.2e-12, "vctrl": 1.6e-12}
-# the settling run starts with fb on its ref_x4 edge, and the pump is released 0.4 ns after a
-# ref_x4 edge once both run
-START_OFFSET = 0.0
+# the settling run starts with fb where the pfd and pump give no charge, and the pump is
+# released 0.4 ns after a ref_x4 edge once both run; that offset comes from short runs with vtune
+# held, fb on its ref_x4 edge, fb early by HELD_EARLY and fb where those two put the offset, and
+# the gain near it from the last two
 ALIGNMENT_RUN = 16e-9
 ALIGNMENT_AFTER = 8e-9
 RELEASE_AFTER = 12e-9
 RELEASE_DELAY = 0.4e-9
 CLEAR_WIDTH = 0.4e-9
+HELD_EARLY = 20e-12
+HELD_SKIP = 2
+HELD_CYCLES = 8
+HELD_RUNS = 3
 LOGIC_EDGE = 30e-12
 
-# blocks that the settling run replaces by the fitted phase integrator
-OSCILLATOR_AND_DIVIDERS = ("xoscillator", "xcoil", "xprescaler", "xdivider", "xoutput4", "xoutput8",
-                           "xdriver")
+# fb as the div5 retimer drives it, from two divider chains that differ only in load, and the
+# fitted source through trial steepnesses
+DIVIDER_INPUT_HZ = 6.25e9 / 2
+FEEDBACK_WIRE = 10e-15
+FEEDBACK_EXTRA = 20e-15
+FEEDBACK_SETTLE = 8e-9
+FEEDBACK_CYCLES = 6
+FEEDBACK_STEEPNESS = (1.5, 3.0, 6.0, 12.0, 24.0)
+
+# the pump node that takes the idle current and the pump and pfd nodes probed beside it
+IDLE_NODE = "xpump.idle"
+PUMP_PROBES = ("xpump.source_up", "xpump.sink", "up", "upb", "dn", "dnb")
+IDLE_BEFORE = 100e-12
+PROBES = tuple(dict.fromkeys(
+    ("xdut.ref_x4", "fb", "xdut.phase", "xdut.vctrl", "xdut.vdd_clk", "guard_tripped", "xdut.vtune",
+     "xdut.xfilter.zero", "xdut.xpump.trim", "xdut.xpump.replica", f"xdut.{IDLE_NODE}")
+    + tuple(f"xdut.{node}" for node in PUMP_PROBES)))
+
+# blocks that the settling run replaces by the fitted phase integrator; the vco regulator feeds
+# the oscillator alone
+OSCILLATOR_AND_DIVIDERS = ("xoscillator", "xcoil", "xvco_regulator", "xprescaler", "xdivider", "xoutput4",
+                           "xoutput8", "xdriver")
 
 
 def bus(prefix, width=23):
@@ -52,7 +76,72 @@ def top_ports():
     return header.group(1).replace("\n+", " ").split()
 
 
-def oscillator(fit, vclk, edge_steepness=8.0):
+def feedback_expression(phase, vclk, rise, fall):
+    """fb's source voltage against its phase in cycles: a tanh edge whose steepness is rise at
+    the rising edge and fall at the falling one."""
+    middle, half = (rise + fall) / 2, (rise - fall) / 2
+    return (f"{vclk / 2:.4f}*(1+tanh(({middle:.4f}+{half:.4f}*cos(2*pi*{phase}))"
+            f"*sin(2*pi*{phase})))")
+
+
+def pfd_load(name, node):
+    """The pfd with fb on the input that eskquad gives it, and the estimated wire of fb."""
+    return (f"xpfd_{name} {node} 0 up_{name} upb_{name} dn_{name} dnb_{name} 0 0 tripped_{name} "
+            f"vdd_clk 0 pfd\ncwire_{name} {node} 0 {FEEDBACK_WIRE:.3e}\n")
+
+
+def feedback_edge(env, folder):
+    """Edge times and source resistance of fb at the pfd, from div2_cml and div5 driven as in the
+    div5 bench, and the steepnesses that give a source through that resistance the same edges."""
+    folder = Path(folder)
+    vclk = 0.87 * env["vdd"]
+    stop = FEEDBACK_SETTLE + FEEDBACK_CYCLES * lock.PFD_PERIOD
+    chains = div5.source(2 * DIVIDER_INPUT_HZ) + div5.supply("vdd_div", "{vdd}") + \
+        div5.supply("vdd_clk", "{0.87*vdd}")
+    for name in ("light", "heavy"):
+        chains += (f"x1_{name} clkp clkn i1p_{name} i1n_{name} q1p_{name} q1n_{name} vdd_div 0 div2_cml\n"
+                   f"x5_{name} i1p_{name} i1n_{name} fb_{name} vdd_div vdd_clk 0 div5\n"
+                   f"x2_{name} q1p_{name} q1n_{name} i2p_{name} i2n_{name} q2p_{name} q2n_{name} vdd_div 0 "
+                   f"div2_cml\n" + div5.kick(f"i1n_{name}", 0.3e-9) + div5.kick(f"i2n_{name}", 1.0e-9)
+                   + pfd_load(name, f"fb_{name}"))
+    chains += f"cextra fb_heavy 0 {FEEDBACK_EXTRA:.3e}\n"
+    # the counter's operating point with the clock at mid-rail can fail, as in the div5 bench
+    chains += (".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
+               f"tran 2p {stop:.4e} 0 2p uic\nwrdata chains.txt v(fb_light) v(fb_heavy)\n.endc")
+    spice.run(spice.deck(env, "fb at the pfd from the divider chain", chains), folder, "chains")
+    waves = measure.load(folder / "chains.txt")
+    t = waves["time"]
+    result = {}
+    for edge in ("rise", "fall"):
+        light, heavy = (measure.crossings(t, waves[f"v(fb_{name})"], vclk / 2, edge)
+                        for name in ("light", "heavy"))
+        shift = lock.folded_shift(light[light > FEEDBACK_SETTLE], heavy[heavy > FEEDBACK_SETTLE],
+                                  1 / DIVIDER_INPUT_HZ)
+        result[f"{edge}_ohms"] = lock.source_ohms(shift, FEEDBACK_EXTRA)
+        result[edge] = lock.transition_time(t, waves["v(fb_light)"], 0.2 * vclk, 0.8 * vclk, edge,
+                                            FEEDBACK_SETTLE)
+
+    # the pfd acts on the rising edge, so the source takes its resistance
+    trials = div5.supply("vdd_clk", "{0.87*vdd}")
+    for index, value in enumerate(FEEDBACK_STEEPNESS):
+        expression = feedback_expression(f"{1 / lock.PFD_PERIOD:.6e}*time", vclk, value, value)
+        trials += (f"btrial_{index} source_{index} 0 v={expression}\n"
+                   f"rtrial_{index} source_{index} pin_{index} {result['rise_ohms']:.1f}\n"
+                   + pfd_load(f"trial_{index}", f"pin_{index}"))
+    pins = " ".join(f"v(pin_{index})" for index in range(len(FEEDBACK_STEEPNESS)))
+    trials += (".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
+               f"tran 1p {4 * lock.PFD_PERIOD:.4e} 0 1p uic\nwrdata trials.txt {pins}\n.endc")
+    spice.run(spice.deck(env, "fb source trials at the pfd", trials), folder, "trials")
+    waves = measure.load(folder / "trials.txt")
+    for edge in ("rise", "fall"):
+        times = [lock.transition_time(waves["time"], waves[f"v(pin_{index})"], 0.2 * vclk, 0.8 * vclk,
+                                      edge, lock.PFD_PERIOD)
+                 for index in range(len(FEEDBACK_STEEPNESS))]
+        result[f"{edge}_steepness"] = lock.steepness(result[edge], FEEDBACK_STEEPNESS, times)
+    return result
+
+
+def oscillator(fit, vclk, feedback):
     """Phase integrator standing for the oscillator and both dividers, in feedback cycles.
 
     The integrator holds the phase, so the deck never carries a 6.25 GHz waveform and its time
@@ -65,28 +154,26 @@ def oscillator(fit, vclk, edge_steepness=8.0):
 * oscillator and dividers, fitted at this corner
 bphase 0 phase i=1e-12*({f0:.9e}+{slope:.9e}*(v(vctrl)-{v0:.6f})+{curve:.9e}*(v(vctrl)-{v0:.6f})^2)/10
 cphase phase 0 1p
-bfeedback fbsource vss v={vclk / 2:.4f}*(1+tanh({edge_steepness:.3f}*sin(2*pi*v(phase))))
-rfeedback fbsource fb {FEEDBACK_SOURCE_OHMS}
+bfeedback fbsource vss v={feedback_expression("v(phase)", vclk, feedback["rise_steepness"],
+                                             feedback["fall_steepness"])}
+rfeedback fbsource fb {feedback["rise_ohms"]:.1f}
 cvctrl vctrl vss {VCTRL_LOAD:.3e}
 """
 
 
-def settling_top(fit, vclk, folder, stand_in=()):
-    """eskquad with its oscillator and dividers replaced by the fitted phase integrator.
-
-    Blocks named in stand_in take their behavioural stand-ins, which is how the loop was first
-    closed and then moved to transistors one block at a time."""
+def settling_top(fit, vclk, folder, feedback, held=None):
+    """eskquad with its oscillator and dividers replaced by the fitted phase integrator, and
+    with held, vtune held at that voltage."""
     text = spice.CIRCUITS.joinpath("eskquad.cir").read_text()
     kept = []
     for line in text.splitlines():
         words = line.split()
         if words and words[0].lower() in OSCILLATOR_AND_DIVIDERS:
             continue
-        if words and words[-1] in stand_in:
-            line = line + "_stand_in"
         kept.append(line)
     text = "\n".join(kept).replace(".subckt eskquad ", ".subckt eskquad_settling ")
-    text = text.replace("\n.ends", oscillator(fit, vclk) + "\n.ends")
+    hold = "" if held is None else f"vhold vtune vss {held:.6f}\n"
+    text = text.replace("\n.ends", oscillator(fit, vclk, feedback) + hold + "\n.ends")
     path = Path(folder) / "eskquad_settling.cir"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text + "\n")
@@ -136,18 +223,18 @@ def guard_lines(release, vclk, stop):
     ])
 
 
-def loop_deck(env, fit, codes, folder, stop, stand_in=(), start_nodes=None, delay=0.0, release=None):
+def loop_deck(env, fit, feedback, codes, folder, stop, start_nodes=None, delay=0.0, release=None,
+              held=None):
     vclk = 0.87 * env["vdd"]
     rises, falls = lock.reference_edges(env["ref_duty"], stop, first=1e-9 + delay, step_at=STEP_AT,
                                         step=STEP)
-    top = settling_top(fit, vclk, folder, stand_in)
+    top = settling_top(fit, vclk, folder, feedback, held)
     connections = {"b0": "vss", "b1": "vss", "b2": "vss", "b3": "vss", "b4": "vss",
                    "out_enable": "vss", "guard_arm": "armed", "guard_clear": "clear",
                    "guard_tripped": "guard_tripped", "clk_out": "clk_out"}
     body = "\n".join([
         supply_and_reference(env, rises, falls, stop),
         f".include {top}",
-        f".include {STAND_INS}" if stand_in else "",
         top_instance("dut", "eskquad_settling", connections),
         guard_lines(release, vclk, stop),
         logic(folder, codes, vclk),
@@ -165,8 +252,8 @@ def loop_deck(env, fit, codes, folder, stop, stand_in=(), start_nodes=None, dela
         "set wr_vecnames",
         "set wr_singlescale",
         f"tran 2p {stop:.4e} 0 20p",
-        "wrdata waves.txt v(xdut.ref_x4) v(fb) v(xdut.phase) v(xdut.vctrl) v(xdut.vdd_clk) "
-        "v(guard_tripped) v(xdut.vtune) v(xdut.xfilter.zero) v(xdut.xpump.trim) v(xdut.xpump.replica)",
+        "wrdata waves.txt " + " ".join(f"v({node})" for node in PROBES)
+        + ("" if held is None else " i(v.xdut.vhold)"),
         "rusage all",
         ".endc",
     ])
@@ -183,27 +270,53 @@ def loop_edges(folder):
     return waves, reference, feedback, level
 
 
-def settle(env, fit, codes, folder, stand_in=()):
-    """Short run with the pump off to place ref_x4 on fb, then the settling run itself."""
+def settle(env, fit, feedback, codes, folder):
+    """Short run with the pump off to place ref_x4 on fb, short runs with vtune held for the fb
+    offset at which the pfd and pump give no charge, then the settling run from that offset."""
     folder = Path(folder)
     nodes, _ = start.initial_conditions(env, folder / "start", fit)
-    spice.run(loop_deck(env, fit, codes, folder / "align", ALIGNMENT_RUN, stand_in, nodes),
+    spice.run(loop_deck(env, fit, feedback, codes, folder / "align", ALIGNMENT_RUN, nodes),
               folder / "align", "align", allow=("d_cosim",))
-    _, reference, feedback, _ = loop_edges(folder / "align")
-    delay = lock.reference_delay(reference[reference > ALIGNMENT_AFTER],
-                                 feedback[feedback > ALIGNMENT_AFTER], START_OFFSET)
-    shifted = reference + delay
-    release = shifted[shifted > RELEASE_AFTER][0] + RELEASE_DELAY
+    _, aligned, aligned_edges, _ = loop_edges(folder / "align")
 
-    output = spice.run(loop_deck(env, fit, codes, folder, SETTLE, stand_in, nodes, delay, release),
+    def placed(offset):
+        delay = lock.reference_delay(aligned[aligned > ALIGNMENT_AFTER],
+                                     aligned_edges[aligned_edges > ALIGNMENT_AFTER], offset)
+        shifted = aligned + delay
+        return delay, shifted[shifted > RELEASE_AFTER][0] + RELEASE_DELAY
+
+    held_errors, charges = [], []
+    for run in range(HELD_RUNS):
+        target = (0.0, -HELD_EARLY)[run] if run < 2 else lock.zero_charge(held_errors, charges)[1]
+        delay, release = placed(target)
+        stop = release + (HELD_SKIP + HELD_CYCLES + 1) * lock.PFD_PERIOD
+        name = f"held_{run}"
+        spice.run(loop_deck(env, fit, feedback, codes, folder / name, stop, nodes, delay, release,
+                            held=fit["v0"]), folder / name, "held", allow=("d_cosim",))
+        waves, reference, edges, _ = loop_edges(folder / name)
+        after = release + HELD_SKIP * lock.PFD_PERIOD
+        window = reference[reference > after][:HELD_CYCLES]
+        held_errors.append(float(np.mean(lock.pfd_errors(window, edges, HELD_CYCLES))))
+        charges.append(lock.charge_per_cycle(waves["time"], waves["i(v.xdut.vhold)"], reference, after,
+                                             HELD_CYCLES))
+        print(f"# vtune held: pfd error {held_errors[-1] * 1e12:.2f} ps, charge {charges[-1] * 1e15:.3f} fC a cycle",
+              flush=True)
+    gain, offset = lock.zero_charge(held_errors, charges)
+    delay, release = placed(offset)
+
+    output = spice.run(loop_deck(env, fit, feedback, codes, folder, SETTLE, nodes, delay, release),
                        folder, "loop", allow=("d_cosim",))
-    waves, reference, feedback, level = loop_edges(folder)
+    waves, reference, edges, level = loop_edges(folder)
     t = waves["time"]
-    errors = lock.pfd_errors(reference, feedback, LOCK_WINDOW)
+    errors = lock.pfd_errors(reference, edges, LOCK_WINDOW)
     ppm = lock.frequency_error_ppm(t, waves["v(xdut.phase)"], reference[-LOCK_WINDOW], reference[-1])
     state = {"reference_delay_ps": delay * 1e12, "release_ns": release * 1e9,
-             "start_offset_ps": lock.first_offset(reference, feedback, release) * 1e12,
-             "guard_tripped": float(waves["v(guard_tripped)"][-1] > level)}
+             "zero_charge_offset_ps": offset * 1e12, "held_pump_gain_ua": gain * 1e6,
+             "start_offset_ps": lock.first_offset(reference, edges, release) * 1e12,
+             "guard_tripped": float(waves["v(guard_tripped)"][-1] > level),
+             "mean_pfd_error_ps": float(np.mean(errors)) * 1e12,
+             "idle_offset_mv": abs(lock.idle_offset(t, waves[f"v(xdut.{IDLE_NODE})"], waves["v(xdut.vtune)"],
+                                                    reference, LOCK_WINDOW, IDLE_BEFORE)) * 1e3}
     return errors, ppm, state, output
 
 
@@ -272,7 +385,6 @@ def model_step(env, fit, codes, fitted, folder, state):
     the step, and its oscillator phase is set so that its first fb edge after the release lies
     where the transistor run's does."""
     import model_bench
-    import model_measure
     import model_run
 
     _, reference, feedback, _ = loop_edges(folder)
@@ -289,6 +401,12 @@ def model_step(env, fit, codes, fitted, folder, state):
             "paths": model_measure.path_delays(measured, four, offsets, steps),
             "error": np.array(quadrupler_converge.READING_ERROR.get(env["corner"], (0.0,) * 4))}
     pump = model_bench.pump(env, folder / "model_pump", fit["v0"], ripple=False)
+    # the pump bench drives both pfd inputs with like edges, so the offset and gain come from the
+    # runs with vtune held, whose fb and ref_x4 edges are the settling run's
+    print(f"# pump bench gain {pump['gain'] * 1e6:.1f} uA and offset {pump['static_offset'] * 1e12:.2f} ps, "
+          f"held runs {state['held_pump_gain_ua']:.1f} uA and {-state['zero_charge_offset_ps']:.2f} ps",
+          flush=True)
+    pump.update(gain=state["held_pump_gain_ua"] * 1e-6, static_offset=-state["zero_charge_offset_ps"] * 1e-12)
     filter_fit = model_bench.loop_filter(env, folder / "model_filter", VCTRL_LOAD + 8e-15)
     oscillator_fit = dict(fit, slope_middle=fit["kvco"] - 2 * fit["curve"] * (fit["v0"] - fit["middle"]))
     values = model_bench.parameters(env, oscillator_fit, quad, pump, filter_fit=filter_fit)
@@ -319,13 +437,18 @@ def model_step(env, fit, codes, fitted, folder, state):
     return model_measure.step_mismatch_pct(model, transistor, STEP_AT, STEP)
 
 
-def run_loop(env, stand_in):
+def run_loop(env):
     folder = env["dir"] / "loop"
     fit = fits.fit_oscillator(env, folder / "fit")
     fitted = {}
     codes = preset_codes(env, folder / "codes", fitted_out=fitted)
     codes["phase"] = 0.75
-    errors, ppm, state, _ = settle(env, fit, codes, folder, stand_in)
+    feedback = feedback_edge(env, folder / "feedback")
+    for edge in ("rise", "fall"):
+        measure.report(f"fb_{edge}_ps", feedback[edge] * 1e12)
+        measure.report(f"fb_{edge}_ohms", feedback[f"{edge}_ohms"])
+        measure.report(f"fb_{edge}_steepness", feedback[f"{edge}_steepness"])
+    errors, ppm, state, _ = settle(env, fit, feedback, codes, folder)
     flat = (folder / "eskquad_settling.cir").read_text() + "".join(
         spice.CIRCUITS.joinpath(name + ".cir").read_text()
         for name in ("quadrupler", "doubler_calibrated", "doubler_fixed", "period_detector")) + \
@@ -350,12 +473,10 @@ def run_loop(env, stand_in):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["loop", "cycles", "settle_transistors", "model"])
-    parser.add_argument("--stand-in", default="", help="blocks replaced by their stand-ins, by cell")
     arguments = parser.parse_args()
     env = spice.environment()
-    stand_in = tuple(filter(None, arguments.stand_in.split(",")))
     if arguments.bench == "loop":
-        run_loop(env, stand_in)
+        run_loop(env)
     elif arguments.bench == "model":
         import model_bench
         model_bench.run(env)
