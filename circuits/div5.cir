@@ -92,16 +92,19 @@ xmsx1 sp sn hs vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=
 xmsx2 sn sp hs vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ as xmrx1
 
 * output cml to cmos on vdd_clk
-* fb ends in two inverters like the xor_gate's output, so that its edges into the pfd match
-* ref_x4's at every corner. The stage is driven from sn to keep fb's polarity.
-xcout sn g2 cap_cmim w=4u l=4u $ 24 fF coupling
+* fb ends in inverters like the xor_gate's output, so that its edges into the pfd match
+* ref_x4's at every corner. The coupling stays on sp, because its kick through xrout onto vcm
+* upset the counter at 3.53 GHz when it was taken from sn.
+xcout sp g2 cap_cmim w=4u l=4u $ 24 fF coupling
 xrout g2 vcm vss rppd w=0.5u l=20u $ 10.5 kohm to the bias diode
 xmon0 o2 g2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ three units at rest, rail to rail at 625 mhz
 xrl2 vdd_clk o2 vss rppd w=0.5u l=6u $ 3.2 kohm load
-xmbp fbn o2 vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ restores a cmos edge after the resistor load
-xmbn fbn o2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as xmbp
-xmop fb fbn vdd_clk vdd_clk sg13_lv_pmos w=2.2u l=0.13u ng=1 ad=0.75p as=0.75p pd=5.08u ps=5.08u $ 71 ps rise at tt and 101 ps at slow into the pfd and wire, as ref_x4
-xmon fb fbn vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.41p as=0.41p pd=3.08u ps=3.08u $ fall within a few ps of ref_x4's
+xmap fbp o2 vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ restores a cmos edge after the resistor load
+xman fbp o2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as xmap
+xmbp fbn fbp vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as the xor_gate's xm12, and keeps fb's polarity
+xmbn fbn fbp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as xmbp
+xmop fb fbn vdd_clk vdd_clk sg13_lv_pmos w=2.2u l=0.13u ng=1 ad=0.75p as=0.75p pd=5.08u ps=5.08u $ 71 ps rise at tt and 101 ps at slow into the pfd and 10 fF, as ref_x4
+xmon fb fbn vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.41p as=0.41p pd=3.08u ps=3.08u $ fall within 2 ps of ref_x4's
 
 * wire
 cwfb fb vss 10f
