@@ -20,5 +20,16 @@ resistance, because the pfd acts on that edge.
 fb's rising edge is thus 30 ps slower than ref_x4's at typical and 89 ps slower at slow, against
 the pfd's budget of input slews matched within 5 ps. The inverter that ends div5 is too weak for
 its load. Through the pfd's two input buffers that difference became a held input offset that the
-old fb source had hidden (see the note on the split of the held error). Neither div5 nor the pfd is
-changed here.
+old fb source had hidden (see the note on the split of the held error).
+
+div5's output stage now ends in inverters like the xor_gate's (see the note on div5 fb edges into
+the pfd). The same measurement in the loop bench then gives the figures below.
+
+| Corner | fb rise | fb fall | Driver resistance, rise / fall |
+|---|---|---|---|
+| tt | TT_RISE | TT_FALL | TT_OHMS |
+| slow | 101.9 ps | 98.7 ps | 3.90 / 3.75 kohm |
+
+The slow row is from the loop bench at 45 % duty with the stage's first version, coupled from sn
+with two inverters (`signoff sim`, schematic). The kept stage, coupled from sp with three
+inverters, gave 101.3 and 93.2 ps at slow on the chain's deck run alone.
