@@ -27,9 +27,11 @@ the pfd). The same measurement in the loop bench then gives the figures below.
 
 | Corner | fb rise | fb fall | Driver resistance, rise / fall |
 |---|---|---|---|
-| tt | TT_RISE | TT_FALL | TT_OHMS |
+| tt | 70.9 ps | 63.3 ps | 2.72 / 2.53 kohm |
 | slow | 101.9 ps | 98.7 ps | 3.90 / 3.75 kohm |
 
-The slow row is from the loop bench at 45 % duty with the stage's first version, coupled from sn
-with two inverters (`signoff sim`, schematic). The kept stage, coupled from sp with three
-inverters, gave 101.3 and 93.2 ps at slow on the chain's deck run alone.
+Both are loop bench runs at 45 % duty (`signoff sim`, schematic) on the tree of commit 2c346b4
+with only div5 changed, because on the merged tree the bench stops in its oscillator fit. The tt
+row is the kept stage, coupled from sp with three inverters. The slow row is the stage's first
+version, coupled from sn with two inverters, and the kept stage gave 101.3 and 93.2 ps at slow on
+the chain's deck run alone. fb's rise now matches ref_x4's within 1.5 ps at both corners.
