@@ -97,9 +97,11 @@ def initial_conditions(env, folder, fit, oscillator=False):
         band = [f"vband{bit} b{bit} vss {vdd if fit['band'] >> bit & 1 else 0}" for bit in range(5)]
         nodes.update(renamed(block_nodes(env, folder, "oscillator", [
             f"vsupply supply vss {vdd}", f"vcontrol vctrl vss {v0}", *band,
-            "xcoil tankp tankn supply vss coil",
-            "xblock vctrl b0 b1 b2 b3 b4 tankp tankn supply vss vco"]),
-            {"xblock": "xoscillator", "xcoil": "xcoil", "tankp": "tankp", "tankn": "tankn"}))
+            "xregulator supply vdd_vco vco_reference vss vco_regulator",
+            "xcoil tankp tankn vdd_vco vss coil",
+            "xblock vctrl b0 b1 b2 b3 b4 tankp tankn vdd_vco vco_reference vss vco"]),
+            {"xblock": "xoscillator", "xcoil": "xcoil", "xregulator": "xvco_regulator", "tankp": "tankp",
+             "tankn": "tankn", "vdd_vco": "vdd_vco", "vco_reference": "vco_reference"}))
     return nodes, vclk
 
 
