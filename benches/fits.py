@@ -31,7 +31,7 @@ xprescaler tankp tankn div2p div2n div2qp div2qn supply vss div2_cml
 ikick tankp tankn pulse(0 5m 10p 5p 5p 40p 1)
 {extra}
 * without it the first time step after some operating points of the regulator and oscillator fails
-.option rshunt=1e12
+.option rshunt=1e9
 .control
 set num_threads=1
 set wr_vecnames

@@ -43,7 +43,7 @@ cdividern tankn 0 15f
 cwirep tankp 0 10f
 cwiren tankn 0 10f
 ikick tankp tankn pulse(0 5m 10p 5p 5p 40p 1)
-.option rshunt=1e12
+.option rshunt=1e9
 """
 
 

@@ -1,23 +1,27 @@
 # Oscillator on its own rail
 
-The oscillator's core, coil centre tap, bias and band-bit drivers run from vdd_vco, which the oscillator regulator holds near 0.94 V. The regulator's reference sits at about 0.88 V and serves gates only. The tail current is a bias level across a polysilicon resistor, held there by the amplifier of the former constant-gm reference. The bias level is a tap at 0.64 of vdd_vco, which the regulator holds at a fixed multiple of its reference. The varactor channel is the reference less one minimum-length threshold and less a drop that is a fixed share of the bias level. The bank's unit capacitor is a quarter smaller than the first cut's, and each band bit at 1.2 V drives two inverters on vdd_vco, whose output drives the switch and the plate bias.
+The oscillator's core, coil centre tap, bias and band-bit drivers run from vdd_vco, which the oscillator regulator holds near 0.94 V. The regulator's reference, about 0.55 V at every corner, serves gates only. The amplifier of the former constant-gm reference holds it across an rppd resistor, and that current feeds the tail mirror. A minimum-length follower puts the varactor channel one threshold below the reference, less 47 mV across a small resistor. The bank's unit capacitor is a quarter smaller than the first cut's, and each band bit at 1.2 V drives two inverters on vdd_vco, whose output drives the switch and the plate bias.
 
-The figures below come from test decks of the schematic with the oscillator alone on a 0.94 V source through 0.5 ohm and a 0.88 V source for the reference, except where a run with the regulator is named. They are not committed.
+The figures below come from test decks of the schematic with the oscillator alone on a 0.94 V source through 0.5 ohm and a source for the reference, except where a run with the regulator is named. They are not committed.
 
 ## Tail current
 
-The constant-gm reference on a 0.94 V rail gave 3.2 mA at slow against 4.4 mA at tt, and 0.52 V of differential swing against 0.79 V in band 16 at 0.6 V of vctrl. With so small a swing the capacitance step is narrow, and the gain at the bottom of the window fell to 0.36 of its mid-window value at slow. A current set by a fixed level across rppd follows only the resistor's spread and small temperature coefficient. It gives 4.2 mA at slow, 5.0 mA at tt and 5.8 mA at fast, with 0.67, 0.88 and 1.02 V of swing.
+The constant-gm reference on a 0.94 V rail gave 3.2 mA at slow against 4.4 mA at tt, and 0.52 V of differential swing against 0.79 V in band 16 at 0.6 V of vctrl. With so small a swing the capacitance step is narrow, and the gain at the bottom of the window fell to 0.36 of its mid-window value at slow. A current set by a fixed level across rppd follows only the resistor's spread and small temperature coefficient. It gives 4.2 mA at slow, 5.0 mA at tt and 5.8 mA at fast, with about 0.66, 0.88 and 1.01 V of swing.
 
-The regulator's reference lies within 60 mV of the rail, which leaves no room for an input pair or a current source on vdd_vco, so the level is a tap of vdd_vco. The tap's first capacitor was 20 pF of gate oxide, whose leakage at 125 C pulled the level from 0.60 V to 0.48 V at slow. It is now 5 pF of cap_cmim, and the level reads 0.600 V at tt and at slow.
+The regulator's first reference lay at 0.88 V, within 60 mV of the rail, which left no room for an input pair or a current source on vdd_vco. A tap of vdd_vco stood in for it, and the tap's first capacitor, 20 pF of gate oxide, leaked enough at 125 C to pull the level from 0.60 V to 0.48 V at slow. The regulator's reference now sits at 0.55 V, so the tap is gone and the amplifier takes the reference itself.
 
 ## Varactor centring
 
-With the channel at the reference less one threshold (0.16 V at tt, 0.18 V at slow), the capacitance step lay near the top of the window, and the gain at 0.35 V fell to 0.57 of mid-window at slow. A 58 kohm resistor carrying an eighth of the reference current lowers the channel by 0.45 V less the follower's change in overdrive, to 0.13 V at tt and 0.14 V at slow. The lowest gain ratio in band 16 is then 0.76 at tt, 0.65 at slow and 0.84 at fast.
+With the channel at a 0.6 V level less one threshold (0.17 V at tt, 0.20 V at slow), the capacitance step lay near the top of the window, and the gain at 0.35 V fell to 0.55 to 0.57 of mid-window at slow. With the 0.55 V reference the channel sits at 0.15 V at slow and the lowest gain ratio in band 16 is 0.64. A 6 kohm resistor under the follower lowers the channel by 47 mV, which raises that ratio to 0.69 and balances the tuning range on either side of mid-window (35 and 43 MHz at slow in band 16). The follower tracks the varactor's threshold over temperature, and the channel moves from 0.05 V at -40 C to 0.12 V at 125 C at slow.
 
 ## Channel return at 20 MHz
 
-With 1 pF from the channel bias node to ground, the pushing deck with the regulator (fits.supply_pushing at tt, band 20, 0.6 V) read 11.9 MHz/V at 20 MHz. vdd_vco carried 0.67 mV of the 10 mV ripple and the channel bias node 0.40 mV, because the coupling capacitors pass the tank's common mode to the channel and 1 pF is 8 kohm at 20 MHz. With 10 pF of cap_cmim the channel bias node carries 0.10 mV and the same run reads 2.2 MHz/V. Moving the prescaler to a steady supply in the same deck raised the figure from 11.9 to 17.1 MHz/V, so the prescaler's own supply path on vdd partly cancels the oscillator's.
+With 1 pF from the channel bias node to ground, the pushing deck with the regulator (fits.supply_pushing at tt, band 20, 0.6 V, the regulator's first cut) read 11.9 MHz/V at 20 MHz. vdd_vco carried 0.67 mV of the 10 mV ripple and the channel bias node 0.40 mV, because the coupling capacitors pass the tank's common mode to the channel and 1 pF is 8 kohm at 20 MHz. With 10 pF of cap_cmim the channel bias node carries 0.10 mV and the same run reads 2.2 MHz/V. Moving the prescaler to a steady supply in the same deck raised the figure from 11.9 to 17.1 MHz/V, so the prescaler's own supply path on vdd partly cancels the oscillator's.
 
 ## Pushing at DC
 
-The oscillator regulator's reference moved 4.9 mV for 50 mV of vdd in an operating point at tt, and vdd_vco 5.7 mV. The core's own sensitivity to vdd_vco at DC is about -39 MHz/V, so the pushing deck read -4.4 MHz/V at DC against vdd at tt. The DC figure therefore rests on the regulator's rejection at DC.
+The regulator's first reference moved 4.9 mV for 50 mV of vdd at tt, and vdd_vco 5.7 mV. The core's sensitivity to vdd_vco at DC is about -39 MHz/V, so the vco bench at tt read -7.4 MHz/V at DC against vdd, with 1.1, 2.0 and 1.0 MHz/V at 1, 5 and 20 MHz. The regulator's second cut runs its reference from vdd_vco, and vdd_vco then moves 0.04 mV for 50 mV of vdd in an operating point at tt.
+
+## First time step of the pushing deck
+
+With the regulator in the deck, the operating point needs gmin stepping, and for some bands and netlist orders the first time step after it failed with a time step too small at the ground source. A shunt of 1e12 ohm on every node (rshunt) let the run at tt start but not the one at slow, whose operating point needed source stepping. A shunt of 1e9 ohm lets both start, and it draws about 1 nA a node.
