@@ -5,10 +5,13 @@ PLL whose LC oscillator runs at 6.25 GHz and delivers 781.25 MHz to the switch f
 156.25 MHz reference is quadrupled to 625 MHz by two cascaded XOR doublers, and digital period
 averaging (DPA) keeps the four 625 MHz periods equal in the background by steering the four coded
 edges of the first doubler. The IP runs from one 1.2 V supply, shared with switching logic, over
--40 to 125 C. Every CMOS stage that sets a clock edge runs from a regulated rail, `vdd_clk`.
+-40 to 125 C. Every CMOS stage that sets a clock edge runs from a regulated rail, `vdd_clk`, and
+the oscillator runs from a rail of its own, `vdd_vco`, whose reference follows neither vdd nor
+temperature.
 
 ```
  vdd --> clock_regulator --> vdd_clk (reference path, detector, pfd, fb and output CMOS stages)
+ vdd --> vco_regulator ----> vdd_vco (oscillator core, coil centre tap, oscillator bias and band-bit drivers)
 
  ref --> ref_buffer --> doubler_calibrated --> doubler_fixed --> ref_x4 --+--> pfd --> charge_pump --> loop_filter --> vco + coil
  156.25 MHz  |          (dtc A, dtc B, xor)     (dtc, xor)       625 MHz  |    ^                                          | 6.25 GHz
@@ -273,14 +276,19 @@ exact. Every fitted figure is a parameter of `pll_model`, with a typical default
 | period_detector | the same sweep | offset, step, reading errors |
 | pfd, charge_pump | operating points of the pump at 0.35, 0.6 and 0.85 V, pfd and pump transients at 0 and 20 ps of input offset, ripple runs | gain, mismatch, leakage, reset pulse, skew, supply sensitivity |
 | loop_filter | two small-signal runs of the drawn filter | R1, C1, C2, R3, C3 |
-| vco | oscillator runs in the bands of a binary search, at three tuning voltages and at two supplies | band table, Kvco and its curvature, pushing |
+| vco, vco_regulator | oscillator runs with the oscillator's regulator in the bands of a binary search, at three tuning voltages, at two supplies, and with 10 mV of ripple on vdd at 1, 5 and 20 MHz less a quiet run | band table, Kvco and its curvature, pushing at DC and at each ripple frequency with its phase |
 | clock_regulator | ripple runs at 1, 5 and 20 MHz at the trough | rejection |
 | reference, feedback and output paths | the noise budget's edge transients with vdd_clk at its level and 10 mV higher, the div5 bench's output runs 10 mV either side | signed ps/mV on vdd_clk |
 
 `python3 benches/characterise.py model` (bench model) makes these fits and then runs the model for
 the spurs at 156.25, 312.5 and 625 MHz on the oscillator's phase, the supply-induced jitter at
-clk_out for 10 mV at 1, 2, 5, 10 and 20 MHz against the same run without ripple, and the cold
-start of the logic's top around the model. The supply fits and the supply-induced jitter are made
+clk_out for 10 mV of ripple, and the cold start of the logic's top around the model. The model
+takes the oscillator's pushing at the ripple frequency, interpolated between the fitted points.
+supply_jitter_pp_ps is the largest peak-to-peak amplitude of a line and a sine at the ripple
+frequency fitted to clk_out's time error against the same run without ripple, on a grid of
+0.25 MHz from 1 to 3 MHz and at 4, 5, 7, 10, 15 and 20 MHz, because the worst lies near the loop's
+peaking and a straight line over the record overstates it. At the worst frequency each supply path
+is also run alone, and its share printed. The supply fits and the supply-induced jitter are made
 at slow alone, where the row is judged, and jitter_fs, from the noise budget with the fitted loop,
 at typical alone. Where the dpa RTL does not converge on the fitted quadrupler, the spur rows are not computed
 and the supply rows run on the register defaults' edges. The loop bench runs the model fitted in the same command on the settling run's
