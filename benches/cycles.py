@@ -86,7 +86,9 @@ def deck(env, fit, codes, vtune, delay, stop, nodes, release=None, guesses=None,
         "ikick xdut.tankp xdut.tankn pulse(0 5m 10p 5p 5p 40p 1)",
         start.ic_lines(held, supply=vdd),
         nodeset_lines(guesses or {}, held),
-        ".option rshunt=1e12",
+        # at 1e12 the time step collapsed on the first reference edge with the oscillator's
+        # regulator in the deck, as in the oscillator decks of the fits
+        ".option rshunt=1e9",
         ".control",
         "set num_threads=1",
         "set wr_vecnames",
