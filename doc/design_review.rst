@@ -335,3 +335,116 @@ on it.
        lowers pushing and leaves the drift untouched.
      - An amplitude loop with a reference that follows neither vdd nor temperature.
      - ``vco`` bench, as for DR26.
+
+Review of the calibrated loop
+-----------------------------
+
+The loop that locks at typical was read from its netlists, benches, notes and results, with short
+runs where reading could not decide. DR31's amplitude loop was tried three times and did not start
+at fast, so DR32 replaces it. DR40 to DR44 came from a second reader of the revised plan. Items
+marked as open belong to the constant-slope dtc and its code latches, which are not built yet, and
+stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR32
+     - high
+     - With the oscillator's centre tap on vdd, the tank's common mode reaches the varactor's
+       channel through its coupling capacitors, so 10 mV of ripple pushed 32 to 200 MHz/V from 1
+       to 20 MHz and the model's supply jitter at slow was 8.6 ps.
+     - The core, the centre tap, the bias and the band-bit drivers run from ``vdd_vco`` of
+       ``vco_regulator``, whose reference follows neither vdd nor temperature. The varactor's
+       channel sits one NMOS threshold below that reference, and the bank unit is smaller.
+     - ``vco`` bench at every corner with the regulator in the deck: pushing against vdd at DC and
+       at 1, 5 and 20 MHz, drift, drift margin and the Kvco ratio. ``model`` bench supply jitter
+       at slow.
+   * - DR33
+     - high
+     - The pump steered its idle current into the replica node, which nothing held, so the node
+       swung each cycle and the break-before-make gap threw ``source_up`` by 250 mV. The loop
+       bench's fb came from a shaped source while ``ref_x4`` came from a transistor XOR.
+     - The idle current flows into its own node, held at vtune by a follower buffer with 2 pF.
+       The replica branch carries DC only. The pfd's output drivers make before they break. fb
+       reaches the pfd with the edge rate and source resistance of the div5 retimer, measured at
+       the corner.
+     - ``loop`` bench at every corner: ``idle_offset_mv``, the mean PFD error over the last 64
+       cycles and lock. ``pfd_cp`` bench: ``idle_steering_offset_mv``. Note Loop settling run:
+       the held error split between pump charge and input-path skew.
+   * - DR34
+     - high
+     - The dtc is variable-slope, so its step falls from 0.84 to 0.76 ps over the range and the
+       period monitor misreads by 9 to 17 ps before DPA.
+     - Open. The code is to set the ramp's starting voltage with the whole bank on the ramp.
+     - Open, listed as ``period_monitor`` in ``signoff/pending``.
+   * - DR35
+     - high
+     - The detector bench fits the detector step to the bench's own true periods.
+     - Open. The step is to come from the detector dtc's own delays at that corner.
+     - Open, listed in ``signoff/pending``.
+   * - DR36
+     - high
+     - The detector's arm and select lines race a ``ref_x4`` edge at 55 % duty.
+     - Open. The select lines are to change on the falling edge of ``clk_logic``, with the arm
+       gated by ``ref_x4``.
+     - Open, listed in ``signoff/pending``.
+   * - DR37
+     - high
+     - No transistor latch stands between the logic and the dtc banks, so code updates are not
+       shown glitch-free.
+     - Open. A transistor latch on each code line, transparent only while its ramp is idle.
+     - Open, listed in ``signoff/pending``.
+   * - DR38
+     - medium
+     - The model took the DC pushing at every ripple frequency, the vco bench's ripple fit held
+       the oscillator's start-up, and the model read supply jitter by removing a straight line,
+       with its grid missing the worst frequency near 1.5 MHz.
+     - Pushing is each ripple run less a quiet run, taken by the model at each frequency with its
+       phase. Supply jitter is read by fitting a line and a sine at the ripple frequency on a
+       grid of 0.25 MHz from 1 to 3 MHz and 4, 5, 7, 10, 15 and 20 MHz.
+     - Tests of both readings with a known sine on a ramp. ``model`` bench at slow.
+   * - DR39
+     - medium
+     - The quadrupler bench corrects with a zero table of detector reading errors.
+     - Open. The bench is to read the periods with the transistor detector.
+     - Open, listed as ``quadrupler_reading_error`` in ``signoff/pending``.
+   * - DR40
+     - high
+     - A constant-slope bank crosses at the slow end's slope at every code, which adds about
+       0.6 ns at code 0 through a loaded threshold inverter.
+     - Open, with DR34. The threshold inverter is to drive one small inverter, with the delay at
+       code 0 at most 0.75 ns at slow and the mean code set as r times the mean reading plus K.
+     - Open, listed in ``signoff/pending``.
+   * - DR41
+     - high
+     - A starting level switched onto the cells at the edge sags with the code.
+     - Open, with DR34. The level is to be charged onto the cells while the ramp is idle.
+     - Open, listed in ``signoff/pending``.
+   * - DR42
+     - high
+     - Level switches and code latches on every cell would take the whole deck past 1,000
+       MOSFETs.
+     - Open, with DR34. doubler_fixed is to take a short bank and the detector's return edge a
+       fixed capacitor.
+     - ``cycles`` bench prints the MOSFET count (``deck_size`` row).
+   * - DR43
+     - high
+     - One clock regulator on the core needs its 1 nF and 2 ohm zero to be stable, and at 1.0 V
+       out the pass device keeps only 0.13 V at the trough at slow.
+     - ``vdd_vco`` sits at 0.93 to 0.95 V with about 2 nF of gate-oxide decoupling behind a
+       1.2 ohm zero, and the core is shown at 0.90 V.
+     - ``regulator`` bench at every corner for ``vco_regulator``: level, rejection at DC and at
+       1, 5 and 20 MHz at slow, start-up and the oscillator's current step.
+   * - DR44
+     - medium
+     - The pump's idle node moves 0.1 mV per ps of up and down difference, up to 160 mV a cycle
+       in acquisition, beyond a buffer with 3 uA tails.
+     - Two follower amplifiers with 250 and 125 uA tails and a slow trim hold the node.
+     - ``loop`` bench ``idle_offset_mv`` at every corner. The buffer's drive with the node 150 mV
+       off is under 250 uA at some corners, listed as ``pump_idle_drive``.

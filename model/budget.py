@@ -222,8 +222,9 @@ vsupply supply_pin vss {env['vdd']}
 rgrid supply_pin supply 0.2
 vcontrol vctrl vss {vctrl}
 {fits.band_lines(band, env['vdd'])}
-xoscillator vctrl b0 b1 b2 b3 b4 tankp tankn supply vss vco
-xcoil tankp tankn supply vss coil
+xvco_regulator supply vdd_vco vco_reference vss vco_regulator
+xoscillator vctrl b0 b1 b2 b3 b4 tankp tankn vdd_vco vco_reference vss vco
+xcoil tankp tankn vdd_vco vss coil
 xprescaler tankp tankn div2p div2n div2qp div2qn supply vss div2_cml"""
 
 
