@@ -2,7 +2,7 @@
 
 The oscillator's core, coil centre tap, bias and band-bit drivers run from vdd_vco, which the oscillator regulator holds near 0.94 V. The regulator's reference, about 0.55 V at every corner, serves gates only. The amplifier of the former constant-gm reference holds it across an rppd resistor, and that current feeds the tail mirror. A minimum-length follower puts the varactor channel one threshold below the reference, less 47 mV across a small resistor. The bank's unit capacitor is a quarter smaller than the first cut's, and each band bit at 1.2 V drives two inverters on vdd_vco, whose output drives the switch and the plate bias.
 
-The figures below come from test decks of the schematic with the oscillator alone on a 0.94 V source through 0.5 ohm and a source for the reference, except where a run with the regulator is named. They are not committed.
+The vco bench on this design (signoff sim, schematic, with the regulator in the deck) printed the figures in the table at the end. The figures in the sections before it come from test decks of the schematic with the oscillator alone on a 0.94 V source through 0.5 ohm and a source for the reference, except where a run with the regulator is named. They are not committed.
 
 ## Tail current
 
@@ -24,4 +24,21 @@ The regulator's first reference moved 4.9 mV for 50 mV of vdd at tt, and vdd_vco
 
 ## First time step of the pushing deck
 
-With the regulator in the deck, the operating point needs gmin stepping, and for some bands and netlist orders the first time step after it failed with a time step too small at the ground source. A shunt of 1e12 ohm on every node (rshunt) let the run at tt start but not the one at slow, whose operating point needed source stepping. A shunt of 1e9 ohm lets both start, and it draws about 1 nA a node.
+With the regulator in the deck, the operating point needs gmin stepping, and for some bands and netlist orders the first time step after it failed with a time step too small at the ground source. A shunt of 1e12 ohm on every node (rshunt) let the run at tt start but not the one at slow, whose operating point needed source stepping. A shunt of 1e9 ohm lets both start, and it draws about 1 nA a node. At fast the quiet pushing run still failed in the same way after source stepping, so the operating point of the deck with the regulator needs a start that does not rest on stepping, and the fast corner has no pushing figure yet.
+
+## Bench figures
+
+| Figure | slow | fast |
+|---|---|---|
+| lowest and highest band frequency | 5.633 and 6.427 GHz | 6.076 and 6.806 GHz |
+| smallest overlap of adjacent bands | 39.2 MHz | 31.6 MHz |
+| Kvco at mid-window, lowest and highest share of it | -174 MHz/V, 0.68, 1.06 | -139 MHz/V, 0.83, 1.06 |
+| band step, fine range | 25.0 MHz, 79.7 MHz | 20.4 MHz, 66.8 MHz |
+| pushing at DC, 1, 5 and 20 MHz | 4.23, 3.22, 3.55, 4.68 MHz/V | not run |
+| phase of the frequency against vdd at DC, 1, 5 and 20 MHz | 180, 178, 161, 122 degrees | not run |
+| drift from -40 to 125 C, drift margin | 10.9 MHz, 12.1 MHz | 1.3 MHz, 20.0 MHz |
+| power from vdd with the regulator, vdd_vco, differential peak | 4.96 mW, 0.940 V, 0.77 V | 7.76 mW, 0.932 V, 0.97 V |
+| differential peak on a 0.90 V rail | 0.75 V | not run |
+| CPU time | 20.3 min | |
+
+Both runs are of commit 1367545. The slow column is the bench's print. The fast run stopped in its first ripple run, and its column was computed with the bench's own functions from the band, curve, cold and hot waveforms that the run had written.
