@@ -24,21 +24,21 @@ The regulator's first reference moved 4.9 mV for 50 mV of vdd at tt, and vdd_vco
 
 ## First time step of the pushing deck
 
-With the regulator in the deck, the operating point needs gmin stepping, and for some bands and netlist orders the first time step after it failed with a time step too small at the ground source. A shunt of 1e12 ohm on every node (rshunt) let the run at tt start but not the one at slow, whose operating point needed source stepping. A shunt of 1e9 ohm lets both start, and it draws about 1 nA a node. At fast the quiet pushing run still failed in the same way after source stepping, so the operating point of the deck with the regulator needs a start that does not rest on stepping, and the fast corner has no pushing figure yet.
+With the regulator in the deck, the operating point needs gmin stepping, and for some bands and netlist orders the first time step after it failed with a time step too small at the ground source. A shunt of 1e12 ohm on every node (rshunt) let the run at tt start but not the one at slow, whose operating point needed source stepping. A shunt of 1e9 ohm lets both start, and it draws about 1 nA a node. At fast the quiet pushing run still failed in the same way after source stepping, so the operating point of the deck with the regulator needs a start that does not rest on stepping, and the fast corner has no pushing figure yet. Tying the decks' vss to ground without the 0 V source let the same deck of fits.divider_delay at slow run, which failed as the fast quiet run did, but the change is not in the benches and the fast run was not repeated.
 
 ## Bench figures
 
-| Figure | slow | fast |
-|---|---|---|
-| lowest and highest band frequency | 5.633 and 6.427 GHz | 6.076 and 6.806 GHz |
-| smallest overlap of adjacent bands | 39.2 MHz | 31.6 MHz |
-| Kvco at mid-window, lowest and highest share of it | -174 MHz/V, 0.68, 1.06 | -139 MHz/V, 0.83, 1.06 |
-| band step, fine range | 25.0 MHz, 79.7 MHz | 20.4 MHz, 66.8 MHz |
-| pushing at DC, 1, 5 and 20 MHz | 4.23, 3.22, 3.55, 4.68 MHz/V | not run |
-| phase of the frequency against vdd at DC, 1, 5 and 20 MHz | 180, 178, 161, 122 degrees | not run |
-| drift from -40 to 125 C, drift margin | 10.9 MHz, 12.1 MHz | 1.3 MHz, 20.0 MHz |
-| power from vdd with the regulator, vdd_vco, differential peak | 4.96 mW, 0.940 V, 0.77 V | 7.76 mW, 0.932 V, 0.97 V |
-| differential peak on a 0.90 V rail | 0.75 V | not run |
-| CPU time | 20.3 min | |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| lowest and highest band frequency | 5.858 and 6.620 GHz | 5.633 and 6.427 GHz | 6.076 and 6.806 GHz |
+| smallest overlap of adjacent bands | 34.2 MHz | 39.2 MHz | 31.6 MHz |
+| Kvco at mid-window, lowest and highest share of it | -151 MHz/V, 0.77, 1.08 | -174 MHz/V, 0.68, 1.06 | -139 MHz/V, 0.83, 1.06 |
+| band step, fine range | 23.2 MHz, 71.8 MHz | 25.0 MHz, 79.7 MHz | 20.4 MHz, 66.8 MHz |
+| pushing at DC, 1, 5 and 20 MHz | 0.38, 0.68, 0.62, 1.59 MHz/V | 4.23, 3.22, 3.55, 4.68 MHz/V | not run |
+| phase of the frequency against vdd at DC, 1, 5 and 20 MHz | 0, 20, 51, 88 degrees | 180, 178, 161, 122 degrees | not run |
+| drift from -40 to 125 C, drift margin | 4.1 MHz, 16.7 MHz | 10.9 MHz, 12.1 MHz | 1.3 MHz, 20.0 MHz |
+| power from vdd with the regulator, vdd_vco, differential peak | 6.24 mW, 0.937 V, 0.88 V | 4.96 mW, 0.940 V, 0.77 V | 7.76 mW, 0.932 V, 0.97 V |
+| differential peak on a 0.90 V rail | 0.86 V | 0.75 V | not run |
+| CPU time | 17.0 min | 20.3 min | |
 
-Both runs are of commit 1367545. The slow column is the bench's print. The fast run stopped in its first ripple run, and its column was computed with the bench's own functions from the band, curve, cold and hot waveforms that the run had written.
+All three runs are of commit 1367545. The tt and slow columns are the bench's print. The fast run stopped in its first ripple run, and its column was computed with the bench's own functions from the band, curve, cold and hot waveforms that the run had written.
