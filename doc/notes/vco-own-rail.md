@@ -41,4 +41,4 @@ With the regulator in the deck, the operating point needs gmin stepping, and for
 | differential peak on a 0.90 V rail | 0.86 V | 0.75 V | not run |
 | CPU time | 17.0 min | 20.3 min | |
 
-All three runs are of commit 1367545. The tt and slow columns are the bench's print. The fast run stopped in its first ripple run, and its column was computed with the bench's own functions from the band, curve, cold and hot waveforms that the run had written.
+All three runs are of commit 1367545. The tt and slow columns are the bench's print. The fast run stopped at the first time step of its quiet pushing run, and its column was computed with the bench's own functions from the band, curve, cold and hot waveforms that the run had written.
