@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -39,7 +40,16 @@ set wr_singlescale
 tran 3.2p {stop:.3e} 0 3.2p
 wrdata waves.txt {probes}
 .endc"""
-    return spice.deck(env, "oscillator with its prescaler load", body)
+    return spice.deck(env, "oscillator with its prescaler load", grounded(body))
+
+
+def grounded(body):
+    """The deck with vss as ngspice's ground itself.
+
+    With vss on a 0 V source, the first time step after source stepping failed at fast on that
+    source's branch once the oscillator's regulator was in the deck; the same deck with vss
+    grounded ran."""
+    return re.sub(r"\bvss\b", "0", body.replace("vss vss 0 0\n", ""))
 
 
 def tank_crossings(waves, start):
