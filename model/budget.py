@@ -251,7 +251,7 @@ set wr_singlescale
 tran {ISF_STEP:.3e} {stop:.4e} 0 {ISF_STEP:.3e}
 wrdata waves.txt v(tankp) v(tankn)
 .endc"""
-    spice.run(spice.deck(env, "oscillator impulse sensitivity", body), folder, "isf")
+    spice.run(spice.deck(env, "oscillator impulse sensitivity", fits.grounded(body)), folder, "isf")
     waves = measure.load(Path(folder) / "waves.txt")
     t = waves["time"]
     difference = waves["v(tankp)"] - waves["v(tankn)"]
@@ -521,7 +521,7 @@ set wr_singlescale
 tran 2p {stop:.4e} 0 2p
 wrdata dividers.txt v(tankp) v(tankn) v(div2p) v(div2n) v(div4p) v(div4n) v(div8p) v(div8n) v(xdivider.o2) v(xdriver.o1) v(fb) v(clk_out)
 .endc"""
-    spice.run(spice.deck(env, "divider edges", body), folder, "dividers")
+    spice.run(spice.deck(env, "divider edges", fits.grounded(body)), folder, "dividers")
     return measure.load(Path(folder) / "dividers.txt")
 
 
