@@ -137,27 +137,3 @@ def ripple_span(frequency):
     settling, and it halves the longest pair of runs."""
     return 0.25 if frequency < 2e6 else 0.5
 
-
-def divider_delay(env, folder, band, vctrl):
-    """Delay from a rising tank zero crossing to the next rising fb edge, with its edge time."""
-    vclk = 0.87 * env["vdd"]
-    extra = f"""xregulator supply vdd_clk vss clock_regulator
-xdivider div2p div2n fb supply vdd_clk vss div5
-cfb fb vss 10f"""
-    run_folder = folder / "divider"
-    stop = SETTLE + 12e-9
-    spice.run(oscillator_deck(env, band, vctrl, stop, extra, "v(tankp) v(tankn) v(fb) v(vdd_clk)"),
-              run_folder, "divider")
-    waves = measure.load(run_folder / "waves.txt")
-    tank = tank_crossings(waves, SETTLE)
-    level = float(np.mean(waves["v(vdd_clk)"])) / 2
-    feedback = measure.crossings(waves["time"], waves["v(fb)"], level, "rise")
-    feedback = feedback[feedback > SETTLE + 2e-9]
-    if feedback.size < 3:
-        raise MeasurementError("the divider gave fewer than three fb edges")
-    period = np.mean(np.diff(tank))
-    ratio = np.mean(np.diff(feedback)) / period
-    if abs(ratio - 10) > 0.05:
-        raise MeasurementError(f"fb runs at 1/{ratio:.2f} of the oscillator")
-    delay = feedback[0] - tank[tank < feedback[0]][-1]
-    return float(delay), float(period)

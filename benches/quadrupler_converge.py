@@ -390,17 +390,3 @@ def transistor_passes(env, duty, codes, steps, error, folder, passes, edges):
     return {"first": first, "periods": periods, "codes": list(codes), "steps": local,
             "remaining": remaining}
 
-
-def converged_codes(env, duty, passes=2, folder=None):
-    """Converged codes (A rise, B rise, A fall, B fall) at a corner and duty: code sweep,
-    DPA RTL on the fitted model, then up to passes transistor corrections."""
-    folder = Path(folder or env["dir"]) / f"converge_{duty:.2f}"
-    error = np.array(READING_ERROR.get(env["corner"], (0.0,) * 4))
-    sweep = Run(env, duty, sweep_schedule(DEFAULT_CODES), folder, "sweep")
-    fitted = fit(sweep, sweep_cycles())
-    rtl = rtl_converge(fitted, duty, DEFAULT_CODES, folder / "rtl", error)
-    if rtl["converge_us"] < 0 or rtl["range_exhausted"]:
-        raise MeasurementError("the dpa did not converge on the fitted model")
-    codes = [int(round(c)) for c in rtl["codes"]]
-    steps = np.array([fitted[name]["step"] for name in EDGES])
-    return transistor_passes(env, duty, codes, steps, error, folder, passes, [])["codes"]
