@@ -23,3 +23,13 @@ the pump bench drives both inputs with like 40 ps edges. The pump's own part shr
 idle node, but the fb path took its place. The fix lies in div5's last inverter, which drives fb
 through about 5.9 kohm at slow, or in the pfd's input buffers, whose delay follows the input slew.
 Neither is changed here.
+
+A fifth attempt drove fb through three inverters after div5's resistor-loaded stage, the last
+of 2.2 and 1.2 um, which brought fb's rise to 70.9 ps at typical and 101.3 ps at slow against
+ref_x4's 72.4 and 101.4 ps, with divider_speed still met at 3.656 GHz at slow. On a tree that
+held only that change beside the settling run of attempt 4, a first version of the stage (coupled
+from the other retimer output) gave 15.7 ps at slow and 45 % duty, with the zero-charge offset
+down from 56 to 13.7 ps and step_mismatch_pct at 19.2. That first version made the counter
+divide by 6 from 3.53 GHz at slow in the div5 bench, so the stage was coupled from sp again. The
+loop bench was not run to its end with the kept stage, nor at 55 % duty or at fast, so the stage
+is not in the product yet and the lock row at slow stays open.
