@@ -496,7 +496,7 @@ xoutput8 div4p div4n div8p div8n div8qp div8qn supply vss div2_cml
 venable enable vss {vclk:.5f}
 xdriver div8p div8n enable clk_out vdd_clk vss output_buffer
 cfabric clk_out vss {OUTPUT_LOAD:.3e}
-.option rshunt=1e12"""
+.option rshunt=1e9"""
 
 
 # edge nodes of the dividers at their self-biased operating point: noise output, transient
