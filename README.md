@@ -29,62 +29,79 @@ for each device size beside it. The DPA is synthesisable SystemVerilog in `rtl/`
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and was printed by the named
-bench in one whole `signoff run`, made by `.ci/run` in a clean clone of commit 7a836c4 with an
-empty HOME. Random jitter is an estimate, given under Jitter estimate below. Limits are the
-specification's, except the rows marked as the project's own, which come from the block budgets
-and the design review.
+bench in one whole `signoff run`, made by `.ci/run` in a clean clone of commit 75b571f with an
+empty HOME, except the model bench's figures at slow. In that run the model bench stopped at slow
+on an unsolved operating point of its divider deck, which the 1e9 ohm shunt of commit 7055461
+mended, and its slow figures come from `signoff sim` runs of that commit at slow and both duties.
+Random jitter is an estimate, given under Jitter estimate below. Limits are the specification's,
+except the rows marked as the project's own, which come from the block budgets and the design
+review.
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| lowest band frequency over vctrl 0.35 to 0.85 V | 5.764 GHz | 5.532 GHz | 5.973 GHz | at most 6.10 GHz | vco |
-| highest band frequency | 6.837 GHz | 6.646 GHz | 6.981 GHz | at least 6.40 GHz | vco |
-| smallest overlap of adjacent bands | 24.7 MHz | 28.9 MHz | 13.3 MHz | at least 1 MHz | vco |
-| Kvco at mid-window, band nearest 6.25 GHz | -175 MHz/V | -210 MHz/V | -123 MHz/V |  | vco |
-| smallest Kvco over the window, share of nominal (own row) | 0.51 | 0.37 | 0.80 | at least 0.6 | vco |
-| pushing at DC / with 10 mV at 1, 5, 20 MHz (own row: the worst) | 0.4 / 32.3 / 41.6 / 48.4 MHz/V | 26.2 / 24.9 / 23.9 / 83.1 MHz/V | 23.0 / 201.5 / 152.8 / 44.3 MHz/V | at most 5 MHz/V | vco |
-| drift from -40 to 125 C at fixed band and vctrl (own row) | 16.9 MHz | 32.7 MHz | 2.3 MHz | at most 25 MHz | vco |
-| drift margin (own row) | 0.3 MHz | -18.6 MHz | 13.0 MHz | at least 0 | vco |
-| oscillator power | 5.65 mW | 4.01 mW | 8.37 mW |  | vco |
-| static phase error at the PFD, no trim | 4.2 ps | 0.0 ps | 1.0 ps | at most 20 ps | pfd_cp |
-| PFD reset pulse (own row) | 205 ps | 214 ps | 183 ps | 150 to 250 ps | pfd_cp |
+| lowest band frequency over vctrl 0.35 to 0.85 V | 5.858 GHz | 5.633 GHz | 6.076 GHz | at most 6.10 GHz | vco |
+| highest band frequency | 6.620 GHz | 6.427 GHz | 6.806 GHz | at least 6.40 GHz | vco |
+| smallest overlap of adjacent bands | 34.2 MHz | 39.2 MHz | 31.6 MHz | at least 1 MHz | vco |
+| Kvco at the lock point, band nearest 6.25 GHz | -163 MHz/V | -174 MHz/V | -135 MHz/V |  | model |
+| smallest and largest Kvco over the window, share of nominal (own rows) | 0.77 / 1.08 | 0.68 / 1.06 | 0.83 / 1.06 | 0.6 to 1.6 | vco |
+| pushing against vdd through vdd_vco, worst of DC and 10 mV at 1, 5 and 20 MHz (own row) | 1.19 MHz/V | 4.76 MHz/V | 2.55 MHz/V | at most 5 MHz/V | vco |
+| drift from -40 to 125 C at fixed band and vctrl (own row) | 4.1 MHz | 10.9 MHz | 1.3 MHz | at most 25 MHz | vco |
+| drift margin (own row) | 16.7 MHz | 12.1 MHz | 20.0 MHz | at least 0 | vco |
+| vdd_vco over the oscillator's 3 to 7 mA (own rows) | 936.6 to 942.4 mV | 937.1 to 946.9 mV | 932.6 to 936.3 mV | 930 to 950 mV | regulator |
+| vco_regulator rejection, worst of DC, 1, 5 and 20 MHz at the trough (own row) | 32.4 dB | 28.8 dB | 35.6 dB | at least 26 dB at slow | regulator |
+| vco_regulator start-up after a 10 us supply ramp (own row) | 3.87 us | 11.71 us | 1.11 us | at most 20 us | regulator |
+| vco_regulator step of 3 to 7 mA: droop, overshoot, settling to 2 mV (own rows) | 17.6 mV, 4.5 %, 21 ns | 22.7 mV, 5.7 %, 35 ns | 14.5 mV, 2.6 %, 12 ns | 30 mV, 20 %, 500 ns | regulator |
+| clock_regulator rejection, worst of 1, 5 and 20 MHz at the trough (own row) | 34.4 dB | 29.0 dB | 36.3 dB | at least 26 dB at slow | regulator |
+| clock_regulator output noise at 1 MHz (own row) | 12.1 nV/rtHz | 13.8 nV/rtHz | 11.2 nV/rtHz | at most 50 | regulator |
+| static phase error at the PFD, no trim | 6.1 ps | 8.8 ps | 8.4 ps | at most 20 ps | pfd_cp |
+| PFD reset pulse (own row) | 218 ps | 175 ps | 215 ps | 150 to 250 ps | pfd_cp |
 | pump up and down mismatch over vtune 0.35 to 0.85 V (own row) | 0.41 % | 0.65 % | 0.68 % | at most 1 % | pfd_cp |
-| missing-edge guard, time to tristate (own row) | 1.79 ns | 2.10 ns | 1.45 ns | 1.26 to 2.4 ns | pfd_cp |
-| regulator rejection, worst of 1, 5 and 20 MHz at the trough (own row) | 34.4 dB | 29.0 dB | 36.3 dB | at least 26 dB at slow | regulator |
-| regulator output noise at 1 MHz (own row) | 12.1 nV/rtHz | 13.8 nV/rtHz | 11.2 nV/rtHz | at most 50 | regulator |
+| missing-edge guard, time to tristate (own row) | 1.84 ns | 2.15 ns | 1.49 ns | 1.26 to 2.4 ns | pfd_cp |
+| pump idle node from vtune at the steering edges, pump bench | 1.49 mV | 2.36 mV | 0.86 mV |  | pfd_cp |
 | DTC step (own row) | 0.78 ps | 0.96 ps | 0.62 ps | at most 1.0 ps | dtc |
 | DTC full scale (own row) | 3.24 ns | 3.99 ns | 2.57 ns | at least 2.5 ns | dtc |
 | DTC largest local step error (own row) | 0.27 LSB | 0.39 LSB | 0.31 LSB | at most 0.5 LSB | dtc |
-| highest div5 input frequency, worst of -40 and 125 C (own row) | 4.28 GHz | 3.66 GHz | 4.50 GHz | at least 3.59 GHz | div5 |
+| highest div5 input frequency, worst of -40 and 125 C (own row) | 4.28 GHz | 3.66 GHz | 4.50 GHz | at least 3.594 GHz | div5 |
 | quadrupler period spread before DPA, 45 % / 55 % duty | 1324 / 1276 ps | 818 / 757 ps | 1767 / 1731 ps | reported | quadrupler |
 | quadrupler period spread after DPA, 45 % / 55 % duty | 0.91 / 1.16 ps | 0.60 / 1.18 ps | 0.52 / 0.80 ps | at most 4 ps | quadrupler |
 | the same, worst of five mismatch samples, 45 % / 55 % duty | 1.30 / 1.31 ps |  |  | at most 4 ps | quadrupler |
 | ref_x4 rising edges per reference period from the defaults | 4 / 4 | 4 / 4 | 4 / 4 | 4 | quadrupler |
 | period monitor reading error, worst before and after DPA, 45 % / 55 % duty | 9.04 / 17.13 ps | 2.39 / 3.82 ps | 11.59 / 10.71 ps | at most 3 ps | detector |
-| the same after DPA alone, 45 % / 55 % duty | 0.26 / 1.70 ps | 1.07 / 0.74 ps | 0.57 / 0.28 ps |  | detector |
-| settling run: largest PFD error over the last 64 cycles, 45 % / 55 % duty | 25.1 / 24.7 ps | 41.3 / 40.6 ps | 13.1 / 12.4 ps | at most 30 ps | loop |
-| settling run: mean frequency error over the same cycles, 45 % / 55 % duty | 29.6 / 30.9 ppm | 33.7 / 31.4 ppm | 68.0 / 67.9 ppm | at most 100 ppm | loop |
-| model against settling run after the step, 45 % / 55 % duty | 27.2 / 27.2 % | 32.8 / 32.5 % | 10.3 / 11.0 % | at most 20 % | loop |
+| settling run: largest PFD error over the last 64 cycles, 45 % / 55 % duty | 15.2 / 15.5 ps | 57.9 / 57.8 ps | 7.2 / 6.6 ps | at most 30 ps | loop |
+| settling run: mean PFD error over the same cycles, 45 % / 55 % duty | -11.8 / -11.7 ps | -54.3 / -54.3 ps | 1.9 / 1.9 ps |  | loop |
+| settling run: mean frequency error over the same cycles, 45 % / 55 % duty | 42.0 / 40.8 ppm | 31.5 / 29.9 ppm | 61.1 / 62.0 ppm | at most 100 ppm | loop |
+| settling run: pump idle node from vtune 100 ps before the ref_x4 edges, 45 % / 55 % duty (own row) | 1.28 / 1.30 mV | 0.71 / 0.73 mV | 0.30 / 0.28 mV | at most 3 mV | loop |
+| model against settling run after the step, 45 % / 55 % duty | 12.7 / 11.5 % | 20.6 / 20.1 % | 9.6 / 8.9 % | at most 20 % | loop |
 | whole transistor deck, ten cycles: count error, 45 % / 55 % duty | 0 / 0 | 0 / 0 | 0 / 0 | 0 | cycles |
-| whole transistor deck, ten cycles: correction ratio, 45 % / 55 % duty | 1.75 / 1.74 | 14.50 / 15.75 | 1.94 / 2.08 | at least 0.5 | cycles |
-| whole transistor deck: supply power in lock, 45 % / 55 % duty | 19.8 / 19.8 mW | 13.6 / 13.6 mW | 27.1 / 27.1 mW | at most 40 mW at tt | cycles |
-| MOSFETs of the whole transistor deck | 684 |  |  | at most 1,000 | cycles |
-| spur at 156.25 MHz after DPA, on the oscillator's phase, 45 % / 55 % duty | -115 / -111 dBc | -101 / -107 dBc | -117 / -111 dBc | at most -42 dBc | model |
-| spur at 312.5 MHz, 45 % / 55 % duty | -143 / -133 dBc | -129 / -129 dBc | -130 / -143 dBc | at most -42 dBc | model |
-| spur at 625 MHz, 45 % / 55 % duty | -170 / -171 dBc | -158 / -155 dBc | -148 / -150 dBc | at most -42 dBc | model |
-| supply-induced jitter, 10 mV at the worst of 1 to 20 MHz, 45 % / 55 % duty |  | 8.58 / 8.58 ps |  | at most 6 ps at slow | model |
-| random jitter, 10 kHz to 100 MHz at clk_out, estimated | 274 fs |  |  | at most 1.5 ps (stretch 1.2) | model |
-| cold start, reset to locked, in the model with the logic | 29.3 / 29.3 us | 29.3 / 29.3 us | 29.3 / 29.3 us | stretch, at most 20 us | model |
+| whole transistor deck, ten cycles: correction ratio, 45 % / 55 % duty | 1.61 / 1.63 | -28.2 / -26.0 | 0.98 / 1.04 | at least 0.5 | cycles |
+| whole transistor deck: supply power in lock, 45 % / 55 % duty | 21.3 / 21.3 mW | 16.2 / 16.2 mW | 27.0 / 27.0 mW | at most 40 mW at tt | cycles |
+| MOSFETs of the whole transistor deck | 772 |  |  | at most 1,000 | cycles |
+| spur at 156.25 MHz after DPA, on the oscillator's phase, 45 % / 55 % duty | -116 / -112 dBc | -101 / -107 dBc | -116 / -110 dBc | at most -42 dBc | model |
+| spur at 312.5 MHz, 45 % / 55 % duty | -144 / -134 dBc | -129 / -129 dBc | -129 / -142 dBc | at most -42 dBc | model |
+| spur at 625 MHz, 45 % / 55 % duty | -164 / -163 dBc | -166 / -160 dBc | -146 / -146 dBc | at most -42 dBc | model |
+| supply-induced jitter, 10 mV at the worst of 1 to 20 MHz, 45 % / 55 % duty |  | 2.85 / 2.85 ps |  | at most 6 ps at slow | model |
+| random jitter, 10 kHz to 100 MHz at clk_out, estimated | 269 fs |  |  | at most 1.5 ps (stretch 1.2) | model |
+| cold start, reset to locked, in the model with the logic |  | 29.3 / 29.3 us |  | stretch, at most 20 us | model |
 
-The settling run starts from the DPA's converged state, with fb placed on its ref_x4 edge and the
-pump released at a chosen ref_x4 edge. The edge codes come from the dpa RTL on the fitted quadrupler
-model, moved once to equalise the transistor quadrupler's four periods at those codes, and the
-detector code from a transistor read of T0 alone, referred to the mean period. Its remaining error
-is mostly a held offset, about 21 ps at typical and 37 ps at slow, which the pump's extra charge in
-the loop decks holds (doc/notes/charge_pump-lock-offset.md), so the lock row misses at slow. The
-offset is there before the step too. In the loop bench at typical and 45 % duty and at slow and 55 %
-duty (signoff sim, schematic) the mean PFD error over 20 cycles ending 10 ns before the step was 9
-and 18 ps, where the fitted model held 0, and over the 20 cycles up to 0.79 us it stood 16 and 33 ps
-above the model's. Every unmet row stands in `signoff/pending` with its cause.
+The oscillator's pushing at each ripple frequency, from the vco bench in the same run, is below.
+The phase is that of the frequency against the ripple on vdd.
+
+| Corner | DC | 1 MHz | 5 MHz | 20 MHz |
+|---|---|---|---|---|
+| tt | 0.38 MHz/V | 0.68 MHz/V at 20 deg | 0.62 MHz/V at 51 deg | 1.59 MHz/V at 88 deg |
+| slow | 4.23 MHz/V | 3.22 MHz/V at 178 deg | 3.55 MHz/V at 161 deg | 4.68 MHz/V at 122 deg |
+
+At slow the supply-induced jitter is worst at 1 MHz. There, run alone in the model, the reference
+path gives 2.95 ps, the output path 0.65 ps, the oscillator's pushing 0.60 ps, the feedback divider
+0.22 ps and the pump's current 0.001 ps, which add as phasors to 2.85 ps.
+
+The settling run starts from the DPA's converged state, with fb at the offset at which the pfd and
+pump give no charge, found by short runs of the same deck with vtune held. fb reaches the pfd with
+the edge times and source resistance of the div5 retimer, measured at the corner. At slow those
+edges rise in 191 ps against ref_x4's 101 ps, so the pfd and pump give no charge with fb about
+55 ps ahead, which holds the settling run's error and also sets the wrong sign of the ten-cycle
+run's correction ratio at slow (note on the loop's lock at slow). Both rows stand in
+`signoff/pending`, as does every other unmet row, with its cause.
 
 ### Jitter estimate
 
@@ -97,19 +114,22 @@ regulator's output noise reaches the edges through the supply sensitivities of t
 feedback and output paths, measured with vdd_clk raised by 10 mV. The loop's transfer functions
 use the fitted Kvco and the filter values. The model bench calls it at typical; run alone it fits
 the oscillator itself, and `--plot` writes doc/plots/phase_noise.png (matplotlib, not needed by CI).
-The figures below are those of the model bench at typical in the whole run (11.2 CPU-minutes for
-the whole bench, the noise budget included). The plot doc/plots/phase_noise.png comes from an
-earlier run of `python3 model/budget.py --plot` on the tt schematic, which gave 275 fs.
+The figures below are those of the model bench at typical and 45 % duty in the whole run of
+commit 75b571f (5.7 CPU-minutes for the whole bench, the noise budget included), with the
+oscillator and its regulator in the oscillator's decks. The plot doc/plots/phase_noise.png comes
+from an earlier run of `python3 model/budget.py --plot` on the tt schematic, before the oscillator
+had its own rail, which gave 275 fs. The oscillator regulator's own noise reaches the estimate only
+through the tank decks, which hold the regulator.
 
 | Source | Estimated jitter |
 |---|---|
-| vco, from tank noise and impulse sensitivity | 80 fs |
-| reference path (ref_buffer, dtc threshold and ramp current, two xor_gate) | 79 fs |
-| pfd input buffers, charge_pump, loop_filter resistors | 103 fs |
-| feedback divider (div2_cml, div5) | 118 fs |
-| output dividers and output_buffer | 119 fs |
+| vco, from tank noise and impulse sensitivity | 71 fs |
+| reference path (ref_buffer, dtc threshold and ramp current, two xor_gate) | 77 fs |
+| pfd input buffers, charge_pump, loop_filter resistors | 111 fs |
+| feedback divider (div2_cml, div5) | 109 fs |
+| output dividers and output_buffer | 116 fs |
 | clock_regulator noise through the supply sensitivities | 154 fs |
-| Total (limit 1.5 ps, stretch 1.2 ps) | 274 fs |
+| Total (limit 1.5 ps, stretch 1.2 ps) | 269 fs |
 
 DPA code dither is not in the estimate. The reference path moved by -2.3 ps/mV with a DC step of
 vdd_clk at the register defaults, against 0.05 ps/mV in the supply budget, and that carries most of
