@@ -129,27 +129,33 @@ wrdata {env['dir']}/regulator_{name}.txt v(vdd_clk)
     return rm.step_response(wave["time"], wave["v(vdd_clk)"], 2e-6, 5e-6, -1, 200e-9)
 
 
-def start_up(env, vdd_clk):
-    """Supply ramp from zero in 10 us into a resistor that draws the full load."""
-    body = f"""vsup supply 0 pwl(0 0 10u {env['vdd']})
+def ramp_start(env, name, circuit, node, stop, level, tolerance, since, ramp=10e-6):
+    """Settling time from since, and overshoot, of a regulator's output after the supply ramps
+    from zero in ramp."""
+    body = f"""vsup supply 0 pwl(0 0 {ramp} {env['vdd']})
 rgrid supply vdd 0.2
-xreg vdd vdd_clk 0 clock_regulator
-rload vdd_clk 0 {vdd_clk / LOAD}
+{circuit}
 .control
 set num_threads=1
-tran 10n 120u 0 20n
+tran 10n {stop} 0 20n
 set wr_vecnames
 set wr_singlescale
-wrdata {env['dir']}/regulator_start.txt v(vdd_clk)
+wrdata {env['dir']}/{name}.txt v({node})
 .endc
 """
-    spice.run(spice.deck(env, "regulator start-up", body), env["dir"], "start")
-    wave = measure.load(env["dir"] / "regulator_start.txt")
-    t, v = wave["time"], wave["v(vdd_clk)"]
+    spice.run(spice.deck(env, name.replace("_", " "), body), env["dir"], name)
+    wave = measure.load(env["dir"] / f"{name}.txt")
+    t, v = wave["time"], wave[f"v({node})"]
     final = float(v[-1])
-    if abs(final - vdd_clk) > 0.02:
-        raise measure.MeasurementError(f"start-up ends at {final:.3f} V, not near {vdd_clk:.3f} V")
-    return rm.settling_time(t, v, 0.0, 0.01 * final), max(0.0, float(v.max()) - final)
+    if abs(final - level) > tolerance:
+        raise measure.MeasurementError(f"{name} ends at {final:.3f} V, not near {level:.3f} V")
+    return rm.settling_time(t, v, since, 0.01 * final), max(0.0, float(v.max()) - final)
+
+
+def start_up(env, vdd_clk):
+    """Supply ramp into a resistor that draws the full load."""
+    circuit = f"xreg vdd vdd_clk 0 clock_regulator\nrload vdd_clk 0 {vdd_clk / LOAD}"
+    return ramp_start(env, "regulator_start", circuit, "vdd_clk", "120u", vdd_clk, 0.02, since=0.0)
 
 
 def buffer_edges(env, supply, name):
@@ -286,28 +292,9 @@ wrdata {folder}/regulator_vco_step.txt v(vdd_vco)
 
 
 def vco_start_up(env, level):
-    """Supply ramp from zero in 10 us with the oscillator's nominal current on the rail."""
-    ramp = 10e-6
-    body = f"""vsup supply 0 pwl(0 0 {ramp} {env['vdd']})
-rgrid supply vdd 0.2
-xvreg vdd vdd_vco reference 0 vco_regulator
-""" + oscillator(OSCILLATOR_LOADS[1] / MIRROR) + f"""
-.control
-set num_threads=1
-tran 10n 60u 0 20n
-set wr_vecnames
-set wr_singlescale
-wrdata {env['dir']}/regulator_vco_start.txt v(vdd_vco)
-.endc
-"""
-    spice.run(spice.deck(env, "oscillator regulator start-up", body), env["dir"], "vco_start")
-    wave = measure.load(env["dir"] / "regulator_vco_start.txt")
-    t, v = wave["time"], wave["v(vdd_vco)"]
-    final = float(v[-1])
-    if abs(final - level) > 0.005:
-        raise measure.MeasurementError(f"the oscillator rail starts at {final:.3f} V, not at its "
-                                       f"level {level:.3f} V")
-    return rm.settling_time(t, v, ramp, 0.01 * final), max(0.0, float(v.max()) - final)
+    """Supply ramp with the oscillator's nominal current on the rail."""
+    circuit = "xvreg vdd vdd_vco reference 0 vco_regulator\n" + oscillator(OSCILLATOR_LOADS[1] / MIRROR)
+    return ramp_start(env, "regulator_vco_start", circuit, "vdd_vco", "60u", level, 0.005, since=10e-6)
 
 
 def oscillator_regulator(env):
