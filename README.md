@@ -347,37 +347,31 @@ has not been run.
 
 CI runs `bash .ci/run`, which installs the packages that the tests need, stops with a plain message
 when signoff, ngspice or the kit under `PDK_ROOT` is missing, and runs `make check`. The last whole
-run, of commit 7a836c4 in a clean clone with an empty HOME, took
-4,428 s (about 74 minutes) on 8 cores. Its spec check took 4,058 s, and its last runs were the
-oscillator bench's three, which start late in the run's order. The faults check took 358 s after it.
-A second whole run, of commit 746772e, which changed only documents, took 4,418 s (spec check
-3,995 s, faults 409 s) and printed the same figures. A third, of commit 850b29c, which merged the
-two subcircuit parsers of `benches/spice.py`, took 3,798 s (spec check 3,380 s, faults 406 s) and
-printed the same figures again. The runs' own
-cpu_minutes were as below, with those of the previous whole run beside them, made on the same
-benches before decks were shared.
+run, of commit 75b571f in a clean clone with an empty HOME on 8 cores, took about 4,735 s (79
+minutes). Its spec check took 4,093 s and its faults check 630 s. For its first 35 minutes two other
+ngspice runs shared the machine, and for its last 20 minutes four, so its wall time is an upper
+bound. It ended SIGNOFF FAIL, because the model bench stopped at slow on the operating point of its
+divider deck, which left supply_jitter and the slow spurs without a value, and the oscillator
+regulator's fault, whose row then failed without it too, could not be counted as caught. The shunt
+of commit 7055461 mended that bench, and the three rows that the run found missed at slow are now in
+`signoff/pending`. No whole run has been made since. Every bench ran every deck it reads, because
+benches share no results. The runs' own cpu_minutes were as below.
 
-| Bench | Runs | CPU-minutes each | CPU-minutes in all | In all, previous run |
-|---|---|---|---|---|
-| loop (preset state, alignment, settling run, model step) | 6 | 19.6 to 30.3 | 153 | 241 |
-| cycles (whole transistor deck, ten reference cycles) | 6 | 15.7 to 25.2 | 116 | 169 |
-| detector | 6 | 14.0 to 18.3 | 96 | 178 |
-| quadrupler, with five mismatch samples at tt | 16 | 0.0 to 3.4 | 35 | 82 |
-| vco, with supply ripple at 1, 5 and 20 MHz | 3 | 8.7 to 12.4 | 32 | 47 |
-| model (block fits, model runs, noise budget at tt) | 6 | 1.5 to 5.3 | 23 | 60 |
-| div5, dtc, pfd_cp, regulator | 12 | 0.6 to 5.3 | 39 | 59 |
-| logic (Icarus and Verilator, no corner, measured alone by `make -s logic-bench` on the tree of commit 4bdc654, 3.2 minutes of wall time) | 1 | 9.4 | 9 | 14 |
-| Total of the spec check | | | about 503 | about 850 |
+| Bench | Runs | CPU-minutes each | CPU-minutes in all |
+|---|---|---|---|
+| loop (fb edges from div5 chains, zero-charge runs, settling run, model step) | 6 | 15.4 to 22.9 | 116 |
+| cycles (whole transistor deck, ten reference cycles) | 6 | 13.1 to 15.6 | 86 |
+| detector | 6 | 9.5 to 11.5 | 64 |
+| vco, with the oscillator's regulator and supply ripple at 1, 5 and 20 MHz | 3 | 13.8 to 18.5 | 49 |
+| quadrupler, with five mismatch samples at tt | 16 | 1.3 to 2.0 | 26 |
+| model (block fits, model runs, noise budget at tt), tt and fast | 4 | 2.9 to 5.9 | 18 |
+| model at slow, from the `signoff sim` runs of commit 7055461 | 2 | 11.0 to 11.1 | 22 |
+| div5, dtc, pfd_cp, regulator | 12 | 0.7 to 3.0 | 25 |
+| logic (Icarus and Verilator, no corner, measured alone by `make -s logic-bench`) | 1 | 9.3 | 9 |
+| Total of the spec check | | | about 415 |
 
-Up to this run a deck that named the files it wrote ran once for all benches of a checkout, and the
-other benches took its results from a store under build. The quadrupler's code sweep and converged
-runs, the oscillator fits and the pump and filter fits recur in the loop, cycles, detector, model
-and quadrupler benches at the same corner and duty, and in this run 174 decks were taken from the
-store, so a bench that took all of its decks printed close to 0. Benches may share no results, so
-the store has gone and every bench runs every deck it reads. The note CI over its 100 minutes
-measures what the store saved and estimates the whole run without it. The regulator fault now reruns
-the regulator bench at slow rather than the model bench. The rest of the difference is the machine:
-the cycles bench, whose only change was taking the sweep and fits from the store, took 32 % less,
-and the figures of every bench are those of the previous run. On a machine as slow as that of the
-previous run this run would take about 110 minutes. The settling run, the ten-cycle run and the
-detector's three replay decks remain the bulk, and the cuts tried on them are in the same note.
+Only at slow does the model bench fit the oscillator's pushing at each ripple frequency and the
+supply paths, which is why it costs twice as much there. The planted fault in the oscillator
+regulator reruns the model bench at slow at both duties, so the faults check lasts about as long as
+one such run. The settling run, the ten-cycle run and the detector's three replay decks remain the
+bulk, and the cuts tried on them are in the note CI over its 100 minutes.
