@@ -197,8 +197,9 @@ failed at 3.625 GHz in its 125 C run, so the figure lies just below the limit. A
 the same netlist at 125 C, run alone, divided at 3.594 and 3.609 GHz.
 
 At slow_bcs and 45 % duty the dpa RTL ran out of code range on the fitted model and did not
-converge, so the quadrupler bench printed none of its rows for that duty. The oscillator misses are
-the rows already listed at the CI corners, with the same causes.
+converge, so the quadrupler bench printed none of its rows for that duty. The oscillator figures at
+the crossings are those of the first-cut oscillator on vdd, which now runs from its own rail and
+has not been run at the crossings since.
 
 The detector bench at slow_cold first stopped on its own edge measurement, which failed on a
 ref_x4 edge cut by the end of a record. That was mended and the rerun reached the
