@@ -33,3 +33,13 @@ down from 56 to 13.7 ps and step_mismatch_pct at 19.2. That first version made t
 divide by 6 from 3.53 GHz at slow in the div5 bench, so the stage was coupled from sp again. The
 loop bench was not run to its end with the kept stage, nor at 55 % duty or at fast, so the stage
 is not in the product yet and the lock row at slow stays open.
+
+After the whole run of commit 75b571f the kept stage was tried on that tree (`signoff sim`,
+schematic, the stage's div5.cir alone changed). At slow and 45 % duty the settling run gave
+14.9 ps with fb rising in 101.3 ps (step_mismatch_pct 20.8), and the ten-cycle run a correction
+ratio of 2.34 against -28.2 without the stage. At tt and 45 % duty the ten-cycle ratio fell from
+1.61 to 0.67. At slow and 55 % duty the ten-cycle run's short deck stopped at 13.8 ns on a time
+step at the dpa's output bridge, and divider_speed at fast stayed at 4.5 GHz. The stage stays out
+of the product until that stop is mended and the loop and ten-cycle runs pass at every corner and
+duty.
+
