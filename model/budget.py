@@ -222,8 +222,9 @@ vsupply supply_pin vss {env['vdd']}
 rgrid supply_pin supply 0.2
 vcontrol vctrl vss {vctrl}
 {fits.band_lines(band, env['vdd'])}
-xoscillator vctrl b0 b1 b2 b3 b4 tankp tankn supply vss vco
-xcoil tankp tankn supply vss coil
+xvco_regulator supply vdd_vco vco_reference vss vco_regulator
+xoscillator vctrl b0 b1 b2 b3 b4 tankp tankn vdd_vco vco_reference vss vco
+xcoil tankp tankn vdd_vco vss coil
 xprescaler tankp tankn div2p div2n div2qp div2qn supply vss div2_cml"""
 
 
@@ -250,7 +251,7 @@ set wr_singlescale
 tran {ISF_STEP:.3e} {stop:.4e} 0 {ISF_STEP:.3e}
 wrdata waves.txt v(tankp) v(tankn)
 .endc"""
-    spice.run(spice.deck(env, "oscillator impulse sensitivity", body), folder, "isf")
+    spice.run(spice.deck(env, "oscillator impulse sensitivity", fits.grounded(body)), folder, "isf")
     waves = measure.load(Path(folder) / "waves.txt")
     t = waves["time"]
     difference = waves["v(tankp)"] - waves["v(tankn)"]
@@ -495,7 +496,7 @@ xoutput8 div4p div4n div8p div8n div8qp div8qn supply vss div2_cml
 venable enable vss {vclk:.5f}
 xdriver div8p div8n enable clk_out vdd_clk vss output_buffer
 cfabric clk_out vss {OUTPUT_LOAD:.3e}
-.option rshunt=1e12"""
+.option rshunt=1e9"""
 
 
 # edge nodes of the dividers at their self-biased operating point: noise output, transient
@@ -520,7 +521,7 @@ set wr_singlescale
 tran 2p {stop:.4e} 0 2p
 wrdata dividers.txt v(tankp) v(tankn) v(div2p) v(div2n) v(div4p) v(div4n) v(div8p) v(div8n) v(xdivider.o2) v(xdriver.o1) v(fb) v(clk_out)
 .endc"""
-    spice.run(spice.deck(env, "divider edges", body), folder, "dividers")
+    spice.run(spice.deck(env, "divider edges", fits.grounded(body)), folder, "dividers")
     return measure.load(Path(folder) / "dividers.txt")
 
 
