@@ -75,7 +75,9 @@ def deck(env, fit, codes, vtune, delay, stop, nodes, release=None, guesses=None,
     connections = {f"b{bit}": ("supply" if fit["band"] >> bit & 1 else "vss") for bit in range(5)}
     connections.update({"out_enable": "vdd_clk_out", "clk_out": "clk_out"})
     held = {**nodes, "vtune": vtune, "vctrl": vtune, "xfilter.zero": vtune}
-    body = "\n".join([
+    # vss is ngspice's ground itself: on a 0 V source the short deck's time step collapsed at slow
+    # and 55 % duty on a reference edge, at the dpa's output bridge
+    body = fits.grounded("\n".join([
         characterise.supply_and_reference(env, rises, falls, stop),
         f".include {os.path.expandvars(STANDARD_CELLS)}",
         characterise.top_instance("dut", "eskquad", connections),
@@ -100,7 +102,7 @@ def deck(env, fit, codes, vtune, delay, stop, nodes, release=None, guesses=None,
         "rusage all",
         f"wrdata waves.txt {PROBES}",
         ".endc",
-    ])
+    ]))
     return spice.deck(env, "whole transistor deck started in lock", body,
                       include=("eskquad", "quadrupler", "doubler_calibrated", "doubler_fixed",
                                "period_detector"))
