@@ -97,11 +97,10 @@ path gives 2.95 ps, the output path 0.65 ps, the oscillator's pushing 0.60 ps, t
 
 The settling run starts from the DPA's converged state, with fb at the offset at which the pfd and
 pump give no charge, found by short runs of the same deck with vtune held. fb reaches the pfd with
-the edge times and source resistance of the div5 retimer, measured at the corner. At slow those
-edges rise in 191 ps against ref_x4's 101 ps, so the pfd and pump give no charge with fb about
-55 ps ahead, which holds the settling run's error and also sets the wrong sign of the ten-cycle
-run's correction ratio at slow (note on the loop's lock at slow). Both rows stand in
-`signoff/pending`, as does every other unmet row, with its cause.
+the edge times and source resistance of the div5 retimer, measured at the corner. div5's fb
+output ends in inverters like the xor_gate's output, so fb's edges match ref_x4's within 2 ps at
+tt and slow (note on div5 fb edges into the pfd). Every unmet row stands in `signoff/pending`
+with its cause.
 
 ### Jitter estimate
 
