@@ -373,7 +373,7 @@ stand in ``signoff/pending``.
      - The idle current flows into its own node, held at vtune by a follower buffer with 2 pF.
        The replica branch carries DC only. The pfd's output drivers make before they break. fb
        reaches the pfd with the edge rate and source resistance of the div5 retimer, measured at
-       the corner.
+       the corner, and div5's fb output ends in inverters matched to the xor_gate's output.
      - ``loop`` bench at every corner: ``idle_offset_mv``, the mean PFD error over the last 64
        cycles and lock. ``pfd_cp`` bench: ``idle_steering_offset_mv``. Note Loop settling run:
        the held error split between pump charge and input-path skew.
