@@ -30,6 +30,10 @@ PUSHING_HZ = (1e6, 5e6, 20e6)
 REGULATOR_HZ = (1e6, 5e6, 20e6)
 SUPPLY_STEP = 0.05
 RAIL_STEP = 0.01
+
+# supply budget lines of the plan
+NET_PATH_BUDGET_PS_PER_MV = 0.05
+OUTPUT_PATH_BUDGET_PS_PER_MV = 0.05
 REFERENCE_AFTER = 1e-9 + 6.4e-9 * 0.9
 DIVIDER_AFTER = 4e-9
 DIVIDER_SETTLE = 6e-9
@@ -467,6 +471,11 @@ def report_fit(fitted):
         measure.report("regulator_rejection_db", supply_fit["rejection_db"])
         for path in ("reference", "feedback", "output"):
             measure.report(f"{path}_path_ps_per_mv", supply_fit[f"{path}_ps_per_mv"])
+        measure.report("reference_less_feedback_ps_per_mv",
+                       supply_fit["reference_ps_per_mv"] - supply_fit["feedback_ps_per_mv"])
+        print(f"# the plan's supply budget at slow gives the reference path less the divider path "
+              f"at most {NET_PATH_BUDGET_PS_PER_MV} ps/mV and the output path at most "
+              f"{OUTPUT_PATH_BUDGET_PS_PER_MV} ps/mV on vdd_clk", flush=True)
     for index, name in enumerate(qc.EDGES):
         measure.report(f"dtc_offset_{name}_ps", quad["offsets"][index] * 1e12)
         measure.report(f"dtc_step_{name}_ps", quad["steps"][index] * 1e12)
