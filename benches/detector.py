@@ -7,6 +7,7 @@ import numpy as np
 import detector_measure as dm
 import detector_replay as dr
 import detector_cosim
+import detector_step
 import measure
 import spice
 from measure import MeasurementError
@@ -22,6 +23,8 @@ SWEEP_STEPS = (-3, -2, -1, 0, 1, 2, 3)
 PLACEMENTS = np.arange(0.0, 2.01e-9, 0.25e-9)
 PLACEMENT_MARGIN = 2
 FIRST_CLOCK = 0.5e-9
+# the sampler arms about 1 ns after clk_logic rises
+ARM_DELAY = 1.0e-9
 REPLAY_CELLS = ("clock_regulator", "dtc_bias", "period_detector")
 
 
@@ -63,8 +66,9 @@ def replay_run(env, folder, name, replay, cycles, lines, phases=None):
 
 def decisions(wave, clocks, level):
     """Codes and selects applied in each logic cycle, and the early level judged at the
-    next clk_logic edge."""
-    applied = clocks[1:] - 0.3e-9
+    next clk_logic edge. The select lines change on the falling clk_logic edge before their
+    cycle and the code lines on its rising edge, so both are read at the arm."""
+    applied = clocks[:-1] + ARM_DELAY
     selects, codes = dr.codes_from_wave(wave, applied, level)
     early = dm.sampled(wave["time"], wave["v(early)"], clocks[1:], level / 2)
     return selects, codes, early
@@ -153,9 +157,18 @@ def main():
             if setup <= 0 or hold <= 0:
                 raise MeasurementError(f"{label}: a ref_x4 falling edge lies outside its state")
 
-        step, errors, worst = dm.monitor_errors({k: sets[k][1] for k in sets},
-                                                {k: sets[k][0].periods for k in sets})
+        # the step is the detector dtc's own, from its delays at codes around the readings in a
+        # short deck at this corner, and never fitted to the replayed periods
+        step, step_codes, step_delays = detector_step.measure_step(
+            env, folder, [sets[k][1] for k in sets], sets["before"][2])
+        print("# detector dtc delays ps at codes " + " ".join(
+            f"{c}:{d * 1e12:.2f}" for c, d in zip(step_codes, step_delays)), flush=True)
         figures["step_ps"] = step * 1e12
+        errors, worst = dm.monitor_errors({k: sets[k][1] for k in sets},
+                                          {k: sets[k][0].periods for k in sets}, step)
+        for label in worst:
+            print(f"# {label}: reading errors ps " + " ".join(f"{e * 1e12:.2f}" for e in errors[label]),
+                  flush=True)
         for label in worst:
             figures[f"monitor_error_{label}_ps"] = worst[label] * 1e12
         if "after" not in worst:

@@ -154,32 +154,71 @@ def reading_errors(readings, periods, step):
     return (readings - readings.mean()) * step - (periods - periods.mean())
 
 
-def fitted_step(readings, periods):
-    """Slope of period against reading over sets of four, each set with the same offset."""
-    readings = np.concatenate([np.asarray(r, dtype=float) for r in readings])
-    periods = np.concatenate([np.asarray(p, dtype=float) for p in periods])
-    if readings.shape != periods.shape or readings.size < 4:
-        raise MeasurementError("a step needs four or more readings with their periods")
-    if not (np.all(np.isfinite(readings)) and np.all(np.isfinite(periods))):
-        raise MeasurementError("a reading or a period is not finite")
-    if np.ptp(readings) < 8:
-        raise MeasurementError("the readings span too few codes for a step")
-    step, _ = np.polyfit(readings, periods, 1)
+def step_codes(readings, span):
+    """Codes from span below to span above every reading, each once, in rising order."""
+    readings = np.concatenate([np.asarray(r, dtype=float).ravel() for r in readings])
+    if not readings.size or not np.all(np.isfinite(readings)):
+        raise MeasurementError("the step needs finite readings")
+    if np.any(readings != np.round(readings)):
+        raise MeasurementError("a reading is not a whole code")
+    codes = {int(r) + offset for r in readings for offset in (-span, span)}
+    if min(codes) < 0 or max(codes) > 4095:
+        raise MeasurementError("the codes around a reading leave the range 0 to 4095")
+    return sorted(codes)
+
+
+def start_delays(t, start, output, level, cycles):
+    """Delay from each rise of start to the rise of the dtc output that follows it while start
+    is high, one for each given (begin, end) cycle."""
+    rises = measure.crossings(t, start, level, "rise")
+    falls = measure.crossings(t, start, level, "fall")
+    outputs = measure.crossings(t, output, level, "rise")
+    delays = []
+    for begin, end in cycles:
+        up = measure.edges_between(rises, begin, end)
+        if up.size != 1:
+            raise MeasurementError(f"{up.size} start edges in the cycle at {begin:.4g} s, not one")
+        down = falls[falls > up[0]]
+        stop = min(down[0], end) if down.size else end
+        out = measure.edges_between(outputs, up[0], stop)
+        if out.size != 1:
+            raise MeasurementError(f"the dtc output rose {out.size} times while start was high "
+                                   f"in the cycle at {begin:.4g} s")
+        delays.append(out[0] - up[0])
+    return np.array(delays)
+
+
+def measured_step(codes, delays):
+    """Detector step from the dtc's start-to-output delays at codes around the readings: the
+    slope of a straight line through them."""
+    codes = np.asarray(codes, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if codes.shape != delays.shape or codes.ndim != 1 or codes.size < 2:
+        raise MeasurementError("codes and delays must be equal vectors of two or more")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(delays))):
+        raise MeasurementError("a code or a delay is not finite")
+    if np.ptp(codes) < 4:
+        raise MeasurementError("the codes span too few steps for a step")
+    step, _ = np.polyfit(codes, delays, 1)
     if not step > 0:
-        raise MeasurementError("the period does not grow with the reading")
+        raise MeasurementError("the delay does not grow with the code")
     return float(step)
 
 
-def monitor_errors(readings, periods):
-    """Step fitted over every set of four readings, then each set's signed reading errors and
-    the magnitude of its worst, all in seconds. Both arguments are keyed by set name."""
+def monitor_errors(readings, periods, step):
+    """Each set's signed reading errors with the measured step, and the magnitude of its worst,
+    all in seconds. Both arguments are keyed by set name."""
     if not readings or set(readings) != set(periods):
         raise MeasurementError("every set of readings needs its periods")
     names = sorted(readings)
-    step = fitted_step([readings[k] for k in names], [periods[k] for k in names])
+    for name in names:
+        values = np.concatenate([np.asarray(readings[name], dtype=float),
+                                 np.asarray(periods[name], dtype=float)])
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"a reading or a period of {name} is not finite")
     errors = {k: reading_errors(readings[k], periods[k], step) for k in names}
     worst = {k: abs(measure.worst(errors[k])) for k in names}
-    return step, errors, worst
+    return errors, worst
 
 
 def flip_width(codes, decisions):

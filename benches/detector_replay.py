@@ -94,7 +94,8 @@ class Replay:
 def scripted_lines(schedule, replay, phases, level):
     """sel0, sel1 and d0..d22 drivers for a schedule of (select, code), one per logic cycle.
 
-    Lines change 50 ps after each clk_logic rising edge, as the logic's flip-flops would."""
+    As from the logic's flip-flops, the code lines change 50 ps after the rising clk_logic edge
+    of their cycle and the select lines 50 ps after the falling edge before it."""
     text = []
     values = {"sel0": [s & 1 for s, _ in schedule], "sel1": [(s >> 1) & 1 for s, _ in schedule]}
     for line, bits in enumerate(zip(*[dpa_cosim.lines_from_code(int(c)) for _, c in schedule])):
@@ -104,7 +105,10 @@ def scripted_lines(schedule, replay, phases, level):
         for cycle in range(1, len(bits)):
             if bits[cycle] == bits[cycle - 1]:
                 continue
-            when = replay.clock_rise(cycle, phases[cycle]) + LINE_DELAY
+            if net.startswith("sel"):
+                when = replay.clock_rise(cycle - 1, phases[cycle - 1]) + REF_PERIOD + LINE_DELAY
+            else:
+                when = replay.clock_rise(cycle, phases[cycle]) + LINE_DELAY
             points += [(when, level * bits[cycle - 1]), (when + LINE_EDGE, level * bits[cycle])]
         text.append(f"v{net} {net} 0 pwl({pwl_text(points)})")
     return "\n".join(text) + "\n"

@@ -6,46 +6,66 @@ xm2 ckb ref_x4 vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p 
 xm3 ck ckb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ drives the sampler tail and precharge
 xm4 ck ckb vdd_clk vdd_clk sg13_lv_pmos w=6u l=0.13u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.4u $ twice the nmos
 
-* arming pulse from clk_logic rising until expired decays, about 0.6 ns
-xr1 clk_logic delayed vss rppd w=0.5u l=19u b=0 $ 10 kohm
-xc1 delayed vss cap_cmim w=3.6u l=3.6u $ 20 ff, 0.2 ns with xr1
+* arming window, from about 1 ns after clk_logic rises, once the new detector code is in the bank,
+* for about 1.65 ns, which always holds the start of a ref_x4 pulse and closes before start clears
+xr1 clk_logic delayed vss rppd w=0.5u l=55u b=0 $ 29 kohm
+xc1 delayed vss cap_cmim w=3.6u l=3.6u $ 20 ff, with the inverter's slow switching opens the window 1.07 ns after clk_logic (0.86 to 1.28 ns over the corners)
 xm61 delayedb delayed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ light load on the rc node
-* Only the falling edge of delayedb is timed, so its pull-up is a resistor; it draws 10 ua
-* while clk_logic is high.
-xr62 vdd_clk delayedb vss rppd w=0.5u l=190u b=0 $ 100 kohm, recharges expired within 6 ns
-xr2 delayedb expired vss rppd w=0.5u l=58u b=0 $ 30 kohm
-xc2 expired vss cap_cmim w=3.6u l=3.6u $ 20 ff, 0.6 ns with xr2
+xm62 delayedb delayed vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the nmos
+xm63 open delayedb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sharpens the opening edge
+xm64 open delayedb vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the nmos
+xr2 delayedb expired vss rppd w=0.5u l=120u b=0 $ 63 kohm
+xc2 expired vss cap_cmim w=3.6u l=3.6u $ 20 ff, closes the window 1.66 ns after it opens (1.35 to 1.96 ns)
+xm76 expiredb expired vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ light load on the rc node
+xm77 expiredb expired vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the nmos
+xm78 inside expiredb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sharpens the closing edge, so armb is never left part way as it closes
+xm79 inside expiredb vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the nmos
 
 * armed node, low while armed
-* armb must fall quickly, because the go flip-flop is not regenerative and a slow armb edge
-* that lands on ref_x4 falling leaves gob half way and delays the start edge. The sharp
-* clk_logic edge therefore starts the pulse. armb is dynamic between the pulse and the start
-* edge (at most 8 ns), so it carries a small cap.
-xm5 armb clk_logic arming vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ discharges armb in 30 ps
-xm6 arming expired vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as xm5
-xm7 armb startb vdd_clk vdd_clk sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ disarms once start is set
+* The arm passes only while ref_x4 is high, when the go flip-flop precharges, so armb never moves
+* during an evaluation. A window opening within about 30 ps of a ref_x4 falling edge still leaves
+* armb part way for one evaluation, and the next pulse completes it. armb is dynamic between the
+* window and the start edge (at most 8 ns), so it carries a small cap.
+xm5 armb ck arming vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ clock device on top, discharges armb in about 30 ps
+xm6 arming open opened vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as xm5
+xm65 opened inside vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as xm5
+xm7 armb startb vdd_clk vdd_clk sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ disarms once start is set and the window has closed
 xc3 armb vss cap_cmim w=1.8u l=1.8u $ 5 ff against leakage and coupling
+xm66 armed armb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small load on armb
+xm67 armed armb vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the nmos
 
-* select decode
-xm8 sel1b sel1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ static
-xm9 sel1b sel1 vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ static, a rail of the qb match
-xm10 parity sel0 sel1 vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ parity = sel0 xor sel1
-xm11 parity sel0 sel1b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ static
-xm12 parity sel1b sel0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ passes sel0 while sel1 is low
-xm13 parity sel1 sel0 vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as xm12
+* select hold, open while disarmed
+* The select lines change on the falling edge of clk_logic, 5.4 ns before the arm, and the start
+* edge can come up to 7.5 ns after the rising edge, so the select is held while armed.
+xm68 sel0_held armb sel0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ transmission gate onto one inverter input
+xm69 sel0_held armed sel0 vdd_clk sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as xm68
+xm70 sel1_held armb sel1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as xm68
+xm71 sel1_held armed sel1 vdd_clk sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as xm68
+xm72 held0b sel0_held vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ static drive for the decode
+xm73 held0b sel0_held vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the nmos
+xm74 held1b sel1_held vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as xm72
+xm75 held1b sel1_held vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as xm73
+
+* select decode, parity = sel0 xor sel1 from the inverted held lines
+xm8 held1 held1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ static
+xm9 held1 held1b vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ static, a rail of the qb match
+xm10 parity held0b held1b vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ passes held1b while held0b is low
+xm11 parity held0b held1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ passes held1 while held0b is high
+xm12 parity held1 held0b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ passes held0b while held1 is high
+xm13 parity held1b held0b vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as xm12
 xm14 parityb parity vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ static
 xm15 parityb parity vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ static, a rail of the qa match
 
-* state match, the state before the selected edge (qa = parity, qb = sel1)
+* state match, the state before the selected edge (qa = parity, qb = held1)
 * Settles within 0.2 ns of a qa or qb edge and is sampled on ref_x4 falling, 0.4 ns or more later.
 xm16 matcha qa parityb vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ qa xnor parity
 xm17 matcha qa parity vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small load on qa
 xm18 matcha parity qa vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ passes qa while parity is high
 xm19 matcha parityb qa vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as xm18
-xm20 matchb qb sel1b vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ qb xnor sel1
-xm21 matchb qb sel1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small load on qb
-xm22 matchb sel1 qb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ passes qb while sel1 is high
-xm23 matchb sel1b qb vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as xm22
+xm20 matchb qb held1b vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ qb xnor held1
+xm21 matchb qb held1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small load on qb
+xm22 matchb held1 qb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ passes qb while held1 is high
+xm23 matchb held1b qb vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as xm22
 
 * go flip-flop on ref_x4 falling, true single phase; gob low means the next ref_x4 edge starts the period
 * It also samples armb; it does not regenerate, so armb must switch sharply.

@@ -70,6 +70,8 @@ module dpa #(
     logic common_seen;
 
     logic [1:0] slot_select;
+    state_t state_next;
+    logic [1:0] read_index_next, slot_select_next, select_next;
     logic [7:0] slot_count;
     logic slot_first;
     logic last_decision;
@@ -291,6 +293,62 @@ module dpa #(
         end
     end
 
+    // state, read index and slot select after the next rising edge. read_request and enable
+    // come from flops on the rising edge, so this holds from the falling edge on
+    always_comb begin
+        state_next = state;
+        read_index_next = read_index;
+        slot_select_next = slot_select;
+        case (state)
+            IDLE: begin
+                slot_select_next = 2'd3;
+                if (read_request || (enable && !start_in_tracking)) begin
+                    state_next = READ;
+                    read_index_next = '0;
+                end else if (enable) begin
+                    state_next = TRACK;
+                end
+            end
+            READ: begin
+                if (read_bit == 4'd0) begin
+                    if (read_index != 2'd3) begin
+                        read_index_next = read_index + 2'd1;
+                    end else if (start_read) begin
+                        slot_select_next = 2'd3;
+                        if (enable)
+                            state_next = TRACK;
+                        else
+                            state_next = HOLD;
+                    end else if (resume == TRACK && !enable) begin
+                        state_next = HOLD;
+                    end else begin
+                        state_next = resume;
+                    end
+                end
+            end
+            TRACK: begin
+                if (slot_end)
+                    slot_select_next = slot_select - 2'd1;
+                if (read_request) begin
+                    state_next = READ;
+                    read_index_next = '0;
+                end else if (!enable) begin
+                    state_next = HOLD;
+                end
+            end
+            HOLD: begin
+                if (read_request) begin
+                    state_next = READ;
+                    read_index_next = '0;
+                end else if (enable) begin
+                    state_next = TRACK;
+                end
+            end
+            default: ;
+        endcase
+        select_next = (state_next == READ) ? read_index_next : slot_select_next;
+    end
+
     always_ff @(posedge clk_logic or negedge rst_n) begin
         if (!rst_n) begin
             state <= IDLE;
@@ -324,6 +382,9 @@ module dpa #(
             range_exhausted <= 1'b0;
         end else begin
             read_done <= 1'b0;
+            state <= state_next;
+            read_index <= read_index_next;
+            slot_select <= slot_select_next;
 
             // early at this edge is the decision on the select and detector code
             // set at the previous edge
@@ -335,7 +396,6 @@ module dpa #(
                     accumulator[3] <= {default_b_fall, 8'h80};
                     track_accumulator <= {default_detector, 8'h80};
                     converged <= 1'b0;
-                    slot_select <= 2'd3;
                     slot_count <= '0;
                     slot_first <= 1'b1;
                     for (int j = 0; j < 4; j++)
@@ -344,14 +404,11 @@ module dpa #(
                     detector_halving <= 1'b0;
                     common_seen <= 1'b0;
                     if (read_request || (enable && !start_in_tracking)) begin
-                        state <= READ;
                         resume <= IDLE;
                         start_read <= !read_request;
-                        read_index <= '0;
                         read_bit <= 4'd11;
                         sar_code <= 12'h800;
                     end else if (enable) begin
-                        state <= TRACK;
                         for (int j = 0; j < 4; j++)
                             gear[j] <= $signed({1'b0, fine_gear});
                         converged <= 1'b1;
@@ -366,7 +423,6 @@ module dpa #(
                     end else begin
                         read_code[read_index] <= sar_final;
                         if (read_index != 2'd3) begin
-                            read_index <= read_index + 2'd1;
                             read_bit <= 4'd11;
                             sar_code <= 12'h800;
                         end else begin
@@ -380,7 +436,6 @@ module dpa #(
                                     accumulator[j] <= start_accumulator[j];
                                 if (|start_clipped)
                                     range_exhausted <= 1'b1;
-                                slot_select <= 2'd3;
                                 for (int j = 0; j < 4; j++) begin
                                     gear[j] <= '0;
                                     slot_net[j] <= '0;
@@ -388,14 +443,6 @@ module dpa #(
                                 detector_gear <= $signed({1'b0, fine_gear});
                                 detector_halving <= 1'b0;
                                 common_seen <= 1'b0;
-                                if (enable)
-                                    state <= TRACK;
-                                else
-                                    state <= HOLD;
-                            end else if (resume == TRACK && !enable) begin
-                                state <= HOLD;
-                            end else begin
-                                state <= resume;
                             end
                         end
                     end
@@ -433,7 +480,6 @@ module dpa #(
                     if (slot_end) begin
                         if (slot_contested || push_gear > gear[slot_select - 2'd1])
                             gear[slot_select - 2'd1] <= push_gear;
-                        slot_select <= slot_select - 2'd1;
                         slot_count <= '0;
                         slot_first <= 1'b1;
                     end else begin
@@ -471,14 +517,10 @@ module dpa #(
                     end
 
                     if (read_request) begin
-                        state <= READ;
                         resume <= TRACK;
                         start_read <= 1'b0;
-                        read_index <= '0;
                         read_bit <= 4'd11;
                         sar_code <= 12'h800;
-                    end else if (!enable) begin
-                        state <= HOLD;
                     end
                 end
 
@@ -486,14 +528,10 @@ module dpa #(
                     slot_count <= '0;
                     slot_first <= 1'b1;
                     if (read_request) begin
-                        state <= READ;
                         resume <= HOLD;
                         start_read <= 1'b0;
-                        read_index <= '0;
                         read_bit <= 4'd11;
                         sar_code <= 12'h800;
-                    end else if (enable) begin
-                        state <= TRACK;
                     end
                 end
             endcase
@@ -501,7 +539,15 @@ module dpa #(
     end
 
     assign track_code = track_accumulator[ACC_WIDTH-1 -: 12];
-    assign select = (state == READ) ? read_index : slot_select;
+
+    // The select lines change on the falling edge, half a cycle ahead of the measurement that
+    // uses them, so that they have settled long before the detector is armed about 1 ns after
+    // the rising edge. The detector holds its select while armed.
+    always_ff @(negedge clk_logic or negedge rst_n)
+        if (!rst_n)
+            select <= 2'd3;
+        else
+            select <= select_next;
     assign detector_code = (state == READ) ? sar_code : track_code;
     assign a_rise = accumulator[0][ACC_WIDTH-1 -: 12];
     assign b_rise = accumulator[1][ACC_WIDTH-1 -: 12];

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import detector_measure as dm  # noqa: E402
 import detector_replay as dr  # noqa: E402
+import detector_step as ds  # noqa: E402
 from measure import MeasurementError, worst  # noqa: E402
 
 PS = 1e-12
@@ -162,19 +163,11 @@ def test_worst_error_in_both_orders():
     assert abs(worst(errors[::-1])) == pytest.approx(3 * PS)
 
 
-def test_fitted_step_known_slope():
-    before = np.array([1200, 1500, 1800, 1700])
-    after = np.array([1601, 1599, 1600, 1602])
-    step = 0.8 * PS
-    periods = [before * step + 300 * PS, after * step + 300 * PS]
-    assert dm.fitted_step([before, after], periods) == pytest.approx(step, rel=1e-9)
-
-
-def test_fitted_step_needs_spread():
-    with pytest.raises(MeasurementError):
-        dm.fitted_step([[1600, 1601, 1602, 1600]], [np.array([1.6, 1.6, 1.6, 1.6]) * NS])
+def test_reading_errors_garbled_fails():
     with pytest.raises(MeasurementError):
         dm.reading_errors([1, 2, 3], np.ones(3), PS)
+    with pytest.raises(MeasurementError):
+        dm.reading_errors([1, 2, 3, 4], np.ones(4), 0.0)
 
 
 def test_flip_width_clean_and_out_of_order():
@@ -237,43 +230,125 @@ def test_monitor_errors_known_answer():
     readings, periods = monitor_sets()
     # the third period after dpa is 2 ps longer than its reading says
     periods["after"][2] += 2 * PS
-    step, errors, worst = dm.monitor_errors(readings, periods)
-    assert step == pytest.approx(0.8 * PS, rel=2e-3)
-    assert errors["after"][2] == pytest.approx(-1.5 * PS, abs=0.02 * PS)
-    assert worst["after"] == pytest.approx(1.5 * PS, abs=0.02 * PS)
-    # the fitted step moves a little with the error, which the wide spread before dpa shows
-    assert worst["before"] < 0.2 * PS
+    errors, worst = dm.monitor_errors(readings, periods, 0.8 * PS)
+    assert errors["after"][2] == pytest.approx(-1.5 * PS, abs=1e-6 * PS)
+    assert worst["after"] == pytest.approx(1.5 * PS, abs=1e-6 * PS)
+    assert worst["before"] == pytest.approx(0.0, abs=1e-6 * PS)
+
+
+def test_monitor_errors_scale_with_the_given_step_alone():
+    readings, periods = monitor_sets()
+    # a step twice the true one doubles each reading's difference from the mean
+    _, worst = dm.monitor_errors(readings, periods, 1.6 * PS)
+    assert worst["before"] == pytest.approx(0.8 * PS * (1550 - 1200), rel=1e-9)
+    assert worst["after"] == pytest.approx(0.8 * PS * 2, rel=1e-9)
 
 
 def test_monitor_errors_worst_in_both_orders():
     readings, periods = monitor_sets()
     periods["after"][0] += 3 * PS
     periods["after"][3] -= 1 * PS
-    _, _, forward = dm.monitor_errors(readings, periods)
+    _, forward = dm.monitor_errors(readings, periods, 0.8 * PS)
     reversed_readings = {k: v[::-1] for k, v in readings.items()}
     reversed_periods = {k: v[::-1] for k, v in periods.items()}
-    _, _, backward = dm.monitor_errors(reversed_readings, reversed_periods)
+    _, backward = dm.monitor_errors(reversed_readings, reversed_periods, 0.8 * PS)
     assert forward["after"] == pytest.approx(backward["after"], rel=1e-9)
-    assert forward["after"] == pytest.approx(2.5 * PS, abs=0.05 * PS)
+    assert forward["after"] == pytest.approx(2.5 * PS, abs=1e-6 * PS)
 
 
 def test_monitor_errors_one_set_alone():
     readings, periods = monitor_sets()
-    step, _, worst = dm.monitor_errors({"before": readings["before"]},
-                                       {"before": periods["before"]})
-    assert step == pytest.approx(0.8 * PS, rel=1e-9)
+    _, worst = dm.monitor_errors({"before": readings["before"]}, {"before": periods["before"]},
+                                 0.8 * PS)
     assert list(worst) == ["before"]
 
 
 def test_monitor_errors_missing_or_garbled_fails():
     readings, periods = monitor_sets()
     with pytest.raises(MeasurementError):
-        dm.monitor_errors(readings, {"before": periods["before"]})
+        dm.monitor_errors(readings, {"before": periods["before"]}, 0.8 * PS)
     with pytest.raises(MeasurementError):
-        dm.monitor_errors({}, {})
+        dm.monitor_errors({}, {}, 0.8 * PS)
+    with pytest.raises(MeasurementError):
+        dm.monitor_errors(readings, periods, -0.8 * PS)
     periods["after"][1] = np.nan
     with pytest.raises(MeasurementError):
-        dm.monitor_errors(readings, periods)
+        dm.monitor_errors(readings, periods, 0.8 * PS)
+
+
+def test_step_codes_around_each_reading():
+    assert dm.step_codes([[1200, 1500], [1601, 1599]], 3) == [1197, 1203, 1497, 1503, 1596,
+                                                               1598, 1602, 1604]
+    # readings that share codes give each code once
+    assert dm.step_codes([[100, 106]], 3) == [97, 103, 109]
+
+
+def test_step_codes_garbled_or_out_of_range_fails():
+    with pytest.raises(MeasurementError):
+        dm.step_codes([[]], 3)
+    with pytest.raises(MeasurementError):
+        dm.step_codes([[100, np.nan]], 3)
+    with pytest.raises(MeasurementError):
+        dm.step_codes([[100.5]], 3)
+    with pytest.raises(MeasurementError):
+        dm.step_codes([[2]], 3)
+    with pytest.raises(MeasurementError):
+        dm.step_codes([[4094]], 3)
+
+
+def dtc_record(delays, cycle=8 * NS, high=5 * NS):
+    """start pulses one a cycle and a dtc output rising the given delays after each."""
+    starts, outputs = [], []
+    for index, delay in enumerate(delays):
+        rise = (index + 1) * cycle
+        starts += [(rise, 40 * PS, True), (rise + high, 40 * PS, False)]
+        outputs += [(rise + delay, 30 * PS, True), (rise + high + 0.8 * NS, 30 * PS, False)]
+    stop = (len(delays) + 2) * cycle
+    t, start = trapezoid(starts, stop=stop)
+    _, output = trapezoid(outputs, stop=stop)
+    windows = [((k + 1) * cycle - NS, (k + 2) * cycle - NS) for k in range(len(delays))]
+    return t, start, output, windows
+
+
+def test_start_delays_known_values():
+    delays = np.array([1.30, 2.45, 1.31]) * NS
+    t, start, output, windows = dtc_record(delays)
+    found = dm.start_delays(t, start, output, 0.5, windows)
+    assert found == pytest.approx(delays, abs=0.01 * PS)
+
+
+def test_start_delays_output_after_start_falls_or_missing_fails():
+    t, start, output, windows = dtc_record(np.array([1.3, 5.5]) * NS)
+    with pytest.raises(MeasurementError):
+        dm.start_delays(t, start, output, 0.5, windows)
+    t, start, output, windows = dtc_record(np.array([1.3, 1.4]) * NS)
+    with pytest.raises(MeasurementError):
+        dm.start_delays(t, start, np.zeros_like(output), 0.5, windows)
+    with pytest.raises(MeasurementError):
+        dm.start_delays(t, start, output, 0.5, [(0.0, 30 * NS)])
+
+
+def test_measured_step_known_slope():
+    codes = np.array([1197, 1203, 1497, 1503, 1596, 1604])
+    delays = 0.36 * NS + codes * 0.78 * PS
+    assert dm.measured_step(codes, delays) == pytest.approx(0.78 * PS, rel=1e-9)
+    assert dm.measured_step(codes[::-1], delays[::-1]) == pytest.approx(0.78 * PS, rel=1e-9)
+    # a step of twice the size is told apart
+    assert dm.measured_step(codes, 0.36 * NS + codes * 1.56 * PS) == pytest.approx(1.56 * PS)
+
+
+def test_measured_step_garbled_fails():
+    codes = np.array([1197, 1203, 1497, 1503])
+    delays = codes * 0.8 * PS
+    with pytest.raises(MeasurementError):
+        dm.measured_step(codes, delays[:3])
+    with pytest.raises(MeasurementError):
+        dm.measured_step(codes, -delays)
+    with pytest.raises(MeasurementError):
+        dm.measured_step([1600, 1601, 1602], np.array([1, 2, 3]) * PS)
+    delays[2] = np.inf
+    with pytest.raises(MeasurementError):
+        dm.measured_step(codes, delays)
 
 
 def test_replay_decks_share_the_time_step_control():
@@ -294,3 +369,70 @@ def test_decode_margins_negative_hold_printed_or_raised():
     assert hold == pytest.approx(-0.1 * NS)
     with pytest.raises(MeasurementError):
         dm.decode_margins(times, edges, 6.4 * NS)
+
+
+NETLIST = """.subckt period_detector ref_x4 qa qb sel0 sel1 clk_logic early bias d0 d1
++ vdd_clk vdd vss
+xsampler ref_x4 qa qb sel0 sel1 clk_logic begin ramp_end early vdd_clk vdd vss
++ detector_sampler
+xdtc begin ramp_end bias d0 d1 vss
++ vdd_clk vss dtc
+cwire_dtc_out ramp_end vss 3f
+.ends
+"""
+
+
+def test_detector_dtc_takes_the_sampler_out():
+    subckt, ports = ds.detector_dtc(NETLIST)
+    assert ports[:2] == ["begin", "ramp_end"]
+    assert ports[2:] == ["ref_x4", "qa", "qb", "sel0", "sel1", "clk_logic", "early", "bias", "d0",
+                         "d1", "vdd_clk", "vdd", "vss"]
+    lines = subckt.splitlines()
+    assert lines[0].startswith(".subckt detector_dtc begin ramp_end ref_x4")
+    assert "xdtc begin ramp_end bias d0 d1 vss" in lines
+    assert "+ vdd_clk vss dtc" in lines
+    assert not any("sampler" in line for line in lines)
+    assert lines[-1] == ".ends"
+
+
+def test_detector_dtc_garbled_fails():
+    with pytest.raises(MeasurementError):
+        ds.detector_dtc(NETLIST.replace("xsampler", "xother"))
+    with pytest.raises(MeasurementError):
+        ds.detector_dtc(NETLIST.replace(".subckt period_detector", ".subckt detector"))
+    with pytest.raises(MeasurementError):
+        ds.detector_dtc(NETLIST.replace(".ends", ""))
+
+
+def test_step_schedule_settles_after_long_jumps():
+    sequence, measured = ds.schedule([[1000, 1010]])
+    # codes 997, 1003, 1007 and 1013, the first after the warm-up, the rest without a long jump
+    assert [sequence[k] for k in measured] == [997, 1003, 1007, 1013]
+    assert sequence[:ds.WARM_UP] == [997] * ds.WARM_UP
+    sequence, measured = ds.schedule([[1000, 1500]])
+    jump = sequence.index(1497)
+    assert sequence[jump:jump + ds.SETTLE + 1] == [1497] * (ds.SETTLE + 1)
+    assert measured[2] == jump + ds.SETTLE
+
+
+def line_changes(text, net):
+    """Times at which a scripted line starts to move."""
+    line = next(row for row in text.splitlines() if row.startswith(f"v{net} "))
+    values = [float(x) for x in line[line.index("pwl(") + 4:-1].split()]
+    points = list(zip(values[0::2], values[1::2]))
+    return [a[0] for a, b in zip(points[:-1], points[1:]) if a[1] != b[1]]
+
+
+def test_scripted_lines_select_on_the_falling_edge_code_on_the_rising_edge():
+    cycle = (0.0, np.array([0.0, 1.6, 3.2, 4.8]) * NS, np.full(4, 1.6 * NS), {})
+    replay = dr.Replay(cycle, 1.0, 2 * NS, 1 * NS)
+    schedule = [(0, 0), (1, 0), (1, 1)]
+    phases = [0.0, 0.3 * NS, 0.3 * NS]
+    text = dr.scripted_lines(schedule, replay, phases, 1.0)
+    # select 1 for the second cycle, from the falling edge of the first
+    assert line_changes(text, "sel0") == pytest.approx([replay.clock_rise(0) + 6.4 * NS + 50 * PS])
+    assert line_changes(text, "sel1") == []
+    # the code of the third cycle from its own rising edge
+    changed = [line_changes(text, f"d{k}") for k in range(dr.LINES)]
+    moves = sorted({t for times in changed for t in times})
+    assert moves == pytest.approx([replay.clock_rise(2, 0.3 * NS) + 50 * PS])
