@@ -44,9 +44,28 @@ flip-flop takes the state match of the previous select. The detector then measur
 select's period once after each change of select, and one start-edge placement in the detector
 bench at typical read wrongly for that reason. An attempt to start the pulse 0.4 ns later, by
 discharging armb into the falling edge of the resistor-loaded inverter, left armb at about 0.7 V
-because that edge was too slow, and was withdrawn. The hazard stays open; the clean fix is a second
-go flip-flop stage or an arming edge from a buffered delay, which needs two devices more than the
-budget allows.
+because that edge was too slow, and was withdrawn.
+
+The select lines now change on the falling edge of clk_logic, and the arm comes about 1 ns after
+the rising edge through a gate that conducts only while ref_x4 is high. A start edge placed up to
+2 ns after clk_logic then finds the arm too late in its first reference period and starts in the
+second, up to 8.6 ns after the rising edge, which is after the next change of the select lines.
+The sampler therefore holds its select in a transmission gate and an inverter for each line while
+armed. In a deck of the period detector on the synthetic quadrupler cycle with a new select in
+every logic cycle and start edges placed 0, 0.5, 1, 1.5 and 2 ns after clk_logic, each of the 20
+measurements started on its own selected edge at typical and at fast.
+
+## Arming window from a slow RC
+
+The first arming window took clk_logic through a 73 kohm and 20 fF RC into the resistor-loaded
+inverter. The RC node crossed mid-supply 1.37 ns after clk_logic, not the 0.92 ns that its nominal
+time constant gives, and the inverter pair switched slowly on that ramp, so the window opened
+2.47 ns after clk_logic at typical and the arm came 2.5 to 3.4 ns after it. The window's end, an
+RC node that turned the bottom device off gradually, came 2.6 ns after the opening, longer than the
+2.2 ns within which start can clear at fast before DPA, so the window could arm the latch a second
+time. The RC is now 29 kohm, the inverter has a pmos, and a second pair of inverters squares the
+window's end, so the window opens 1.07 ns after clk_logic and lasts 1.66 ns at typical (0.86 and
+1.35 ns at fast, 1.28 and 1.96 ns at slow, in a deck of the sampler alone at each corner).
 
 ## Sampler regeneration too slow for the metastability target
 
@@ -58,3 +77,19 @@ when ref_x4 fell. The window is therefore about 1 ps against a target of 0.5 ps.
 small regenerative pair (2 um) against about 10 fF on each output and the three-device tail that
 degenerates it. Wider regenerative devices and lighter output loads are the next step; this was not
 done for lack of time.
+
+## Resizing the regenerative pair for its load
+
+The sampler alone on the synthetic quadrupler cycle at typical, with the arming window and select
+hold above, resolved in 288, 342, 399 and 467 ps at 10, 3, 1 and 0.3 ps from the flip point, a
+regeneration time constant of about 48 ps, and the window deck stopped in its fourth round because
+the decisions within about 0.55 ps of the flip were not monotonic. With the regenerative nmos and
+pmos doubled to 4 um and the start-reset pmos halved to 1 um the same offsets took 279, 346, 388
+and 447 ps, about 47 ps. With the pair at 2 um and every other load on the two outputs halved (the
+start-reset pmos, the precharge devices and the decision latch's pmos) the flip moved by about
+4 ps and the time constant stayed between 40 and 55 ps, within what the flip's uncertainty allows.
+Neither change went into the circuit. Near the flip both outputs fall together to about 0.54 V and
+sit there, where the regenerative devices are barely on, so their own weak current sets the gain
+and a wider pair adds as much capacitance as transconductance. A decision that takes longer than
+the ref_x4 pulse, about 470 ps, is then cut by the precharge on ref_x4 falling. Precharging the
+outputs while start is low instead, so that only a decision ends the evaluation, was not tried.
