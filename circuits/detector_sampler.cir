@@ -23,10 +23,10 @@ xm79 inside expiredb vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=
 
 * armed node, low while armed
 * The arm passes only while ref_x4 is high, when the go flip-flop precharges, so armb never moves
-* during an evaluation. A window opening within about 30 ps of a ref_x4 falling edge still leaves
+* during an evaluation. A window opening within about 40 ps of a ref_x4 falling edge still leaves
 * armb part way for one evaluation, and the next pulse completes it. armb is dynamic between the
-* window and the start edge (at most 8 ns), so it carries a small cap.
-xm5 armb ck arming vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ clock device on top, discharges armb in about 30 ps
+* window and the start edge (up to about 7.5 ns), so it carries a small cap.
+xm5 armb ck arming vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ clock device on top, takes armb to a fifth of the supply in about 40 ps
 xm6 arming open opened vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as xm5
 xm65 opened inside vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ as xm5
 xm7 armb startb vdd_clk vdd_clk sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ disarms once start is set and the window has closed
@@ -36,7 +36,7 @@ xm67 armed armb vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p
 
 * select hold, open while disarmed
 * The select lines change on the falling edge of clk_logic, 5.4 ns before the arm, and the start
-* edge can come up to 7.5 ns after the rising edge, so the select is held while armed.
+* edge can come up to 8.6 ns after the rising edge, so the select is held while armed.
 xm68 sel0_held armb sel0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ transmission gate onto one inverter input
 xm69 sel0_held armed sel0 vdd_clk sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as xm68
 xm70 sel1_held armb sel1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as xm68

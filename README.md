@@ -257,6 +257,49 @@ its figure is wall time on one core.
 The checks at the CI corners took 1.8 CPU-minutes for the regulator at tt and slow, 50.2 for the
 detector at tt and slow, and about 7 wall-minutes for the window deck at tt, slow and fast.
 
+## Period detector
+
+The period detector (`circuits/period_detector.cir`) is the detector_sampler and the detector dtc,
+whose return edge uses code 0. The dpa changes the select lines on the falling edge of clk_logic,
+half a cycle ahead of the measurement that uses them, and the detector code on the rising edge.
+The sampler arms about 1 ns after the rising edge, through a gate that conducts only while ref_x4
+is high, so the arm never moves while its go flip-flop evaluates. That flip-flop takes the arm on
+the ref_x4 falling edge about 1.1 ns before the start edge, so a period that starts less than about
+2.2 ns after clk_logic is measured in the second reference period, up to 8.6 ns after the rising
+edge and so after the next change of the select lines. The sampler therefore holds its select
+while armed.
+
+The detector bench replays the transistor quadrupler's ref_x4, qa and qb edges through 50 ohm into
+the transistor period detector and reads the four periods with the dpa RTL in d_cosim, at the
+register defaults (before DPA) and at the codes the dpa reaches (after DPA). The step is the
+detector dtc's own. A short deck of the period detector's netlist with its sampler taken out
+measures the dtc's start-to-output delay at codes three steps on each side of every reading, and
+the step is the slope of a straight line through those delays. The readings' differences from
+their mean, scaled by that step alone, are compared with the replayed periods' differences, and the
+bench prints the step, the worst error before and after DPA and each error after DPA. A last deck
+sweeps three steps around each reading after DPA and places each period's start edge 0 to 2 ns
+after clk_logic in nine cases.
+
+The figures below were printed by `signoff sim signoff/eskquad.toml detector` at each corner and
+duty, at commit 505b606 on the schematic. The errors before DPA come from the first-cut dtc's
+bowed step, about 0.84 ps near code 550 and 0.78 ps near 2190 at typical, across the readings at
+the register defaults, and stand in `signoff/pending`.
+
+| Corner and duty | Step | Worst reading error before DPA | After DPA | Start-edge placements read correctly | Flip width | Latest end after clk_logic | CPU-minutes |
+|---|---|---|---|---|---|---|---|
+| tt, 45 % | 0.808 ps | 8.52 ps | 1.31 ps | 9 of 9 | 1 step | 10.68 ns | 12.0 |
+| tt, 55 % | 0.809 ps | 8.98 ps | 0.94 ps | 9 of 9 | 1 step | 10.97 ns | 11.9 |
+| slow, 45 % | 1.018 ps | 2.79 ps | 1.29 ps | 9 of 9 | 1 step | 11.46 ns | 11.5 |
+| slow, 55 % | 1.021 ps | 3.99 ps | 1.18 ps | 9 of 9 | 1 step | 12.06 ns | 10.7 |
+| fast, 45 % | 0.627 ps | 11.25 ps | 1.07 ps | 9 of 9 | 1 step | 10.03 ns | 14.1 |
+| fast, 55 % | 0.627 ps | 11.36 ps | 1.22 ps | 9 of 9 | 1 step | 10.34 ns | 12.7 |
+
+The limit is 3 ps before and after DPA. The latest end is the last fall of start or of the dtc
+output after the clk_logic edge of its cycle. It exceeds the 10 ns given under Quadrupler and DPA
+in eskquad architecture at every corner, because a period that starts in the second reference
+period ends up to 2.1 ns later, and at slow and 55 % duty it leaves 0.74 ns before the next rising
+edge, where the decision is retimed.
+
 ## Logic
 
 The logic is synthesisable SystemVerilog in `rtl/`, one module a file, under `eskquad_logic`,

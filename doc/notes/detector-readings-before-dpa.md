@@ -35,3 +35,13 @@ linear detector dtc or a reading taken through the dtc's own measured transfer, 
 the arming edge after the select lines have settled, and the slow decode needs defaults that
 keep every period above about 1.35 ns at slow or a decode that samples on the rising edge. None
 of these was tried here.
+
+The select lines now change on the falling edge of clk_logic and the sampler arms about 1 ns after
+the rising edge and holds its select while armed (detector_sampler design failures), and the bench
+takes the step from the detector dtc's own delays at codes around the readings. At typical and
+55 % duty T1 of 2383.5 ps then read 2133, and the worst reading error before DPA was 8.98 ps, or
+8.52 ps at 45 % duty, against 1.31 ps at most after DPA (`signoff sim` of the detector bench at
+commit 505b606, schematic). The step deck's delays at the readings before DPA at typical and 45 %
+duty give a local step of 0.84 ps near code 550, 0.81 ps near 1130 and 0.78 ps near 1330 and 2190,
+so the remaining error is the dtc's bow. At slow and 45 % duty the decode hold was 53 ps and the
+worst reading error before DPA 2.79 ps.

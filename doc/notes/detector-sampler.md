@@ -47,8 +47,9 @@ discharging armb into the falling edge of the resistor-loaded inverter, left arm
 because that edge was too slow, and was withdrawn.
 
 The select lines now change on the falling edge of clk_logic, and the arm comes about 1 ns after
-the rising edge through a gate that conducts only while ref_x4 is high. A start edge placed up to
-2 ns after clk_logic then finds the arm too late in its first reference period and starts in the
+the rising edge through a gate that conducts only while ref_x4 is high. The go flip-flop takes the
+arm on the ref_x4 falling edge about 1.1 ns before the start edge, so a start edge placed up to
+2 ns after clk_logic finds the arm too late in its first reference period and starts in the
 second, up to 8.6 ns after the rising edge, which is after the next change of the select lines.
 The sampler therefore holds its select in a transmission gate and an inverter for each line while
 armed. In a deck of the period detector on the synthetic quadrupler cycle with a new select in
@@ -92,4 +93,6 @@ Neither change went into the circuit. Near the flip both outputs fall together t
 sit there, where the regenerative devices are barely on, so their own weak current sets the gain
 and a wider pair adds as much capacitance as transconductance. A decision that takes longer than
 the ref_x4 pulse, about 470 ps, is then cut by the precharge on ref_x4 falling. Precharging the
-outputs while start is low instead, so that only a decision ends the evaluation, was not tried.
+outputs while start is low instead, so that only a decision ends the evaluation, made it worse: the
+same offsets took 299, 375 and 464 ps at 10, 3 and 1 ps, and the decisions at 0.1 and 0.3 ps from
+the flip were still out of order. That change did not go in either.

@@ -12,3 +12,9 @@ so it is not the hazard under "Arming before the new select reaches the decode" 
 detector_sampler design failures. The cause has not been
 found. In the IP each period starts at a fixed time after clk_logic, so a shift of this kind
 would appear as a reading error of the period whose start falls there at some corner and duty.
+
+With the select lines changing on the falling edge of clk_logic, the arm about 1 ns after the
+rising edge through the ref_x4 gate and the select held while armed, all nine placements read
+correctly at typical, slow and fast and both duties (`signoff sim` of the detector bench at
+commit 505b606, schematic). Whether the shift above is gone or only moved away from the placements
+was not traced.
