@@ -344,7 +344,6 @@ module dpa #(
                     state_next = TRACK;
                 end
             end
-            default: ;
         endcase
         select_next = (state_next == READ) ? read_index_next : slot_select_next;
     end

@@ -300,6 +300,10 @@ in eskquad architecture at every corner, because a period that starts in the sec
 period ends up to 2.1 ns later, and at slow and 55 % duty it leaves 0.74 ns before the next rising
 edge, where the decision is retimed.
 
+The arming window and the select hold add 18 MOSFETs to the sampler. The cycles bench at typical
+and 45 % duty at commit ec68fc4 (`signoff sim`, schematic) printed a deck of 790 MOSFETs, a count
+error of 0, a correction ratio of 1.68 and 21.28 mW.
+
 ## Logic
 
 The logic is synthesisable SystemVerilog in `rtl/`, one module a file, under `eskquad_logic`,
