@@ -302,7 +302,9 @@ edge, where the decision is retimed.
 
 The arming window and the select hold add 18 MOSFETs to the sampler. The cycles bench at typical
 and 45 % duty at commit ec68fc4 (`signoff sim`, schematic) printed a deck of 790 MOSFETs, a count
-error of 0, a correction ratio of 1.68 and 21.28 mW.
+error of 0, a correction ratio of 1.68 and 21.28 mW, and the loop bench at the same corner, duty
+and commit a lock phase error of 15.13 ps, 41.1 ppm, a model agreement of 13.1 % and an idle
+offset of 1.27 mV, all within their rows.
 
 ## Logic
 
