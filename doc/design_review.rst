@@ -386,14 +386,19 @@ stand in ``signoff/pending``.
    * - DR35
      - high
      - The detector bench fits the detector step to the bench's own true periods.
-     - Open. The step is to come from the detector dtc's own delays at that corner.
-     - Open, listed in ``signoff/pending``.
+     - The step is the slope of the detector dtc's own start-to-output delays at codes three
+       steps on each side of every reading, from a short deck of the period detector's netlist
+       in the same command at that corner. The readings' differences are scaled by it alone.
+     - ``detector`` bench at every corner and both duties prints the measured step and the
+       reading errors made with it.
    * - DR36
      - high
      - The detector's arm and select lines race a ``ref_x4`` edge at 55 % duty.
-     - Open. The select lines are to change on the falling edge of ``clk_logic``, with the arm
-       gated by ``ref_x4``.
-     - Open, listed in ``signoff/pending``.
+     - The select lines change on the falling edge of ``clk_logic``. The arm opens about 1 ns
+       after the rising edge and reaches the latch through a device gated by ``ref_x4``, and the
+       sampler holds its select while armed.
+     - ``detector`` bench at every corner and both duties, with nine cases placing the start
+       edge 0 to 2 ns after ``clk_logic``. ``make logic-bench``.
    * - DR37
      - high
      - No transistor latch stands between the logic and the dtc banks, so code updates are not
