@@ -56,16 +56,24 @@ xm13 parity held1b held0b vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.3
 xm14 parityb parity vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ static
 xm15 parityb parity vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ static, a rail of the qa match
 
+* qa and qb buffers
+* The match gates see qa and qb only through these inverters. Passed directly, qa and qb took a
+* load that followed the select, which moved the four ref_x4 periods by up to 13 ps.
+xm80 qab qa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ the same small load on qa at every select
+xm81 qab qa vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the nmos
+xm82 qbb qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ as xm80
+xm83 qbb qb vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as xm81
+
 * state match, the state before the selected edge (qa = parity, qb = held1)
-* Settles within 0.2 ns of a qa or qb edge and is sampled on ref_x4 falling, 0.4 ns or more later.
-xm16 matcha qa parityb vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ qa xnor parity
-xm17 matcha qa parity vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small load on qa
-xm18 matcha parity qa vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ passes qa while parity is high
-xm19 matcha parityb qa vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as xm18
-xm20 matchb qb held1b vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ qb xnor held1
-xm21 matchb qb held1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small load on qb
-xm22 matchb held1 qb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ passes qb while held1 is high
-xm23 matchb held1b qb vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as xm22
+* Settles within 0.25 ns of a qa or qb edge and is sampled on ref_x4 falling, 0.4 ns or more later.
+xm16 matcha qab parity vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ qab xnor parityb, which is qa xnor parity
+xm17 matcha qab parityb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small load on qab
+xm18 matcha parityb qab vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ passes qab while parity is low
+xm19 matcha parity qab vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as xm18
+xm20 matchb qbb held1 vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ qbb xnor held1b, which is qb xnor held1
+xm21 matchb qbb held1b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small load on qbb
+xm22 matchb held1b qbb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ passes qbb while held1 is low
+xm23 matchb held1 qbb vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as xm22
 
 * go flip-flop on ref_x4 falling, true single phase; gob low means the next ref_x4 edge starts the period
 * It also samples armb; it does not regenerate, so armb must switch sharply.

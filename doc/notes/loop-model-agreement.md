@@ -51,3 +51,10 @@ estimated offset now sets the gain near it (306 uA). In attempt 4 at slow the 20
 within 6 ps of each other, and the largest difference, 19.3 ps at 425 ns, falls on one ref_x4
 edge in each reference period from 418 to 501 ns. There the pattern of the four ref_x4 periods
 differs between the two runs. Its cause was not looked for.
+
+## The pattern of the four periods
+
+The differing pattern of the four ref_x4 periods came from the detector sampler, whose load on qa
+and qb followed the select (note on the detector sampler's select load). With qa and qb buffered
+inside the sampler, the loop bench at slow gave 11.3 % at 45 % duty and 11.5 % at 55 % duty
+(`signoff sim`, schematic), against 20.8 and 20.4 % before.
