@@ -29,11 +29,8 @@ for each device size beside it. The DPA is synthesisable SystemVerilog in `rtl/`
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and was printed by the named
-bench in one whole `signoff run`, made by `.ci/run` in a clean clone of commit 75b571f with an
-empty HOME, except the model bench's figures at slow. In that run the model bench stopped at slow
-on an unsolved operating point of its divider deck, which the 1e9 ohm shunt of commit 7055461
-mended, and its slow figures come from `signoff sim` runs of that commit at slow and both duties.
-Random jitter is an estimate, given under Jitter estimate below. Limits are the specification's,
+bench in one whole `signoff run`, made by `.ci/run` in a clean clone of commit b67ad6a with an
+empty HOME. Random jitter is an estimate, given under Jitter estimate below. Limits are the specification's,
 except the rows marked as the project's own, which come from the block budgets and the design
 review.
 
@@ -66,22 +63,41 @@ review.
 | quadrupler period spread after DPA, 45 % / 55 % duty | 0.91 / 1.16 ps | 0.60 / 1.18 ps | 0.52 / 0.80 ps | at most 4 ps | quadrupler |
 | the same, worst of five mismatch samples, 45 % / 55 % duty | 1.30 / 1.31 ps |  |  | at most 4 ps | quadrupler |
 | ref_x4 rising edges per reference period from the defaults | 4 / 4 | 4 / 4 | 4 / 4 | 4 | quadrupler |
-| period monitor reading error, worst before and after DPA, 45 % / 55 % duty | 9.04 / 17.13 ps | 2.39 / 3.82 ps | 11.59 / 10.71 ps | at most 3 ps | detector |
-| settling run: largest PFD error over the last 64 cycles, 45 % / 55 % duty | 15.2 / 15.5 ps | 57.9 / 57.8 ps | 7.2 / 6.6 ps | at most 30 ps | loop |
-| settling run: mean PFD error over the same cycles, 45 % / 55 % duty | -11.8 / -11.7 ps | -54.3 / -54.3 ps | 1.9 / 1.9 ps |  | loop |
-| settling run: mean frequency error over the same cycles, 45 % / 55 % duty | 42.0 / 40.8 ppm | 31.5 / 29.9 ppm | 61.1 / 62.0 ppm | at most 100 ppm | loop |
-| settling run: pump idle node from vtune 100 ps before the ref_x4 edges, 45 % / 55 % duty (own row) | 1.28 / 1.30 mV | 0.71 / 0.73 mV | 0.30 / 0.28 mV | at most 3 mV | loop |
-| model against settling run after the step, 45 % / 55 % duty | 12.7 / 11.5 % | 20.6 / 20.1 % | 9.6 / 8.9 % | at most 20 % | loop |
+| period monitor reading error, worst before and after DPA, 45 % / 55 % duty | 8.52 / 8.78 ps | 1.30 / 3.21 ps | 10.89 / 11.47 ps | at most 3 ps | detector |
+| settling run: largest PFD error over the last 64 cycles, 45 % / 55 % duty | 9.9 / 9.3 ps | 13.6 / 13.8 ps | 16.6 / 15.6 ps | at most 30 ps | loop |
+| settling run: mean PFD error over the same cycles, 45 % / 55 % duty | 6.4 / 6.2 ps | -10.6 / -10.7 ps | 11.3 / 11.2 ps |  | loop |
+| settling run: mean frequency error over the same cycles, 45 % / 55 % duty | 28.0 / 26.9 ppm | 19.2 / 17.5 ppm | 50.0 / 50.9 ppm | at most 100 ppm | loop |
+| settling run: pump idle node from vtune 100 ps before the ref_x4 edges, 45 % / 55 % duty (own row) | 1.21 / 1.24 mV | 0.58 / 0.58 mV | 0.31 / 0.30 mV | at most 3 mV | loop |
+| model against settling run after the step, 45 % / 55 % duty | 5.0 / 4.5 % | 11.3 / 11.5 % | 5.3 / 4.8 % | at most 20 % | loop |
 | whole transistor deck, ten cycles: count error, 45 % / 55 % duty | 0 / 0 | 0 / 0 | 0 / 0 | 0 | cycles |
-| whole transistor deck, ten cycles: correction ratio, 45 % / 55 % duty | 1.61 / 1.63 | -28.2 / -26.0 | 0.98 / 1.04 | at least 0.5 | cycles |
+| whole transistor deck, ten cycles: correction ratio, 45 % / 55 % duty | 0.66 / 0.65 | 2.37 / 2.22 | 0.53 / **0.49** | at least 0.5 | cycles |
 | whole transistor deck: supply power in lock, 45 % / 55 % duty | 21.3 / 21.3 mW | 16.2 / 16.2 mW | 27.0 / 27.0 mW | at most 40 mW at tt | cycles |
-| MOSFETs of the whole transistor deck | 772 |  |  | at most 1,000 | cycles |
+| MOSFETs of the whole transistor deck | 798 |  |  | at most 1,000 | cycles |
 | spur at 156.25 MHz after DPA, on the oscillator's phase, 45 % / 55 % duty | -116 / -112 dBc | -101 / -107 dBc | -116 / -110 dBc | at most -42 dBc | model |
 | spur at 312.5 MHz, 45 % / 55 % duty | -144 / -134 dBc | -129 / -129 dBc | -129 / -142 dBc | at most -42 dBc | model |
 | spur at 625 MHz, 45 % / 55 % duty | -164 / -163 dBc | -166 / -160 dBc | -146 / -146 dBc | at most -42 dBc | model |
-| supply-induced jitter, 10 mV at the worst of 1 to 20 MHz, 45 % / 55 % duty |  | 2.85 / 2.85 ps |  | at most 6 ps at slow | model |
-| random jitter, 10 kHz to 100 MHz at clk_out, estimated | 269 fs |  |  | at most 1.5 ps (stretch 1.2) | model |
+| supply-induced jitter, 10 mV at the worst of 1 to 20 MHz, 45 % / 55 % duty |  | 2.70 / 2.70 ps |  | at most 6 ps at slow | model |
+| random jitter, 10 kHz to 100 MHz at clk_out, estimated | 257 fs |  |  | at most 1.5 ps (stretch 1.2) | model |
 | cold start, reset to locked, in the model with the logic |  | 29.3 / 29.3 us |  | stretch, at most 20 us | model |
+
+The whole transistor deck's MOSFETs, counted from the netlists, are below by block.
+
+| Block | MOSFETs an instance | Instances | In the deck |
+|---|---|---|---|
+| dtc | 82 | 4 (two in doubler_calibrated, one in doubler_fixed, one in period_detector) | 328 |
+| detector_sampler | 82 | 1 | 82 |
+| pfd | 75 | 1 | 75 |
+| div5 | 54 | 1 | 54 |
+| vco | 53 | 1 | 53 |
+| charge_pump | 48 | 1 | 48 |
+| div2_cml | 13 | 3 | 39 |
+| vco_regulator | 35 | 1 | 35 |
+| xor_gate | 14 | 2 | 28 |
+| output_buffer | 23 | 1 | 23 |
+| ref_buffer | 17 | 1 | 17 |
+| clock_regulator | 9 | 1 | 9 |
+| dtc_bias | 7 | 1 | 7 |
+| whole deck |  |  | 798 |
 
 The oscillator's pushing at each ripple frequency, from the vco bench in the same run, is below.
 The phase is that of the frequency against the ripple on vdd.
@@ -91,7 +107,8 @@ The phase is that of the frequency against the ripple on vdd.
 | tt | 0.38 MHz/V | 0.68 MHz/V at 20 deg | 0.62 MHz/V at 51 deg | 1.59 MHz/V at 88 deg |
 | slow | 4.23 MHz/V | 3.22 MHz/V at 178 deg | 3.55 MHz/V at 161 deg | 4.68 MHz/V at 122 deg |
 
-At slow the supply-induced jitter is worst at 1 MHz. There, run alone in the model, the reference
+In the model bench at slow of commit 7055461 (`signoff sim`), which gave 2.85 ps, the
+supply-induced jitter was worst at 1 MHz. There, run alone in the model, the reference
 path gives 2.95 ps, the output path 0.65 ps, the oscillator's pushing 0.60 ps, the feedback divider
 0.22 ps and the pump's current 0.001 ps, which add as phasors to 2.85 ps.
 
@@ -114,8 +131,7 @@ feedback and output paths, measured with vdd_clk raised by 10 mV. The loop's tra
 use the fitted Kvco and the filter values. The model bench calls it at typical; run alone it fits
 the oscillator itself, and `--plot` writes doc/plots/phase_noise.png (matplotlib, not needed by CI).
 The figures below are those of the model bench at typical and 45 % duty in the whole run of
-commit 75b571f (5.7 CPU-minutes for the whole bench, the noise budget included), with the
-oscillator and its regulator in the oscillator's decks. The plot doc/plots/phase_noise.png comes
+commit b67ad6a, with the oscillator and its regulator in the oscillator's decks. The plot doc/plots/phase_noise.png comes
 from an earlier run of `python3 model/budget.py --plot` on the tt schematic, before the oscillator
 had its own rail, which gave 275 fs. The oscillator regulator's own noise reaches the estimate only
 through the tank decks, which hold the regulator.
@@ -125,10 +141,10 @@ through the tank decks, which hold the regulator.
 | vco, from tank noise and impulse sensitivity | 71 fs |
 | reference path (ref_buffer, dtc threshold and ramp current, two xor_gate) | 77 fs |
 | pfd input buffers, charge_pump, loop_filter resistors | 111 fs |
-| feedback divider (div2_cml, div5) | 109 fs |
-| output dividers and output_buffer | 116 fs |
-| clock_regulator noise through the supply sensitivities | 154 fs |
-| Total (limit 1.5 ps, stretch 1.2 ps) | 269 fs |
+| feedback divider (div2_cml, div5) | 89 fs |
+| output dividers and output_buffer | 115 fs |
+| clock_regulator noise through the supply sensitivities | 146 fs |
+| Total (limit 1.5 ps, stretch 1.2 ps) | 257 fs |
 
 DPA code dither is not in the estimate. The reference path moved by -2.3 ps/mV with a DC step of
 vdd_clk at the register defaults, against 0.05 ps/mV in the supply budget, and that carries most of
@@ -396,6 +412,169 @@ has not been run.
 
 CI runs `bash .ci/run`, which installs the packages that the tests need, stops with a plain message
 when signoff, ngspice or the kit under `PDK_ROOT` is missing, and runs `make check`. The last whole
+run, of commit b67ad6a in a clean clone with an empty HOME on 8 cores, took about 4,800 s (80
+minutes), with one other ngspice run on the machine for its first ten minutes. Its spec check took 4,046 s and its faults check
+715 s, and the four planted faults were caught. It ended SIGNOFF FAIL, because the ten-cycle
+correction ratio at fast and 55 % duty came out at 0.49 against 0.5, a row not yet in
+`signoff/pending`. That row is now listed there with its cause, and no whole run has been made
+since. Every bench ran every deck it reads, because benches share no results. The runs' own
+cpu_minutes were as below.
+
+| Bench | Runs | CPU-minutes each | CPU-minutes in all |
+|---|---|---|---|
+| regulator | 5, two of them stopped at fast_hot_low and printed none | 0.85 to 0.90 | about 3.5 |
+| dtc | 4 | 5.3 to 6.5 | 23.3 |
+| pfd_cp | 4 | 4.5 to 5.4 | 19.3 |
+| div5, and the toggle check at 3.594 and 3.609 GHz | 4 and 1 | 6.3 to 7.2, and 0.7 | 28.1 |
+| quadrupler, 45 and 55 % duty | 8 | 1.9 to 4.6 | 32.3 |
+| vco | 4 | 13.0 to 14.8 | 57.0 |
+| detector_window, wall time | 5 | 0.5 to 3.2 | about 11 |
+| detector, 45 % at each crossing and 55 % at slow_cold, with the first slow_cold run | 6, four of them stopped early | 1.7 to 27.8 | 76.8 |
+| Total at the crossings | | | about 251 |
+
+The checks at the CI corners took 1.8 CPU-minutes for the regulator at tt and slow, 50.2 for the
+detector at tt and slow, and about 7 wall-minutes for the window deck at tt, slow and fast.
+
+## Period detector
+
+The period detector (`circuits/period_detector.cir`) is the detector_sampler and the detector dtc,
+whose return edge uses code 0. The dpa changes the select lines on the falling edge of clk_logic,
+half a cycle ahead of the measurement that uses them, and the detector code on the rising edge.
+The sampler arms about 1 ns after the rising edge, through a gate that conducts only while ref_x4
+is high, so the arm never moves while its go flip-flop evaluates. That flip-flop takes the arm on
+the ref_x4 falling edge about 1.1 ns before the start edge, so a period that starts less than about
+2.2 ns after clk_logic is measured in the second reference period, up to 8.6 ns after the rising
+edge and so after the next change of the select lines. The sampler therefore holds its select
+while armed.
+
+The detector bench replays the transistor quadrupler's ref_x4, qa and qb edges through 50 ohm into
+the transistor period detector and reads the four periods with the dpa RTL in d_cosim, at the
+register defaults (before DPA) and at the codes the dpa reaches (after DPA). The step is the
+detector dtc's own. A short deck of the period detector's netlist with its sampler taken out
+measures the dtc's start-to-output delay at codes three steps on each side of every reading, and
+the step is the slope of a straight line through those delays. The readings' differences from
+their mean, scaled by that step alone, are compared with the replayed periods' differences, and the
+bench prints the step, the worst error before and after DPA and each error after DPA. A last deck
+sweeps three steps around each reading after DPA and places each period's start edge 0 to 2 ns
+after clk_logic in nine cases.
+
+The figures below were printed by `signoff sim signoff/eskquad.toml detector` at each corner and
+duty, at commit 505b606 on the schematic. The errors before DPA come from the first-cut dtc's
+bowed step, about 0.84 ps near code 550 and 0.78 ps near 2190 at typical, across the readings at
+the register defaults, and stand in `signoff/pending`.
+
+| Corner and duty | Step | Worst reading error before DPA | After DPA | Start-edge placements read correctly | Flip width | Latest end after clk_logic | CPU-minutes |
+|---|---|---|---|---|---|---|---|
+| tt, 45 % | 0.808 ps | 8.52 ps | 1.31 ps | 9 of 9 | 1 step | 10.68 ns | 12.0 |
+| tt, 55 % | 0.809 ps | 8.98 ps | 0.94 ps | 9 of 9 | 1 step | 10.97 ns | 11.9 |
+| slow, 45 % | 1.018 ps | 2.79 ps | 1.29 ps | 9 of 9 | 1 step | 11.46 ns | 11.5 |
+| slow, 55 % | 1.021 ps | 3.99 ps | 1.18 ps | 9 of 9 | 1 step | 12.06 ns | 10.7 |
+| fast, 45 % | 0.627 ps | 11.25 ps | 1.07 ps | 9 of 9 | 1 step | 10.03 ns | 14.1 |
+| fast, 55 % | 0.627 ps | 11.36 ps | 1.22 ps | 9 of 9 | 1 step | 10.34 ns | 12.7 |
+
+The limit is 3 ps before and after DPA. The latest end is the last fall of start or of the dtc
+output after the clk_logic edge of its cycle. It exceeds the 10 ns given under Quadrupler and DPA
+in eskquad architecture at every corner, because a period that starts in the second reference
+period ends up to 2.1 ns later, and at slow and 55 % duty it leaves 0.74 ns before the next rising
+edge, where the decision is retimed.
+
+The arming window and the select hold add 18 MOSFETs to the sampler. The cycles bench at typical
+and 45 % duty at commit ec68fc4 (`signoff sim`, schematic) printed a deck of 790 MOSFETs, a count
+error of 0, a correction ratio of 1.68 and 21.28 mW, and the loop bench at the same corner, duty
+and commit a lock phase error of 15.13 ps, 41.1 ppm, a model agreement of 13.1 % and an idle
+offset of 1.27 mV, all within their rows.
+
+## Logic
+
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file, under `eskquad_logic`,
+which holds the sequencer, band search, lock detector, watchdog (with its Gray-coded count in the
+clk_count domain), registers and the dpa. The logic bench (`make -s logic-bench`, bench logic)
+lints every top in Verilator and runs three Icarus benches and a reset test. `tb/dpa_tb.sv` runs
+the dpa around the quadrupler and period detector models, `tb/logic_unit_tb.sv` runs the top
+around a simple stand-in for the analog side, and `tb/logic_tb.sv` closes the loop around the
+real-number model at six fitted parts (typical, slow, fast, a band range that misses the target,
+a dtc range too short for the corner, and a part nine bands from mid-code). Its cases are listed
+below. The benches run side by side. The reset test fails on any unknown output or register bit.
+Cases that fail stay in, listed with their reasons in `tb/misses`.
+
+| Case | Parts | Outcome asserted |
+|---|---|---|
+| cold start at 45, 50 and 55 % duty | typical, slow, fast, nine bands (50 % only) | lock with the dpa converged, no range_exhausted |
+| calibration that can't succeed | band miss, dtc short | alarm raised, clk_out held low |
+| pump dead | typical, slow | locked never rises |
+| vtune held at each end of the window from lock | typical, fast | locked falls within the rule's windows and never rises again, lock alarm |
+| guard trip during the lock wait | typical | locked low until the next release |
+| reference lost for 5 us in lock | typical, nine bands (stored band good and failed) | vtune held within 10 mV, relock, no clk_out period under 1.2 ns |
+| detector 300 steps above and below the mean | slow, fast | the dpa converges within 20 us |
+
+`make -s logic-bench` on the merged tree (outside signoff) printed failures = 0,
+unknown_outputs = 0 and listed_misses = 13.
+
+## Model
+
+`model/` holds a real-number model of every block in SystemVerilog, one module a block, closed
+into the loop by `model/pll_model.sv`. The oscillator integrates its phase in cycles and puts an
+edge at every half cycle, and the filter takes the pump's current by fourth-order Runge-Kutta
+steps of at most 0.1 ns that begin at every change of the current, so each cycle's charge is
+exact. Every fitted figure is a parameter of `pll_model`, with a typical default.
+
+| Block | Fitted at each corner from | Parameters |
+|---|---|---|
+| quadrupler | code sweep of the transistor quadrupler, the dpa RTL on the fitted tables, one transistor correction | dtc offset, step and path delay of each edge |
+| period_detector | the same sweep | offset, step, reading errors |
+| pfd, charge_pump | operating points of the pump at 0.35, 0.6 and 0.85 V, pfd and pump transients at 0 and 20 ps of input offset, ripple runs | gain, mismatch, leakage, reset pulse, skew, supply sensitivity |
+| loop_filter | two small-signal runs of the drawn filter | R1, C1, C2, R3, C3 |
+| vco, vco_regulator | oscillator runs with the oscillator's regulator in the bands of a binary search, at three tuning voltages, at two supplies, and with 10 mV of ripple on vdd at 1, 5 and 20 MHz less a quiet run | band table, Kvco and its curvature, pushing at DC and at each ripple frequency with its phase |
+| clock_regulator | ripple runs at 1, 5 and 20 MHz at the trough | rejection |
+| reference, feedback and output paths | the noise budget's edge transients with vdd_clk at its level and 10 mV higher, the div5 bench's output runs 10 mV either side | signed ps/mV on vdd_clk |
+
+`python3 benches/characterise.py model` (bench model) makes these fits and then runs the model for
+the spurs at 156.25, 312.5 and 625 MHz on the oscillator's phase, the supply-induced jitter at
+clk_out for 10 mV of ripple, and the cold start of the logic's top around the model. The model
+takes the oscillator's pushing at the ripple frequency, interpolated between the fitted points.
+supply_jitter_pp_ps is the largest peak-to-peak amplitude of a line and a sine at the ripple
+frequency fitted to clk_out's time error against the same run without ripple, on a grid of
+0.25 MHz from 1 to 3 MHz and at 4, 5, 7, 10, 15 and 20 MHz, because the worst lies near the loop's
+peaking and a straight line over the record overstates it. At the worst frequency each supply path
+is also run alone, and its share printed. The supply fits and the supply-induced jitter are made
+at slow alone, where the row is judged, and jitter_fs, from the noise budget with the fitted loop,
+at typical alone. Where the dpa RTL does not converge on the fitted quadrupler, the spur rows are not computed
+and the supply rows run on the register defaults' edges. The loop bench runs the model fitted in the same command on the settling run's
+reference step, from the same fb offset at release, and prints step_mismatch_pct, the largest
+difference of the two runs' PFD error responses (each less its mean over the 16 cycles before the
+step). `make model-lint` lints the model in Icarus and Verilator.
+
+The model's figures, fitted to the schematic at each corner in the whole run, are in the results
+table above.
+
+## Sign-off
+
+The project needs the command `signoff`, which runs every bench of `signoff/eskquad.toml` at the
+typical, slow and fast corners of process, supply and temperature and holds each figure to the
+specification's limits, copied unchanged into `signoff/eskquad.limits.toml`. The last line of a
+run is its verdict, and only SIGNOFF PASS is signed off. Rows not met yet and parts not built yet
+are listed, each with its reason, in `signoff/pending`, which CI prints.
+
+## Commands
+
+The main job, the loop's two runs at the typical corner (the settling run and ten reference
+cycles of the whole transistor deck), printing their lock figures:
+
+    make lock-typical
+
+It runs the ten-cycle run even when the settling run misses a row, and fails at the end if
+either run missed a row or failed.
+
+The tests (unit tests of the measurement code, then the whole sign-off run, then the list of open
+items):
+
+    make check
+
+The whole transistor deck's settling run at typical, outside CI, is `make settle-transistors`. It
+has not been run.
+
+CI runs `bash .ci/run`, which installs the packages that the tests need, stops with a plain message
+when signoff, ngspice or the kit under `PDK_ROOT` is missing, and runs `make check`. The last whole
 run, of commit 75b571f in a clean clone with an empty HOME on 8 cores, took about 4,735 s (79
 minutes). Its spec check took 4,093 s and its faults check 630 s. For its first 35 minutes two other
 ngspice runs shared the machine, and for its last 20 minutes four, so its wall time is an upper
@@ -408,19 +587,18 @@ benches share no results. The runs' own cpu_minutes were as below.
 
 | Bench | Runs | CPU-minutes each | CPU-minutes in all |
 |---|---|---|---|
-| loop (fb edges from div5 chains, zero-charge runs, settling run, model step) | 6 | 15.4 to 22.9 | 116 |
-| cycles (whole transistor deck, ten reference cycles) | 6 | 13.1 to 15.6 | 86 |
-| detector | 6 | 9.5 to 11.5 | 64 |
-| vco, with the oscillator's regulator and supply ripple at 1, 5 and 20 MHz | 3 | 13.8 to 18.5 | 49 |
-| quadrupler, with five mismatch samples at tt | 16 | 1.3 to 2.0 | 26 |
-| model (block fits, model runs, noise budget at tt), tt and fast | 4 | 2.9 to 5.9 | 18 |
-| model at slow, from the `signoff sim` runs of commit 7055461 | 2 | 11.0 to 11.1 | 22 |
-| div5, dtc, pfd_cp, regulator | 12 | 0.7 to 3.0 | 25 |
+| loop (fb edges from div5 chains, zero-charge runs, settling run, model step) | 6 | 16.3 to 24.4 | 125 |
+| cycles (whole transistor deck, ten reference cycles) | 6 | 13.8 to 17.5 | 94 |
+| detector | 6 | 11.4 to 14.2 | 78 |
+| vco, with the oscillator's regulator and supply ripple at 1, 5 and 20 MHz | 3 | 15.0 to 20.4 | 53 |
+| quadrupler, with five mismatch samples at tt | 16 | 1.3 to 1.9 | 26 |
+| model (block fits, model runs, noise budget at tt) | 6 | 3.1 to 11.7 | 42 |
+| div5, dtc, pfd_cp, regulator | 12 | 0.7 to 3.2 | 27 |
 | logic (Icarus and Verilator, no corner, measured alone by `make -s logic-bench`) | 1 | 9.3 | 9 |
-| Total of the spec check | | | about 415 |
+| Total of the spec check | | | about 454 |
 
 Only at slow does the model bench fit the oscillator's pushing at each ripple frequency and the
-supply paths, which is why it costs twice as much there. The planted fault in the oscillator
+supply paths, which is why it costs two to four times as much there. The planted fault in the oscillator
 regulator reruns the model bench at slow at both duties, so the faults check lasts about as long as
 one such run. The settling run, the ten-cycle run and the detector's three replay decks remain the
 bulk, and the cuts tried on them are in the note CI over its 100 minutes.

@@ -42,16 +42,16 @@ ratio of 2.34 against -28.2 without the stage. At tt and 45 % duty the ten-cycle
 step at the dpa's output bridge. With vss made ngspice's ground in the ten-cycle decks, as in the
 oscillator decks, the same deck ran to its end.
 
-The stage is now in the product. On the merged tree (`signoff sim`, schematic) the figures are
-below, and the whole run's are in the README.
+The stage is now in the product. In the whole run of commit b67ad6a, which also held the detector
+sampler's qa and qb buffers, the figures were as below (`signoff run`, schematic).
 
-| Corner and duty | lock_phase_error_ps | zero_charge_offset_ps | Ten-cycle correction ratio |
-|---|---|---|---|
-| tt, 55 % | 9.9 | 2.9 | |
-| slow, 55 % | 14.8 | -13.7 | 2.27 |
-| fast, 45 % | 17.1 | 8.1 | 0.52 |
-| fast, 55 % | | | 0.50 |
+| Corner | lock_phase_error_ps, 45 / 55 % duty | Ten-cycle correction ratio, 45 / 55 % duty |
+|---|---|---|
+| tt | 9.9 / 9.3 | 0.66 / 0.65 |
+| slow | 13.6 / 13.8 | 2.37 / 2.22 |
+| fast | 16.6 / 15.6 | 0.53 / 0.49 |
 
-At fast fb now rises in 48.5 ps, faster than before, so the zero-charge point moved to fb 8 ps
-behind ref_x4. The ten-cycle ratio takes the expected charge from the PFD error alone, so with a
-mean error of 16.6 ps it comes out near (16.6 - 8.1) / 16.6, just above its limit of 0.5.
+At fast fb now rises in 48.5 ps, and with vtune held the pfd and pump give no charge with fb about 8
+ps behind ref_x4 (loop bench, 45 % duty). The ten-cycle ratio takes the expected charge from the PFD
+error alone, so with a mean error near 16.6 ps it comes out near (16.6 - 8.1) / 16.6, and at 55 %
+duty it fell under its limit of 0.5.
