@@ -29,9 +29,11 @@ xm11 idle up source_up vdd sg13_lv_pmos w=8u l=0.13u ng=4 ad=1.52p as=2.12p pd=9
 xm12 vtune dn sink vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.1u ; 200 ua at vdd_clk gate
 xm13 idle dnb sink vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.1u ; matches xm12
 
-* half-size dummies on vtune, driven in antiphase, take back the switch channel charge
-xm26 vtune up vtune vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; half of xm10
-xm27 vtune dnb vtune vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u ; half of xm12
+* dummies on vtune, driven in antiphase, take back the switch channel charge
+* Half-size dummies left the up switch 1.7 fC a cycle ahead at fast with like inputs. These sizes
+* halve that and leave slow as it was (note Loop settling run at slow).
+xm26 vtune up vtune vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; a quarter of xm10
+xm27 vtune dnb vtune vss sg13_lv_nmos w=4.5u l=0.13u ng=2 ad=0.855p as=1.53p pd=5.26u ps=10.36u ; three quarters of xm12
 
 * replica branch, both switches on, dc only
 xm14 replica vss replica_source vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; quarter of xm10

@@ -69,24 +69,24 @@ xm42 guard_tripped tripped_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p a
 * Each pair of switch gates comes from a cross-coupled pair of gates, so the switch that turns on
 * always leads the switch that turns off. Both steering edges then make before they break, the
 * source drains never float, and the replica's two down switches are never both off.
-xm43 up_set state_up vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; nor with tripped, twice xm57 because up_set drives three times the gates of dn_set
-xm44 up_set guard_tripped vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; nor with tripped, twice xm58 so that a trip still ends up_set against the wider pull-up
-xm45 up_stack guard_tripped vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; series pair, twice xm59
-xm46 up_set state_up up_stack vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; series pair, twice xm60
+xm43 up_set state_up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; nor with tripped
+xm44 up_set guard_tripped vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; nor with tripped
+xm45 up_stack guard_tripped vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series pair
+xm46 up_set state_up up_stack vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series pair
 xm47 up_set_n up_set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; ends the pulse on the idle side first
 xm48 up_set_n up_set vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; ends the pulse on the idle side first
 xm49 upb up_set vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; main up switch on first
 xm50 upb up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds upb low while the idle switch is off
 xm51 upb_stack up_set vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; series pair
 xm52 upb up upb_stack vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; main off only once the idle switch is on
-xm53 up up_set_n vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u ; idle up switch on first, sized so that up ends with dn and both carry equal charge
+xm53 up up_set_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; idle up switch on first
 xm54 up upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds up low while the main switch is off
 xm55 up_stack_idle up_set_n vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; series pair
 xm56 up upb up_stack_idle vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; idle off only once the main switch is on
-xm57 dn_set state_dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; nor with tripped
-xm58 dn_set guard_tripped vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; nor with tripped
-xm59 dn_stack guard_tripped vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series pair
-xm60 dn_set state_dn dn_stack vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series pair
+xm57 dn_set state_dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same as xm43
+xm58 dn_set guard_tripped vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; same as xm44
+xm59 dn_stack guard_tripped vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as xm45
+xm60 dn_set state_dn dn_stack vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as xm46
 xm68 dn_set_n dn_set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; starts the pulse on the main side
 xm69 dn_set_n dn_set vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; starts the pulse on the main side
 xm70 dn_set_late dn_set_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; a stage later, as up_set_n is to up_set
