@@ -31,7 +31,7 @@ xm13 idle dnb sink vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u
 
 * dummies on vtune, driven in antiphase, take back the switch channel charge
 * Half-size dummies left the up switch 1.7 fC a cycle ahead at fast with like inputs. These sizes
-* halve that and leave slow as it was (note Loop settling run at slow).
+* halve that and leave slow as it was (note Loop settling run at slow, Second attempt).
 xm26 vtune up vtune vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; a quarter of xm10
 xm27 vtune dnb vtune vss sg13_lv_nmos w=4.5u l=0.13u ng=2 ad=0.855p as=1.53p pd=5.26u ps=10.36u ; three quarters of xm12
 

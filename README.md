@@ -119,6 +119,16 @@ output ends in inverters like the xor_gate's output, so fb's edges match ref_x4'
 tt and slow (note on div5 fb edges into the pfd). Every unmet row stands in `signoff/pending`
 with its cause.
 
+After that run the pump's dummies on vtune were resized, a quarter of the up switch and three
+quarters of the down switch (note Loop settling run at slow, section Second attempt). In `signoff
+sim` runs of the schematic at commit c5175b2 the loop bench at fast and 55 % duty put the
+zero-charge offset at 4.4 ps against 8.0 ps, with a lock phase error of 12.2 ps. The ten-cycle
+correction ratio came out at 0.77 / 0.74 at fast, 0.86 / 0.84 at tt and 2.13 / 1.99 at slow (cycles
+bench, 45 / 55 % duty). The pfd_cp bench at that commit gave a static phase error of 1.3, 8.0 and
+6.0 ps at tt, slow and fast, a reset pulse of 222, 182 and 218 ps and the idle node within 1.19,
+2.14 and 0.92 mV of vtune at the steering edges, with the mismatch and the guard as in the table.
+The table itself is from the whole run and has not been rerun.
+
 ### Jitter estimate
 
 `model/budget.py` estimates random jitter at clk_out from 10 kHz to 100 MHz. ngspice's devices
@@ -416,9 +426,9 @@ run, of commit b67ad6a in a clean clone with an empty HOME on 8 cores, took abou
 minutes), with one other ngspice run on the machine for its first ten minutes. Its spec check took
 4,046 s and its faults check 715 s, and the four planted faults were caught. It ended SIGNOFF FAIL,
 because the ten-cycle correction ratio at fast and 55 % duty came out at 0.49 against 0.5, a row not
-yet in `signoff/pending`. That row is now listed there with its cause, and no whole run has been
-made since. Every bench ran every deck it reads, because benches share no results. The runs' own
-cpu_minutes were as below.
+yet in `signoff/pending`. The pump's dummies were resized after it (see Results), and no whole run
+has been made since. Every bench ran every deck it reads, because benches share no results. The
+runs' own cpu_minutes were as below.
 
 | Bench | Runs | CPU-minutes each | CPU-minutes in all |
 |---|---|---|---|
