@@ -13,6 +13,6 @@ The threshold inverter follows a ramp of 0.12 V/ns with a lag of about 0.2 ns, a
 | 2.9 x 200 um, 8 um | 0.93 / 1.09 ns | 0.750, 0.761, 0.761, 0.762 ps | 1.1 % |
 | 2.9 x 260 um, 8 um, 12.5 fingers | 1.19 / 1.36 ns | 0.787, 0.788, 0.788, 0.789 ps | 0.16 % |
 
-Halving the switches also removed a rise of the step across the upper three quarters (0.8 % with 16 um switches), which follows the charge of the switches that close at the edge. The last line is the circuit that was kept for the bank. Its delay at code 0 misses the 0.75 ns row at slow, and the falling edge is about 0.2 ns slower than the rising one because its output passes one more gate and the latch's two-high pmos stack. A start closer to the threshold needs a detector that decides within a few millivolts and a few tens of picoseconds at this slope, such as a gain stage against the replica level of dtc_bias, which needs a port on the dtc and dtc_bias and was not tried.
+Halving the switches also removed a rise of the step across the upper three quarters (0.8 % with 16 um switches), which follows the charge of the switches that close at the edge. The last line is the circuit that was kept for the bank. Its delay at code 0 misses the 0.75 ns row at slow, and the falling edge is about 0.2 ns slower than the rising one because its output passes one more gate and the latch's two-high pmos stack. A start closer to the threshold needs a detector that decides within a few millivolts and a few tens of picoseconds at this slope, such as a gain stage against the replica level of dtc_bias. Such stages were tried later and were slower than an inverter on the ramp at slow (note on the threshold stage).
 
 The dtc bench (`signoff sim` at commit ede8b50, schematic) gave a delay at code 0 of 1.48 ns rising and 1.70 ns falling at slow, 1.19 and 1.35 ns at typical and 0.94 and 1.06 ns at fast, and step_bow_pct of 0.36 % at slow, 0.18 % at typical and 0.29 % at fast. The slow figure comes from the first quarter of the rising edge, whose lowest codes still start near the transition there.
