@@ -57,6 +57,8 @@ SUPPLY_PATHS = {
 # the specification binds supply-induced jitter at the slow corner
 SUPPLY_CORNERS = ("slow",)
 COLD_START_TIMEOUT_US = 60.0
+# the pfd and pump deck at the cold start's vtune stays this far inside the supply
+COLD_START_LOOP_MARGIN = 0.05
 SPUR_RECORD_US = 0.64
 PFD_EARLY = 20e-12
 PFD_CYCLES = 16
@@ -516,8 +518,13 @@ def run(env):
         measure.report("jitter_fs", noise_budget(env, folder / "budget", fitted))
     else:
         print("# jitter_fs is judged at tt alone and is not computed at this corner", flush=True)
+    wiring = model_run.top_wiring(model_run.TOP.read_text())
+    for name, wired in wiring.items():
+        print(f"# cold start: {name} " + ("from the logic, as the top level takes it" if wired["wired"] else
+                                          f"at {wired['level']}, because the top level has no such port"),
+              flush=True)
     lock_time, details = model_run.cold_start(folder / "cold_start", values, env["ref_duty"],
-                                               COLD_START_TIMEOUT_US)
+                                               COLD_START_TIMEOUT_US, wiring)
     print(f"# cold start: band {details['band_locked']:.0f}, alarm {details['alarm_at_end']:.0f}, "
           f"vtune {details['vtune_at_end']:.3f} V at the end", flush=True)
     if lock_time is None:
@@ -525,4 +532,29 @@ def run(env):
               f"{COLD_START_TIMEOUT_US:.0f} us of reset", flush=True)
     else:
         measure.report("lock_time_us", lock_time)
+    report_cold_start_lock(env, folder / "cold_start_loop", fitted["oscillator"], details)
     measure.report("cpu_minutes", cpu_minutes())
+
+
+def report_cold_start_lock(env, folder, oscillator_fit, details):
+    """Where the cold start leaves the loop: its band against the band nearest 6.25 GHz at
+    mid-window, vtune against mid-window, and the transistor pfd and pump's static phase error
+    at that vtune, from the pfd_cp bench's loop deck closed with the oscillator's gain there."""
+    band = details["band_locked"]
+    measure.report("cold_start_band", band)
+    measure.report("cold_start_band_offset", abs(band - oscillator_fit["band"]))
+    vtune = details["vtune_at_end"]
+    measure.report("cold_start_vtune_v", vtune)
+    measure.report("cold_start_vtune_offset_v", abs(vtune - oscillator_fit["middle"]))
+    low, high = COLD_START_LOOP_MARGIN, env["vdd"] - COLD_START_LOOP_MARGIN
+    if not low <= vtune <= high:
+        print(f"# the pfd and pump deck closes at {min(max(vtune, low), high):.3f} V, the nearest level "
+              f"within the supply to the {vtune:.3f} V of the model", flush=True)
+        vtune = min(max(vtune, low), high)
+    gain = oscillator_fit["slope_middle"] + 2 * oscillator_fit["curve"] * (vtune - oscillator_fit["middle"])
+    order = "ref_first" if gain > 0 else "fb_first"
+    _, reference, feedback, _, _ = pfd_cp.locked_run(moved(env, folder), gain, vtune, order, 0.87 * env["vdd"],
+                                                     "cold_start_loop")
+    error = pm.static_phase_error(reference, feedback, pfd_cp.MEASURED_CYCLES)
+    measure.report("cold_start_static_phase_error_ps", abs(error) * 1e12)
+    measure.report("cold_start_static_phase_error_signed_ps", error * 1e12)

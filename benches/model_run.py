@@ -10,7 +10,11 @@ from measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "model_tb.sv"
+TOP = ROOT / "circuits" / "eskquad.cir"
 CODE_NAMES = ("a_rise", "b_rise", "a_fall", "b_fall", "detector")
+# the logic's outputs that the model's filter and pump take, and the level each has when the
+# transistor top level has no port for it
+LOGIC_CONTROLS = {"vtune_hold": 0, "pump_enable": 1}
 
 
 def model_sources():
@@ -106,9 +110,33 @@ def simulate(folder, parameters, codes, band, vtune, stop_us, record_us, duty,
     return values, edges, phase_record
 
 
-def cold_start(folder, parameters, duty, timeout_us):
+def top_wiring(text):
+    """For each of the logic's controls of the filter and pump, 1 when the transistor top level
+    eskquad takes it as a port, and otherwise the level it stands at there."""
+    header = re.search(r"^\.subckt\s+eskquad\s+(.*?)\n(?!\+)", text, re.S | re.M | re.I)
+    if header is None:
+        raise MeasurementError("the top level holds no subcircuit eskquad")
+    ports = header.group(1).replace("\n+", " ").split()
+    if not {"vdd", "vss", "ref", "fb"} <= set(ports):
+        raise MeasurementError("the ports of eskquad are unreadable: " + " ".join(ports[:8]))
+    return {name: {"wired": name in ports, "level": level} for name, level in LOGIC_CONTROLS.items()}
+
+
+def wiring_arguments(wiring):
+    """Plusargs that give the cold-start bench the top level's wiring of the logic's controls."""
+    arguments = []
+    for name in LOGIC_CONTROLS:
+        if name not in wiring:
+            raise MeasurementError(f"no wiring given for {name}")
+        wired, level = int(wiring[name]["wired"]), int(wiring[name]["level"])
+        arguments += [f"+{name}_wired={wired}", f"+{name}_level={level}"]
+    return arguments
+
+
+def cold_start(folder, parameters, duty, timeout_us, wiring):
     """Reset to locked of the logic's top around the fitted model, in microseconds, or None
-    when the logic does not lock within the time-out."""
+    when the logic does not lock within the time-out. The filter's hold and the pump's enable
+    reach the model as wiring says the transistor top level takes them."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     logic = sorted((ROOT / "rtl").glob("*.sv"))
@@ -124,6 +152,7 @@ def cold_start(folder, parameters, duty, timeout_us):
     (folder / "build.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0 or unexpected(built.stderr):
         raise spice.SimulationError("iverilog failed on the cold start: " + built.stderr.strip()[-500:])
-    values = run(binary, [f"+duty={duty:.6f}", f"+timeout_us={timeout_us:.3f}"], folder / "cold_start.log",
+    values = run(binary, [f"+duty={duty:.6f}", f"+timeout_us={timeout_us:.3f}"] + wiring_arguments(wiring),
+                 folder / "cold_start.log",
                  "cold start run", ("band_locked", "alarm_at_end", "vtune_at_end"))
     return values.get("lock_time_us"), values

@@ -276,16 +276,25 @@ def report_pump(env):
     measure.report("supply_ripple_mismatch_pct", 100 * net_ripple / icp)
 
 
-def report_lock_and_guard(env, gain, vlock, order, level):
-    text, last_edge = loop_deck(env, gain, vlock, order, level)
-    spice.run(text, env["dir"], "loop")
-    data = measure.load(env["dir"] / "loop.dat")
+def locked_run(env, gain, vlock, order, level, name="loop"):
+    """The loop deck run once: its waves, the ref_x4 and fb rising edges up to half a cycle after
+    the last reference edge, that last edge and the pfd's mid-rail level."""
+    text, last_edge = loop_deck(env, gain, vlock, order, level, name=name)
+    spice.run(text, env["dir"], name)
+    data = measure.load(env["dir"] / f"{name}.dat")
     t = data["time"]
-    measure.report("time_points", t.size)
     half = 0.5 * float(np.mean(data["v(vdd_clk)"]))
     window_end = last_edge + 0.5 * CYCLE
     reference = measure.edges_between(measure.crossings(t, data["v(ref_x4)"], half, "rise"), 0, window_end)
     feedback = measure.edges_between(measure.crossings(t, data["v(fb)"], half, "rise"), 0, window_end)
+    return data, reference, feedback, last_edge, half
+
+
+def report_lock_and_guard(env, gain, vlock, order, level):
+    data, reference, feedback, last_edge, half = locked_run(env, gain, vlock, order, level)
+    t = data["time"]
+    measure.report("time_points", t.size)
+    window_end = last_edge + 0.5 * CYCLE
     error = pm.static_phase_error(reference, feedback, MEASURED_CYCLES)
     earlier = pm.static_phase_error(reference[:-MEASURED_CYCLES], feedback, MEASURED_CYCLES)
     measure.report("static_phase_error_ps", abs(error) * 1e12)

@@ -85,3 +85,41 @@ def test_model_pushing_follows_its_sign_and_size(tmp_path):
 def test_model_run_rejects_a_pushing_that_is_not_finite(tmp_path):
     with pytest.raises(MeasurementError):
         model_run.simulate(tmp_path, dict(PUSHING, PUSHING_5MHZ=float("nan")), CODES, 16, 0.6, 0.1, 0.1, 0.45)
+
+
+TOP = """* top
+.subckt eskquad ref clk_out fb
++ {extra} vdd vss
+xpfd fb ref up upb dn dnb vdd vss pfd
+.ends
+"""
+
+
+def test_top_wiring_follows_the_ports_of_the_top_level():
+    both = model_run.top_wiring(TOP.format(extra="vtune_hold pump_enable"))
+    assert both == {"vtune_hold": {"wired": True, "level": 0}, "pump_enable": {"wired": True, "level": 1}}
+    neither = model_run.top_wiring(TOP.format(extra="guard_arm"))
+    assert neither == {"vtune_hold": {"wired": False, "level": 0}, "pump_enable": {"wired": False, "level": 1}}
+    hold_only = model_run.top_wiring(TOP.format(extra="vtune_hold"))
+    assert hold_only["vtune_hold"]["wired"] and not hold_only["pump_enable"]["wired"]
+    enable_only = model_run.top_wiring(TOP.format(extra="pump_enable"))
+    assert enable_only["pump_enable"]["wired"] and not enable_only["vtune_hold"]["wired"]
+
+    # a port named in an instance line is not a port of the top level
+    instance = TOP.format(extra="guard_arm").replace("xpfd fb", "xfilter vtune_hold pump_enable")
+    assert not model_run.top_wiring(instance)["vtune_hold"]["wired"]
+
+
+def test_top_wiring_refuses_a_missing_or_garbled_top():
+    with pytest.raises(MeasurementError):
+        model_run.top_wiring(TOP.format(extra="").replace("eskquad", "other"))
+    with pytest.raises(MeasurementError):
+        model_run.top_wiring(".subckt eskquad a b c\n.ends\n")
+
+
+def test_wiring_reaches_the_bench_as_plusargs():
+    wiring = model_run.top_wiring(TOP.format(extra="pump_enable"))
+    assert model_run.wiring_arguments(wiring) == [
+        "+vtune_hold_wired=0", "+vtune_hold_level=0", "+pump_enable_wired=1", "+pump_enable_level=1"]
+    with pytest.raises(MeasurementError):
+        model_run.wiring_arguments({"vtune_hold": wiring["vtune_hold"]})
