@@ -60,8 +60,9 @@ PROBES = tuple(dict.fromkeys(
      "xdut.xfilter.zero", "xdut.xpump.trim", "xdut.xpump.replica", f"xdut.{IDLE_NODE}")
     + tuple(f"xdut.{node}" for node in PUMP_PROBES)))
 
-# blocks that the settling run replaces by the fitted phase integrator; the vco regulator feeds
-# the oscillator alone
+# blocks that the settling run replaces by the fitted phase integrator. The vco regulator feeds
+# the oscillator and the filter's hold divider, whose switches stay open in these runs, so the
+# divider's rail is left to the deck's shunt.
 OSCILLATOR_AND_DIVIDERS = ("xoscillator", "xcoil", "xvco_regulator", "xprescaler", "xdivider", "xoutput4",
                            "xoutput8", "xdriver")
 
@@ -87,7 +88,7 @@ def feedback_expression(phase, vclk, rise, fall):
 def pfd_load(name, node):
     """The pfd with fb on the input that eskquad gives it, and the estimated wire of fb."""
     return (f"xpfd_{name} {node} 0 up_{name} upb_{name} dn_{name} dnb_{name} 0 0 tripped_{name} "
-            f"vdd_clk 0 pfd\ncwire_{name} {node} 0 {FEEDBACK_WIRE:.3e}\n")
+            f"vdd_clk vdd_clk 0 pfd\ncwire_{name} {node} 0 {FEEDBACK_WIRE:.3e}\n")
 
 
 def feedback_edge(env, folder):
@@ -231,6 +232,7 @@ def loop_deck(env, fit, feedback, codes, folder, stop, start_nodes=None, delay=0
     top = settling_top(fit, vclk, folder, feedback, held)
     connections = {"b0": "vss", "b1": "vss", "b2": "vss", "b3": "vss", "b4": "vss",
                    "out_enable": "vss", "guard_arm": "armed", "guard_clear": "clear",
+                   "vtune_hold": "vss", "pump_enable": "supply",
                    "guard_tripped": "guard_tripped", "clk_out": "clk_out"}
     body = "\n".join([
         supply_and_reference(env, rises, falls, stop),

@@ -73,7 +73,8 @@ def deck(env, fit, codes, vtune, delay, stop, nodes, release=None, guesses=None,
     rises, falls = lock.reference_edges(env["ref_duty"], stop, first=FIRST_EDGE + delay,
                                         step_at=step_at, step=characterise.STEP)
     connections = {f"b{bit}": ("supply" if fit["band"] >> bit & 1 else "vss") for bit in range(5)}
-    connections.update({"out_enable": "vdd_clk_out", "clk_out": "clk_out"})
+    connections.update({"out_enable": "vdd_clk_out", "clk_out": "clk_out", "vtune_hold": "vss",
+                        "pump_enable": "supply"})
     held = {**nodes, "vtune": vtune, "vctrl": vtune, "xfilter.zero": vtune}
     # vss is ngspice's ground itself: on a 0 V source the short deck's time step collapsed at slow
     # and 55 % duty on a reference edge, at the dpa's output bridge

@@ -74,7 +74,6 @@ def fit_oscillator(env, folder, window=(0.35, 0.85)):
     low, high = 0, BANDS - 1
     f_low = oscillator_frequency(env, folder, low, middle)
     f_high = oscillator_frequency(env, folder, high, middle)
-    band_step = (f_high - f_low) / (high - low)
     rising = f_high > f_low
     while high - low > 1:
         band = (low + high) // 2
@@ -84,6 +83,10 @@ def fit_oscillator(env, folder, window=(0.35, 0.85)):
         else:
             high, f_high = band, f
     band, f_mid = min(((low, f_low), (high, f_high)), key=lambda pair: abs(pair[1] - TARGET_HZ))
+
+    # the step between the two bands either side of 6.25 GHz, since the steps are not even across
+    # the bank and the logic's search decides between these two
+    band_step = f_high - f_low
     points = [middle - 0.1, middle, middle + 0.1]
     frequencies = [oscillator_frequency(env, folder, band, v) if v != middle else f_mid for v in points]
     curve, slope, offset = np.polyfit(np.array(points) - middle, frequencies, 2)

@@ -69,6 +69,9 @@ FILTER_HZ = (38e6, 100e6)
 # the oscillator's vctrl input and its wire, as the loop decks' stand-in has them
 VCTRL_LOAD = 108e-15
 
+# current into vtune that reads the hold's resistance, a few millivolts on the zero node
+HOLD_PROBE = 10e-6
+
 
 def cpu_minutes():
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -176,7 +179,7 @@ rfirst first_source first {pfd_cp.SOURCE_OHMS}
 rsecond second_source second {pfd_cp.SOURCE_OHMS}
 varm guard_arm 0 0
 vclear guard_clear 0 pwl(0 0 0.2n 0 0.25n {level:.4f} 0.6n {level:.4f} 0.65n 0)
-xpfd first second up upb dn dnb guard_arm guard_clear guard_tripped vdd_clk 0 pfd
+xpfd first second up upb dn dnb guard_arm guard_clear guard_tripped vdd vdd_clk 0 pfd
 xpump up upb dn dnb vtune vdd 0 charge_pump
 vtune vtune 0 {vtune:.6f}
 .option rshunt=1e12
@@ -279,7 +282,8 @@ def loop_filter(env, folder, vctrl_load=0.0):
     """Filter values at this corner from one small-signal run of the drawn filter, with the
     extra capacitance on vctrl that the oscillator's input adds."""
     body = f"""vdrive vtune 0 dc 0.6 ac 1
-xfilter vtune vctrl 0 loop_filter
+vsupply vdd 0 {env["vdd"]}
+{pfd_cp.FILTER}
 .control
 set num_threads=1
 ac lin 1 {FILTER_HZ[0]:.6e} {FILTER_HZ[0]:.6e}
@@ -303,6 +307,37 @@ print current_real
     return values
 
 
+def filter_hold(env, folder, oscillator_fit):
+    """The hold's level and its resistance onto the zero node, from one operating point of two
+    held filters on the oscillator's rail, one of them with HOLD_PROBE into vtune. The oscillator
+    and its regulator stand as in the whole deck, at the fitted band and lock point."""
+    band = [f"vband{bit} b{bit} 0 {env['vdd'] if oscillator_fit['band'] >> bit & 1 else 0}" for bit in range(5)]
+    body = "\n".join([
+        f"vsupply vdd 0 {env['vdd']}",
+        f"vcontrol vctrl 0 {oscillator_fit['v0']:.6f}",
+        *band,
+        "xvco_regulator vdd vdd_vco vco_reference 0 vco_regulator",
+        "xoscillator vctrl b0 b1 b2 b3 b4 tankp tankn vdd_vco vco_reference 0 vco",
+        "xcoil tankp tankn vdd_vco 0 coil",
+        "xfree free_vtune free_vctrl vdd vdd vdd_vco 0 loop_filter",
+        "xloaded loaded_vtune loaded_vctrl vdd vdd vdd_vco 0 loop_filter",
+        f"iprobe 0 loaded_vtune {HOLD_PROBE:.3e}",
+        ".option rshunt=1e12",
+        ".control",
+        "op",
+        "let hold_level = v(free_vtune)",
+        "let hold_loaded = v(xloaded.zero)",
+        "let vdd_vco_level = v(vdd_vco)",
+        "print hold_level hold_loaded vdd_vco_level",
+        ".endc",
+    ])
+    found = spice.values(spice.run(spice.deck(env, "loop filter hold", body), folder, "hold"))
+    for name in ("hold_level", "hold_loaded", "vdd_vco_level"):
+        if name not in found:
+            raise MeasurementError(f"the hold run printed no {name}")
+    return mm.hold_values(found["hold_level"], found["hold_loaded"], HOLD_PROBE, found["vdd_vco_level"])
+
+
 def pushing_parameters(oscillator_fit):
     """The model's signed pushing at DC and, at each ripple point, its magnitude with its phase
     against the ripple on vdd in degrees."""
@@ -316,7 +351,7 @@ def pushing_parameters(oscillator_fit):
     return result
 
 
-def parameters(env, oscillator_fit, quad, pump_fit, supply_fit=None, filter_fit=None):
+def parameters(env, oscillator_fit, quad, pump_fit, supply_fit=None, filter_fit=None, hold_fit=None):
     """pll_model parameters at this corner, from the block fits. Without the supply fits the
     supply terms keep the model's defaults, which act only under ripple.
 
@@ -344,6 +379,8 @@ def parameters(env, oscillator_fit, quad, pump_fit, supply_fit=None, filter_fit=
     }
     if filter_fit is not None:
         result.update(filter_fit)
+    if hold_fit is not None:
+        result.update({"HOLD_LEVEL": hold_fit["level"], "HOLD_OHMS": hold_fit["ohms"]})
     if supply_fit is not None:
         result.update({
             "REJECTION_DB": supply_fit["rejection_db"],
@@ -445,9 +482,10 @@ def fit_all(env, folder):
     supply_fit = supply(env, folder / "supply", oscillator_fit["band"], oscillator_fit["v0"]) \
         if judged else None
     filter_fit = loop_filter(env, folder / "filter", VCTRL_LOAD)
-    values = parameters(env, oscillator_fit, quad, pump_fit, supply_fit, filter_fit)
+    hold_fit = filter_hold(env, folder / "hold", oscillator_fit)
+    values = parameters(env, oscillator_fit, quad, pump_fit, supply_fit, filter_fit, hold_fit)
     return {"oscillator": oscillator_fit, "quadrupler": quad, "pump": pump_fit, "supply": supply_fit,
-            "filter": filter_fit, "values": values, "codes": model_codes(quad)}
+            "filter": filter_fit, "hold": hold_fit, "values": values, "codes": model_codes(quad)}
 
 
 def report_fit(fitted):
@@ -487,6 +525,9 @@ def report_fit(fitted):
     for name, value in fitted["filter"].items():
         unit, scale = ("pf", 1e12) if name.startswith("C") else ("kohm", 1e-3)
         measure.report(f"filter_{name.lower()}_{unit}", value * scale)
+    measure.report("hold_level_v", fitted["hold"]["level"])
+    measure.report("hold_kohm", fitted["hold"]["ohms"] * 1e-3)
+    measure.report("hold_share_of_vdd_vco", fitted["hold"]["share"])
     if supply_fit is not None:
         print("# the pump's current is taken to rise with vdd, its ripple run giving only the amplitude",
               flush=True)

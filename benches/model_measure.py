@@ -249,3 +249,17 @@ def filter_values(conductance, transfer, omega, omega_conductance):
     capacitance = tau / r3 / nominal["C3"]
     return {"R1": nominal["R1"] * resistance, "C1": nominal["C1"] * capacitance,
             "C2": nominal["C2"] * capacitance, "R3": r3, "C3": tau / r3}
+
+
+def hold_values(level, loaded, probe, rail):
+    """The hold's level, its resistance onto the zero node and the level's share of the rail,
+    from the zero node of a held filter with nothing at vtune and with probe amps into vtune,
+    which at DC all reach the zero node and raise it."""
+    figures = (level, loaded, probe, rail)
+    if not all(np.isfinite(figures)) or not probe > 0 or not rail > 0:
+        raise MeasurementError("hold figures missing or not positive")
+    if not 0 < level < rail:
+        raise MeasurementError(f"the hold level {level:.4f} V lies outside the rail's {rail:.4f} V")
+    if not loaded > level:
+        raise MeasurementError("a current into vtune did not raise the held zero node")
+    return {"level": float(level), "ohms": float((loaded - level) / probe), "share": float(level / rail)}

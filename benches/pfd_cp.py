@@ -27,6 +27,10 @@ RELEASE = 3e-9
 LONG_PULSE = 1.5e-9
 LONG_PULSE_CYCLES = 4
 
+# the filter with its hold off, as in lock; the hold's divider is switched off at both ends, so
+# its rail is tied to ground rather than to an oscillator regulator
+FILTER = "xfilter vtune vctrl 0 vdd 0 0 loop_filter"
+
 
 def idle_pfd(level):
     """The pfd's flops start clear and its ramps empty.
@@ -187,9 +191,9 @@ varm guard_arm 0 pwl(0 0 {arm:.6e} 0 {arm + 50e-12:.6e} {level:.4f} {disarm:.6e}
 vclear guard_clear 0 pwl(0 0 0.5n 0 0.55n {level:.4f} 1.5n {level:.4f} 1.55n 0 {clear:.6e} 0 {clear + 50e-12:.6e} {level:.4f} {clear + 1e-9:.6e} {level:.4f} {clear + 1.05e-9:.6e} 0)
 vpfd_sense vdd_clk pfd_supply 0
 vpump_sense vdd pump_supply 0
-xpfd {ref_pin} {fb_pin} up upb dn dnb guard_arm guard_clear guard_tripped pfd_supply 0 pfd
+xpfd {ref_pin} {fb_pin} up upb dn dnb guard_arm guard_clear guard_tripped vdd pfd_supply 0 pfd
 xpump up upb dn dnb vtune pump_supply 0 charge_pump
-xfilter vtune vctrl 0 loop_filter
+{FILTER}
 .option rshunt=1e12
 .ic v(vtune)={vlock:.6f} v(vctrl)={vlock:.6f} v(xfilter.zero)={vlock:.6f} v(phase)={start_phase:.9f}
 {idle_pfd(level)}
@@ -223,9 +227,9 @@ rref ref_source ref_x4 {SOURCE_OHMS}
 rfb fb_source fb {SOURCE_OHMS}
 varm guard_arm 0 0
 vclear guard_clear 0 pwl(0 0 0.5n 0 0.55n {level:.4f} 1.5n {level:.4f} 1.55n 0)
-xpfd {ref_pin} {fb_pin} up upb dn dnb guard_arm guard_clear guard_tripped vdd_clk 0 pfd
+xpfd {ref_pin} {fb_pin} up upb dn dnb guard_arm guard_clear guard_tripped vdd vdd_clk 0 pfd
 xpump up upb dn dnb vtune vdd 0 charge_pump
-xfilter vtune vctrl 0 loop_filter
+{FILTER}
 .option rshunt=1e12
 .ic v(vtune)={vlock:.6f} v(vctrl)={vlock:.6f} v(xfilter.zero)={vlock:.6f}
 {idle_pfd(level)}

@@ -90,7 +90,8 @@ def initial_conditions(env, folder, fit, oscillator=False):
         "vdn dn vss 0", f"vdnb dnb vss {vclk}", "xblock up upb dn dnb vtune supply vss charge_pump"]),
         {"xblock": "xpump"}))
     nodes.update(renamed(block_nodes(env, folder, "filter", [
-        f"vtune vtune vss {v0}", "xblock vtune vctrl vss loop_filter"]),
+        f"vsupply supply vss {vdd}", f"vtune vtune vss {v0}",
+        "xblock vtune vctrl vss supply vss vss loop_filter"]),
         {"xblock": "xfilter", "vtune": "vtune", "vctrl": "vctrl"}))
 
     if oscillator:

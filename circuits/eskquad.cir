@@ -4,7 +4,7 @@
 + af11 af12 af13 af14 af15 af16 af17 af18 af19 af20 af21 af22 br0 br1 br2 br3 br4 br5 br6 br7 br8
 + br9 br10 br11 br12 br13 br14 br15 br16 br17 br18 br19 br20 br21 br22 bf0 bf1 bf2 bf3 bf4 bf5 bf6
 + bf7 bf8 bf9 bf10 bf11 bf12 bf13 bf14 bf15 bf16 bf17 bf18 bf19 bf20 bf21 bf22 b0 b1 b2 b3 b4
-+ out_enable guard_arm guard_clear guard_tripped fb vdd vss
++ out_enable guard_arm guard_clear guard_tripped vtune_hold pump_enable fb vdd vss
 
 * clock supply
 xregulator vdd vdd_clk vss clock_regulator
@@ -22,9 +22,9 @@ xdetector ref_x4 qa qb sel0 sel1 clk_logic early bias d0 d1 d2 d3 d4 d5 d6 d7 d8
 
 * phase detector and loop filter
 * fb takes the pfd's reference input because the oscillator's gain is negative
-xpfd fb ref_x4 up upb dn dnb guard_arm guard_clear guard_tripped vdd_clk vss pfd
+xpfd fb ref_x4 up upb dn dnb guard_arm guard_clear guard_tripped pump_enable vdd_clk vss pfd
 xpump up upb dn dnb vtune vdd vss charge_pump
-xfilter vtune vctrl vss loop_filter
+xfilter vtune vctrl vtune_hold vdd vdd_vco vss loop_filter
 
 * oscillator on its own rail
 xvco_regulator vdd vdd_vco vco_reference vss vco_regulator

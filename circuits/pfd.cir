@@ -1,4 +1,4 @@
-.subckt pfd ref fb up upb dn dnb guard_arm guard_clear guard_tripped vdd_clk vss
+.subckt pfd ref fb up upb dn dnb guard_arm guard_clear guard_tripped pump_enable vdd_clk vss
 * input buffers, identical for both inputs
 xm1 ref_n ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; light input load
 xm2 ref_n ref vdd_clk vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; balanced threshold
@@ -65,13 +65,23 @@ xm40 guard_tripped tripped_n clear_stack vdd_clk sg13_lv_pmos w=1u l=0.13u ng=1 
 xm41 guard_tripped guard_clear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; clear wins
 xm42 guard_tripped tripped_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; nor with clear
 
-* outputs, forced off while tripped
+* pump off while tripped or not enabled
+* One node forces the outputs off for either cause, so the pulse path is the same as with the
+* guard alone. pump_enable comes from the logic at vdd, above vdd_clk, so its pmos is fully off.
+xm80 tripped_bar guard_tripped vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; fast, the guard's time to tristate includes it
+xm81 tripped_bar guard_tripped vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; balanced threshold
+xm82 pump_off pump_enable off_stack vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; nand, series pair
+xm83 off_stack tripped_bar vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; nand, series pair
+xm84 pump_off pump_enable vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; nand, drives four gates
+xm85 pump_off tripped_bar vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; nand, drives four gates quickly when tripped
+
+* outputs, forced off while the pump is off
 * Each pair of switch gates comes from a cross-coupled pair of gates, so the switch that turns on
 * always leads the switch that turns off. Both steering edges then make before they break, the
 * source drains never float, and the replica's two down switches are never both off.
-xm43 up_set state_up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; nor with tripped
-xm44 up_set guard_tripped vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; nor with tripped
-xm45 up_stack guard_tripped vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series pair
+xm43 up_set state_up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; nor with pump_off
+xm44 up_set pump_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; nor with pump_off
+xm45 up_stack pump_off vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series pair
 xm46 up_set state_up up_stack vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series pair
 xm47 up_set_n up_set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; ends the pulse on the idle side first
 xm48 up_set_n up_set vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; ends the pulse on the idle side first
@@ -84,8 +94,8 @@ xm54 up upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps
 xm55 up_stack_idle up_set_n vdd_clk vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; series pair
 xm56 up upb up_stack_idle vdd_clk sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u ; idle off only once the main switch is on
 xm57 dn_set state_dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; same as xm43
-xm58 dn_set guard_tripped vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; same as xm44
-xm59 dn_stack guard_tripped vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as xm45
+xm58 dn_set pump_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; same as xm44
+xm59 dn_stack pump_off vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as xm45
 xm60 dn_set state_dn dn_stack vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; same as xm46
 xm68 dn_set_n dn_set vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; starts the pulse on the main side
 xm69 dn_set_n dn_set vdd_clk vdd_clk sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u ; starts the pulse on the main side
@@ -105,4 +115,5 @@ cwire_upb upb vss 5f ; wire
 cwire_dn dn vss 5f ; wire
 cwire_dnb dnb vss 5f ; wire
 cwire_tripped guard_tripped vss 5f ; wire
+cwire_off pump_off vss 5f ; wire
 .ends

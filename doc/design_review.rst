@@ -453,3 +453,9 @@ stand in ``signoff/pending``.
      - Two follower amplifiers with 250 and 125 uA tails and a slow trim hold the node.
      - ``loop`` bench ``idle_offset_mv`` at every corner. The buffer's drive with the node 150 mV
        off is under 250 uA at some corners, listed as ``pump_idle_drive``.
+   * - DR45
+     - high
+     - Band search ran with the loop closed on the chip, so the cold start locked at the pump's
+       range edge.
+     - The top level takes ``vtune_hold`` and ``pump_enable`` from the logic.
+     - ``model`` bench, ``cold_start_*`` rows.

@@ -356,7 +356,8 @@ xpump up upb dn dnb vtune supply vss charge_pump
 vhold vtune vss dc {vtune} ac 1
 hpump pumpnoise vss vhold 1
 iopen vss filtervtune dc 0 ac 1
-xfilter filtervtune vctrl vss loop_filter
+* the hold is off, as in lock, and its divider's rail is grounded
+xfilter filtervtune vctrl vss supply vss vss loop_filter
 xregulator supply vdd_clk vss clock_regulator
 rload vdd_clk vss {vclk / 8e-3:.2f}
 .option rshunt=1e12"""
@@ -392,7 +393,7 @@ cnextxor ref_x2 vss 8f
 {dtc_instance('nextdtc', 'ref_x2', 'delayed')}""",
         "pfd": f"""vpfd pfdsource vss dc {levels.get('pfd', 0)} ac 1
 rpfd pfdsource pfdref 1k
-xpfd pfdref vss up upb dn dnb vss vss tripped vdd_clk vss pfd""",
+xpfd pfdref vss up upb dn dnb vss vss tripped vdd_clk vdd_clk vss pfd""",
         "threshold": f"""vthreshold thresholdramp vss dc {levels.get('threshold', 0)} ac 1
 {dtc_instance('threshold', 'vdd_clk', 'thresholdout')}
 vthresholdlink thresholdramp xthreshold.ramp_r 0
@@ -471,7 +472,7 @@ xquadrupler ref_buf ref_x4 qa qb bias {quadrupler_converge.code_ports()} vdd_clk
 csampler_a qa vss 3f
 csampler_b qb vss 3f
 cwire ref_x4 vss 12f
-xpfd ref_x4 vss up upb dn dnb vss vss tripped vdd_clk vss pfd
+xpfd ref_x4 vss up upb dn dnb vss vss tripped vdd_clk vdd_clk vss pfd
 {quadrupler_converge.code_sources([codes] * 3, 0.5)}
 .control
 set num_threads=1

@@ -9,7 +9,6 @@ module charge_pump_model #(
 ) (
     input  logic up,
     input  logic dn,
-    input  logic enable,
     input  real  vdd_error,
     output real  current
 );
@@ -19,15 +18,13 @@ module charge_pump_model #(
     initial current = LEAKAGE;
 
     // mismatch is up less down over their mean; the supply moves both sources together
-    always @(up or dn or enable or vdd_error) begin
+    always @(up or dn or vdd_error) begin
         scale = CURRENT * (1.0 + SUPPLY_PER_V * vdd_error);
         current = LEAKAGE;
-        if (enable) begin
-            if (up)
-                current += scale * (1.0 + 0.5 * MISMATCH);
-            if (dn)
-                current -= scale * (1.0 - 0.5 * MISMATCH);
-        end
+        if (up)
+            current += scale * (1.0 + 0.5 * MISMATCH);
+        if (dn)
+            current -= scale * (1.0 - 0.5 * MISMATCH);
     end
 
 endmodule

@@ -10,11 +10,13 @@ module pfd_model #(
     input  logic lag_in,
     input  logic guard_arm,
     input  logic guard_clear,
+    input  logic pump_enable,
     output logic up,
     output logic dn,
     output logic guard_tripped
 );
 
+    logic up_state, dn_state;
     int up_pulse = 0;
     int dn_pulse = 0;
 
@@ -26,15 +28,19 @@ module pfd_model #(
 
     // the latch comes up tripped from the operating point
     initial begin
-        up = 1'b0;
-        dn = 1'b0;
+        up_state = 1'b0;
+        dn_state = 1'b0;
         guard_tripped = 1'b1;
     end
 
+    // the pump sees the states only while it is enabled and the guard is clear
+    assign up = up_state && pump_enable && !guard_tripped;
+    assign dn = dn_state && pump_enable && !guard_tripped;
+
     always @(posedge lead_in) begin
         #(SKEW > 0.0 ? SKEW : 0.0);
-        if (!up) begin
-            up = 1'b1;
+        if (!up_state) begin
+            up_state = 1'b1;
             up_pulse++;
             up_due <= #(GUARD) up_pulse;
         end
@@ -42,28 +48,28 @@ module pfd_model #(
 
     always @(posedge lag_in) begin
         #(SKEW < 0.0 ? -SKEW : 0.0);
-        if (!dn) begin
-            dn = 1'b1;
+        if (!dn_state) begin
+            dn_state = 1'b1;
             dn_pulse++;
             dn_due <= #(GUARD) dn_pulse;
         end
     end
 
-    // both high starts the reset, which clears both after the reset pulse
-    always @(posedge up or posedge dn)
-        if (up && dn) begin
+    // both set starts the reset, which clears both after the reset pulse
+    always @(posedge up_state or posedge dn_state)
+        if (up_state && dn_state) begin
             #(RESET);
-            up = 1'b0;
-            dn = 1'b0;
+            up_state = 1'b0;
+            dn_state = 1'b0;
         end
 
-    // an output high alone for the guard time trips the latch while armed
+    // a state set alone for the guard time trips the latch while armed
     always @(up_due)
-        if (guard_arm && up && !dn && up_pulse == up_due)
+        if (guard_arm && up_state && !dn_state && up_pulse == up_due)
             guard_tripped = 1'b1;
 
     always @(dn_due)
-        if (guard_arm && dn && !up && dn_pulse == dn_due)
+        if (guard_arm && dn_state && !up_state && dn_pulse == dn_due)
             guard_tripped = 1'b1;
 
     always @(posedge guard_clear)

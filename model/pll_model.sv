@@ -49,6 +49,8 @@ module pll_model #(
     parameter real C2 = 3.2e-12,
     parameter real R3 = 2.6e3,
     parameter real C3 = 1.6e-12,
+    parameter real HOLD_LEVEL = 0.6,
+    parameter real HOLD_OHMS = 1.55e3,
     parameter real VTUNE_MID = 0.6,
 
     // oscillator, frequencies in Hz, gains per V and per K
@@ -177,21 +179,21 @@ module pll_model #(
     assign lag_in = (KVCO < 0.0) ? ref_x4 : fb;
 
     pfd_model #(.RESET(PFD_RESET), .SKEW(PFD_SKEW), .GUARD(GUARD_TIME)) phase_detector (
-        .lead_in, .lag_in, .guard_arm, .guard_clear, .up, .dn, .guard_tripped
+        .lead_in, .lag_in, .guard_arm, .guard_clear, .pump_enable, .up, .dn, .guard_tripped
     );
 
     charge_pump_model #(
         .CURRENT(PUMP_CURRENT), .MISMATCH(PUMP_MISMATCH), .LEAKAGE(PUMP_LEAKAGE),
         .SUPPLY_PER_V(PUMP_SUPPLY_PER_V)
     ) pump (
-        .up, .dn, .enable(pump_enable && !guard_tripped), .vdd_error,
-        .current(pump_current)
+        .up, .dn, .vdd_error, .current(pump_current)
     );
 
     real vctrl;
 
     loop_filter_model #(
-        .R1(R1), .C1(C1), .C2(C2), .R3(R3), .C3(C3), .VTUNE_MID(VTUNE_MID), .TICK(TICK)
+        .R1(R1), .C1(C1), .C2(C2), .R3(R3), .C3(C3), .HOLD_LEVEL(HOLD_LEVEL), .HOLD_OHMS(HOLD_OHMS),
+        .TICK(TICK)
     ) filter (
         .current(pump_current), .hold(vtune_hold), .vtune, .vctrl
     );

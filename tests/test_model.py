@@ -333,3 +333,23 @@ def test_edge_shift_keeps_its_sign():
         mm.edge_shift(nominal, nominal[1:])
     with pytest.raises(MeasurementError):
         mm.edge_shift(nominal[:1], nominal[:1])
+
+
+def test_hold_values_of_a_known_divider():
+    # 0.6 V from a 0.94 V rail through 1.5 kohm, read with 10 uA into vtune
+    found = mm.hold_values(0.6, 0.615, 10e-6, 0.94)
+    assert found["level"] == pytest.approx(0.6)
+    assert found["ohms"] == pytest.approx(1.5e3)
+    assert found["share"] == pytest.approx(0.6 / 0.94)
+    assert mm.hold_values(0.6, 0.630, 10e-6, 0.94)["ohms"] == pytest.approx(3.0e3)
+
+
+def test_hold_values_refuse_a_wrong_sign_or_garbled_figures():
+    with pytest.raises(MeasurementError):
+        mm.hold_values(0.615, 0.6, 10e-6, 0.94)
+    with pytest.raises(MeasurementError):
+        mm.hold_values(0.6, 0.615, -10e-6, 0.94)
+    with pytest.raises(MeasurementError):
+        mm.hold_values(0.98, 0.99, 10e-6, 0.94)
+    with pytest.raises(MeasurementError):
+        mm.hold_values(float("nan"), 0.615, 10e-6, 0.94)

@@ -26,6 +26,19 @@ The circuits are hand-written SPICE subcircuits in `circuits/`, one block a file
 for each device size beside it. The DPA is synthesisable SystemVerilog in `rtl/`. Benches in
 `benches/` are ngspice decks written by Python commands that `signoff` runs at each corner.
 
+From reset until band search has chosen a band, the logic holds vtune at mid-window and keeps the
+pump off, so that each count window measures a band at one tuning voltage. The top level takes
+both controls from the logic as logic levels on vdd.
+
+| Port | High | Circuit |
+|---|---|---|
+| vtune_hold | vtune at mid-window | loop_filter connects a divider of vdd_vco to its zero node through switches at the divider's ends, and vtune and vctrl follow through the filter's resistors |
+| pump_enable | pump on | pfd forces both pump switches to their idle side while it is low, through the node by which the missing-edge guard tristates the pump |
+
+The hold's level is a fixed share of vdd_vco, so it follows neither vdd nor temperature, and the
+divider draws current only while it holds. The pump's sources keep steering into the idle node
+while the pump is off, so releasing it leaves no charge on vtune.
+
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and was printed by the named
@@ -363,21 +376,28 @@ unknown_outputs = 0 and listed_misses = 13.
 into the loop by `model/pll_model.sv`. The oscillator integrates its phase in cycles and puts an
 edge at every half cycle, and the filter takes the pump's current by fourth-order Runge-Kutta
 steps of at most 0.1 ns that begin at every change of the current, so each cycle's charge is
-exact. Every fitted figure is a parameter of `pll_model`, with a typical default.
+exact. While vtune_hold is high the hold's level drives the filter's zero node through the hold's
+resistance, from a filter that starts discharged, and the pfd's model forces both outputs off
+while pump_enable is low or the guard is tripped, as the circuits do. Every fitted figure is a
+parameter of `pll_model`, with a typical default.
 
 | Block | Fitted at each corner from | Parameters |
 |---|---|---|
 | quadrupler | code sweep of the transistor quadrupler, the dpa RTL on the fitted tables, one transistor correction | dtc offset, step and path delay of each edge |
 | period_detector | the same sweep | offset, step, reading errors |
 | pfd, charge_pump | operating points of the pump at 0.35, 0.6 and 0.85 V, pfd and pump transients at 0 and 20 ps of input offset, ripple runs | gain, mismatch, leakage, reset pulse, skew, supply sensitivity |
-| loop_filter | two small-signal runs of the drawn filter | R1, C1, C2, R3, C3 |
-| vco, vco_regulator | oscillator runs with the oscillator's regulator in the bands of a binary search, at three tuning voltages, at two supplies, and with 10 mV of ripple on vdd at 1, 5 and 20 MHz less a quiet run | band table, Kvco and its curvature, pushing at DC and at each ripple frequency with its phase |
+| loop_filter | two small-signal runs of the drawn filter, and an operating point of two held filters on the oscillator's rail, one with 10 uA into vtune | R1, C1, C2, R3, C3, the hold's level and its resistance onto the zero node |
+| vco, vco_regulator | oscillator runs with the oscillator's regulator in the bands of a binary search, at three tuning voltages, at two supplies, and with 10 mV of ripple on vdd at 1, 5 and 20 MHz less a quiet run | band table as the line through the two bands either side of 6.25 GHz, Kvco and its curvature, pushing at DC and at each ripple frequency with its phase |
 | clock_regulator | ripple runs at 1, 5 and 20 MHz at the trough | rejection |
 | reference, feedback and output paths | the noise budget's edge transients with vdd_clk at its level and 10 mV higher, the div5 bench's output runs 10 mV either side | signed ps/mV on vdd_clk |
 
 `python3 benches/characterise.py model` (bench model) makes these fits and then runs the model for
 the spurs at 156.25, 312.5 and 625 MHz on the oscillator's phase, the supply-induced jitter at
-clk_out for 10 mV of ripple, and the cold start of the logic's top around the model. The model
+clk_out for 10 mV of ripple, and the cold start of the logic's top around the model. The cold
+start takes vtune_hold and pump_enable from the logic only where `circuits/eskquad.cir` has them
+as ports, and leaves no hold and the pump on where it has not. The bench prints the band that it
+locks in against the band nearest 6.25 GHz at mid-window, vtune against mid-window, and the static
+phase error of the pfd_cp bench's loop deck closed at that vtune with the fitted Kvco there. The model
 takes the oscillator's pushing at the ripple frequency, interpolated between the fitted points.
 supply_jitter_pp_ps is the largest peak-to-peak amplitude of a line and a sine at the ripple
 frequency fitted to clk_out's time error against the same run without ripple, on a grid of
