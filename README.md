@@ -348,7 +348,9 @@ offset of 1.27 mV, all within their rows.
 
 The logic is synthesisable SystemVerilog in `rtl/`, one module a file, under `eskquad_logic`,
 which holds the sequencer, band search, lock detector, watchdog (with its Gray-coded count in the
-clk_count domain), registers and the dpa. The logic bench (`make -s logic-bench`, bench logic)
+clk_count domain), registers and the dpa. clk_count is fb divided by four, 156.25 MHz in lock,
+which only the model's dividers make, so the chip that takes the IP must divide fb by four for
+it. The logic bench (`make -s logic-bench`, bench logic)
 lints every top in Verilator and runs three Icarus benches and a reset test. `tb/dpa_tb.sv` runs
 the dpa around the quadrupler and period detector models, `tb/logic_unit_tb.sv` runs the top
 around a simple stand-in for the analog side, and `tb/logic_tb.sv` closes the loop around the
