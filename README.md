@@ -42,7 +42,7 @@ while the pump is off, so releasing it leaves no charge on vtune.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and was printed by the named
-bench in one whole `signoff run`, made by `.ci/run` in a clean clone of commit b67ad6a with an
+bench in one whole `signoff run`, made by `.ci/run` in a clean clone of commit b9a7d03 with an
 empty HOME. Random jitter is an estimate, given under Jitter estimate below. Limits are the specification's,
 except the rows marked as the project's own, which come from the block budgets and the design
 review.
@@ -52,7 +52,7 @@ review.
 | lowest band frequency over vctrl 0.35 to 0.85 V | 5.858 GHz | 5.633 GHz | 6.076 GHz | at most 6.10 GHz | vco |
 | highest band frequency | 6.620 GHz | 6.427 GHz | 6.806 GHz | at least 6.40 GHz | vco |
 | smallest overlap of adjacent bands | 34.2 MHz | 39.2 MHz | 31.6 MHz | at least 1 MHz | vco |
-| Kvco at the lock point, band nearest 6.25 GHz | -163 MHz/V | -174 MHz/V | -135 MHz/V |  | model |
+| Kvco at the lock point, band nearest 6.25 GHz | -163 MHz/V | -168 MHz/V | -135 MHz/V |  | model |
 | smallest and largest Kvco over the window, share of nominal (own rows) | 0.77 / 1.08 | 0.68 / 1.06 | 0.83 / 1.06 | 0.6 to 1.6 | vco |
 | pushing against vdd through vdd_vco, worst of DC and 10 mV at 1, 5 and 20 MHz (own row) | 1.19 MHz/V | 4.76 MHz/V | 2.55 MHz/V | at most 5 MHz/V | vco |
 | drift from -40 to 125 C at fixed band and vctrl (own row) | 4.1 MHz | 10.9 MHz | 1.3 MHz | at most 25 MHz | vco |
@@ -63,11 +63,11 @@ review.
 | vco_regulator step of 3 to 7 mA: droop, overshoot, settling to 2 mV (own rows) | 17.6 mV, 4.5 %, 21 ns | 22.7 mV, 5.7 %, 35 ns | 14.5 mV, 2.6 %, 12 ns | 30 mV, 20 %, 500 ns | regulator |
 | clock_regulator rejection, worst of 1, 5 and 20 MHz at the trough (own row) | 34.4 dB | 29.0 dB | 36.3 dB | at least 26 dB at slow | regulator |
 | clock_regulator output noise at 1 MHz (own row) | 12.1 nV/rtHz | 13.8 nV/rtHz | 11.2 nV/rtHz | at most 50 | regulator |
-| static phase error at the PFD, no trim | 6.1 ps | 8.8 ps | 8.4 ps | at most 20 ps | pfd_cp |
-| PFD reset pulse (own row) | 218 ps | 175 ps | 215 ps | 150 to 250 ps | pfd_cp |
+| static phase error at the PFD, no trim | 1.7 ps | 7.6 ps | 6.2 ps | at most 20 ps | pfd_cp |
+| PFD reset pulse (own row) | 222 ps | 182 ps | 218 ps | 150 to 250 ps | pfd_cp |
 | pump up and down mismatch over vtune 0.35 to 0.85 V (own row) | 0.41 % | 0.65 % | 0.68 % | at most 1 % | pfd_cp |
-| missing-edge guard, time to tristate (own row) | 1.84 ns | 2.15 ns | 1.49 ns | 1.26 to 2.4 ns | pfd_cp |
-| pump idle node from vtune at the steering edges, pump bench | 1.49 mV | 2.36 mV | 0.86 mV |  | pfd_cp |
+| missing-edge guard, time to tristate (own row) | 1.91 ns | 2.25 ns | 1.54 ns | 1.26 to 2.4 ns | pfd_cp |
+| pump idle node from vtune at the steering edges, pump bench | 1.20 mV | 2.13 mV | 0.92 mV |  | pfd_cp |
 | DTC step (own row) | 0.78 ps | 0.96 ps | 0.62 ps | at most 1.0 ps | dtc |
 | DTC full scale (own row) | 3.24 ns | 3.99 ns | 2.57 ns | at least 2.5 ns | dtc |
 | DTC largest local step error (own row) | 0.27 LSB | 0.39 LSB | 0.31 LSB | at most 0.5 LSB | dtc |
@@ -77,21 +77,25 @@ review.
 | the same, worst of five mismatch samples, 45 % / 55 % duty | 1.30 / 1.31 ps |  |  | at most 4 ps | quadrupler |
 | ref_x4 rising edges per reference period from the defaults | 4 / 4 | 4 / 4 | 4 / 4 | 4 | quadrupler |
 | period monitor reading error, worst before and after DPA, 45 % / 55 % duty | 8.52 / 8.78 ps | 1.30 / 3.21 ps | 10.89 / 11.47 ps | at most 3 ps | detector |
-| settling run: largest PFD error over the last 64 cycles, 45 % / 55 % duty | 9.9 / 9.3 ps | 13.6 / 13.8 ps | 16.6 / 15.6 ps | at most 30 ps | loop |
-| settling run: mean PFD error over the same cycles, 45 % / 55 % duty | 6.4 / 6.2 ps | -10.6 / -10.7 ps | 11.3 / 11.2 ps |  | loop |
-| settling run: mean frequency error over the same cycles, 45 % / 55 % duty | 28.0 / 26.9 ppm | 19.2 / 17.5 ppm | 50.0 / 50.9 ppm | at most 100 ppm | loop |
-| settling run: pump idle node from vtune 100 ps before the ref_x4 edges, 45 % / 55 % duty (own row) | 1.21 / 1.24 mV | 0.58 / 0.58 mV | 0.31 / 0.30 mV | at most 3 mV | loop |
-| model against settling run after the step, 45 % / 55 % duty | 5.0 / 4.5 % | 11.3 / 11.5 % | 5.3 / 4.8 % | at most 20 % | loop |
+| settling run: largest PFD error over the last 64 cycles, 45 % / 55 % duty | 6.5 / 5.7 ps | 11.7 / 11.8 ps | 13.3 / 12.6 ps | at most 30 ps | loop |
+| settling run: mean PFD error over the same cycles, 45 % / 55 % duty | 2.7 / 2.7 ps | -8.8 / -8.8 ps | 8.1 / 7.9 ps |  | loop |
+| settling run: mean frequency error over the same cycles, 45 % / 55 % duty | 29.1 / 28.0 ppm | 19.4 / 17.7 ppm | 51.0 / 51.9 ppm | at most 100 ppm | loop |
+| settling run: pump idle node from vtune 100 ps before the ref_x4 edges, 45 % / 55 % duty (own row) | 1.19 / 1.21 mV | 0.66 / 0.66 mV | 0.34 / 0.33 mV | at most 3 mV | loop |
+| model against settling run after the step, 45 % / 55 % duty | 5.2 / 5.0 % | 11.6 / 11.9 % | 4.8 / 5.0 % | at most 20 % | loop |
 | whole transistor deck, ten cycles: count error, 45 % / 55 % duty | 0 / 0 | 0 / 0 | 0 / 0 | 0 | cycles |
-| whole transistor deck, ten cycles: correction ratio, 45 % / 55 % duty | 0.66 / 0.65 | 2.37 / 2.22 | 0.53 / **0.49** | at least 0.5 | cycles |
+| whole transistor deck, ten cycles: correction ratio, 45 % / 55 % duty | 0.84 / 0.82 | 2.04 / 1.90 | 0.76 / 0.73 | at least 0.5 | cycles |
 | whole transistor deck: supply power in lock, 45 % / 55 % duty | 21.3 / 21.3 mW | 16.2 / 16.2 mW | 27.0 / 27.0 mW | at most 40 mW at tt | cycles |
-| MOSFETs of the whole transistor deck | 798 |  |  | at most 1,000 | cycles |
-| spur at 156.25 MHz after DPA, on the oscillator's phase, 45 % / 55 % duty | -116 / -112 dBc | -101 / -107 dBc | -116 / -110 dBc | at most -42 dBc | model |
+| MOSFETs of the whole transistor deck | 810 |  |  | at most 1,000 | cycles |
+| spur at 156.25 MHz after DPA, on the oscillator's phase, 45 % / 55 % duty | -116 / -112 dBc | -101 / -107 dBc | -115 / -110 dBc | at most -42 dBc | model |
 | spur at 312.5 MHz, 45 % / 55 % duty | -144 / -134 dBc | -129 / -129 dBc | -129 / -142 dBc | at most -42 dBc | model |
-| spur at 625 MHz, 45 % / 55 % duty | -164 / -163 dBc | -166 / -160 dBc | -146 / -146 dBc | at most -42 dBc | model |
+| spur at 625 MHz, 45 % / 55 % duty | -164 / -163 dBc | -160 / -160 dBc | -147 / -146 dBc | at most -42 dBc | model |
 | supply-induced jitter, 10 mV at the worst of 1 to 20 MHz, 45 % / 55 % duty |  | 2.70 / 2.70 ps |  | at most 6 ps at slow | model |
 | random jitter, 10 kHz to 100 MHz at clk_out, estimated | 257 fs |  |  | at most 1.5 ps (stretch 1.2) | model |
-| cold start, reset to locked, in the model with the logic |  | 29.3 / 29.3 us |  | stretch, at most 20 us | model |
+| cold start, reset to locked, in the model with the logic, 45 % / 55 % duty | 29.3 / 29.3 us | 29.3 / 29.3 us | 29.3 / 29.3 us | stretch, at most 20 us | model |
+| cold start: band locked against the band nearest 6.25 GHz at mid-window | 14, 14 | 6, 6 | 24, 24 | the same band | model |
+| cold start: vtune at lock from mid-window | 0.040 V | 0.047 V | 0.085 V | at most 0.12 V | model |
+| cold start: static phase error of the pfd_cp bench's loop deck at that vtune | 0.53 ps | 7.55 ps | 6.50 ps | at most 20 ps | model |
+| vtune hold level and its resistance onto the filter's zero node | 0.600 V, 1.57 kohm | 0.604 V, 1.77 kohm | 0.597 V, 1.40 kohm |  | model |
 
 The whole transistor deck's MOSFETs, counted from the netlists, are below by block.
 
@@ -99,7 +103,7 @@ The whole transistor deck's MOSFETs, counted from the netlists, are below by blo
 |---|---|---|---|
 | dtc | 82 | 4 (two in doubler_calibrated, one in doubler_fixed, one in period_detector) | 328 |
 | detector_sampler | 82 | 1 | 82 |
-| pfd | 75 | 1 | 75 |
+| pfd | 81 | 1 | 81 |
 | div5 | 54 | 1 | 54 |
 | vco | 53 | 1 | 53 |
 | charge_pump | 48 | 1 | 48 |
@@ -110,15 +114,17 @@ The whole transistor deck's MOSFETs, counted from the netlists, are below by blo
 | ref_buffer | 17 | 1 | 17 |
 | clock_regulator | 9 | 1 | 9 |
 | dtc_bias | 7 | 1 | 7 |
-| whole deck |  |  | 798 |
+| loop_filter | 6 | 1 | 6 |
+| whole deck |  |  | 810 |
 
 The oscillator's pushing at each ripple frequency, from the vco bench in the same run, is below.
 The phase is that of the frequency against the ripple on vdd.
 
 | Corner | DC | 1 MHz | 5 MHz | 20 MHz |
 |---|---|---|---|---|
-| tt | 0.38 MHz/V | 0.68 MHz/V at 20 deg | 0.62 MHz/V at 51 deg | 1.59 MHz/V at 88 deg |
-| slow | 4.23 MHz/V | 3.22 MHz/V at 178 deg | 3.55 MHz/V at 161 deg | 4.68 MHz/V at 122 deg |
+| tt | 0.39 MHz/V | 1.19 MHz/V at -24 deg | 0.51 MHz/V at -34 deg | 1.19 MHz/V at 79 deg |
+| slow | 4.20 MHz/V | 3.19 MHz/V at 180 deg | 3.63 MHz/V at 163 deg | 4.76 MHz/V at 123 deg |
+| fast | 0.32 MHz/V | 1.21 MHz/V at -164 deg | 2.55 MHz/V at 168 deg | 2.28 MHz/V at 141 deg |
 
 In the model bench at slow of commit 7055461 (`signoff sim`), which gave 2.85 ps, the
 supply-induced jitter was worst at 1 MHz. There, run alone in the model, the reference
@@ -132,16 +138,6 @@ output ends in inverters like the xor_gate's output, so fb's edges match ref_x4'
 tt and slow (note on div5 fb edges into the pfd). Every unmet row stands in `signoff/pending`
 with its cause.
 
-After that run the pump's dummies on vtune were resized, a quarter of the up switch and three
-quarters of the down switch (note Loop settling run at slow, section Second attempt). In `signoff
-sim` runs of the schematic at commit c5175b2 the loop bench at fast and 55 % duty put the
-zero-charge offset at 4.4 ps against 8.0 ps, with a lock phase error of 12.2 ps. The ten-cycle
-correction ratio came out at 0.77 / 0.74 at fast, 0.86 / 0.84 at tt and 2.13 / 1.99 at slow (cycles
-bench, 45 / 55 % duty). The pfd_cp bench at that commit gave a static phase error of 1.3, 8.0 and
-6.0 ps at tt, slow and fast, a reset pulse of 222, 182 and 218 ps and the idle node within 1.19,
-2.14 and 0.92 mV of vtune at the steering edges, with the mismatch and the guard as in the table.
-The table itself is from the whole run and has not been rerun.
-
 ### Jitter estimate
 
 `model/budget.py` estimates random jitter at clk_out from 10 kHz to 100 MHz. ngspice's devices
@@ -154,17 +150,17 @@ feedback and output paths, measured with vdd_clk raised by 10 mV. The loop's tra
 use the fitted Kvco and the filter values. The model bench calls it at typical; run alone it fits
 the oscillator itself, and `--plot` writes doc/plots/phase_noise.png (matplotlib, not needed by CI).
 The figures below are those of the model bench at typical and 45 % duty in the whole run of
-commit b67ad6a, with the oscillator and its regulator in the oscillator's decks. The plot doc/plots/phase_noise.png comes
+commit b9a7d03, with the oscillator and its regulator in the oscillator's decks. The plot doc/plots/phase_noise.png comes
 from an earlier run of `python3 model/budget.py --plot` on the tt schematic, before the oscillator
 had its own rail, which gave 275 fs. The oscillator regulator's own noise reaches the estimate only
 through the tank decks, which hold the regulator.
 
 | Source | Estimated jitter |
 |---|---|
-| vco, from tank noise and impulse sensitivity | 71 fs |
+| vco, from tank noise and impulse sensitivity | 72 fs |
 | reference path (ref_buffer, dtc threshold and ramp current, two xor_gate) | 77 fs |
-| pfd input buffers, charge_pump, loop_filter resistors | 111 fs |
-| feedback divider (div2_cml, div5) | 89 fs |
+| pfd input buffers, charge_pump, loop_filter resistors | 112 fs |
+| feedback divider (div2_cml, div5) | 88 fs |
 | output dividers and output_buffer | 115 fs |
 | clock_regulator noise through the supply sensitivities | 146 fs |
 | Total (limit 1.5 ps, stretch 1.2 ps) | 257 fs |
@@ -444,25 +440,22 @@ has not been run.
 
 CI runs `bash .ci/run`, which installs the packages that the tests need, stops with a plain message
 when signoff, ngspice or the kit under `PDK_ROOT` is missing, and runs `make check`. The last whole
-run, of commit b67ad6a in a clean clone with an empty HOME on 8 cores, took about 4,800 s (80
-minutes), with one other ngspice run on the machine for its first ten minutes. Its spec check took
-4,046 s and its faults check 715 s, and the four planted faults were caught. It ended SIGNOFF FAIL,
-because the ten-cycle correction ratio at fast and 55 % duty came out at 0.49 against 0.5, a row not
-yet in `signoff/pending`. The pump's dummies were resized after it (see Results), and no whole run
-has been made since. Every bench ran every deck it reads, because benches share no results. The
-runs' own cpu_minutes were as below.
+run, of commit b9a7d03 in a clean clone with an empty HOME on 8 cores, took 4,979 s (83 minutes).
+Its spec check took 4,228 s and its faults check 737 s, and the four planted faults were caught.
+It ended SIGNOFF OPEN, on the rows that `signoff/pending` lists. Every bench ran every deck it
+reads, because benches share no results. The runs' own cpu_minutes were as below.
 
 | Bench | Runs | CPU-minutes each | CPU-minutes in all |
 |---|---|---|---|
-| loop (fb edges from div5 chains, zero-charge runs, settling run, model step) | 6 | 16.3 to 24.4 | 125 |
-| cycles (whole transistor deck, ten reference cycles) | 6 | 13.8 to 17.5 | 94 |
-| detector | 6 | 11.4 to 14.2 | 78 |
-| vco, with the oscillator's regulator and supply ripple at 1, 5 and 20 MHz | 3 | 15.0 to 20.4 | 53 |
-| quadrupler, with five mismatch samples at tt | 16 | 1.3 to 1.9 | 26 |
-| model (block fits, model runs, noise budget at tt) | 6 | 3.1 to 11.7 | 42 |
-| div5, dtc, pfd_cp, regulator | 12 | 0.7 to 3.2 | 27 |
+| loop (fb edges from div5 chains, zero-charge runs, settling run, model step) | 6 | 17.7 to 26.8 | 132 |
+| cycles (whole transistor deck, ten reference cycles) | 6 | 13.7 to 17.0 | 90 |
+| detector | 6 | 11.8 to 15.4 | 81 |
+| vco, with the oscillator's regulator and supply ripple at 1, 5 and 20 MHz | 3 | 15.5 to 20.5 | 54 |
+| quadrupler, with five mismatch samples at tt | 16 | 1.6 to 2.3 | 31 |
+| model (block fits, model runs, noise budget at tt) | 6 | 4.7 to 14.3 | 53 |
+| div5, dtc, pfd_cp, regulator | 12 | 0.8 to 4.0 | 32 |
 | logic (Icarus and Verilator, no corner, measured alone by `make -s logic-bench`) | 1 | 9.3 | 9 |
-| Total of the spec check | | | about 454 |
+| Total of the spec check | | | about 482 |
 
 Only at slow does the model bench fit the oscillator's pushing at each ripple frequency and the
 supply paths, which is why it costs two to four times as much there. The planted fault in the oscillator
