@@ -311,17 +311,16 @@ def filter_hold(env, folder, oscillator_fit):
     """The hold's level and its resistance onto the zero node, from one operating point of two
     held filters on the oscillator's rail, one of them with HOLD_PROBE into vtune. The oscillator
     and its regulator stand as in the whole deck, at the fitted band and lock point."""
-    band = [f"vband{bit} b{bit} 0 {env['vdd'] if oscillator_fit['band'] >> bit & 1 else 0}" for bit in range(5)]
     body = "\n".join([
-        f"vsupply vdd 0 {env['vdd']}",
-        f"vcontrol vctrl 0 {oscillator_fit['v0']:.6f}",
-        *band,
-        "xvco_regulator vdd vdd_vco vco_reference 0 vco_regulator",
-        "xoscillator vctrl b0 b1 b2 b3 b4 tankp tankn vdd_vco vco_reference 0 vco",
-        "xcoil tankp tankn vdd_vco 0 coil",
-        "xfree free_vtune free_vctrl vdd vdd vdd_vco 0 loop_filter",
-        "xloaded loaded_vtune loaded_vctrl vdd vdd vdd_vco 0 loop_filter",
-        f"iprobe 0 loaded_vtune {HOLD_PROBE:.3e}",
+        f"vsupply vdd vss {env['vdd']}",
+        f"vcontrol vctrl vss {oscillator_fit['v0']:.6f}",
+        fits.band_lines(oscillator_fit["band"], env["vdd"]),
+        "xvco_regulator vdd vdd_vco vco_reference vss vco_regulator",
+        "xoscillator vctrl b0 b1 b2 b3 b4 tankp tankn vdd_vco vco_reference vss vco",
+        "xcoil tankp tankn vdd_vco vss coil",
+        "xfree free_vtune free_vctrl vdd vdd vdd_vco vss loop_filter",
+        "xloaded loaded_vtune loaded_vctrl vdd vdd vdd_vco vss loop_filter",
+        f"iprobe vss loaded_vtune {HOLD_PROBE:.3e}",
         ".option rshunt=1e12",
         ".control",
         "op",
@@ -331,7 +330,7 @@ def filter_hold(env, folder, oscillator_fit):
         "print hold_level hold_loaded vdd_vco_level",
         ".endc",
     ])
-    found = spice.values(spice.run(spice.deck(env, "loop filter hold", body), folder, "hold"))
+    found = spice.values(spice.run(spice.deck(env, "loop filter hold", fits.grounded(body)), folder, "hold"))
     for name in ("hold_level", "hold_loaded", "vdd_vco_level"):
         if name not in found:
             raise MeasurementError(f"the hold run printed no {name}")

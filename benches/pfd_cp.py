@@ -27,8 +27,9 @@ RELEASE = 3e-9
 LONG_PULSE = 1.5e-9
 LONG_PULSE_CYCLES = 4
 
-# the filter with its hold off, as in lock; the hold's divider is switched off at both ends, so
-# its rail is tied to ground rather than to an oscillator regulator
+# the filter with its hold off, as in lock. Its divider's rail is tied to ground rather than to an
+# oscillator regulator, because with both switches off their leakage into the zero node is the
+# same with the rail at 0 or 0.94 V (operating points of the filter alone at tt, slow and fast).
 FILTER = "xfilter vtune vctrl 0 vdd 0 0 loop_filter"
 
 

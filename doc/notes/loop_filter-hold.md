@@ -12,17 +12,17 @@ The model's filter now drives its zero node toward the hold's level through the 
 
 ## Sizing
 
-Plain ngspice decks of the filter alone, with vdd_vco at 0.94 V and the filter starting at 0 V, set the sizes. A pmos switch of 8 um left the level at 0.572 V at typical, because its on resistance of about 360 ohm was a share of the 6.5 kohm divider. At 32 um the level was 0.600 V at all three corners. With both switch gates taken from inverters, a hold edge of 100 ps left vtune within 0.16 mV of its held level at release, and a 50 ns edge within 2.5 mV.
+Plain ngspice decks of the filter's schematic alone, with vdd_vco at 0.94 V and the filter starting at 0 V, set the sizes. A pmos switch of 8 um left the level at 0.572 V at typical, because its on resistance of about 360 ohm was a share of the 6.5 kohm divider. At 32 um the level was 0.600 V at all three corners. With both switch gates taken from inverters, a hold edge of 100 ps left vtune within 0.16 mV of its held level at release, and a 50 ns edge within 2.5 mV.
 
-The pfd's added stages lie in the guard's path to the pump. With minimum inverters the guard's time to tristate was 1.924 ns at typical against 1.836 ns before, and 2.276 ns at slow. With the stages doubled it is 1.905, 2.248 and 1.537 ns at tt, slow and fast (pfd_cp bench, signoff sim of the schematic), within 1.26 to 2.4 ns.
+The pfd's added stages lie in the guard's path to the pump. With minimum inverters the guard's time to tristate was 1.924 ns at typical against 1.836 ns before, and 2.276 ns at slow (pfd_cp bench, signoff sim of the schematic). With the stages doubled it is 1.905, 2.248 and 1.537 ns at tt, slow and fast (pfd_cp bench in the whole run of commit b9a7d03, schematic), within 1.26 to 2.4 ns.
 
 ## The model's band line
 
-The model's band table is a line. Drawn from band 0 to band 31 it put band 23 at 6.260 GHz at fast, where the transistor oscillator gives 6.268 GHz, so the model's search kept band 23 against the nearest band 24 (6.238 GHz). The line now runs through the two measured bands either side of 6.25 GHz, where the logic's search decides, since the bank's steps are uneven.
+The model's band table is a line. Drawn from band 0 to band 31 it put band 23 at 6.260 GHz at fast, where the transistor oscillator gives 6.268 GHz (model bench at fast with that line, signoff sim of the schematic), so the model's search kept band 23 against the nearest band 24 (6.238 GHz). The line now runs through the two measured bands either side of 6.25 GHz, where the logic's search decides, since the bank's steps are uneven.
 
 ## After the repair
 
-signoff sim of the model bench on the schematic, both duties alike:
+Model bench in the whole run of commit b9a7d03, schematic, both duties alike:
 
 | Corner | Hold level | Hold resistance | Band locked, nearest | vtune at lock | Static phase error there |
 |---|---|---|---|---|---|
