@@ -42,7 +42,7 @@ while the pump is off, so releasing it leaves no charge on vtune.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and was printed by the named
-bench in one whole `signoff run`, made by `.ci/run` in a clean clone of commit b9a7d03 with an
+bench in one whole `signoff run`, made by `.ci/run` in a clean clone of commit c085dac with an
 empty HOME. Random jitter is an estimate, given under Jitter estimate below. Limits are the specification's,
 except the rows marked as the project's own, which come from the block budgets and the design
 review.
@@ -150,7 +150,7 @@ feedback and output paths, measured with vdd_clk raised by 10 mV. The loop's tra
 use the fitted Kvco and the filter values. The model bench calls it at typical; run alone it fits
 the oscillator itself, and `--plot` writes doc/plots/phase_noise.png (matplotlib, not needed by CI).
 The figures below are those of the model bench at typical and 45 % duty in the whole run of
-commit b9a7d03, with the oscillator and its regulator in the oscillator's decks. The plot doc/plots/phase_noise.png comes
+commit c085dac, with the oscillator and its regulator in the oscillator's decks. The plot doc/plots/phase_noise.png comes
 from an earlier run of `python3 model/budget.py --plot` on the tt schematic, before the oscillator
 had its own rail, which gave 275 fs. The oscillator regulator's own noise reaches the estimate only
 through the tank decks, which hold the regulator.
@@ -440,22 +440,22 @@ has not been run.
 
 CI runs `bash .ci/run`, which installs the packages that the tests need, stops with a plain message
 when signoff, ngspice or the kit under `PDK_ROOT` is missing, and runs `make check`. The last whole
-run, of commit b9a7d03 in a clean clone with an empty HOME on 8 cores, took 4,979 s (83 minutes).
-Its spec check took 4,228 s and its faults check 737 s, and the four planted faults were caught.
+run, of commit c085dac in a clean clone with an empty HOME on 8 cores, took 4,745 s (79 minutes).
+Its spec check took 4,010 s and its faults check 722 s, and the four planted faults were caught.
 It ended SIGNOFF OPEN, on the rows that `signoff/pending` lists. Every bench ran every deck it
 reads, because benches share no results. The runs' own cpu_minutes were as below.
 
 | Bench | Runs | CPU-minutes each | CPU-minutes in all |
 |---|---|---|---|
-| loop (fb edges from div5 chains, zero-charge runs, settling run, model step) | 6 | 17.7 to 26.8 | 132 |
-| cycles (whole transistor deck, ten reference cycles) | 6 | 13.7 to 17.0 | 90 |
-| detector | 6 | 11.8 to 15.4 | 81 |
-| vco, with the oscillator's regulator and supply ripple at 1, 5 and 20 MHz | 3 | 15.5 to 20.5 | 54 |
-| quadrupler, with five mismatch samples at tt | 16 | 1.6 to 2.3 | 31 |
-| model (block fits, model runs, noise budget at tt) | 6 | 4.7 to 14.3 | 53 |
-| div5, dtc, pfd_cp, regulator | 12 | 0.8 to 4.0 | 32 |
+| loop (fb edges from div5 chains, zero-charge runs, settling run, model step) | 6 | 17.1 to 26.1 | 129 |
+| cycles (whole transistor deck, ten reference cycles) | 6 | 13.3 to 16.8 | 89 |
+| detector | 6 | 11.6 to 14.7 | 79 |
+| vco, with the oscillator's regulator and supply ripple at 1, 5 and 20 MHz | 3 | 14.0 to 19.0 | 50 |
+| quadrupler, with five mismatch samples at tt | 16 | 1.3 to 2.0 | 26 |
+| model (block fits, model runs, noise budget at tt) | 6 | 4.2 to 13.6 | 52 |
+| div5, dtc, pfd_cp, regulator | 12 | 0.7 to 3.3 | 26 |
 | logic (Icarus and Verilator, no corner, measured alone by `make -s logic-bench`) | 1 | 9.3 | 9 |
-| Total of the spec check | | | about 482 |
+| Total of the spec check | | | about 460 |
 
 Only at slow does the model bench fit the oscillator's pushing at each ripple frequency and the
 supply paths, which is why it costs two to four times as much there. The planted fault in the oscillator
