@@ -1,7 +1,7 @@
 CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS_OUT := build/signoff
 CROSSINGS := slow_cold fast_hot_low slow_bcs fast_wcs
-CROSSINGS_BENCHES := regulator dtc pfd_cp div5 detector_window quadrupler vco
+CROSSINGS_BENCHES := regulator dtc pfd_cp pfd_drivers div5 detector_window quadrupler vco
 
 # one run of a bench at a crossing, each into its own folder with its printout beside it. The
 # mismatch samples are judged at the CI corners, so --samples 0 leaves them out here

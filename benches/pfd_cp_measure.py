@@ -135,3 +135,23 @@ def rise_times(t, v, low, high):
     if not times:
         raise MeasurementError("no rising edge passes both levels")
     return np.array(times)
+
+
+def zero_charge_line(offsets, charges):
+    """Pump gain and the fb-less-ref_x4 offset at which the charge a cycle is zero, on the least
+    squares line through every (offset, charge) point; an earlier fb charges vtune."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 3 or offsets.size != charges.size:
+        raise MeasurementError("a zero-charge line needs three or more points, one charge each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("an offset or charge is not finite")
+    if np.ptp(offsets) == 0:
+        raise MeasurementError("every point has the same offset")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if slope >= 0:
+        raise MeasurementError("the charge does not grow as fb comes earlier")
+    zero = -intercept / slope
+    if not offsets.min() <= zero <= offsets.max():
+        raise MeasurementError(f"the zero-charge offset {zero * 1e12:.1f} ps lies outside the sweep")
+    return float(-slope), float(zero)

@@ -159,3 +159,45 @@ def test_rise_time_is_the_ramp_between_the_levels():
     assert pm.rise_times(t, v, 0.2, 0.8) == pytest.approx([60e-12], abs=0.5e-12)
     with pytest.raises(MeasurementError):
         pm.rise_times(t, 1 - v, 0.2, 0.8)
+
+
+def test_zero_charge_line_finds_the_offset_and_gain():
+    offsets = np.arange(-45, 50, 10) * 1e-12
+    charges = 370e-6 * (7e-12 - offsets)
+    gain, zero = pm.zero_charge_line(offsets, charges)
+    assert gain == pytest.approx(370e-6, rel=1e-6)
+    assert zero == pytest.approx(7e-12, abs=1e-15)
+
+
+def test_zero_charge_line_keeps_the_sign_of_the_offset():
+    offsets = np.arange(-45, 50, 10) * 1e-12
+    _, late = pm.zero_charge_line(offsets, 200e-6 * (12e-12 - offsets))
+    _, early = pm.zero_charge_line(offsets, 200e-6 * (-12e-12 - offsets))
+    assert late == pytest.approx(12e-12, abs=1e-15)
+    assert early == pytest.approx(-12e-12, abs=1e-15)
+
+
+def test_zero_charge_line_fits_through_scatter_in_either_order():
+    offsets = np.repeat(np.arange(-45, 50, 10), 2) * 1e-12
+    scatter = np.tile([0.2e-15, -0.2e-15], offsets.size // 2)
+    charges = 300e-6 * (3e-12 - offsets) + scatter
+    _, forward = pm.zero_charge_line(offsets, charges)
+    _, backward = pm.zero_charge_line(offsets[::-1], charges[::-1])
+    assert forward == pytest.approx(3e-12, abs=0.05e-12)
+    assert backward == pytest.approx(forward, abs=1e-18)
+
+
+def test_zero_charge_line_fails_on_a_wrong_sign_a_zero_outside_or_garbled_input():
+    offsets = np.arange(-45, 50, 10) * 1e-12
+    with pytest.raises(MeasurementError):
+        pm.zero_charge_line(offsets, 300e-6 * (offsets - 3e-12))
+    with pytest.raises(MeasurementError):
+        pm.zero_charge_line(offsets, 300e-6 * (80e-12 - offsets))
+    with pytest.raises(MeasurementError):
+        pm.zero_charge_line(offsets[:2], offsets[:2])
+    with pytest.raises(MeasurementError):
+        pm.zero_charge_line(offsets, np.full(offsets.size - 1, 1e-15))
+    with pytest.raises(MeasurementError):
+        pm.zero_charge_line(np.full(5, 1e-12), np.arange(5) * 1e-15)
+    with pytest.raises(MeasurementError):
+        pm.zero_charge_line(offsets, np.where(offsets > 0, np.nan, 1e-15))
