@@ -459,3 +459,8 @@ stand in ``signoff/pending``.
        range edge.
      - The top level takes ``vtune_hold`` and ``pump_enable`` from the logic.
      - ``model`` bench, ``cold_start_*`` rows.
+   * - DR46
+     - medium
+     - The pump bench gives both pfd inputs like ideal edges, hiding the drivers' offset.
+     - No circuit change. The drivers leave the error within 13.7 ps.
+     - ``pfd_drivers`` bench, two ``static_phase_error_drivers`` rows, one at fast, 1.14 V, 125 C.

@@ -42,7 +42,7 @@ while the pump is off, so releasing it leaves no charge on vtune.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet) and was printed by the named
-bench in one whole `signoff run`, made by `.ci/run` in a clean clone of commit c085dac with an
+bench in one whole `signoff run`, made by `.ci/run` in a clean clone of commit f7e1b61 with an
 empty HOME. Random jitter is an estimate, given under Jitter estimate below. Limits are the specification's,
 except the rows marked as the project's own, which come from the block budgets and the design
 review.
@@ -64,6 +64,8 @@ review.
 | clock_regulator rejection, worst of 1, 5 and 20 MHz at the trough (own row) | 34.4 dB | 29.0 dB | 36.3 dB | at least 26 dB at slow | regulator |
 | clock_regulator output noise at 1 MHz (own row) | 12.1 nV/rtHz | 13.8 nV/rtHz | 11.2 nV/rtHz | at most 50 | regulator |
 | static phase error at the PFD, no trim | 1.7 ps | 7.6 ps | 6.2 ps | at most 20 ps | pfd_cp |
+| static phase error with the top level's drivers, worst of vtune 0.45, 0.60 and 0.75 V (own row) | 2.4 ps | 3.7 ps | 6.5 ps | at most 20 ps | pfd_drivers |
+| the same at fast transistors and bcs passives, 1.14 V and 125 C (own row) |  |  | 7.3 ps | at most 20 ps | pfd_drivers |
 | PFD reset pulse (own row) | 222 ps | 182 ps | 218 ps | 150 to 250 ps | pfd_cp |
 | pump up and down mismatch over vtune 0.35 to 0.85 V (own row) | 0.41 % | 0.65 % | 0.68 % | at most 1 % | pfd_cp |
 | missing-edge guard, time to tristate (own row) | 1.91 ns | 2.25 ns | 1.54 ns | 1.26 to 2.4 ns | pfd_cp |
@@ -138,6 +140,13 @@ output ends in inverters like the xor_gate's output, so fb's edges match ref_x4'
 tt and slow (note on div5 fb edges into the pfd). Every unmet row stands in `signoff/pending`
 with its cause.
 
+The pfd_drivers bench gives the pfd and pump the top level's own edges. ref_x4 comes from an
+xor_gate fed as doubler_fixed feeds it and fb from div5 behind div2_cml, each with its wire and
+next stage as in eskquad, all on one clock_regulator. With vtune held at 0.45, 0.60 and 0.75 V,
+ref_x4 steps from 45 ps ahead of fb to 45 ps behind it in 10 ps steps, and the zero of a least
+squares line through each cycle's charge on vtune gives the static phase error. Its second row
+runs the fast corner at 1.14 V and 125 C.
+
 ### Jitter estimate
 
 `model/budget.py` estimates random jitter at clk_out from 10 kHz to 100 MHz. ngspice's devices
@@ -150,7 +159,7 @@ feedback and output paths, measured with vdd_clk raised by 10 mV. The loop's tra
 use the fitted Kvco and the filter values. The model bench calls it at typical; run alone it fits
 the oscillator itself, and `--plot` writes doc/plots/phase_noise.png (matplotlib, not needed by CI).
 The figures below are those of the model bench at typical and 45 % duty in the whole run of
-commit c085dac, with the oscillator and its regulator in the oscillator's decks. The plot doc/plots/phase_noise.png comes
+commit f7e1b61, with the oscillator and its regulator in the oscillator's decks. The plot doc/plots/phase_noise.png comes
 from an earlier run of `python3 model/budget.py --plot` on the tt schematic, before the oscillator
 had its own rail, which gave 275 fs. The oscillator regulator's own noise reaches the estimate only
 through the tank decks, which hold the regulator.
@@ -178,7 +187,9 @@ CI, on the schematic. `make -k -j 3 crossings` repeats the runs. It calls
 crossing, into `build/signoff/x_BENCH_CROSSING`, with the printout beside it in
 `x_BENCH_CROSSING.log`. `benches/crossings.toml` includes `signoff/eskquad.toml` and adds the four
 corners, because `--at` sets the supply and temperature but not the resistor and capacitor corners.
-It stays outside `signoff/`, so CI never runs it.
+It stays outside `signoff/`, so CI never runs it. The row static_phase_error_drivers_hot_low sets
+1.14 V and 125 C at whatever corner is asked, so each crossing's pfd_drivers run also repeats the
+bench at that supply and temperature, and the table leaves those repeats out.
 
 | Crossing | Transistors | vdd | Temperature | rppd, rsil and cap_cmim |
 |---|---|---|---|---|
@@ -188,8 +199,9 @@ It stays outside `signoff/`, so CI never runs it.
 | fast_wcs | ff | 1.26 V | -40 C | wcs |
 
 Every figure below comes from the schematic and was printed by the named bench in the run
-`x_BENCH_CROSSING`, made on that bench's code as commit 4bdc654 holds it, except the reruns marked
-as such, which came after the change that they name. A figure in bold misses its limit.
+`x_BENCH_CROSSING`, made on that bench's code as commit 4bdc654 holds it, except the pfd_cp and
+pfd_drivers rows, run on commit f7e1b61, and the reruns marked as such, which came after the
+change that they name. A figure in bold misses its limit.
 
 | Figure | slow_cold | fast_hot_low | slow_bcs | fast_wcs | Limit | Bench |
 |---|---|---|---|---|---|---|
@@ -199,11 +211,12 @@ as such, which came after the change that they name. A figure in bold misses its
 | DTC step | **1.042 ps** | 0.617 ps | 0.662 ps | 0.902 ps | at most 1.0 ps | dtc |
 | DTC full scale | 4.32 ns | 2.545 ns | 2.74 ns | 3.74 ns | at least 2.5 ns | dtc |
 | DTC largest local step error | **0.547 LSB** | 0.423 LSB | **0.528 LSB** | 0.428 LSB | at most 0.5 LSB | dtc |
-| static phase error at the PFD, no trim | 0.6 ps | 0.7 ps | 2.0 ps | 3.9 ps | at most 20 ps | pfd_cp |
-| PFD reset pulse | **358.5 ps** | **128.8 ps** | 197.3 ps | 202.3 ps | 150 to 250 ps | pfd_cp |
+| static phase error at the PFD, no trim | 4.1 ps | 4.8 ps | 12.0 ps | 6.2 ps | at most 20 ps | pfd_cp |
+| static phase error with the top level's drivers, worst of vtune 0.45, 0.60 and 0.75 V | 13.7 ps | 7.3 ps | 9.3 ps | 6.8 ps | at most 20 ps | pfd_drivers |
+| PFD reset pulse | **410.8 ps** | **120.1 ps** | **141.7 ps** | 249.4 ps | 150 to 250 ps | pfd_cp |
 | pump up and down mismatch over vtune 0.35 to 0.85 V | 0.19 % | 0.73 % | **1.65 %** | 0.79 % | at most 1 % | pfd_cp |
-| missing-edge guard, time to tristate | **3.19 ns** | **1.18 ns** | 1.85 ns | 1.73 ns | 1.26 to 2.4 ns | pfd_cp |
-| pump current | 114 uA | 307 uA | 253 uA | 185 uA |  | pfd_cp |
+| missing-edge guard, time to tristate | **3.37 ns** | 1.28 ns | 1.99 ns | 1.82 ns | 1.26 to 2.4 ns | pfd_cp |
+| pump current | 114 uA | 307 uA | 252 uA | 185 uA |  | pfd_cp |
 | highest div5 input frequency, worst of -40 and 125 C | 3.656 GHz | 4.281 GHz | **3.594 GHz** (3.59375) | 4.469 GHz | at least 3.594 GHz | div5 |
 | quadrupler period spread before DPA, 45 % / 55 % duty | 717 / 585 ps | 1792 / 1735 ps | **none** / 1727 ps | 929 / 895 ps | reported | quadrupler |
 | quadrupler period spread after DPA, 45 % / 55 % duty | 0.78 / 1.73 ps | 0.79 / 0.26 ps | **none** / 2.09 ps | 1.28 / 0.82 ps | at most 4 ps | quadrupler |
@@ -280,13 +293,14 @@ its figure is wall time on one core.
 |---|---|---|---|
 | regulator | 5, two of them stopped at fast_hot_low and printed none | 0.85 to 0.90 | about 3.5 |
 | dtc | 4 | 5.3 to 6.5 | 23.3 |
-| pfd_cp | 4 | 4.5 to 5.4 | 19.3 |
+| pfd_cp, on commit f7e1b61 | 4 | 3.4 to 3.9 | 14.4 |
+| pfd_drivers, on commit f7e1b61, with the repeats at 1.14 V and 125 C | 8 | 8.3 to 9.9 | 71.5 |
 | div5, and the toggle check at 3.594 and 3.609 GHz | 4 and 1 | 6.3 to 7.2, and 0.7 | 28.1 |
 | quadrupler, 45 and 55 % duty | 8 | 1.9 to 4.6 | 32.3 |
 | vco | 4 | 13.0 to 14.8 | 57.0 |
 | detector_window, wall time | 5 | 0.5 to 3.2 | about 11 |
 | detector, 45 % at each crossing and 55 % at slow_cold, with the first slow_cold run | 6, four of them stopped early | 1.7 to 27.8 | 76.8 |
-| Total at the crossings | | | about 251 |
+| Total at the crossings | | | about 318 |
 
 The checks at the CI corners took 1.8 CPU-minutes for the regulator at tt and slow, 50.2 for the
 detector at tt and slow, and about 7 wall-minutes for the window deck at tt, slow and fast.
@@ -440,22 +454,23 @@ has not been run.
 
 CI runs `bash .ci/run`, which installs the packages that the tests need, stops with a plain message
 when signoff, ngspice or the kit under `PDK_ROOT` is missing, and runs `make check`. The last whole
-run, of commit c085dac in a clean clone with an empty HOME on 8 cores, took 4,745 s (79 minutes).
-Its spec check took 4,010 s and its faults check 722 s, and the four planted faults were caught.
+run, of commit f7e1b61 in a clean clone with an empty HOME on 8 cores, took 5,009 s (83 minutes).
+Its spec check took 4,292 s and its faults check 702 s, and the four planted faults were caught.
 It ended SIGNOFF OPEN, on the rows that `signoff/pending` lists. Every bench ran every deck it
 reads, because benches share no results. The runs' own cpu_minutes were as below.
 
 | Bench | Runs | CPU-minutes each | CPU-minutes in all |
 |---|---|---|---|
-| loop (fb edges from div5 chains, zero-charge runs, settling run, model step) | 6 | 17.1 to 26.1 | 129 |
-| cycles (whole transistor deck, ten reference cycles) | 6 | 13.3 to 16.8 | 89 |
-| detector | 6 | 11.6 to 14.7 | 79 |
-| vco, with the oscillator's regulator and supply ripple at 1, 5 and 20 MHz | 3 | 14.0 to 19.0 | 50 |
-| quadrupler, with five mismatch samples at tt | 16 | 1.3 to 2.0 | 26 |
-| model (block fits, model runs, noise budget at tt) | 6 | 4.2 to 13.6 | 52 |
-| div5, dtc, pfd_cp, regulator | 12 | 0.7 to 3.3 | 26 |
+| loop (fb edges from div5 chains, zero-charge runs, settling run, model step) | 6 | 16.9 to 25.5 | 128 |
+| cycles (whole transistor deck, ten reference cycles) | 6 | 13.6 to 16.7 | 90 |
+| detector | 6 | 11.7 to 14.0 | 78 |
+| vco, with the oscillator's regulator and supply ripple at 1, 5 and 20 MHz | 3 | 15.0 to 20.0 | 53 |
+| quadrupler, with five mismatch samples at tt | 16 | 1.3 to 1.9 | 25 |
+| model (block fits, model runs, noise budget at tt) | 6 | 4.2 to 12.7 | 48 |
+| div5, dtc, pfd_cp, regulator | 12 | 0.7 to 3.3 | 28 |
+| pfd_drivers, with the fast corner at 1.14 V and 125 C | 4 | 8.9 to 10.5 | 37 |
 | logic (Icarus and Verilator, no corner, measured alone by `make -s logic-bench`) | 1 | 9.3 | 9 |
-| Total of the spec check | | | about 460 |
+| Total of the spec check | | | about 496 |
 
 Only at slow does the model bench fit the oscillator's pushing at each ripple frequency and the
 supply paths, which is why it costs two to four times as much there. The planted fault in the oscillator
